@@ -1,0 +1,137 @@
+"""Timing tables of one cell read back from a written Liberty file, as table.Table objects.
+
+The cell's group is cut out of the file before liberty-parser sees it: a whole kit library takes
+about 17 s to parse, one cell a fraction of a second. Used by the sigma agreement check (M6) and
+the studies, so what they judge is what the file says.
+"""
+import re
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from kerrow.liberty.header import text_of
+from kerrow.liberty.table import Table, TableError
+
+TABLE_KINDS = (
+    "cell_rise", "cell_fall", "rise_transition", "fall_transition",
+    "ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition",
+)
+
+
+class LibertyReadError(ValueError):
+    """A cell, pin or table that is missing from, or garbled in, a Liberty file."""
+
+
+def read_tables(path, cell):
+    """{(pin, related_pin, timing_sense, when, kind): Table} for every timing table of `cell`.
+
+    when is None for a timing group without one; kind is the table's group name (cell_rise,
+    rise_transition, ocv_sigma_cell_rise, ...). A missing cell, a table without index or values,
+    or two tables under one key raise.
+    """
+    group = _parse_cell(path, cell)
+    tables = {}
+    for pin in group.get_groups("pin"):
+        pin_name = text_of(pin.args[0]) if pin.args else ""
+        for timing in pin.get_groups("timing"):
+            related = _attribute(timing, "related_pin", f"{path}: {cell} pin {pin_name} timing")
+            sense = _attribute(timing, "timing_sense", f"{path}: {cell} pin {pin_name} timing from {related}")
+            when = timing.get_attribute("when")
+            when = None if when is None else text_of(when)
+            for table_group in timing.groups:
+                if table_group.group_name not in TABLE_KINDS:
+                    continue
+                key = (pin_name, related, sense, when, table_group.group_name)
+                if key in tables:
+                    raise LibertyReadError(f"{path}: {cell} has two tables for {key}")
+                tables[key] = _table(table_group, f"{path}: {cell} {key}")
+    return tables
+
+
+def cell_text(path, cell):
+    """The text of `cell (...) { ... }` in a Liberty file, matched brace for brace."""
+    text = Path(path).read_text()
+    heads = list(re.finditer(rf'^[ \t]*cell[ \t]*\([ \t]*"?{re.escape(cell)}"?[ \t]*\)[ \t]*\{{', text, re.M))
+    if len(heads) != 1:
+        raise LibertyReadError(f"{path}: {len(heads)} cell groups named {cell}, expected one")
+    start = heads[0].start()
+    end = _group_end(text, heads[0].end() - 1)
+    if end is None:
+        raise LibertyReadError(f"{path}: cell {cell} is not closed before the end of the file")
+    return text[start:end]
+
+
+def _group_end(text, open_brace):
+    """Index just past the brace closing the one at open_brace; quotes and comments skipped."""
+    depth, k = 0, open_brace
+    while k < len(text):
+        char = text[k]
+        if char == '"':
+            close = text.find('"', k + 1)
+            if close < 0:
+                return None
+            k = close
+        elif text.startswith("/*", k):
+            close = text.find("*/", k + 2)
+            if close < 0:
+                return None
+            k = close + 1
+        elif char == "{":
+            depth += 1
+        elif char == "}":
+            depth -= 1
+            if depth == 0:
+                return k + 1
+        k += 1
+    return None
+
+
+def _parse_cell(path, cell):
+    try:
+        group = parse_liberty(cell_text(path, cell))
+    except LibertyReadError:
+        raise
+    except Exception as error:
+        raise LibertyReadError(f"{path}: cell {cell} does not parse: {error}") from error
+    return group
+
+
+def _attribute(group, name, where):
+    value = group.get_attributes(name)
+    if len(value) != 1:
+        raise LibertyReadError(f"{where}: expected one {name}, found {len(value)}")
+    return text_of(value[0])
+
+
+def _numbers(value, where):
+    if not isinstance(value, list) or not value:
+        raise LibertyReadError(f"{where}: {value!r} is not a quoted number list")
+    rows = []
+    for row in value:
+        words = [w.strip() for w in text_of(row).replace("\\\n", "").split(",")]
+        try:
+            rows.append([float(w) for w in words])
+        except ValueError as error:
+            raise LibertyReadError(f"{where}: {text_of(row)!r} holds a word that is not a number") from error
+    return rows
+
+
+def _table(group, where):
+    index = {}
+    for name in ("index_1", "index_2", "values"):
+        found = group.get_attributes(name)
+        if len(found) > 1:
+            raise LibertyReadError(f"{where}: {len(found)} {name} attributes")
+        index[name] = _numbers(found[0], f"{where} {name}") if found else None
+    if index["index_1"] is None or index["values"] is None:
+        raise LibertyReadError(f"{where}: no index_1 or no values (template indices are not read)")
+    if len(index["index_1"]) != 1 or (index["index_2"] is not None and len(index["index_2"]) != 1):
+        raise LibertyReadError(f"{where}: an index is not one quoted list")
+    try:
+        if index["index_2"] is None:
+            if len(index["values"]) != 1:
+                raise LibertyReadError(f"{where}: a one-axis table with {len(index['values'])} value rows")
+            return Table(index["index_1"][0], None, index["values"][0])
+        return Table(index["index_1"][0], index["index_2"][0], index["values"])
+    except TableError as error:
+        raise LibertyReadError(f"{where}: {error}") from error

@@ -1,0 +1,210 @@
+"""One libngspice per process, driven through ctypes in shared mode.
+
+Every ngspice error line, a failed measurement, a missing vector and the controlled-exit callback
+raise NgspiceError with ngspice's own words; no failed run is given a value.
+"""
+import ctypes
+import ctypes.util
+import os
+import re
+import tempfile
+import threading
+from pathlib import Path
+
+import numpy as np
+
+LIBRARY_ENV = "KERROW_LIBNGSPICE"
+DEFAULT_LIBRARIES = ("/usr/local/lib/libngspice.so", "/usr/lib/x86_64-linux-gnu/libngspice.so")
+
+# Lines of ngspice's output after which no result of that command is worth anything.
+ERROR_LINE = re.compile(
+    r"^\s*(error\b|fatal\b|error:)|simulation\(s\) aborted|timestep too small|no such command|"
+    r"^\s*undefined parameter|unable to open|could not find|cannot open|too (few|many) parameters|"
+    r"unknown (subckt|model|device|parameter)|is not a valid|could not be found|no circuit loaded|"
+    r"singular matrix|gmin stepping failed|source stepping failed|interrupted due to error|"
+    r"mismatched|unrecognized|there is no (plot|circuit)",
+    re.I,
+)
+FAILED_MEAS = re.compile(r"^\s*(?:\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!|error: measure\s+(\S+))", re.I)
+MEAS_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+
+
+class NgspiceError(RuntimeError):
+    """An ngspice run that failed; the message is ngspice's own."""
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("vname", ctypes.c_char_p),
+        ("vtype", ctypes.c_int),
+        ("vflags", ctypes.c_short),
+        ("vrealdata", ctypes.POINTER(ctypes.c_double)),
+        ("vcompdata", ctypes.c_void_p),
+        ("vlength", ctypes.c_int),
+    ]
+
+
+# Sent at start: one thread, the kit's BSIM compatibility mode (nf against W), no model checks.
+SETTINGS = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set noaskquit", "set numdgt=10")
+
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_CONTROLLED_EXIT = ctypes.CFUNCTYPE(
+    ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+_SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+_SEND_INIT_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+_BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+_SESSION = None
+_SESSION_PID = None
+_LOCK = threading.Lock()
+
+
+def library_path():
+    """The libngspice to load: $KERROW_LIBNGSPICE, else the system's."""
+    if os.environ.get(LIBRARY_ENV):
+        path = os.environ[LIBRARY_ENV]
+        if not os.path.exists(path):
+            raise NgspiceError(f"{LIBRARY_ENV}={path}: no such file")
+        return path
+    for path in DEFAULT_LIBRARIES:
+        if os.path.exists(path):
+            return path
+    found = ctypes.util.find_library("ngspice")
+    if not found:
+        raise NgspiceError("libngspice not found (set KERROW_LIBNGSPICE)")
+    return found
+
+
+def session(init_dir=None):
+    """This process's one ngspice, started on first use (after fork, never inherited)."""
+    global _SESSION, _SESSION_PID
+    with _LOCK:
+        if _SESSION is None or _SESSION_PID != os.getpid():
+            _SESSION = Session(init_dir=init_dir)
+            _SESSION_PID = os.getpid()
+        return _SESSION
+
+
+class Session:
+    """libngspice in shared mode: one thread, commands run in the foreground."""
+
+    def __init__(self, path=None, init_dir=None):
+        os.environ["OMP_NUM_THREADS"] = "1"
+        self.lib = ctypes.CDLL(path or library_path())
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_Command.restype = ctypes.c_int
+        self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self.lib.ngSpice_Circ.restype = ctypes.c_int
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lines = []
+        self.exited = None
+        # The callbacks must outlive the library's use of them.
+        self._callbacks = (
+            _SEND_CHAR(self._on_char), _SEND_STAT(lambda *_: 0), _CONTROLLED_EXIT(self._on_exit),
+            _SEND_DATA(lambda *_: 0), _SEND_INIT_DATA(lambda *_: 0), _BG_RUNNING(lambda *_: 0))
+        # A user's ~/.spiceinit must not change the models' behaviour, so ngspice is pointed at a folder of
+        # our own. (ngSpice_nospiceinit, the library's switch for this, crashes ngSpice_Init in ngspice 45.)
+        init_dir = Path(init_dir or tempfile.mkdtemp(prefix="kerrow-spiceinit-"))
+        init_dir.mkdir(parents=True, exist_ok=True)
+        (init_dir / ".spiceinit").write_text("\n".join(SETTINGS) + "\n")
+        os.environ["SPICE_USERINIT_DIR"] = str(init_dir)
+        self.lib.ngSpice_Init(*self._callbacks, None)
+        for setting in SETTINGS:
+            self.command(setting)
+        self.version = self._version()
+
+    def _on_char(self, text, _ident, _user):
+        line = text.decode(errors="replace")
+        for prefix in ("stdout ", "stderr "):
+            if line.startswith(prefix):
+                line = line[len(prefix):]
+        self.lines.append(line)
+        return 0
+
+    def _on_exit(self, status, immediate, quit_, _ident, _user):
+        self.exited = (status, bool(immediate), bool(quit_))
+        return 0
+
+    def _version(self):
+        self.lines = []
+        self.lib.ngSpice_Command(b"version -s")
+        found = [re.search(r"ngspice-\S+", line) for line in self.lines]
+        found = [m.group(0) for m in found if m]
+        if not found:
+            raise NgspiceError("ngspice printed no version: " + self._tail())
+        return found[0]
+
+    def _check(self, what):
+        if self.exited is not None:
+            status = self.exited
+            self.exited = None
+            raise NgspiceError(f"{what}: ngspice exited (status {status[0]}): {self._tail()}")
+        errors = [line.strip() for line in self.lines if ERROR_LINE.search(line) and not FAILED_MEAS.match(line)]
+        if errors:
+            raise NgspiceError(f"{what}: " + " | ".join(errors[:4]))
+
+    def _tail(self):
+        return " | ".join(line.strip() for line in self.lines[-4:] if line.strip())
+
+    def command(self, text):
+        """Run one ngspice command; its output lines are returned; an error line raises."""
+        self.lines = []
+        status = self.lib.ngSpice_Command(text.encode())
+        self._check(text)
+        if status != 0:
+            raise NgspiceError(f"{text}: ngspice returned {status}: {self._tail()}")
+        return list(self.lines)
+
+    def load(self, deck_text, name="deck"):
+        """Parse a whole deck (title line first, .end last)."""
+        lines = [line for line in deck_text.split("\n")]
+        if not any(line.strip().lower() == ".end" for line in lines):
+            lines.append(".end")
+        array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
+        self.lines = []
+        self.lib.ngSpice_Circ(array)
+        self._check(f"loading {name}")
+        return list(self.lines)
+
+    def run(self, analysis):
+        """Run an analysis (tran, op, dc) and return the measured values printed by the deck's .meas."""
+        out = self.command(analysis)
+        failed = [m.group(1) or m.group(2) for m in map(FAILED_MEAS.match, out) if m]
+        if failed:
+            raise NgspiceError(f"{analysis}: measurement failed: {', '.join(failed)}")
+        return {m.group(1).lower(): float(m.group(2)) for m in map(MEAS_VALUE.match, out) if m}
+
+    def vector(self, name):
+        """A real vector of the current plot, as a numpy array; a missing one raises."""
+        self.lines = []
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.vrealdata or info.contents.vlength <= 0:
+            raise NgspiceError(f"vector {name} is missing from plot {self.plot()}")
+        length = info.contents.vlength
+        return np.ctypeslib.as_array(info.contents.vrealdata, shape=(length,)).copy()
+
+    def plot(self):
+        name = self.lib.ngSpice_CurPlot()
+        return name.decode() if name else ""
+
+    def measure(self, line):
+        """An interactive `meas` on the current plot; a failed one raises."""
+        out = self.command(line)
+        name = line.split()[2].lower()
+        for m in map(MEAS_VALUE.match, out):
+            if m and m.group(1).lower() == name:
+                return float(m.group(2))
+        raise NgspiceError(f"{line}: measurement failed: {self._tail() or 'no value printed'}")
+
+    def alter(self, text):
+        self.command(f"alter {text}")
+
+    def destroy(self):
+        """Free every plot: a kept transient costs up to 300 kB."""
+        self.command("destroy all")
+
+    def remove_circuit(self):
+        self.command("remcirc")

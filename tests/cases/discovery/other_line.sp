@@ -1,0 +1,7 @@
+* Kerrow discovery case: a plain resistor card inside a cell; no line kind but X is read (must fail at line 6).
+
+.subckt case_other_line A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+R1 Y VGND 1e6
+.ends

@@ -1,0 +1,7 @@
+* Kerrow discovery case: a poly resistor inside a cell; only sky130_fd_pr FETs are read (must fail at line 6).
+
+.subckt case_unknown_model A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+XR2 Y VGND sky130_fd_pr__res_generic_po w=480000u l=45000u
+.ends

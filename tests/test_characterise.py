@@ -1,0 +1,199 @@
+"""characterise/: thresholds, edges, the max_capacitance search, the default group, one arc point
+against a second simulation, window widening, and a corner build that leaves a failing cell out."""
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from kerrow import corners, kit
+from kerrow.characterise import cell as cellchar
+from kerrow.characterise import delay, grid, library
+from kerrow.discovery import discover
+from kerrow.discovery.netlist import read_subckt
+
+TT = corners.corner("tt_025C_1v80")
+HEADER = {"input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50, "output_threshold_pct_rise": 50,
+          "output_threshold_pct_fall": 50, "slew_lower_threshold_pct_rise": 20,
+          "slew_upper_threshold_pct_rise": 80, "slew_lower_threshold_pct_fall": 20,
+          "slew_upper_threshold_pct_fall": 80, "slew_derate_from_library": 1.0}
+
+
+@pytest.fixture(scope="module")
+def inv_view(tmp_path_factory):
+    return discover("inv_1", out_dir=tmp_path_factory.mktemp("discovery"))
+
+
+def inv_deck(view, **header):
+    th = delay.Thresholds.from_header({**HEADER, **header})
+    text = read_subckt(view["file"], view["cell"]).text
+    arc = view["arcs"][0]
+    return delay.ArcDeck(delay.arc_deck_text(view, text, TT, arc, arc["states"][0], th), TT, arc, th), th
+
+
+# ---- thresholds and edges ---------------------------------------------------------------------
+
+def test_ramp_is_slew_over_the_threshold_span_times_derate():
+    th = delay.Thresholds.from_header({**HEADER, "slew_derate_from_library": 0.5})
+    # 20-80% of a straight ramp is 0.6 of it; a derate of 0.5 halves the measured span.
+    assert th.ramp_ns(0.12) == pytest.approx(0.12 * 0.5 / 0.6)
+    th = delay.Thresholds.from_header({**HEADER, "slew_lower_threshold_pct_rise": 10,
+                                       "slew_upper_threshold_pct_rise": 90, "slew_lower_threshold_pct_fall": 10,
+                                       "slew_upper_threshold_pct_fall": 90})
+    assert th.ramp_ns(0.12) == pytest.approx(0.15)
+
+
+def test_missing_or_unequal_thresholds_fail():
+    with pytest.raises(delay.MeasureError, match="slew_derate_from_library"):
+        delay.Thresholds.from_header({k: v for k, v in HEADER.items() if k != "slew_derate_from_library"})
+    with pytest.raises(delay.MeasureError, match="input_threshold_pct_fall"):
+        delay.Thresholds.from_header({k: v for k, v in HEADER.items() if k != "input_threshold_pct_fall"})
+    th = delay.Thresholds.from_header({**HEADER, "slew_upper_threshold_pct_fall": 70})
+    with pytest.raises(delay.MeasureError, match="differ"):
+        th.ramp_ns(0.1)
+
+
+def test_output_edges_follow_the_sense():
+    assert delay.output_edges("positive_unate") == ("rise", "fall")
+    assert delay.output_edges("negative_unate") == ("fall", "rise")
+    with pytest.raises(delay.MeasureError):
+        delay.output_edges("non_unate")
+
+
+# ---- max_capacitance search ------------------------------------------------------------------
+
+def slew_point(rise_ns, fall_ns):
+    return {"rise_transition": rise_ns, "fall_transition": fall_ns}
+
+
+@pytest.mark.parametrize("rise_slower", [True, False])
+def test_search_meets_the_slower_edge_in_both_orders(rise_slower):
+    # Slower edge 0.04 + 20 ns/pF, the other 0.03 + 12 ns/pF: the limit 1.5 ns falls at 0.073 pF.
+    def measure(load_pf):
+        slow, fast = 0.04 + 20 * load_pf, 0.03 + 12 * load_pf
+        return slew_point(slow, fast) if rise_slower else slew_point(fast, slow)
+    assert grid.load_at_slew_pf(measure, 1.5) == pytest.approx(0.073, rel=1e-6)
+
+
+def test_search_converges_on_a_curved_slew():
+    load = grid.load_at_slew_pf(lambda c: slew_point(0.02 + 8 * c + 30 * c * c, 0.0), 1.5)
+    assert 0.02 + 8 * load + 30 * load * load == pytest.approx(1.5, rel=grid.SLEW_MATCH_SHARE)
+
+
+def test_search_just_past_its_step_count_fails():
+    curved = lambda c: slew_point(0.02 + 8 * c + 300 * c * c, 0.0)  # noqa: E731
+    with pytest.raises(grid.GridError, match="in 1 steps"):
+        grid.load_at_slew_pf(curved, 1.5, steps=1)
+    with pytest.raises(grid.GridError, match="does not change"):
+        grid.load_at_slew_pf(lambda c: slew_point(0.3, 0.2), 1.5)
+
+
+# ---- the group without when ------------------------------------------------------------------
+
+def state_table(rise_delay, fall_delay, rise_slew, fall_slew):
+    return {"cell_rise": [[rise_delay]], "cell_fall": [[fall_delay]],
+            "rise_transition": [[rise_slew]], "fall_transition": [[fall_slew]]}
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_default_group_takes_each_edge_from_its_slowest_state(order):
+    # State a is slower rising, state b slower falling; each edge keeps its own state's slew.
+    tables = {"a": state_table(0.30, 0.10, 0.51, 0.52), "b": state_table(0.20, 0.15, 0.61, 0.62)}
+    merged = cellchar.slowest_state_tables({k: tables[k] for k in order})
+    assert merged["cell_rise"] == [[0.30]] and merged["rise_transition"] == [[0.51]]
+    assert merged["cell_fall"] == [[0.15]] and merged["fall_transition"] == [[0.62]]
+
+
+# ---- one arc point in ngspice ----------------------------------------------------------------
+
+def test_arc_point_equals_a_second_simulation(inv_view, tmp_path):
+    """The session's point at 0.1225 ns and 5 fF against the same circuit in batch ngspice, written
+    here by hand; a swapped edge or a factor in the thresholds would miss by far more than 1%."""
+    deck, th = inv_deck(inv_view)
+    ours = deck.point(0.1224745, 0.005)
+    deck.close()
+    ramp = th.ramp_ns(0.1224745)
+    subckt = read_subckt(inv_view["file"], inv_view["cell"]).text
+    lines = ["* inv_1 by hand", *kit.model_cards("tt"), ".temp 25", subckt,
+             "VVPWR VPWR 0 1.8", "VVPB VPB 0 1.8", "VVGND VGND 0 0", "VVNB VNB 0 0",
+             f"VA A 0 PWL(0 0 0.1n 0 {0.1 + ramp}n 1.8 3n 1.8 {3 + ramp}n 0)",
+             "CL Y 0 5f", f"X1 {' '.join(inv_view['ports'])} {inv_view['cell']}",
+             ".tran 0.5p 6n",
+             ".meas tran tphl trig v(A) val=0.9 rise=1 targ v(Y) val=0.9 fall=1",
+             ".meas tran tplh trig v(A) val=0.9 fall=1 targ v(Y) val=0.9 rise=1",
+             ".meas tran tf trig v(Y) val=1.44 fall=1 targ v(Y) val=0.36 fall=1",
+             ".meas tran tr trig v(Y) val=0.36 rise=1 targ v(Y) val=1.44 rise=1", ".end"]
+    (tmp_path / "hand.sp").write_text("\n".join(lines) + "\n")
+    out = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         env={"HOME": str(tmp_path), "PATH": "/usr/local/bin:/usr/bin:/bin"})
+    got = {m[0]: float(m[1]) * 1e9 for m in re.findall(r"^(tphl|tplh|tf|tr)\s*=\s*([-+\d.eE]+)", out.stdout, re.M)}
+    assert set(got) == {"tphl", "tplh", "tf", "tr"}, out.stdout[-2000:]
+    assert ours["cell_fall"] == pytest.approx(got["tphl"], rel=0.01)
+    assert ours["cell_rise"] == pytest.approx(got["tplh"], rel=0.01)
+    assert ours["fall_transition"] == pytest.approx(got["tf"], rel=0.01)
+    assert ours["rise_transition"] == pytest.approx(got["tr"], rel=0.01)
+    assert ours["cell_rise"] > 1.3 * ours["cell_fall"]   # the hvt pull-up is the slower edge
+
+
+def test_short_window_is_widened_and_a_capped_one_fails(inv_view, monkeypatch):
+    deck, _ = inv_deck(inv_view)
+    generous = deck.point(0.0531329, 0.03)
+    tiny = {"cell_rise": 0.001, "cell_fall": 0.001, "rise_transition": 0.001, "fall_transition": 0.001}
+    widened = deck.point(0.0531329, 0.03, tiny)
+    for name, value in generous.items():
+        assert widened[name] == pytest.approx(value, rel=0.005)
+    monkeypatch.setattr(delay, "MAX_RERUNS", 0)
+    with pytest.raises(delay.MeasureError, match="1 tries"):
+        deck.point(0.0531329, 0.03, tiny)
+    deck.close()
+
+
+def test_max_capacitance_is_where_a_direct_run_reaches_the_limit(inv_view):
+    """The load found by the search, run once more directly: its slower slew is the limit."""
+    deck, _ = inv_deck(inv_view)
+    found = {}
+
+    def measure(load_pf):
+        found["point"] = deck.point(0.1224745, load_pf, found.get("point"))
+        return found["point"]
+    load = grid.load_at_slew_pf(measure, 1.5)
+    direct = deck.point(0.1224745, load)
+    deck.close()
+    assert grid.slowest_slew_ns(direct) == pytest.approx(1.5, rel=0.01)
+
+
+# ---- a corner build ----------------------------------------------------------------------------
+
+def test_build_leaves_out_a_failing_cell_and_writes_the_rest(inv_view, tmp_path):
+    """A view whose arc claims the wrong sense can never be measured: that cell is reported and left
+    out, and no value stands in for it; the good cell is written and OpenSTA reads the file."""
+    views = tmp_path / "views"
+    views.mkdir()
+    (views / "inv_1.json").write_text(json.dumps(inv_view))
+    broken = json.loads(json.dumps(inv_view))
+    broken["cell"] = kit.full_name("nand2_1")
+    nand = discover("nand2_1", out_dir=tmp_path / "nand")
+    broken.update({k: nand[k] for k in ("file", "ports", "inputs", "outputs", "functions", "arcs")})
+    broken["arcs"][0]["timing_sense"] = "positive_unate"
+    (views / "nand2_1.json").write_text(json.dumps(broken))
+    out = tmp_path / "lib" / "kerrow__tt_025C_1v80.lib"
+    written, failed = library.build_corner([kit.full_name("inv_1"), kit.full_name("nand2_1")], TT.name, out,
+                                           discovery_dir=views, workers=2, run_root=tmp_path / "run",
+                                           command="test_characterise", log=lambda *_: None)
+    assert written == [kit.full_name("inv_1")]
+    assert set(failed) == {"nand2_1"} and "max_capacitance" in failed["nand2_1"]
+    text = out.read_text()
+    assert "nand2_1" not in text and 'cell ("sky130_fd_sc_hd__inv_1")' in text
+    assert text.startswith("/* Generated by Kerrow") and "test_characterise" in text.split("\n")[0]
+    assert shutil.which("sta"), "OpenSTA (sta) is not installed"
+    done = subprocess.run(["sta", "-no_init", "-exit", str(Path(__file__).parent / "cases/liberty/read_liberty.tcl")],
+                          capture_output=True, text=True, env={"KERROW_LIB": str(out), "PATH": "/usr/local/bin:/usr/bin:/bin"})
+    assert done.returncode == 0 and "Warning" not in done.stdout + done.stderr, done.stdout + done.stderr
+    assert "kerrow_cell_count 1" in done.stdout
+
+
+def test_missing_view_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="kerrow discover inv_1"):
+        library.load_view("inv_1", tmp_path)

@@ -1,0 +1,106 @@
+"""signoff/pending is the one list of unmet items: every unbuilt item, cell and corner stands in it with
+its reason, nothing built does, and no accuracy gate ever does."""
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PENDING = ROOT / "signoff" / "pending"
+ITEMS = ["D1", "D2", "D3", "D4", "D5", "D6", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8",
+         "Y1", "Y2", "Y3", "Y4", "F1", "F2", "F3", "C1", "C2", "C3", "C4", "C5", "C6", "C7", "C8", "N1"]
+# Built items, each with what shows it.
+BUILT = {
+    "D1": "tests/test_discovery.py (CCCs of the eight cells)",
+    "D2": "tests/test_discovery.py (DR-2 renamed and swapped netlists)",
+    "D3": "tests/test_discovery.py, kerrow prove discovery",
+    "D4": "tests/test_discovery.py, kerrow prove discovery",
+    "D5": "the eight cells discovered and proved; those not yet written stand here by name",
+    "D6": "tests/test_proof.py and `kerrow prove discovery` in make lib",
+    "M4": "signoff's reference check on every written corner (CI)",
+    "M5": "signoff's arcs check on every written corner (CI)",
+    "C1": "make test writes the Liberty afresh with ngspice on every landing",
+    "C2": "signoff's liberty check and tests/test_writer.py",
+    "C6": "signoff run, whole, in make test",
+    "C7": ".ci/run wall time on 2 cores, in the closing note of each landing",
+}
+# Accuracy gates never stand in pending; an unbuilt one is named in the row of the part it gates.
+GATES = {"M4", "M5", "M6", "C5", "Y3"}
+GATED_WITH = {"M6": "spec:M2", "C5": "spec:stage", "Y3": "spec:stage"}
+
+
+def rows(text):
+    found = {}
+    for number, line in enumerate(text.split("\n"), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2 or len(parts[1].split()) < 3:
+            raise ValueError(f"signoff/pending:{number}: {parts[0]} has no reason of three words or more")
+        if parts[0] in found:
+            raise ValueError(f"signoff/pending:{number}: {parts[0]} is listed twice")
+        found[parts[0]] = parts[1]
+    return found
+
+
+@pytest.fixture(scope="module")
+def pending():
+    return rows(PENDING.read_text())
+
+
+@pytest.fixture(scope="module")
+def config():
+    with open(ROOT / "signoff" / "kerrow.toml", "rb") as f:
+        own = tomllib.load(f)
+    with open(ROOT / "signoff" / "kerrow.limits.toml", "rb") as f:
+        locked = tomllib.load(f)
+    return own, locked
+
+
+def written_cells():
+    text = (ROOT / "Makefile").read_text()
+    return re.search(r"^LIB_CELLS\s*:=\s*(.*)$", text, re.M).group(1).split()
+
+
+def test_a_row_without_reason_or_twice_fails():
+    with pytest.raises(ValueError, match="three words"):
+        rows("spec:M2   not built\n")
+    with pytest.raises(ValueError, match="twice"):
+        rows("spec:M2   is not built yet\nspec:M2   is not built yet\n")
+
+
+def test_no_accuracy_gate_stands_in_pending(pending):
+    for key in pending:
+        item = key.split(":", 1)[1] if ":" in key else key
+        assert item.split("-")[0] not in GATES, f"{key}: an accuracy gate may not stand in pending"
+
+
+def test_every_unbuilt_item_stands_in_pending(pending):
+    keys = set(pending)
+    for item in ITEMS:
+        if item in BUILT:
+            assert not any(k in (f"spec:{item}", f"fault:{item}") for k in keys), f"{item} is built but listed"
+            continue
+        if item in GATED_WITH:
+            assert GATED_WITH[item] in keys and item in pending[GATED_WITH[item]], \
+                f"unbuilt gate {item} must be named in the row {GATED_WITH[item]}"
+            continue
+        assert any(k.split(":")[1].split("-")[0] == item for k in keys if k.startswith(("spec:", "fault:"))), \
+            f"{item} is neither built nor listed"
+
+
+def test_cells_stand_in_pending_exactly_when_not_written(pending, config):
+    own, _ = config
+    written = {f"sky130_fd_sc_hd__{c}" for c in written_cells()}
+    for cell in own["library"]["cells"]:
+        key = f"kerrow:liberty:{cell}/tt_025C_1v80/present"
+        assert (key in pending) == (cell not in written), f"{cell}: written {cell in written}, listed {key in pending}"
+
+
+def test_corners_without_lib_stand_in_pending(pending, config):
+    own, locked = config
+    with_lib = {c["name"] for c in own.get("corner", []) if c.get("lib")}
+    for corner in locked["corner"]:
+        key = f"kerrow:liberty:{corner['name']}/present"
+        assert (key in pending) == (corner["name"] not in with_lib), corner["name"]

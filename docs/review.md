@@ -1,0 +1,32 @@
+# Design review: findings and what covers each
+
+The design review of the architecture (one round, before any code) found DR-1 to DR-12. Each row
+names the test or run that covers the finding, or, where its part is not built yet, the part of the
+plan that will build it and its row in `signoff/pending`.
+
+| # | finding, in short | covered by | state |
+|---|---|---|---|
+| DR-1 | ABC maps nothing onto the six cells alone | inv_1 and nand2_1 are discovered and proved with the six (`tests/test_discovery.py`, `kerrow prove discovery`); the C3 mapping test on every written library will show the fix | discovery built; mapping pending (`spec:C3`), inv_1 and nand2_1 not yet written (`kerrow:liberty:...inv_1...`, `...nand2_1...`) |
+| DR-2 | pins bound by drain/source slot misread outputs as rails | `tests/test_discovery.py`: every port renamed and every drain swapped with its source, on all eight cells, gives the same binding | built |
+| DR-3 | the stage margin mean needs 1-2% path accuracy | the stage study (4.7) with its error-budget table before the Monte Carlo, and the Y3 gate | pending (`spec:stage`); see also the second review's case 1 below |
+| DR-4 | the sigma check fails from sampling alone | the control-variate estimator fixed in advance, M6 in CI, the delvto-spread check | pending (`spec:M2`, `spec:M3`) |
+| DR-5 | Eq. 2's absolute value drops the sign the chain needs | the Eq. 2 hand test with unequal tpLH and tpHL in both orders; the Y2 chain run | pending (`spec:Y2`, `fault:F2`) |
+| DR-6 | CI time was priced from one small cell | `make bench` (deck load time and cost per arc point for each of the eight cells) and the 2-core timing of `.ci/run` in each closing note | bench built; per-point cost cut is issue 3's |
+| DR-7 | memory grows without limit: `remcirc` frees the circuit, not the plots | `tests/test_ngspice.py`: 1,000 points in one worker hold its resident size flat; `destroy all` after each point in `characterise/delay.py` | built |
+| DR-8 | the margin sigma misses from correlated table error and from RSS alone | the path walk with slew variation, OpenSTA's POCV sum beside it, the Y3 sigma gate | pending (`spec:stage`) |
+| DR-9 | CI built only tt, so signoff could never pass | `make test` is to build every locked corner | pending (`kerrow:liberty:ss_100C_1v60/present`, `kerrow:liberty:ff_n40C_1v95/present`) |
+| DR-10 | one worker's exit breaks the whole process pool | `tests/test_jobs.py`: a worker killed mid-run at -j 1 and -j 4, every other deck completes | built |
+| DR-11 | the sigma-as-variance fault could not make its check fail | the deck-hash cache of raw samples, `make sigma`, signoff's faults check with F1 | pending (`spec:M3`, `fault:F1`) |
+| DR-12 | Liberty at the lowest study supply would hold no usable load | the supply study at reference points, not as Liberty | pending (`spec:Y1`) |
+
+## Second review (issue 5): cases found by reading the plan
+
+Each case below held for the plan as it stood. The figures come from the short simulations in
+`reports/review-cases.md`, which names its run.
+
+| case | what held | rule now in the plan of the part | state |
+|---|---|---|---|
+| 2-1 | Stage margins too small for the error budget, and hold errors do not cancel: with the chain sized for a setup margin of 25% of D_long, (D_chain + D_long) / MS is large, so the 5% budget leaves well under 1% for table error; MH = D_short + T_c - D_chain moves by several times any error of D_chain, which D_short (an xnor2_1) does not share | budget setup and hold separately with signed errors (a common error on D_chain - D_long for setup; the errors of D_chain and D_short for hold); raise N and T_c until each budget is at most 5%; Y3 is always gated | not built yet: `review:2-1` |
+| 2-2 | Setup yield judged for one data edge: maj3_4's falling carry is slower than its rising one, so a chain sized on the rising edge leaves a smaller, possibly negative, margin for the falling data | fix the request edge; run both data edges in STA and in each transistor-level sample; size N and gate setup on the slower long-path edge, hold on the faster short-path edge | not built yet: `review:2-2` |
+| 2-3 | Input toggles that switch no output draw supply energy that no timing arc's internal_power holds | for each input and each side state in which no output switches, measure rise and fall supply energy against input slew and write it as the input pin's internal_power with `when` | not built yet: `review:2-3` (with `spec:M8-power`) |
+| 2-4 | One deck that always crashes ngspice also failed the innocent decks beside it: the pool's break ended every worker and charged each deck that was running | after a pool breaks, each deck that was marked running is rerun alone in a one-worker pool and only a death there is charged; a deck fails on its second charged death | fixed in `kerrow/jobs.py`; `tests/test_jobs.py` runs a deck that exits every time beside long decks at -j 4, and only that deck fails |
