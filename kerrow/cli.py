@@ -3,7 +3,7 @@ import argparse
 import json
 import sys
 
-CELLS = ("a21oi_1", "o2bb2a_2", "mux2i_1", "xnor2_1", "maj3_4", "buf_8", "inv_1", "nand2_1")
+from kerrow.discovery.proof import CELLS   # the eight cells of D5
 
 
 def cmd_discover(args):

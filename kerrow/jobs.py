@@ -130,7 +130,7 @@ _WORKER = {"folder": None, "ngspice_dead": False}
 def _start_worker(run_root, indices):
     """Pool initializer: take an index, move into that worker's run folder."""
     k = indices.get()
-    folder = Path(run_root) / f"w{k}"
+    folder = Path(run_root).resolve() / f"w{k}"
     folder.mkdir(parents=True, exist_ok=True)
     os.chdir(folder)
     (folder / "pid").write_text(f"{os.getpid()}\n")
@@ -149,8 +149,8 @@ def _work(job):
             return "failed", f"runner {job.runner} returned {type(data).__name__}, not a dict"
         return "done", data
     except ngspice.NgspiceError as e:
-        # ngspice.py words a controlled-exit callback so; the library is then dead in this process.
-        if "ngspice exited" in str(e):
+        # After a controlled exit the library is dead in this process: the worker retires.
+        if isinstance(e, ngspice.NgspiceExit):
             _WORKER["ngspice_dead"] = True
         return "failed", f"ngspice: {e}"
     except (Exception, SystemExit) as e:

@@ -20,9 +20,9 @@ DEFAULT_LIBRARIES = ("/usr/local/lib/libngspice.so", "/usr/lib/x86_64-linux-gnu/
 ERROR_LINE = re.compile(
     r"^\s*(error\b|fatal\b|error:)|simulation\(s\) aborted|timestep too small|no such command|"
     r"^\s*undefined parameter|unable to open|could not find|cannot open|too (few|many) parameters|"
-    r"unknown (subckt|model|device|parameter)|is not a valid|could not be found|no circuit loaded|"
+    r"unknown (subckt|model|device|parameter)|is not a valid|could not be found|"
     r"singular matrix|gmin stepping failed|source stepping failed|interrupted due to error|"
-    r"mismatched|unrecognized|there is no (plot|circuit)",
+    r"mismatched|unrecognized",
     re.I,
 )
 FAILED_MEAS = re.compile(r"^\s*(?:\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!|error: measure\s+(\S+))", re.I)
@@ -31,6 +31,11 @@ MEAS_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 class NgspiceError(RuntimeError):
     """An ngspice run that failed; the message is ngspice's own."""
+
+
+class NgspiceExit(NgspiceError):
+    """ngspice made a controlled exit: the library cannot run again in this process (ngspice 45
+    recovers neither on its own nor through a second ngSpice_Init, and a later load can crash)."""
 
 
 class _VectorInfo(ctypes.Structure):
@@ -83,6 +88,8 @@ def session(init_dir=None):
         if _SESSION is None or _SESSION_PID != os.getpid():
             _SESSION = Session(init_dir=init_dir)
             _SESSION_PID = os.getpid()
+        if _SESSION.dead:
+            raise NgspiceExit("ngspice exited earlier in this process and cannot run again here")
         return _SESSION
 
 
@@ -101,6 +108,7 @@ class Session:
         self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
         self.lines = []
         self.exited = None
+        self.dead = False
         # The callbacks must outlive the library's use of them.
         self._callbacks = (
             _SEND_CHAR(self._on_char), _SEND_STAT(lambda *_: 0), _CONTROLLED_EXIT(self._on_exit),
@@ -141,7 +149,8 @@ class Session:
         if self.exited is not None:
             status = self.exited
             self.exited = None
-            raise NgspiceError(f"{what}: ngspice exited (status {status[0]}): {self._tail()}")
+            self.dead = True
+            raise NgspiceExit(f"{what}: ngspice exited (status {status[0]}): {self._tail()}")
         errors = [line.strip() for line in self.lines if ERROR_LINE.search(line) and not FAILED_MEAS.match(line)]
         if errors:
             raise NgspiceError(f"{what}: " + " | ".join(errors[:4]))
@@ -149,8 +158,13 @@ class Session:
     def _tail(self):
         return " | ".join(line.strip() for line in self.lines[-4:] if line.strip())
 
+    def _alive(self, what):
+        if self.dead:
+            raise NgspiceExit(f"{what}: ngspice exited earlier in this process and cannot run again here")
+
     def command(self, text):
         """Run one ngspice command; its output lines are returned; an error line raises."""
+        self._alive(text)
         self.lines = []
         status = self.lib.ngSpice_Command(text.encode())
         self._check(text)
@@ -164,6 +178,7 @@ class Session:
         if not any(line.strip().lower() == ".end" for line in lines):
             lines.append(".end")
         array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
+        self._alive(f"loading {name}")
         self.lines = []
         self.lib.ngSpice_Circ(array)
         self._check(f"loading {name}")
@@ -179,6 +194,7 @@ class Session:
 
     def vector(self, name):
         """A real vector of the current plot, as a numpy array; a missing one raises."""
+        self._alive(f"vector {name}")
         self.lines = []
         info = self.lib.ngGet_Vec_Info(name.encode())
         if not info or not info.contents.vrealdata or info.contents.vlength <= 0:

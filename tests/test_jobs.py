@@ -234,3 +234,12 @@ def test_meas_that_prints_nothing_fails_the_job(tmp_path):
     job = jobs.Job("op_only", rc_job("x", 1000).deck, params={"analyses": ["op"]})
     results, failures = jobs.run([job], workers=1, run_root=tmp_path, stream=io.StringIO())
     assert "no value printed for t_half" in failures["op_only"]
+
+
+def test_generic_runner_vectors_and_repeated_measures(tmp_path):
+    decks = [rc_job("with_vector", 1000, vectors=["v(b)"]), rc_job("missing_vector", 1000, vectors=["v(nosuch)"]),
+             jobs.Job("twice", rc_job("x", 1000).deck, params={"analyses": ["tran 10p 5n", "tran 10p 5n"]})]
+    results, failures = jobs.run(decks, workers=2, run_root=tmp_path, stream=io.StringIO())
+    assert len(results["with_vector"]["v(b)"]) > 10
+    assert "v(nosuch)" in failures["missing_vector"]
+    assert "t_half was measured by an earlier analysis too" in failures["twice"]

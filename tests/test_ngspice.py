@@ -62,14 +62,27 @@ def test_undefined_parameter_is_a_controlled_exit():
         "import sys; from pathlib import Path; from kerrow import ngspice\n"
         "try:\n"
         f"    ngspice.session().load(Path({str(CASES / 'undefined_param.sp')!r}).read_text())\n"
-        "except ngspice.NgspiceError as e:\n"
+        "except ngspice.NgspiceExit as e:\n"
         "    print(e)\n"
         "else:\n"
         "    print('loaded')\n"
+        "try:\n"
+        "    ngspice.session()\n"
+        "except ngspice.NgspiceExit as e:\n"
+        "    print('after:', e)\n"
         "sys.stdout.flush(); import os; os._exit(0)\n")
     out = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, check=True)
     assert "ngspice exited (status 1)" in out.stdout
     assert "Cannot compute substitute" in out.stdout
+    # The dead library is refused from then on, never loaded into (that can crash the process).
+    assert "after: ngspice exited earlier in this process" in out.stdout
+
+
+def test_remcirc_with_no_circuit_is_no_error(session):
+    """ngspice warns 'there is no circuit loaded'; a warning is not an error."""
+    session.load("* rc\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1p\n.end\n")
+    session.remove_circuit()
+    session.remove_circuit()
 
 
 def test_failed_deck_meas_raises(session):

@@ -12,6 +12,7 @@ from liberty.parser import parse_liberty
 from kerrow import kit
 from kerrow.discovery import discover
 from kerrow.discovery.boolean import BooleanError, levels, truth_table, evaluate
+from kerrow.liberty.reader import group_end
 
 CELLS = ("a21oi_1", "o2bb2a_2", "mux2i_1", "xnor2_1", "maj3_4", "buf_8", "inv_1", "nand2_1")   # D5
 LIBERTY_CORNER = "tt_025C_1v80"
@@ -33,27 +34,10 @@ def cut_cells(text, full_names):
 
 
 def _group_end(text, brace, name):
-    depth, i = 0, brace
-    while i < len(text):
-        if text.startswith("/*", i):
-            i = text.find("*/", i + 2)
-            if i < 0:
-                break
-            i += 2
-            continue
-        char = text[i]
-        if char == '"':
-            i = text.find('"', i + 1)
-            if i < 0:
-                break
-        elif char == "{":
-            depth += 1
-        elif char == "}":
-            depth -= 1
-            if depth == 0:
-                return i + 1
-        i += 1
-    raise ProofError(f"cell {name}: its group never closes in the kit's Liberty")
+    end = group_end(text, brace)
+    if end is None:
+        raise ProofError(f"cell {name}: its group never closes in the kit's Liberty")
+    return end
 
 
 def kit_cells(full_names, kit_name="sky130A"):

@@ -55,13 +55,13 @@ def cell_text(path, cell):
     if len(heads) != 1:
         raise LibertyReadError(f"{path}: {len(heads)} cell groups named {cell}, expected one")
     start = heads[0].start()
-    end = _group_end(text, heads[0].end() - 1)
+    end = group_end(text, heads[0].end() - 1)
     if end is None:
         raise LibertyReadError(f"{path}: cell {cell} is not closed before the end of the file")
     return text[start:end]
 
 
-def _group_end(text, open_brace):
+def group_end(text, open_brace):
     """Index just past the brace closing the one at open_brace; quotes and comments skipped."""
     depth, k = 0, open_brace
     while k < len(text):

@@ -1,11 +1,11 @@
 * carry_chain.sp: review issue 5, cases 1 and 2, tt_025C_1v80 (tt models, 1.80 V, 25 C).
 * The stage's long path, the carry chain of a 4-bit ripple-carry adder (four maj3_4, carry on C,
 * A = a_i = 0, B = b_i = 1: the carry-propagate state, X = C), beside its matched chain of
-* 8 maj3_4 in the same state. Every carry node is loaded by the next maj3_4's C and by
+* 10 maj3_4 in the same state. Every carry node is loaded by the next maj3_4's C and by
 * an xnor2_1 sum input (B; A = xnor(a_i, b_i) = 0), the last node by one of each as well.
 * One launch ramp drives a maj3_4 in each (the SRC register's output: c0 and r0, real edges);
 * the launch edge rises, then falls. Delays 50%/50%, transitions 20-80%.
-* Run: ngspice -b carry_chain.sp  (with a .spiceinit holding set ngbehavior=hsa, set ng_nomodcheck)
+* Run: ngspice -b carry_chain.sp  (beside a .spiceinit: set ngbehavior=hsa, set ng_nomodcheck, set num_threads=1)
 .param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
 .param corner_factor=1
@@ -59,7 +59,7 @@ Vgnd vgnd 0 0
 Va a0 0 0
 Vb b1 0 1.8
 Vp p0 0 0
-Vlaunch launch 0 PWL(0 0 0.1n 0 0.2667n 1.8 3.1n 1.8 3.2667n 0)
+Vlaunch launch 0 PWL(0 0 0.1n 0 0.2667n 1.8 1.9n 1.8 2.0667n 0)
 * launch stages: the SRC register's edge into the adder (c0) and into the matched chain (r0)
 XLc a0 b1 launch vgnd vgnd vpwr vpwr c0 sky130_fd_sc_hd__maj3_4
 XLr a0 b1 launch vgnd vgnd vpwr vpwr r0 sky130_fd_sc_hd__maj3_4
@@ -74,7 +74,7 @@ XS2 p0 c2 vgnd vgnd vpwr vpwr s2 sky130_fd_sc_hd__xnor2_1
 XS3 p0 c3 vgnd vgnd vpwr vpwr s3 sky130_fd_sc_hd__xnor2_1
 XS4 p0 c4 vgnd vgnd vpwr vpwr s4 sky130_fd_sc_hd__xnor2_1
 XC5 a0 b1 c4 vgnd vgnd vpwr vpwr c5 sky130_fd_sc_hd__maj3_4
-* matched chain: r1..r8, each node loaded as a carry node
+* matched chain: r1..r10, each node loaded as a carry node
 XR1 a0 b1 r0 vgnd vgnd vpwr vpwr r1 sky130_fd_sc_hd__maj3_4
 XR2 a0 b1 r1 vgnd vgnd vpwr vpwr r2 sky130_fd_sc_hd__maj3_4
 XR3 a0 b1 r2 vgnd vgnd vpwr vpwr r3 sky130_fd_sc_hd__maj3_4
@@ -83,6 +83,8 @@ XR5 a0 b1 r4 vgnd vgnd vpwr vpwr r5 sky130_fd_sc_hd__maj3_4
 XR6 a0 b1 r5 vgnd vgnd vpwr vpwr r6 sky130_fd_sc_hd__maj3_4
 XR7 a0 b1 r6 vgnd vgnd vpwr vpwr r7 sky130_fd_sc_hd__maj3_4
 XR8 a0 b1 r7 vgnd vgnd vpwr vpwr r8 sky130_fd_sc_hd__maj3_4
+XR9 a0 b1 r8 vgnd vgnd vpwr vpwr r9 sky130_fd_sc_hd__maj3_4
+XR10 a0 b1 r9 vgnd vgnd vpwr vpwr r10 sky130_fd_sc_hd__maj3_4
 XT0 p0 r0 vgnd vgnd vpwr vpwr t0 sky130_fd_sc_hd__xnor2_1
 XT1 p0 r1 vgnd vgnd vpwr vpwr t1 sky130_fd_sc_hd__xnor2_1
 XT2 p0 r2 vgnd vgnd vpwr vpwr t2 sky130_fd_sc_hd__xnor2_1
@@ -92,11 +94,13 @@ XT5 p0 r5 vgnd vgnd vpwr vpwr t5 sky130_fd_sc_hd__xnor2_1
 XT6 p0 r6 vgnd vgnd vpwr vpwr t6 sky130_fd_sc_hd__xnor2_1
 XT7 p0 r7 vgnd vgnd vpwr vpwr t7 sky130_fd_sc_hd__xnor2_1
 XT8 p0 r8 vgnd vgnd vpwr vpwr t8 sky130_fd_sc_hd__xnor2_1
-XR9 a0 b1 r8 vgnd vgnd vpwr vpwr r9 sky130_fd_sc_hd__maj3_4
+XT9 p0 r9 vgnd vgnd vpwr vpwr t9 sky130_fd_sc_hd__xnor2_1
+XT10 p0 r10 vgnd vgnd vpwr vpwr t10 sky130_fd_sc_hd__xnor2_1
+XR11 a0 b1 r10 vgnd vgnd vpwr vpwr r11 sky130_fd_sc_hd__maj3_4
 
-.save v(c0) v(c1) v(c2) v(c3) v(c4) v(s0) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8)
-* tmax 2 ps: a 1% error budget on a ~1 ns path needs the crossings to a few ps
-.tran 1p 6.1n 0 2p
+.save v(c0) v(c1) v(c2) v(c3) v(c4) v(s0) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10)
+* tmax 5 ps: against 2 ps it moved no delay by more than 0.7 ps (0.05%) and cut the run from 43 s to 19 s
+.tran 1p 5.0n 0 5p
 * launch edge rise: carries and chain rise, s0 falls
 .meas tran cell_rise_c1 trig v(c0) val=0.9 rise=1 targ v(c1) val=0.9 rise=1
 .meas tran cell_rise_c2 trig v(c1) val=0.9 rise=1 targ v(c2) val=0.9 rise=1
@@ -112,10 +116,12 @@ XR9 a0 b1 r8 vgnd vgnd vpwr vpwr r9 sky130_fd_sc_hd__maj3_4
 .meas tran d_chain_rise_n6 trig v(r0) val=0.9 rise=1 targ v(r6) val=0.9 rise=1
 .meas tran d_chain_rise_n7 trig v(r0) val=0.9 rise=1 targ v(r7) val=0.9 rise=1
 .meas tran d_chain_rise_n8 trig v(r0) val=0.9 rise=1 targ v(r8) val=0.9 rise=1
+.meas tran d_chain_rise_n9 trig v(r0) val=0.9 rise=1 targ v(r9) val=0.9 rise=1
+.meas tran d_chain_rise_n10 trig v(r0) val=0.9 rise=1 targ v(r10) val=0.9 rise=1
 .meas tran rise_transition_c0 trig v(c0) val=0.36 rise=1 targ v(c0) val=1.44 rise=1
 .meas tran rise_transition_c4 trig v(c4) val=0.36 rise=1 targ v(c4) val=1.44 rise=1
 .meas tran rise_transition_r0 trig v(r0) val=0.36 rise=1 targ v(r0) val=1.44 rise=1
-.meas tran rise_transition_r8 trig v(r8) val=0.36 rise=1 targ v(r8) val=1.44 rise=1
+.meas tran rise_transition_r10 trig v(r10) val=0.36 rise=1 targ v(r10) val=1.44 rise=1
 * launch edge fall: carries and chain fall, s0 rises
 .meas tran cell_fall_c1 trig v(c0) val=0.9 fall=1 targ v(c1) val=0.9 fall=1
 .meas tran cell_fall_c2 trig v(c1) val=0.9 fall=1 targ v(c2) val=0.9 fall=1
@@ -131,8 +137,10 @@ XR9 a0 b1 r8 vgnd vgnd vpwr vpwr r9 sky130_fd_sc_hd__maj3_4
 .meas tran d_chain_fall_n6 trig v(r0) val=0.9 fall=1 targ v(r6) val=0.9 fall=1
 .meas tran d_chain_fall_n7 trig v(r0) val=0.9 fall=1 targ v(r7) val=0.9 fall=1
 .meas tran d_chain_fall_n8 trig v(r0) val=0.9 fall=1 targ v(r8) val=0.9 fall=1
+.meas tran d_chain_fall_n9 trig v(r0) val=0.9 fall=1 targ v(r9) val=0.9 fall=1
+.meas tran d_chain_fall_n10 trig v(r0) val=0.9 fall=1 targ v(r10) val=0.9 fall=1
 .meas tran fall_transition_c0 trig v(c0) val=1.44 fall=1 targ v(c0) val=0.36 fall=1
 .meas tran fall_transition_c4 trig v(c4) val=1.44 fall=1 targ v(c4) val=0.36 fall=1
 .meas tran fall_transition_r0 trig v(r0) val=1.44 fall=1 targ v(r0) val=0.36 fall=1
-.meas tran fall_transition_r8 trig v(r8) val=1.44 fall=1 targ v(r8) val=0.36 fall=1
+.meas tran fall_transition_r10 trig v(r10) val=1.44 fall=1 targ v(r10) val=0.36 fall=1
 .end

@@ -1,8 +1,9 @@
 * maj3_4_toggles.sp: review issue 5, case 3, tt_025C_1v80 (tt models, 1.80 V, 25 C).
 * A rises at 0.1 ns and falls at 1.1 ns (slew 0.1 ns: full ramp 0.1667 ns); X unloaded.
 * X1: B = C = 0, so X = maj(A, B, C) stays 0.  X2: B = C = 1, so X stays 1.
-* Each has its own VPWR source; energy from VPWR over each edge's 1 ns window = -1.8 V x integ i.
-* Run: ngspice -b maj3_4_toggles.sp  (with a .spiceinit holding set ngbehavior=hsa, set ng_nomodcheck)
+* Each has its own VPWR source (VPB on it too); energy from VPWR over each edge's 1 ns window
+* = -1.8 V x integ i, and over the fall edge's 10 ns window to show what the settling tail adds.
+* Run: ngspice -b maj3_4_toggles.sp  (beside a .spiceinit: set ngbehavior=hsa, set ng_nomodcheck, set num_threads=1)
 .param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
 .param corner_factor=1
@@ -49,7 +50,9 @@ Va_bc1 a2 0 PWL(0 0 0.1n 0 0.2667n 1.8 1.1n 1.8 1.2667n 0)
 X1 a1 lo lo vgnd vgnd vpwr1 vpwr1 x1 sky130_fd_sc_hd__maj3_4
 X2 a2 hi hi vgnd vgnd vpwr2 vpwr2 x2 sky130_fd_sc_hd__maj3_4
 .save v(x1) v(x2) i(vpwr_bc0) i(vpwr_bc1)
-.tran 1p 2.1n 0 2p
+* gear: trapezoidal ringing leaves +-0.5 uA on the supply current after an edge (energies agree to 0.01 fJ)
+.option method=gear
+.tran 1p 11.1n 0 2p
 .meas tran x_max_bc0 max v(x1)
 .meas tran x_min_bc0 min v(x1)
 .meas tran x_max_bc1 max v(x2)
@@ -60,10 +63,16 @@ X2 a2 hi hi vgnd vgnd vpwr2 vpwr2 x2 sky130_fd_sc_hd__maj3_4
 .meas tran q_bc0_fall integ i(vpwr_bc0) from=1.1n to=2.1n
 .meas tran energy_bc0_fall param='-1.8*q_bc0_fall'
 .meas tran i_end_bc0_fall find i(vpwr_bc0) at=2.098n
+.meas tran i_static_bc0 find i(vpwr_bc0) at=0.05n
+.meas tran q_bc0_fall_10n integ i(vpwr_bc0) from=1.1n to=11.1n
+.meas tran energy_bc0_fall_10n param='-1.8*q_bc0_fall_10n'
 .meas tran q_bc1_rise integ i(vpwr_bc1) from=0.1n to=1.1n
 .meas tran energy_bc1_rise param='-1.8*q_bc1_rise'
 .meas tran i_end_bc1_rise find i(vpwr_bc1) at=1.098n
 .meas tran q_bc1_fall integ i(vpwr_bc1) from=1.1n to=2.1n
 .meas tran energy_bc1_fall param='-1.8*q_bc1_fall'
 .meas tran i_end_bc1_fall find i(vpwr_bc1) at=2.098n
+.meas tran i_static_bc1 find i(vpwr_bc1) at=0.05n
+.meas tran q_bc1_fall_10n integ i(vpwr_bc1) from=1.1n to=11.1n
+.meas tran energy_bc1_fall_10n param='-1.8*q_bc1_fall_10n'
 .end

@@ -2,8 +2,9 @@
 * A1_N rises at 0.1 ns and falls at 1.1 ns (slew 0.1 ns: full ramp 0.1667 ns); X unloaded.
 * X1 (quiet): A2_N = 1, B1 = B2 = 0, so X = (!A1_N | !A2_N) & (B1 | B2) stays 0.
 * X2 (switching, for scale): A2_N = 1, B1 = 1, B2 = 0, so X = !A1_N switches.
-* Each has its own VPWR source; energy from VPWR over each edge's 1 ns window = -1.8 V x integ i.
-* Run: ngspice -b o2bb2a_2_toggles.sp  (with a .spiceinit holding set ngbehavior=hsa, set ng_nomodcheck)
+* Each has its own VPWR source (VPB on it too); energy from VPWR over each edge's 1 ns window
+* = -1.8 V x integ i, and over the fall edge's 10 ns window to show what the settling tail adds.
+* Run: ngspice -b o2bb2a_2_toggles.sp  (beside a .spiceinit: set ngbehavior=hsa, set ng_nomodcheck, set num_threads=1)
 .param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
 .param corner_factor=1
@@ -44,7 +45,9 @@ Va1n_switch a1n2 0 PWL(0 0 0.1n 0 0.2667n 1.8 1.1n 1.8 1.2667n 0)
 X1 a1n1 hi lo lo vgnd vgnd vpwr1 vpwr1 x1 sky130_fd_sc_hd__o2bb2a_2
 X2 a1n2 hi hi lo vgnd vgnd vpwr2 vpwr2 x2 sky130_fd_sc_hd__o2bb2a_2
 .save v(x1) v(x2) v(a1n1) i(vpwr_quiet) i(vpwr_switch)
-.tran 1p 2.1n 0 2p
+* gear: trapezoidal ringing leaves +-0.5 uA on the supply current after an edge (energies agree to 0.01 fJ)
+.option method=gear
+.tran 1p 11.1n 0 2p
 .meas tran x_max_quiet max v(x1)
 .meas tran x_min_quiet min v(x1)
 .meas tran cell_fall_switch trig v(a1n2) val=0.9 rise=1 targ v(x2) val=0.9 fall=1
@@ -55,10 +58,16 @@ X2 a1n2 hi hi lo vgnd vgnd vpwr2 vpwr2 x2 sky130_fd_sc_hd__o2bb2a_2
 .meas tran q_quiet_fall integ i(vpwr_quiet) from=1.1n to=2.1n
 .meas tran energy_quiet_fall param='-1.8*q_quiet_fall'
 .meas tran i_end_quiet_fall find i(vpwr_quiet) at=2.098n
+.meas tran i_static_quiet find i(vpwr_quiet) at=0.05n
+.meas tran q_quiet_fall_10n integ i(vpwr_quiet) from=1.1n to=11.1n
+.meas tran energy_quiet_fall_10n param='-1.8*q_quiet_fall_10n'
 .meas tran q_switch_rise integ i(vpwr_switch) from=0.1n to=1.1n
 .meas tran energy_switch_rise param='-1.8*q_switch_rise'
 .meas tran i_end_switch_rise find i(vpwr_switch) at=1.098n
 .meas tran q_switch_fall integ i(vpwr_switch) from=1.1n to=2.1n
 .meas tran energy_switch_fall param='-1.8*q_switch_fall'
 .meas tran i_end_switch_fall find i(vpwr_switch) at=2.098n
+.meas tran i_static_switch find i(vpwr_switch) at=0.05n
+.meas tran q_switch_fall_10n integ i(vpwr_switch) from=1.1n to=11.1n
+.meas tran energy_switch_fall_10n param='-1.8*q_switch_fall_10n'
 .end

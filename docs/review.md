@@ -26,7 +26,7 @@ Each case below held for the plan as it stood. The figures come from the short s
 
 | case | what held | rule now in the plan of the part | state |
 |---|---|---|---|
-| 2-1 | Stage margins too small for the error budget, and hold errors do not cancel: with the chain sized for a setup margin of 25% of D_long, (D_chain + D_long) / MS is large, so the 5% budget leaves well under 1% for table error; MH = D_short + T_c - D_chain moves by several times any error of D_chain, which D_short (an xnor2_1) does not share | budget setup and hold separately with signed errors (a common error on D_chain - D_long for setup; the errors of D_chain and D_short for hold); raise N and T_c until each budget is at most 5%; Y3 is always gated | not built yet: `review:2-1` |
-| 2-2 | Setup yield judged for one data edge: maj3_4's falling carry is slower than its rising one, so a chain sized on the rising edge leaves a smaller, possibly negative, margin for the falling data | fix the request edge; run both data edges in STA and in each transistor-level sample; size N and gate setup on the slower long-path edge, hold on the faster short-path edge | not built yet: `review:2-2` |
-| 2-3 | Input toggles that switch no output draw supply energy that no timing arc's internal_power holds | for each input and each side state in which no output switches, measure rise and fall supply energy against input slew and write it as the input pin's internal_power with `when` | not built yet: `review:2-3` (with `spec:M8-power`) |
+| 2-1 | Stage margins too small for the error budget, and hold errors do not cancel. Four maj3_4 carries give D_long 537 ps (rising carry) and 1071 ps (falling); the smallest chain with MS at least 25% of D_long is N = 5, a margin of exactly one stage, so (D_chain + D_long) / MS = 9.0 and the 5% budget leaves 0.56% error per path; a 2.5% error of D_chain alone moves MH by 12.5%, which the xnor2_1 short path does not share | budget setup and hold separately with signed errors (a common error on D_chain - D_long for setup; the errors of D_chain and D_short for hold); raise N and T_c until each budget is at most 5%; Y3 is always gated | not built yet: `review:2-1` |
+| 2-2 | Setup yield judged for one data edge: maj3_4's carry-propagate stage gives tpLH 134 ps and tpHL 268 ps, so a chain of N = 5 sized on the rising edge, launched by a rising request against a falling carry, leaves MS = -400 ps | fix the request edge; run both data edges in STA and in each transistor-level sample; size N and gate setup on the slower long-path edge, hold on the faster short-path edge | not built yet: `review:2-2` |
+| 2-3 | Input toggles that switch no output draw supply energy that no timing arc's internal_power holds: o2bb2a_2 with A2_N = 1, B1 = B2 = 0 draws 6.9 fJ a cycle of A1_N from VPWR (22% of a switching cycle, X unloaded) while X stays within 3 mV of 0. For maj3_4 with B = C it holds per edge only: about 6.5 fJ drawn on one edge of A returns on the other | for each input and each side state in which no output switches, measure rise and fall supply energy against input slew and write it as the input pin's internal_power with `when` | not built yet: `review:2-3` (with `spec:M8-power`) |
 | 2-4 | One deck that always crashes ngspice also failed the innocent decks beside it: the pool's break ended every worker and charged each deck that was running | after a pool breaks, each deck that was marked running is rerun alone in a one-worker pool and only a death there is charged; a deck fails on its second charged death | fixed in `kerrow/jobs.py`; `tests/test_jobs.py` runs a deck that exits every time beside long decks at -j 4, and only that deck fails |
