@@ -125,7 +125,7 @@ def run_line():
     commit = f"commit {head.stdout.strip()}" if head.returncode == 0 else "no commit"
     if head.returncode != 0 or changed.stdout.strip():
         commit = f"uncommitted tree ({commit}; tests/cases/review differs from it)"
-    return (f"run: /tmp/kv/bin/python tests/cases/review/run_cases.py; {commit};"
+    return (f"run: python3 tests/cases/review/run_cases.py; {commit};"
             f" {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC; {os.cpu_count()} cores")
 
 

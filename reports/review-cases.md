@@ -1,8 +1,9 @@
 # Second review (issue 5): the shortest simulation for three cases
 
-Run: `/tmp/kv/bin/python tests/cases/review/run_cases.py` (runs the three decks in
-`tests/cases/review/` with `ngspice -b`, ngspice-45, each beside its own `.spiceinit`), on an uncommitted tree
-(HEAD d8b05bd; `tests/cases/review` differs from it), 2026-12-19 21:32 UTC, 8 cores, 18.2 s wall.
+Run: `python3 tests/cases/review/run_cases.py` (runs the three decks in `tests/cases/review/` with
+`ngspice -b`, ngspice-45, each beside its own `.spiceinit`), at commit 0b61aa7, 2026-12-19 21:33 UTC,
+8 cores, 16.1 s wall; its figures equal those of the first run of the same decks (21:32 UTC, before
+that commit).
 Corner tt_025C_1v80: the kit's tt model section, 1.80 V, 25 C. Every figure below comes from this run
 unless it names the kit's Liberty file.
 
