@@ -34,8 +34,8 @@ Each creates `.venv` with the pinned packages on a fresh machine. `make test` is
 (`.ci/run`), and it fails when `signoff run` ends in SIGNOFF FAIL. While `signoff/pending` holds rows,
 signoff's last line is SIGNOFF OPEN: open, not signed off.
 
-Other targets: `make bench` (deck load time and cost per arc point for each of the eight cells),
-`make prove` (discovery and its proof alone). The command behind them:
+The Makefile's `bench` target prints the deck load time and the cost of one arc point for each of
+the eight cells. The command behind the targets:
 
     .venv/bin/python -m kerrow.cli discover a21oi_1        # prints the cell view, writes build/discovery/a21oi_1.json
     .venv/bin/python -m kerrow.cli prove discovery         # compares every view with the kit's Liberty, exit 1 on a mismatch
