@@ -53,6 +53,15 @@ def smallest_chain(chain_ps, d_long_ps):
     return None
 
 
+def sized_chain(chain_ps, d_long_ps):
+    """As smallest_chain, but a chain too short to size the stage ends the run: no figure without it."""
+    n = smallest_chain(chain_ps, d_long_ps)
+    if n is None or n + 1 not in chain_ps:
+        raise SystemExit(f"the deck's chain ({max(chain_ps)} cells) is too short to size N and N + 1 "
+                         f"for D_long = {d_long_ps:.2f} ps")
+    return n
+
+
 def case_1_and_2(m):
     taps = sorted(int(k.rsplit("n", 1)[1]) for k in m if k.startswith("d_chain_rise_n"))
     out = {}
@@ -62,7 +71,7 @@ def case_1_and_2(m):
         d_long = ps(m[f"d_long_{edge}"])
         d_short = ps(m[f"d_short_{short_edge}"])
         chain = {n: ps(m[f"d_chain_{edge}_n{n}"]) for n in taps}
-        n = smallest_chain(chain, d_long)
+        n = sized_chain(chain, d_long)
         ms = chain[n] - d_long
         ratio = (chain[n] + d_long) / ms
         t_c = ms + chain[n] - d_short          # makes MH = MS
