@@ -1,4 +1,4 @@
-# Kerrow: thin targets over the `kerrow` command. `make lib` is the main job; `make test` is CI's.
+# `make lib` is the main job; `make test` is CI's.
 SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
@@ -6,11 +6,10 @@ PY := $(VENV)/bin/python
 KERROW := $(PY) -m kerrow.cli
 JOBS ?= $(shell nproc)
 CELLS := a21oi_1 o2bb2a_2 mux2i_1 xnor2_1 maj3_4 buf_8 inv_1 nand2_1
-# Cells written into the Liberty so far (issue order); the rest stand in signoff/pending.
-LIB_CELLS := a21oi_1 buf_8
-CORNER := tt_025C_1v80
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+TIMEFORMAT := %U user %S sys %R wall seconds
 
-.PHONY: venv discover prove lib unit ci test bench signoff clean
+.PHONY: venv discover prove lib tables sample unit power test bench signoff clean
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -25,21 +24,39 @@ discover: venv
 prove: discover
 	$(KERROW) prove discovery
 
+# every corner, axes refined from the header's grid
 lib: prove
-	$(KERROW) build --corner $(CORNER) --cells $(LIB_CELLS) -j $(JOBS)
+	$(KERROW) build --corners $(CORNERS) --cells $(CELLS) -j $(JOBS)
 
+# every corner on the axes of the committed lib/, measured afresh
+tables: prove
+	$(KERROW) build --corners $(CORNERS) --cells $(CELLS) --axes-from lib -j $(JOBS)
+
+# the committed sample and its reports, from the last `make lib` and `make signoff`
+sample:
+	cp build/lib/kerrow__*.lib lib/
+	$(KERROW) report accuracy --out reports/accuracy.md --run "make lib signoff"
+
+# the tests; tests/test_mapping.py maps onto every library in build/lib, so a library is built first
 unit: venv
 	$(PY) -m pytest -q tests
 
-signoff: lib
-	signoff run signoff/kerrow.toml
+# the project's own bound on capacitance, leakage and energy, on every library just written
+power:
+	for corner in $(CORNERS); do $(KERROW) prove power --corner $$corner -j $(JOBS) || exit 1; done
 
-# CI: unit tests, discovery and its proof, the Liberty written afresh, then signoff whole.
-test: unit lib
-	signoff run signoff/kerrow.toml
+signoff:
+	time signoff run signoff/kerrow.toml
+
+# CI: the libraries written afresh on the committed axes, the tests, the own power bound, signoff
+# whole, then the accuracy report of that run
+test: tables
+	$(MAKE) unit power
+	time signoff run signoff/kerrow.toml
+	$(KERROW) report accuracy --out build/reports/accuracy.md --run "make test"
 
 bench: discover
-	$(KERROW) bench --corner $(CORNER)
+	$(KERROW) bench --corner tt_025C_1v80 --signoff
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""kerrow discover | build | prove | bench"""
+"""kerrow discover | build | prove | report | bench"""
 import argparse
 import json
 import sys
@@ -25,22 +25,40 @@ def cmd_discover(args):
 
 
 def cmd_prove(args):
-    from kerrow.discovery import proof
-    if args.what != "discovery":
-        print(f"prove {args.what}: not a proof Kerrow has", file=sys.stderr)
-        return 2
-    return proof.main(args.cells, out_dir=args.discovery)
+    if args.what == "discovery":
+        from kerrow.discovery import proof
+        return proof.main(args.cells or list(CELLS), out_dir=args.discovery)
+    if args.what == "power":
+        from kerrow.characterise import power_proof
+        return power_proof.main(args)
+    print(f"prove {args.what}: not a proof Kerrow has", file=sys.stderr)
+    return 2
+
+
+def cmd_report(args):
+    args.out = args.out or f"reports/{args.what}.md"
+    if args.what == "refinement":
+        from kerrow.report import refinement
+        return refinement.main(args)
+    from kerrow.report import accuracy
+    return accuracy.main(args)
 
 
 def cmd_build(args):
     from kerrow.characterise import library
-    written, failed = library.build_corner(
-        args.cells, args.corner, args.out or f"build/lib/kerrow__{args.corner}.lib", discovery_dir=args.discovery,
-        workers=args.jobs, run_root=args.run_root, command=" ".join(["kerrow"] + sys.argv[1:]))
-    print(f"build {args.corner}: wrote {len(written)} cells; left out {len(failed)}")
-    for cell, reason in failed.items():
-        print(f"  left out {cell}: {reason}")
-    return 0
+    outcome = library.build(args.corners, args.cells, out_dir=args.out_dir, discovery_dir=args.discovery,
+                            workers=args.jobs, run_root=args.run_root, axes_from=args.axes_from,
+                            command=" ".join(["kerrow"] + sys.argv[1:]), log=lambda *_: None)
+    status = 0
+    for corner, (written, failed, refinement) in outcome.items():
+        points = sum(len(g["slews"]) * len(g["loads"]) for g in refinement.values())
+        print(f"build {corner}: wrote {len(written)} cells; left out {len(failed)}; "
+              f"{points} grid points in {len(refinement)} arcs")
+        for cell, reason in failed.items():
+            print(f"  left out {cell}: {reason}")
+        if not written:
+            status = 1
+    return status
 
 
 def cmd_bench(args):
@@ -60,26 +78,45 @@ def main(argv=None):
     p.add_argument("--quiet", action="store_true", help="one line a cell instead of the JSON view")
     p.set_defaults(func=cmd_discover)
 
-    p = sub.add_parser("prove", help="compare what discovery found with the kit's Liberty (D6)")
-    p.add_argument("what", choices=["discovery"])
-    p.add_argument("--cells", nargs="+", default=list(CELLS))
+    p = sub.add_parser("prove", help="discovery against the kit's Liberty (D6); power figures against "
+                                     "second simulations (M8)")
+    p.add_argument("what", choices=["discovery", "power"])
+    p.add_argument("--cells", nargs="+", help="default: the eight cells (discovery), every cell written (power)")
     p.add_argument("--discovery", default="build/discovery")
+    p.add_argument("--corner", help="power: the corner of the Liberty file")
+    p.add_argument("--lib", help="power: the written Liberty file (default build/lib/kerrow__<corner>.lib)")
+    p.add_argument("--run-root", default="build/run")
+    p.add_argument("-j", "--jobs", type=int)
     p.set_defaults(func=cmd_prove)
 
-    p = sub.add_parser("build", help="characterise cells at one corner and write its Liberty")
-    p.add_argument("--corner", required=True)
-    p.add_argument("--cells", nargs="+", required=True)
+    p = sub.add_parser("report", help="accuracy per corner from signoff's report (M4, M5, M7); the grid "
+                                      "points refinement added")
+    p.add_argument("what", choices=["accuracy", "refinement"])
+    p.add_argument("--signoff", default="build/signoff/kerrow", help="signoff's output folder")
+    p.add_argument("--lib-dir", default="build/lib", help="refinement: the build's folder")
+    p.add_argument("--corners", nargs="+", default=["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
     p.add_argument("--out")
+    p.add_argument("--run", help="the command that made the signoff run, named in the report")
+    p.set_defaults(func=cmd_report)
+
+    p = sub.add_parser("build", help="characterise cells at each corner and write one Liberty a corner")
+    p.add_argument("--corners", nargs="+", required=True)
+    p.add_argument("--cells", nargs="+", required=True)
+    p.add_argument("--out-dir", default="build/lib")
+    p.add_argument("--axes-from", help="a folder of written Liberty (lib/) whose axes these cells take "
+                                       "instead of refining them")
     p.add_argument("--discovery", default="build/discovery")
     p.add_argument("--run-root", default="build/run")
     p.add_argument("-j", "--jobs", type=int)
     p.set_defaults(func=cmd_build)
 
-    p = sub.add_parser("bench", help="deck load time and cost per arc point, per cell")
+    p = sub.add_parser("bench", help="CPU seconds by phase, cost and step error of an arc point, per cell")
     p.add_argument("--cells", nargs="+", default=list(CELLS))
     p.add_argument("--corner", default="tt_025C_1v80")
     p.add_argument("--points", type=int, default=8, help="arc points timed per cell")
     p.add_argument("--discovery", default="build/discovery")
+    p.add_argument("--lib-dir", default="build/lib", help="the build whose phases.json is printed")
+    p.add_argument("--signoff", action="store_true", help="also time one signoff run")
     p.set_defaults(func=cmd_bench)
 
     args = parser.parse_args(argv)

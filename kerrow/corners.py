@@ -1,4 +1,3 @@
-"""The corner table: Liberty-style name, the kit's process section, supply, temperature, header source."""
 from dataclasses import dataclass
 
 from kerrow import kit

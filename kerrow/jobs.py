@@ -1,15 +1,3 @@
-"""Process pool for whole decks: one worker, one run folder, one ngspice, one thread (architecture 4.2).
-
-A job is one self-contained deck and the importable name of the runner that measures it. Worker k
-works in <run_root>/wk/ and writes the name of the deck it is running to <run_root>/wk/running, so
-that when a worker dies (ngspice's fatal paths end the process; the pool is then broken and every
-queued job fails with it) the parent knows which decks were in flight. Each of those is rerun alone
-in a one-worker pool, where a death can only be the deck's own: that death is charged, and a deck
-fails on its second charged death. Every other deck without a result goes to a fresh pool.
-
-Workers are forked from a forkserver, so they see the environment (PDK_ROOT, KERROW_LIBNGSPICE) of
-this process when its first pool started; set those before the first run.
-"""
 import importlib
 import math
 import multiprocessing
@@ -23,7 +11,7 @@ from pathlib import Path
 
 from kerrow import ngspice
 
-# A deck fails on its second death in a pool of its own (architecture 4.2, design review DR-10).
+# a deck fails on its second death in a pool of its own, where no other deck can have caused it
 CHARGED_DEATHS = 2
 # A worker whose ngspice made a controlled exit leaves with this code when handed its next deck:
 # the library cannot be reset in that process, so any further deck there would fail.
@@ -69,7 +57,7 @@ def resolve(runner):
     return found
 
 
-# ---- the generic runner ------------------------------------------------------------------------
+# the generic runner
 
 def measure(deck, params):
     """Load the deck, run params["analyses"] in order, return every .meas value by its name.
@@ -113,7 +101,7 @@ def meas_names(deck):
 
 
 def _clean(session, quiet):
-    # Plots cost up to 300 kB a transient and remcirc does not free them (DR-7).
+    # plots cost up to 300 kB a transient and remcirc does not free them
     try:
         session.destroy()
         session.remove_circuit()
@@ -122,7 +110,7 @@ def _clean(session, quiet):
             raise
 
 
-# ---- the worker --------------------------------------------------------------------------------
+# the worker
 
 _WORKER = {"folder": None, "ngspice_dead": False}
 
@@ -141,8 +129,10 @@ def _work(job):
     """Run one job in this worker; returns ("done", data) or ("failed", reason)."""
     if _WORKER["ngspice_dead"]:
         os._exit(RETIRED_EXIT)
+    # ngspice's fatal paths end the process, which breaks the pool and fails every queued job with it;
+    # this mark tells the parent which deck was in flight
     mark = _WORKER["folder"] / "running"
-    mark.write_text(job.name + "\n")
+    mark.write_text(f"{job.name}\n{os.getpid()}\n")
     try:
         data = resolve(job.runner)(job.deck, dict(job.params))
         if not isinstance(data, dict):
@@ -156,10 +146,13 @@ def _work(job):
     except (Exception, SystemExit) as e:
         return "failed", f"{type(e).__name__}: {e}"
     finally:
-        mark.unlink()
+        # a worker of an earlier run that was ended may still finish a deck in this folder: only the
+        # mark this worker wrote is removed
+        if mark.exists() and mark.read_text().split("\n")[1:2] == [str(os.getpid())]:
+            mark.unlink()
 
 
-# ---- pools -------------------------------------------------------------------------------------
+# worker pools
 
 class _Pool:
     """A ProcessPoolExecutor whose workers take folder indices from a queue; keeps its processes."""
@@ -214,7 +207,7 @@ def take_marks(run_root, indices):
     for k in indices:
         mark = Path(run_root) / f"w{k}" / "running"
         if mark.exists():
-            names.append(mark.read_text().strip())
+            names.append(mark.read_text().split("\n")[0].strip())
             mark.unlink()
     return names
 
@@ -230,7 +223,7 @@ def describe_exit(code):
     return f"exit code {code}"
 
 
-# ---- progress ----------------------------------------------------------------------------------
+# progress line
 
 class Progress:
     """'jobs: 12/40 done, 0 cached, 1 failed' on stderr: rewritten in place on a tty, else at most
@@ -258,7 +251,7 @@ class Progress:
         self.stream.flush()
 
 
-# ---- the run -----------------------------------------------------------------------------------
+# the run
 
 class _Run:
     def __init__(self, jobs, workers, run_root, stream, max_pools):
@@ -353,6 +346,8 @@ def run(jobs, workers=None, run_root="build/run", stream=None, max_pools=None):
 
     workers is -j (default: os.cpu_count()). max_pools bounds the shared pools started (default: the
     number of decks + 1; each rebuild after a death settles or isolates at least one deck).
+    Workers are forked from a forkserver and see the environment (PDK_ROOT, KERROW_LIBNGSPICE) of
+    this process when its first pool started, so set those before the first run.
     """
     jobs = list(jobs)
     names = [job.name for job in jobs]

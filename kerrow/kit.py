@@ -1,4 +1,3 @@
-"""The only module that knows where the sky130 kit keeps things: subcircuits, model sections, Liberty, LEF."""
 import os
 import re
 from pathlib import Path

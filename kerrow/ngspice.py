@@ -1,8 +1,3 @@
-"""One libngspice per process, driven through ctypes in shared mode.
-
-Every ngspice error line, a failed measurement, a missing vector and the controlled-exit callback
-raise NgspiceError with ngspice's own words; no failed run is given a value.
-"""
 import ctypes
 import ctypes.util
 import os

@@ -1,5 +1,3 @@
-"""characterise/: thresholds, edges, the max_capacitance search, the default group, one arc point
-against a second simulation, window widening, and a corner build that leaves a failing cell out."""
 import json
 import re
 import shutil
@@ -33,7 +31,7 @@ def inv_deck(view, **header):
     return delay.ArcDeck(delay.arc_deck_text(view, text, TT, arc, arc["states"][0], th), TT, arc, th), th
 
 
-# ---- thresholds and edges ---------------------------------------------------------------------
+# thresholds and edges
 
 def test_ramp_is_slew_over_the_threshold_span_times_derate():
     th = delay.Thresholds.from_header({**HEADER, "slew_derate_from_library": 0.5})
@@ -62,7 +60,7 @@ def test_output_edges_follow_the_sense():
         delay.output_edges("non_unate")
 
 
-# ---- max_capacitance search ------------------------------------------------------------------
+# max_capacitance search
 
 def slew_point(rise_ns, fall_ns):
     return {"rise_transition": rise_ns, "fall_transition": fall_ns}
@@ -90,23 +88,24 @@ def test_search_just_past_its_step_count_fails():
         grid.load_at_slew_pf(lambda c: slew_point(0.3, 0.2), 1.5)
 
 
-# ---- the group without when ------------------------------------------------------------------
+# the group without when
 
-def state_table(rise_delay, fall_delay, rise_slew, fall_slew):
-    return {"cell_rise": [[rise_delay]], "cell_fall": [[fall_delay]],
-            "rise_transition": [[rise_slew]], "fall_transition": [[fall_slew]]}
+def state_point(rise_delay, fall_delay, rise_slew, fall_slew, rise_charge, fall_charge):
+    return {"cell_rise": rise_delay, "cell_fall": fall_delay, "rise_transition": rise_slew,
+            "fall_transition": fall_slew, "supply_charge_rise_pc": rise_charge, "supply_charge_fall_pc": fall_charge}
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 def test_default_group_takes_each_edge_from_its_slowest_state(order):
-    # State a is slower rising, state b slower falling; each edge keeps its own state's slew.
-    tables = {"a": state_table(0.30, 0.10, 0.51, 0.52), "b": state_table(0.20, 0.15, 0.61, 0.62)}
-    merged = cellchar.slowest_state_tables({k: tables[k] for k in order})
-    assert merged["cell_rise"] == [[0.30]] and merged["rise_transition"] == [[0.51]]
-    assert merged["cell_fall"] == [[0.15]] and merged["fall_transition"] == [[0.62]]
+    # state a is slower rising, state b slower falling; each edge keeps its own state's slew and charge
+    points = {"a": state_point(0.30, 0.10, 0.51, 0.52, 0.011, 0.012), "b": state_point(0.20, 0.15, 0.61, 0.62, 0.021, 0.022)}
+    merged = grid.slowest({k: points[k] for k in order})
+    assert merged["cell_rise"] == 0.30 and merged["rise_transition"] == 0.51
+    assert merged["cell_fall"] == 0.15 and merged["fall_transition"] == 0.62
+    assert merged["supply_charge_rise_pc"] == 0.011 and merged["supply_charge_fall_pc"] == 0.022
 
 
-# ---- one arc point in ngspice ----------------------------------------------------------------
+# one arc point in ngspice
 
 def test_arc_point_equals_a_second_simulation(inv_view, tmp_path):
     """The session's point at 0.1225 ns and 5 fF against the same circuit in batch ngspice, written
@@ -142,8 +141,8 @@ def test_short_window_is_widened_and_a_capped_one_fails(inv_view, monkeypatch):
     generous = deck.point(0.0531329, 0.03)
     tiny = {"cell_rise": 0.001, "cell_fall": 0.001, "rise_transition": 0.001, "fall_transition": 0.001}
     widened = deck.point(0.0531329, 0.03, tiny)
-    for name, value in generous.items():
-        assert widened[name] == pytest.approx(value, rel=0.005)
+    for name in delay.TIMING:
+        assert widened[name] == pytest.approx(generous[name], rel=0.005)
     monkeypatch.setattr(delay, "MAX_RERUNS", 0)
     with pytest.raises(delay.MeasureError, match="1 tries"):
         deck.point(0.0531329, 0.03, tiny)
@@ -153,22 +152,23 @@ def test_short_window_is_widened_and_a_capped_one_fails(inv_view, monkeypatch):
 def test_max_capacitance_is_where_a_direct_run_reaches_the_limit(inv_view):
     """The load found by the search, run once more directly: its slower slew is the limit."""
     deck, _ = inv_deck(inv_view)
-    found = {}
+    known = []
 
     def measure(load_pf):
-        found["point"] = deck.point(0.1224745, load_pf, found.get("point"))
-        return found["point"]
+        known.append((load_pf, deck.point(0.1224745, load_pf, delay.guess_at(known, load_pf))))
+        return known[-1][1]
     load = grid.load_at_slew_pf(measure, 1.5)
     direct = deck.point(0.1224745, load)
     deck.close()
     assert grid.slowest_slew_ns(direct) == pytest.approx(1.5, rel=0.01)
 
 
-# ---- a corner build ----------------------------------------------------------------------------
+# a corner build
 
-def test_build_leaves_out_a_failing_cell_and_writes_the_rest(inv_view, tmp_path):
+def test_build_leaves_out_a_failing_cell_and_writes_the_rest(inv_view, tmp_path, monkeypatch):
     """A view whose arc claims the wrong sense can never be measured: that cell is reported and left
     out, and no value stands in for it; the good cell is written and OpenSTA reads the file."""
+    monkeypatch.setattr(grid, "MAX_ROUNDS", 0)   # the header's grid only: refinement has its own tests
     views = tmp_path / "views"
     views.mkdir()
     (views / "inv_1.json").write_text(json.dumps(inv_view))
@@ -179,11 +179,12 @@ def test_build_leaves_out_a_failing_cell_and_writes_the_rest(inv_view, tmp_path)
     broken["arcs"][0]["timing_sense"] = "positive_unate"
     (views / "nand2_1.json").write_text(json.dumps(broken))
     out = tmp_path / "lib" / "kerrow__tt_025C_1v80.lib"
-    written, failed = library.build_corner([kit.full_name("inv_1"), kit.full_name("nand2_1")], TT.name, out,
-                                           discovery_dir=views, workers=2, run_root=tmp_path / "run",
-                                           command="test_characterise", log=lambda *_: None)
+    outcome = library.build([TT.name], [kit.full_name("inv_1"), kit.full_name("nand2_1")], out.parent,
+                            discovery_dir=views, workers=2, run_root=tmp_path / "run",
+                            command="test_characterise", log=lambda *_: None)
+    written, failed, _ = outcome[TT.name]
     assert written == [kit.full_name("inv_1")]
-    assert set(failed) == {"nand2_1"} and "max_capacitance" in failed["nand2_1"]
+    assert set(failed) == {"nand2_1"} and "max_load" in failed["nand2_1"]
     text = out.read_text()
     assert "nand2_1" not in text and 'cell ("sky130_fd_sc_hd__inv_1")' in text
     assert text.startswith("/* Generated by Kerrow") and "test_characterise" in text.split("\n")[0]

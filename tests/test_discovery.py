@@ -1,4 +1,3 @@
-"""Discovery D1-D4 on the eight D5 cells, the DR-2 renaming test, new-user faults, boolean.py, arcs.py."""
 import json
 import re
 from pathlib import Path
@@ -19,7 +18,7 @@ FUNCTIONS = {   # as the kit's Liberty writes them
     "mux2i_1": "(!A0&!S) | (!A1&S)", "xnor2_1": "(!A&!B) | (A&B)", "maj3_4": "(A&B) | (A&C) | (B&C)",
     "buf_8": "(A)", "inv_1": "(!A)", "nand2_1": "(!A) | (!B)"}
 STATES = {"a21oi_1": 5, "o2bb2a_2": 12, "mux2i_1": 6, "xnor2_1": 4, "maj3_4": 6, "buf_8": 1, "inv_1": 1,
-          "nand2_1": 2}   # 37 arc states in all (architecture section 6)
+          "nand2_1": 2}   # 37 arc states in all
 PG = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 
 
@@ -29,7 +28,7 @@ def views(tmp_path_factory):
     return {cell: discover(cell, out_dir=out) for cell in CELLS}, out
 
 
-# ---- D1-D4 on the eight cells ----
+# D1-D4 on the eight cells
 
 def test_eight_cells_discovered(views):
     found, out = views
@@ -60,7 +59,7 @@ def test_cccs(views):
     assert ccc.next_stages(comps) == [[], [0]]
 
 
-# ---- DR-2: rename every port, swap every drain with its source: the same binding ----
+# renamed ports, swapped channels
 
 def renamed_copy(cell, folder):
     subckt = read_subckt(kit.spice_file(), kit.full_name(cell))
@@ -93,7 +92,7 @@ def test_renamed_ports_and_swapped_channels_bind_alike(cell, views, tmp_path):
     assert json.loads(unname(json.dumps(view["arcs"]))) == original["arcs"]
 
 
-# ---- new-user faults: each names file and line, and leaves no view ----
+# new-user netlist faults
 
 @pytest.mark.parametrize("case, line, words", [
     ("missing_ends", 3, "no .ends"),
@@ -144,7 +143,7 @@ def test_continuation_nf_mult_and_swapped_channel():
     assert bound.outputs == ("Y",) and bound.pg_pins["VGND"] == "primary_ground"
 
 
-# ---- D2 rules, D3 limits ----
+# D2 rules, D3 limits
 
 def test_pin_kind_rules():
     assert pins.pin_kind(False, {"p"}, set()) == "primary_power"
@@ -171,7 +170,7 @@ def test_more_inputs_than_d3_solves():
         function.truth_tables(subckt, bound)
 
 
-# ---- boolean.py ----
+# minimal sums and functions
 
 @pytest.mark.parametrize("truth, names, expected", [
     ([0, 1, 1, 0], ("A", "B"), "(A&!B) | (!A&B)"),   # the kit's xor2 form, term for term
@@ -220,7 +219,7 @@ def test_evaluate_unassigned_name_raises():
         evaluate("A&C", {"A": 1})
 
 
-# ---- arcs.py ----
+# arc states and groups
 
 def test_input_with_both_senses_and_either_state_order():
     inputs = ("A0", "A1", "S")

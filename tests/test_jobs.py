@@ -1,4 +1,3 @@
-"""The process pool (kerrow/jobs.py): a dead worker fails no innocent deck (DR-10, second review case 4)."""
 import io
 import os
 import re
@@ -50,7 +49,7 @@ def dying_job(name="dies", runner="test_jobs:measure_without_core"):
     return jobs.Job(name, deck, runner, {"analyses": ["tran 10p 2n"]})
 
 
-# ---- runners, run in the workers ---------------------------------------------------------------
+# runners run in the workers
 
 def measure_without_core(deck, params):
     """The generic runner, in a worker that leaves no core file when ngspice crashes."""
@@ -73,14 +72,14 @@ def with_pid(deck, params):
     return {**jobs.measure(deck, params), "pid": os.getpid()}
 
 
-# ---- DR-10 and the second review's case 4 ------------------------------------------------------
+# workers that die
 
 def kill_when_running(run_root, victim, killed, polls=3000):
     """Kill (SIGKILL) the worker whose run folder marks `victim` as running; a bounded number of polls."""
     for _ in range(polls):
         for mark in Path(run_root).glob("w*/running"):
             try:
-                if mark.read_text().strip() == victim:
+                if mark.read_text().split("\n")[0] == victim:
                     os.kill(int((mark.parent / "pid").read_text()), signal.SIGKILL)
                     killed.append(victim)
                     return
@@ -91,7 +90,7 @@ def kill_when_running(run_root, victim, killed, polls=3000):
 
 @pytest.mark.parametrize("workers", [1, 4])
 def test_worker_killed_mid_run_fails_no_deck(tmp_path, workers):
-    """DR-10: a worker killed while running a deck; every deck completes, the killed one rerun alone."""
+    """A worker killed while running a deck; every deck completes, the killed one rerun alone."""
     decks = long_jobs(6)
     victim = decks[2].name
     killed = []
@@ -106,8 +105,8 @@ def test_worker_killed_mid_run_fails_no_deck(tmp_path, workers):
 
 
 def test_deck_that_always_kills_its_worker_fails_alone(tmp_path):
-    """Second review, case 4: at -j 4 a deck whose worker dies every time (ngspice follows a file that
-    includes itself until the stack overflows: a real SIGSEGV) beside long decks; only it fails."""
+    """At -j 4 a deck whose worker dies every time (ngspice follows a file that includes itself until
+    the stack overflows: a real SIGSEGV) beside long decks; only it fails."""
     decks = long_jobs(8, tran=OUTLAST_DYING)
     decks.insert(2, dying_job())
     results, failures = jobs.run(decks, workers=4, run_root=tmp_path, stream=io.StringIO())
@@ -156,7 +155,7 @@ def test_ngspice_error_does_not_end_the_worker(tmp_path):
     assert results["before"]["pid"] == results["after"]["pid"]
 
 
-# ---- limits ------------------------------------------------------------------------------------
+# limits and progress
 
 @pytest.mark.parametrize("max_pools, settled_by_ngspice", [(3, 3), (2, 2)])
 def test_pool_limit(tmp_path, max_pools, settled_by_ngspice):
@@ -202,7 +201,7 @@ def test_progress_rewrites_in_place_on_a_tty():
     assert stream.getvalue().endswith("jobs: 3/3 done, 0 cached, 0 failed\n")
 
 
-# ---- garbled input -----------------------------------------------------------------------------
+# garbled input
 
 @pytest.mark.parametrize("runner", ["kerrow.jobs", "kerrow.jobs:", ":measure", "kerrow.jobs:no such"])
 def test_garbled_runner_name_is_refused(runner):
@@ -243,3 +242,18 @@ def test_generic_runner_vectors_and_repeated_measures(tmp_path):
     assert len(results["with_vector"]["v(b)"]) > 10
     assert "v(nosuch)" in failures["missing_vector"]
     assert "t_half was measured by an earlier analysis too" in failures["twice"]
+
+
+def test_a_mark_of_another_worker_is_left_in_place(tmp_path):
+    """A worker of an earlier, ended run that finishes its deck in the same folder leaves the mark of
+    the worker now running there."""
+    job = jobs.Job("mine", "* deck\n.end", "test_jobs:note_and_swap_mark", {"folder": str(tmp_path / "w0")})
+    results, failures = jobs.run([job], workers=1, run_root=str(tmp_path))
+    assert failures == {} and results["mine"]["marked"] == "mine"
+
+
+def note_and_swap_mark(deck, params):
+    mark = Path(params["folder"]) / "running"
+    marked = mark.read_text().split("\n")[0]
+    mark.write_text("other\n1\n")
+    return {"marked": marked}

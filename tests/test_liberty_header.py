@@ -1,4 +1,3 @@
-"""liberty/header.py: the shipped header of each locked corner, the slew index rule, the load axis."""
 import math
 import re
 from pathlib import Path
@@ -56,16 +55,19 @@ def test_slew_index_drops_the_one_point_off_the_geometric_series(headers, name):
     assert max(gaps) / min(gaps) < 1.0001  # what is left is evenly spaced in log(slew)
 
 
-def test_slew_index_ff_sheds_near_duplicates(headers):
-    waveform = headers["ff_n40C_1v95"]["driver_waveform_index_ns"]
-    slews = slew_index(headers["ff_n40C_1v95"])
-    assert len(slews) == 7 and set(slews) <= set(waveform)
-    assert slews[0] == waveform[0] and slews[-1] == waveform[-1]
-    assert min(_log_gaps(slews)) > 0.5  # the index's near-equal pairs (gap ~1e-6) are gone
+def test_slew_index_ff_takes_the_series_that_ends_at_max_transition(headers):
+    # ff's index merges the tt series (to 1.5 ns) and the ss series (to 5 ns), with near-equal pairs.
+    header = headers["ff_n40C_1v95"]
+    slews = slew_index(header)
+    assert len(slews) == 7 and set(slews) <= set(header["driver_waveform_index_ns"])
+    assert slews[0] == 0.01 and slews[-1] == header["default_max_transition"] == 1.5
+    gaps = _log_gaps(slews)
+    assert max(gaps) / min(gaps) < 1.0001
 
 
-def _index(slews, count):
-    return {"source": "hand", "driver_waveform_index_ns": slews, "delay_template": {"slew_points": count}}
+def _index(slews, count, max_transition=None):
+    return {"source": "hand", "driver_waveform_index_ns": slews, "delay_template": {"slew_points": count},
+            "default_max_transition": slews[-1] if max_transition is None else max_transition}
 
 
 def test_slew_index_hand_spare_point_low_and_high():
@@ -74,16 +76,26 @@ def test_slew_index_hand_spare_point_low_and_high():
     assert slew_index(_index([1, 2, 4, 16 / 3, 8, 16], 5)) == [1, 2, 4, 8, 16]
 
 
-def test_slew_index_keeps_variance_least_not_neighbours_closest():
-    # log gaps 2, .3, .3, 2, .04, 2.5: dropping the point at log 4.6 leaves the least variance
-    # (sum of squared gaps 14.59 against 14.61), though the point at log 2.3 has the closer neighbours.
+def test_slew_index_keeps_the_least_spread_not_neighbours_closest():
+    # log gaps 2, .3, .3, 2, .04, 2.5: dropping the point at log 4.6 leaves the least spread
+    # (0.657 of the mean gap against 0.659 for dropping 4.64), though 2.3 has the closer neighbours.
     logs = (0, 2, 2.3, 2.6, 4.6, 4.64, 7.14)
     kept = slew_index(_index([math.exp(v) for v in logs], 6))
     assert [round(math.log(s), 6) for s in kept] == [0, 2, 2.3, 2.6, 4.64, 7.14]
 
 
-def test_slew_index_tie_goes_to_the_lower_slew():
-    assert slew_index(_index([1, 2, 4, 8], 3)) == [1, 4, 8]
+def test_slew_index_reaches_max_transition():
+    # [1, 2, 4] is geometric but stops short of 8; of those that reach it, [1, 2, 8] and [1, 4, 8]
+    # spread alike, and the tie goes to the lower slews.
+    assert slew_index(_index([1, 2, 4, 8], 3, max_transition=8)) == [1, 2, 8]
+    assert slew_index(_index([1, 2, 4, 8], 3, max_transition=3)) == [1, 2, 4]
+
+
+def test_slew_index_tie_goes_to_the_end_nearest_max_transition():
+    # two geometric series, ratio 2 to 16 and ratio 3 to 81: each side of the limit in turn
+    index = sorted({1, 2, 4, 8, 16, 3, 9, 27, 81})
+    assert slew_index(_index(index, 5, max_transition=16)) == [1, 2, 4, 8, 16]
+    assert slew_index(_index(index, 5, max_transition=60)) == [1, 3, 9, 27, 81]
 
 
 def test_slew_index_limits():
@@ -94,6 +106,8 @@ def test_slew_index_limits():
         slew_index(_index([1, 3, 2, 4, 8], 4))
     with pytest.raises(HeaderError, match="positive"):
         slew_index(_index([0, 1, 2, 4, 8], 4))
+    with pytest.raises(HeaderError, match="default_max_transition"):
+        slew_index(_index([1, 2, 4, 8], 3, max_transition=float("nan")))
 
 
 def test_load_index_geometric_to_max_capacitance():

@@ -1,5 +1,3 @@
-"""The ngspice session (kerrow/ngspice.py): errors carry ngspice's words, memory stays flat (DR-7),
-and the reduced model include set measures what the section's .lib line measures (architecture 4.1)."""
 import json
 import re
 import subprocess
@@ -12,7 +10,7 @@ from kerrow import kit, ngspice
 
 CASES = Path(__file__).parent / "cases" / "ngspice"
 ROOT = Path(__file__).parent.parent
-# DR-7: resident growth from point 100 to point 1,000 of one worker. Measured growth with `destroy all`
+# resident growth from point 100 to point 1,000 of one worker. Measured growth with `destroy all`
 # was 0.0 MB; without it the 900 kept plots of this deck (10 ps step, 1 ns) grew it by about 24 MB.
 RSS_GROWTH_MB = 5.0
 POINTS = 1000
@@ -142,13 +140,14 @@ def rss_in_fresh_process(points, destroy):
 
 
 def test_thousand_points_keep_resident_size_flat():
-    """DR-7: 1,000 points of alter + tran + meas + destroy all in one process."""
+    """1,000 points of alter + tran + meas + destroy all in one process."""
     rss = rss_in_fresh_process(POINTS, destroy=True)
     assert rss[POINTS] - rss[100] < RSS_GROWTH_MB, rss
 
 
 def test_reduced_include_set_equals_section_lib_line(session):
-    """Architecture 4.1: one a21oi_1 delay, to the printed digit, from both model include sets."""
+    """One a21oi_1 delay, to the printed digit, from the reduced model include set and from the
+    section's .lib line."""
     delays = {}
     for models in ("\n".join(kit.model_cards("tt")), kit.section_lib_line("tt")):
         session.load(kit_deck("a21oi_1_cell_fall.sp", models=models))

@@ -18,6 +18,11 @@ BUILT = {
     "D4": "tests/test_discovery.py, kerrow prove discovery",
     "D5": "the eight cells discovered and proved; those not yet written stand here by name",
     "D6": "tests/test_proof.py and `kerrow prove discovery` in make lib",
+    "M1": "the three corners' headers (tests/test_liberty_header.py) and grid refinement (tests/test_grid.py, make lib)",
+    "M7": "`kerrow report accuracy` in make test (tests/test_report.py)",
+    "M8": "leakage, internal power and pin capacitance in every library (tests/test_power.py); "
+          "`kerrow prove power` in make test (tests/test_power_proof.py)",
+    "C3": "tests/test_mapping.py on every written library, in make test",
     "M4": "signoff's reference check on every written corner (CI)",
     "M5": "signoff's arcs check on every written corner (CI)",
     "C1": "make test writes the Liberty afresh with ngspice on every landing",
@@ -58,9 +63,12 @@ def config():
     return own, locked
 
 
-def written_cells():
-    text = (ROOT / "Makefile").read_text()
-    return re.search(r"^LIB_CELLS\s*:=\s*(.*)$", text, re.M).group(1).split()
+def written_cells(corner):
+    """Cells of the committed sample's Liberty at a corner; CI writes the same cells afresh."""
+    path = ROOT / "lib" / f"kerrow__{corner}.lib"
+    if not path.exists():
+        return set()
+    return set(re.findall(r'^\s*cell \("([^"]+)"\)', path.read_text(), re.M))
 
 
 def test_a_row_without_reason_or_twice_fails():
@@ -92,10 +100,13 @@ def test_every_unbuilt_item_stands_in_pending(pending):
 
 def test_cells_stand_in_pending_exactly_when_not_written(pending, config):
     own, _ = config
-    written = {f"sky130_fd_sc_hd__{c}" for c in written_cells()}
-    for cell in own["library"]["cells"]:
-        key = f"kerrow:liberty:{cell}/tt_025C_1v80/present"
-        assert (key in pending) == (cell not in written), f"{cell}: written {cell in written}, listed {key in pending}"
+    for corner in (c["name"] for c in own["corner"] if c.get("lib")):
+        written = written_cells(corner)
+        assert written, f"lib/kerrow__{corner}.lib is missing or holds no cell"
+        for cell in own["library"]["cells"]:
+            key = f"kerrow:liberty:{cell}/{corner}/present"
+            assert (key in pending) == (cell not in written), \
+                f"{cell} at {corner}: written {cell in written}, listed {key in pending}"
 
 
 def test_corners_without_lib_stand_in_pending(pending, config):

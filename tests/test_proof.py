@@ -1,4 +1,3 @@
-"""D6: discovery against the kit's tt Liberty; every mismatch printed, a non-zero status on any."""
 import copy
 
 import pytest

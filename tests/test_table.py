@@ -1,4 +1,3 @@
-"""liberty/table.py: bilinear lookup and linear extrapolation as OpenSTA does them."""
 import math
 import os
 import re

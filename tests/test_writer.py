@@ -1,4 +1,3 @@
-"""liberty/writer.py and reader.py: a two-cell library round-trips, OpenSTA and Yosys read it, garbage raises."""
 import copy
 import math
 import os
@@ -14,9 +13,11 @@ from kerrow import kit
 from kerrow.corners import corner
 from kerrow.liberty.header import read_header, text_of
 from kerrow.liberty.reader import LibertyReadError, read_tables
+from kerrow.liberty.table import Table
 from kerrow.liberty.writer import LibertyWriteError, write_library
 
 CASES = Path(__file__).parent / "cases" / "liberty"
+POWER_CASES = Path(__file__).parent / "cases" / "power"
 GENERATOR = "kerrow build tt_025C_1v80, run test_writer, commit 0000000"
 SLEWS_NS = [0.01, 0.05, 0.2, 0.9]
 A21OI_LOADS_PF = [0.0005, 0.003, 0.012, 0.05, 0.0791]
@@ -200,9 +201,13 @@ GARBLED = {
 
 @pytest.mark.parametrize("name", sorted(GARBLED))
 def test_garbled_cell_raises_before_writing(tmp_path, header, name):
+    _refused(tmp_path, header, _garble(GARBLED[name]))
+
+
+def _refused(tmp_path, header, cells):
     path = tmp_path / "garbled.lib"
     with pytest.raises(LibertyWriteError):
-        write_library(path, header, corner("tt_025C_1v80"), _garble(GARBLED[name]), GENERATOR)
+        write_library(path, header, corner("tt_025C_1v80"), cells, GENERATOR)
     assert not path.exists() and not list(tmp_path.iterdir())
 
 
@@ -267,3 +272,181 @@ def test_reader_refuses_missing_and_garbled_cells(tmp_path, written):
     twice.write_text(text[:inv_start] + text[inv_start:-2] + text[inv_start:])
     with pytest.raises(LibertyReadError, match="2 cell groups"):
         read_tables(twice, "sky130_fd_sc_hd__inv_1")
+
+
+# leakage and internal power
+
+A21OI_LEAKAGE_NW = {"!A1&!A2&!B1": 0.00028, "!A1&!A2&B1": 0.0027, "!A1&A2&!B1": 0.00044, "!A1&A2&B1": 0.00271,
+                    "A1&!A2&!B1": 0.00043, "A1&!A2&B1": 0.00272, "A1&A2&!B1": 0.000277, "A1&A2&B1": 0.00268}
+INV_LEAKAGE_NW = {"!A": 0.00022, "A": 0.0027}
+
+
+def _energies(rows, cols, base, step):
+    # Made-up energies (pJ) that change sign across the table, with digits past %.10g's reach.
+    return [[base + step * (i - 2 * j) + 1.234567890123e-7 for j in range(cols)] for i in range(rows)]
+
+
+def _output_power(related, when, loads, k):
+    return {"related_pin": related, "when": when, "index_1": SLEWS_NS, "index_2": loads,
+            "rise_power": _energies(len(SLEWS_NS), len(loads), 0.004 * k, 0.0007),
+            "fall_power": _energies(len(SLEWS_NS), len(loads), -0.001 * k, 0.0003)}
+
+
+def _input_power(when, k):
+    return {"when": when, "index_1": SLEWS_NS, "rise_power": [-0.0032 * k + 0.0001 * i for i in range(4)],
+            "fall_power": [0.0038 * k - 0.0002 * i for i in range(4)]}
+
+
+def _leakage(cell, states_nw):
+    cell["leakage_power"] = [{"when": w, "value": v} for w, v in states_nw.items()]
+    cell["cell_leakage_power"] = sum(states_nw.values()) / len(states_nw)
+
+
+def powered_cells():
+    a21oi, inv = two_cells()
+    _leakage(a21oi, A21OI_LEAKAGE_NW)
+    a21oi["pins"][0]["internal_power"] = [_input_power("!A2&!B1", 1), _input_power("A2&B1", 2)]
+    a21oi["pins"][2]["internal_power"] = [_input_power("A1&A2", 3)]
+    a21oi["pins"][3]["internal_power"] = [_output_power("A1", None, A21OI_LOADS_PF, 1),
+                                          _output_power("A2", None, A21OI_LOADS_PF, 2),
+                                          _output_power("B1", None, A21OI_LOADS_PF, 3),
+                                          _output_power("B1", "!A1&A2", A21OI_LOADS_PF, 4)]
+    _leakage(inv, INV_LEAKAGE_NW)
+    inv["pins"][0]["internal_power"] = [_input_power(None, 1)]
+    inv["pins"][1]["internal_power"] = [_output_power("A", None, INV_LOADS_PF, 1)]
+    return [a21oi, inv]
+
+
+@pytest.fixture
+def powered(tmp_path, header):
+    path = tmp_path / "kerrow__tt_025C_1v80.lib"
+    return path, write_library(path, header, corner("tt_025C_1v80"), powered_cells(), GENERATOR)
+
+
+def _values(group):
+    return [[float(v) for v in text_of(row).split(",")] for row in group["values"]]
+
+
+def test_power_templates_one_a_grid(powered):
+    library = parse_liberty(powered[1])
+    templates = {text_of(g.args[0]): g for g in library.get_groups("power_lut_template")}
+    assert set(templates) == {"kerrow_pwr_4_1", "kerrow_pwr_4x5_2", "kerrow_pwr_4x4_3"}
+    assert text_of(templates["kerrow_pwr_4_1"]["variable_1"]) == "input_transition_time"
+    assert templates["kerrow_pwr_4_1"]["variable_2"] is None
+    assert text_of(templates["kerrow_pwr_4x5_2"]["variable_2"]) == "total_output_net_capacitance"
+    assert [float(v) for v in text_of(templates["kerrow_pwr_4x5_2"]["index_2"][0]).split(",")] == A21OI_LOADS_PF
+
+
+def test_leakage_groups_round_trip(powered):
+    cell = parse_liberty(powered[1]).get_group("cell", "sky130_fd_sc_hd__a21oi_1")
+    assert {text_of(g["when"]): g["value"] for g in cell.get_groups("leakage_power")} == A21OI_LEAKAGE_NW
+    assert cell["cell_leakage_power"] == _printed(sum(A21OI_LEAKAGE_NW.values()) / 8)
+
+
+def test_output_internal_power_round_trips(powered):
+    y = parse_liberty(powered[1]).get_group("cell", "sky130_fd_sc_hd__a21oi_1").get_group("pin", "Y")
+    groups = y.get_groups("internal_power")
+    assert [(text_of(g["related_pin"]), g["when"] and text_of(g["when"])) for g in groups] == [
+        ("A1", None), ("A2", None), ("B1", None), ("B1", "!A1&A2")]
+    sent = _output_power("B1", "!A1&A2", A21OI_LOADS_PF, 4)
+    for kind in ("rise_power", "fall_power"):
+        table = groups[3].get_group(kind)
+        assert text_of(table.args[0]) == "kerrow_pwr_4x5_2"
+        assert _values(table) == [[_printed(v) for v in row] for row in sent[kind]]
+    assert min(min(row) for row in _values(groups[3].get_group("fall_power"))) < 0   # negative energies stand
+
+
+def test_input_internal_power_round_trips(powered):
+    cell = parse_liberty(powered[1]).get_group("cell", "sky130_fd_sc_hd__a21oi_1")
+    groups = cell.get_group("pin", "A1").get_groups("internal_power")
+    assert [text_of(g["when"]) for g in groups] == ["!A2&!B1", "A2&B1"]
+    rise = groups[1].get_group("rise_power")
+    assert text_of(rise.args[0]) == "kerrow_pwr_4_1" and rise["index_2"] is None
+    assert _values(rise) == [[_printed(v) for v in _input_power("A2&B1", 2)["rise_power"]]]
+    assert cell.get_group("pin", "A2").get_groups("internal_power") == []
+
+
+def test_opensta_reads_power_without_warning(powered):
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    run = subprocess.run([shutil.which("sta"), "-no_init", "-no_splash", "-exit", str(CASES / "read_liberty.tcl")],
+                         capture_output=True, text=True, timeout=60, env={**os.environ, "KERROW_LIB": str(powered[0])})
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and "Warning" not in output and "Error" not in output, output
+    assert "kerrow_cell_count 2" in output, output
+
+
+def test_opensta_takes_energies_in_pj_and_leakage_in_nw(powered):
+    """OpenSTA's report of one inverter toggled 0.2 times a ns: internal power is that rate times the
+    mean rise and fall energy of the input and of the output (looked up at 0.05 ns and 0.01 pF), so a
+    writer that put energy in fJ or leakage in pW would be off by a thousand."""
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    script = str(POWER_CASES / "power_report.tcl")
+    run = subprocess.run([shutil.which("sta"), "-no_init", "-no_splash", "-exit", script], capture_output=True,
+                         text=True, timeout=60, env={**os.environ, "KERROW_LIB": str(powered[0])})
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and "Warning" not in output, output
+    row = re.search(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+u1$", output, re.M)
+    assert row, output
+    internal_w, leakage_w = float(row.group(1)), float(row.group(3))
+    inv = powered_cells()[1]
+    given = inv["pins"][0]["internal_power"][0]
+    input_pj = sum(Table(SLEWS_NS, None, given[k]).lookup(0.05) for k in ("rise_power", "fall_power")) / 2
+    given = inv["pins"][1]["internal_power"][0]
+    output_pj = sum(Table(SLEWS_NS, INV_LOADS_PF, given[k]).lookup(0.05, 0.01)
+                    for k in ("rise_power", "fall_power")) / 2
+    assert internal_w == pytest.approx(0.2e9 * (input_pj + output_pj) * 1e-12, rel=1e-5)
+    assert leakage_w == pytest.approx(inv["cell_leakage_power"] * 1e-9, rel=1e-5)
+
+
+def test_yosys_reads_power(powered):
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    run = subprocess.run([shutil.which("yosys"), "-p", f"read_liberty -lib {powered[0]}"], capture_output=True,
+                         text=True, timeout=60, env={**os.environ, "TMPDIR": "/tmp"})
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and not re.search(r"warning|error", output, re.I), output
+
+
+def _garble_power(edit):
+    cells = powered_cells()
+    a21oi = cells[0]
+    edit(a21oi, a21oi["pins"][0], a21oi["pins"][3])
+    return cells
+
+
+GARBLED_POWER = {
+    "NaN in rise_power": lambda c, a1, y: y["internal_power"][0]["rise_power"][1].__setitem__(2, math.nan),
+    "infinite input energy": lambda c, a1, y: a1["internal_power"][0]["fall_power"].__setitem__(0, math.inf),
+    "ragged power table": lambda c, a1, y: y["internal_power"][1]["fall_power"][3].pop(),
+    "missing fall_power": lambda c, a1, y: y["internal_power"][0].pop("fall_power"),
+    "input energies one short": lambda c, a1, y: a1["internal_power"][1]["rise_power"].pop(),
+    "energy as text": lambda c, a1, y: a1["internal_power"][1]["rise_power"].__setitem__(1, "0.001"),
+    "power related_pin not an input": lambda c, a1, y: y["internal_power"][0].__setitem__("related_pin", "Y"),
+    "power related_pin without timing": lambda c, a1, y: y.__setitem__("timing", y["timing"][1:]),
+    "power when names its related pin": lambda c, a1, y: y["internal_power"][3].__setitem__("when", "B1&A2"),
+    "two power groups on one key": lambda c, a1, y: y["internal_power"].append(copy.deepcopy(y["internal_power"][0])),
+    "input power when names its own pin": lambda c, a1, y: a1["internal_power"][0].__setitem__("when", "A1&!B1"),
+    "two input power groups share a when": lambda c, a1, y: a1["internal_power"][1].__setitem__("when", "!A2&!B1"),
+    "a power table the writer does not write": lambda c, a1, y: y["internal_power"][0].__setitem__(
+        "ocv_sigma_rise_power", y["internal_power"][0]["rise_power"]),
+    "zero leakage": lambda c, a1, y: c["leakage_power"][2].__setitem__("value", 0.0),
+    "negative leakage": lambda c, a1, y: c["leakage_power"][2].__setitem__("value", -0.0004),
+    "NaN leakage": lambda c, a1, y: c["leakage_power"][5].__setitem__("value", math.nan),
+    "leakage when names no pin": lambda c, a1, y: c["leakage_power"][0].__setitem__("when", "!A1&!A2&!C9"),
+    "two leakage states share a when": lambda c, a1, y: c["leakage_power"][1].__setitem__("when", "!A1&!A2&!B1"),
+    "leakage without its mean": lambda c, a1, y: c.pop("cell_leakage_power"),
+    "a mean without leakage states": lambda c, a1, y: c.pop("leakage_power"),
+    "mean just past the states' mean": lambda c, a1, y: c.__setitem__("cell_leakage_power",
+                                                                      c["cell_leakage_power"] * (1 + 2e-9)),
+    "a leakage key the writer does not write": lambda c, a1, y: c["leakage_power"][0].__setitem__(
+        "related_pg_pin", "VPWR"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(GARBLED_POWER))
+def test_garbled_power_raises_before_writing(tmp_path, header, name):
+    _refused(tmp_path, header, _garble_power(GARBLED_POWER[name]))
+
+
+def test_mean_within_rounding_is_written(tmp_path, header):
+    cells = _garble_power(lambda c, a1, y: c.__setitem__("cell_leakage_power", c["cell_leakage_power"] * (1 + 5e-10)))
+    write_library(tmp_path / "x.lib", header, corner("tt_025C_1v80"), cells, GENERATOR)

@@ -1,8 +1,3 @@
-"""Input pin capacitance: the charge drawn over each edge of the pin, divided by the swing.
-
-The output is loaded by nothing; side inputs hold a sensitising state, so the figure includes the
-Miller charge of the switching output, as a timing run sees it.
-"""
 from pathlib import Path
 
 from kerrow import kit, ngspice
@@ -18,6 +13,8 @@ class CapacitanceError(RuntimeError):
 
 
 def deck_text(view, subckt_text, corner, pin, state, ramp_ns):
+    """pincap.sp for one pin. The output is loaded by nothing and the side inputs hold a sensitising
+    state, so the figure includes the Miller charge of the switching output, as a timing run sees it."""
     start = 0.05
     fall = start + ramp_ns + SETTLE_NS
     fields = dict(
@@ -35,12 +32,19 @@ def deck_text(view, subckt_text, corner, pin, state, ramp_ns):
 def pin_capacitance_pf(text, corner, cell, pin, session=None):
     """(rise_capacitance, fall_capacitance) in pF from one pincap.sp deck."""
     session = session or ngspice.session()
-    session.load(text, name=f"{cell} {pin} capacitance")
     try:
+        session.load(text, name=f"{cell} {pin} capacitance")
         values = session.run("run")
-    finally:
-        session.destroy()
-        session.remove_circuit()
+    except ngspice.NgspiceError:
+        # freeing after a failed run must not replace its error
+        for free in (session.destroy, session.remove_circuit):
+            try:
+                free()
+            except ngspice.NgspiceError:
+                pass
+        raise
+    session.destroy()
+    session.remove_circuit()
     try:
         # i(Vin) flows into the source's + node, so charge that leaves it into the pin is negative on the rise.
         rise = -values["charge_rise"] / corner.vdd * 1e12

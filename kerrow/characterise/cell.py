@@ -1,19 +1,25 @@
-"""One cell at one corner: the jobs that measure it, and the Liberty cell built from their results.
+import os
 
-Phase 1 finds each output's max_capacitance (the load at which its slowest state reaches the
-header's default_max_transition); phase 2 measures every arc state's four tables on the header's
-slew index and a load axis to that max_capacitance, and every input's rise and fall capacitance.
-Every job is one deck in one worker; a failed job leaves its cell out, never a default.
-"""
 from kerrow import corners, kit
 from kerrow.characterise import capacitance, delay, grid
 
 RUNNER = "kerrow.characterise.cell"
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TABLES = grid.TIMING
+# raw supply figures of each point, for internal_power
+SUPPLY_TABLES = ("supply_charge_rise_pc", "supply_charge_fall_pc", "window_rise_ns", "window_fall_ns")
+
+
+def cpu_s():
+    t = os.times()
+    return t.user + t.system
 
 
 def state_key(cell, arc, state):
-    return f"{kit.short_name(cell)}/{arc['related_pin']}->{arc['pin']}/{arc['timing_sense']}/{state['when'] or '-'}"
+    return f"{arc_key(cell, arc)}/{state['when'] or '-'}"
+
+
+def arc_key(cell, arc):
+    return f"{kit.short_name(cell)}/{arc['related_pin']}->{arc['pin']}/{arc['timing_sense']}"
 
 
 def arc_states(view):
@@ -30,45 +36,46 @@ def arc_deck_text(view, subckt_text, corner_name, header, arc, state):
 def _arc_deck(text, params):
     corner = corners.corner(params["corner"])
     th = delay.Thresholds.from_header(params["header"])
-    return delay.ArcDeck(text, corner, params["arc"], th), th
+    return delay.ArcDeck(text, corner, params["arc"], th, supply=params["supply"]), th
 
 
 def max_load_job(text, params):
     """Runner: the load (pF) at which this state's slower output slew reaches default_max_transition."""
+    start = cpu_s()
     deck, _ = _arc_deck(text, params)
-    last = {}
+    known = []
 
     def measure(load_pf):
-        last["point"] = deck.point(params["slew_ns"], load_pf, last.get("point"))
-        return last["point"]
+        point = deck.point(params["slew_ns"], load_pf, delay.guess_at(known, load_pf))
+        known.append((load_pf, point))
+        return point
     try:
-        return {"max_load_pf": grid.load_at_slew_pf(measure, params["max_transition_ns"])}
+        found = grid.load_at_slew_pf(measure, params["max_transition_ns"])
     finally:
         deck.close()
+    return {"max_load_pf": found, "cpu_s": cpu_s() - start}
 
 
-def table_job(text, params):
-    """Runner: the four NLDM tables of one arc state, slews by rows, loads by columns (ns)."""
+def points_job(text, params):
+    """Runner: every figure of one arc state at the (slew, load) points of params["points"].
+
+    Points of one slew run in rising load, each guessed from the loads before it, so the first point of
+    a slew is the only one without a guess.
+    """
+    start = cpu_s()
     deck, _ = _arc_deck(text, params)
-    tables = {name: [] for name in TABLES}
+    wanted = [tuple(p) for p in params["points"]]
+    found = {}
     try:
-        for slew in params["slews_ns"]:
-            rows = {name: [] for name in TABLES}
-            previous = None
-            for load in params["loads_pf"]:
-                previous = deck.point(slew, load, previous)
-                for name in TABLES:
-                    rows[name].append(previous[name])
-            for name in TABLES:
-                tables[name].append(rows[name])
+        for slew in sorted({s for s, _ in wanted}):
+            known = []
+            for load in sorted(c for s, c in wanted if s == slew):
+                point = deck.point(slew, load, delay.guess_at(known, load))
+                known.append((load, point))
+                found[(slew, load)] = {name: point[name] for name in TABLES + SUPPLY_TABLES}
     finally:
         deck.close()
-    return tables
-
-
-def stack_rows(row_tables):
-    """One state's tables from its slew rows, in index order."""
-    return {name: [row for part in row_tables for row in part[name]] for name in TABLES}
+    return {"points": [found[p] for p in wanted], "cpu_s": cpu_s() - start}
 
 
 def pincap_deck_text(view, subckt_text, corner_name, pin, state, ramp_ns):
@@ -77,8 +84,9 @@ def pincap_deck_text(view, subckt_text, corner_name, pin, state, ramp_ns):
 
 def pincap_job(text, params):
     """Runner: rise and fall capacitance (pF) of one input pin in one side state."""
+    start = cpu_s()
     rise, fall = capacitance.pin_capacitance_pf(text, corners.corner(params["corner"]), params["cell"], params["pin"])
-    return {"rise_capacitance": rise, "fall_capacitance": fall}
+    return {"rise_capacitance": rise, "fall_capacitance": fall, "cpu_s": cpu_s() - start}
 
 
 def pin_states(view, pin):
@@ -89,42 +97,37 @@ def pin_states(view, pin):
     return states
 
 
-def slowest_state_tables(state_tables):
-    """The group without `when`: per entry and edge, the slowest state's delay with that state's slew."""
-    first = next(iter(state_tables.values()))
-    rows, cols = len(first["cell_rise"]), len(first["cell_rise"][0])
-    merged = {name: [[None] * cols for _ in range(rows)] for name in TABLES}
-    for edge in ("rise", "fall"):
-        for i in range(rows):
-            for j in range(cols):
-                # Sorted keys break exact ties the same way every run.
-                key = max(sorted(state_tables), key=lambda k: state_tables[k][f"cell_{edge}"][i][j])
-                merged[f"cell_{edge}"][i][j] = state_tables[key][f"cell_{edge}"][i][j]
-                merged[f"{edge}_transition"][i][j] = state_tables[key][f"{edge}_transition"][i][j]
-    return merged
+def timing_groups(view, arc, arc_grid):
+    """The writer's timing groups of one arc: the group without `when` (each entry from the slowest
+    state) and, where the arc has several states or a conditional one, one group a state."""
+    whens = [state["when"] for state in arc["states"]]
+    groups = [(None, arc_grid.tables(grid.DEFAULT if len(whens) > 1 else arc_grid.states[0]))]
+    if len(whens) > 1 or whens[0]:
+        groups += [(when, arc_grid.tables(when or "-")) for when in whens if when]
+    return [{"related_pin": arc["related_pin"], "timing_sense": arc["timing_sense"], "when": when,
+             "index_1": list(arc_grid.slews), "index_2": list(arc_grid.loads), **tables}
+            for when, tables in groups]
 
 
-def liberty_cell(view, area_um2, slews_ns, loads_pf, max_load_pf, state_tables, pin_caps):
-    """The writer's dict for one cell from its measured tables and capacitances."""
+def liberty_cell(view, area_um2, arc_grids, max_load_pf, pin_caps, power):
+    """The writer's dict for one cell from its arc grids, capacitances and power figures (power:
+    leakage_power, cell_leakage_power, and internal_power groups by input and by output)."""
     pins = []
     for pin in view["inputs"]:
         rise, fall = pin_caps[pin]
-        pins.append({"name": pin, "direction": "input", "capacitance": (rise + fall) / 2,
-                     "rise_capacitance": rise, "fall_capacitance": fall})
+        entry = {"name": pin, "direction": "input", "capacitance": (rise + fall) / 2,
+                 "rise_capacitance": rise, "fall_capacitance": fall}
+        if power["inputs"].get(pin):
+            entry["internal_power"] = power["inputs"][pin]
+        pins.append(entry)
     for out in view["outputs"]:
         timing = []
         for arc in view["arcs"]:
-            if arc["pin"] != out:
-                continue
-            tables = {state["when"]: state_tables[state_key(view["cell"], arc, state)] for state in arc["states"]}
-            groups = [(None, slowest_state_tables(tables))]
-            if len(arc["states"]) > 1 or arc["states"][0]["when"]:
-                groups += [(state["when"], tables[state["when"]]) for state in arc["states"] if state["when"]]
-            for when, t in groups:
-                timing.append({"related_pin": arc["related_pin"], "timing_sense": arc["timing_sense"],
-                               "when": when, "index_1": list(slews_ns), "index_2": list(loads_pf[out]),
-                               **{name: t[name] for name in TABLES}})
+            if arc["pin"] == out:
+                timing += timing_groups(view, arc, arc_grids[arc_key(view["cell"], arc)])
         pins.append({"name": out, "direction": "output", "function": view["functions"][out],
-                     "max_capacitance": max_load_pf[out], "timing": timing})
+                     "max_capacitance": max_load_pf[out], "timing": timing,
+                     "internal_power": power["outputs"][out]})
     return {"name": view["cell"], "area": area_um2, "pg_pins": view["pg_pins"],
-            "related_bias_pin": view.get("related_bias_pin", {}), "pins": pins}
+            "related_bias_pin": view.get("related_bias_pin", {}), "pins": pins,
+            "leakage_power": power["leakage_power"], "cell_leakage_power": power["cell_leakage_power"]}

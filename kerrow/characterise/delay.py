@@ -1,20 +1,20 @@
-"""cell_rise, cell_fall, rise_transition and fall_transition of one arc state, point by point.
-
-One deck per (arc, state), loaded once; points move by `alter` of the input ramp and the load, each
-with a fresh `tran` holding both edges. Delays run between the header's input and output thresholds,
-slews between its slew thresholds divided by the derate.
-"""
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from kerrow import kit, ngspice
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
-MAX_RERUNS = 5             # a point is run again (wider window or finer step) at most this many times
-SETTLED_SHARE = 0.01       # an output within 1% of the swing from its rail has finished its edge
-STEPS_PER_EDGE = 20        # time-step ceiling: the shorter of input ramp and output slew over this count
-COARSE_SLACK = 2.0         # a run stands if its step was within this factor of the ceiling its edges need
-MIN_TMAX_NS = 0.0005
+MAX_RERUNS = 5             # reruns of one point, wider window or finer step
+SETTLED_SHARE = 0.01       # within 1% of the swing from its rail, an output has finished its edge
+# The step ceiling is the faster output slew over this count. The input ramp needs none: it is a
+# straight line between breakpoints, so its crossings interpolate exactly. With the deck's reltol 1e-5
+# and trtol 1, eight steps an edge kept every delay and slew of a21oi_1 and maj3_4 at tt and ss within
+# 0.18 of the M5 bound of runs at forty (`make bench` prints the figure for each cell).
+STEPS_PER_EDGE = 8
+COARSE_SLACK = 1.5         # a run stands if its step was within this factor of the ceiling its edges need
+MIN_TMAX_NS = 0.001
 
 
 class MeasureError(RuntimeError):
@@ -64,6 +64,13 @@ def supplies(view, vdd):
     return "\n".join(f"V{pin} {pin} 0 {level[kind]}" for pin, kind in view["pg_pins"].items())
 
 
+def power_pin(view):
+    found = [pin for pin, kind in view["pg_pins"].items() if kind == "primary_power"]
+    if len(found) != 1:
+        raise MeasureError(f"{view['cell']}: expected one primary_power pg_pin, found {found}")
+    return found[0]
+
+
 def side_inputs(side, vdd):
     return "\n".join(f"V{pin} {pin} 0 {vdd if level else 0}" for pin, level in side.items()) or "* no side inputs"
 
@@ -88,7 +95,7 @@ def arc_fields(view, subckt_text, corner, arc, state, thresholds):
         when=state["when"] or "(none)", models="\n".join(kit.model_cards(corner.process)),
         temp_c=corner.temp, vdd=vdd, subckt=subckt_text.strip(), supplies=supplies(view, vdd),
         side_inputs=side_inputs(state["side"], vdd), ports=" ".join(view["ports"]),
-        out_first=first, out_second=second,
+        power_pin=power_pin(view), out_first=first, out_second=second,
         in_rise_v=thresholds.input_rise * vdd, in_fall_v=thresholds.input_fall * vdd,
         out_first_v=out_v[first], out_second_v=out_v[second],
         slew_rise_lower_v=thresholds.slew_lower_rise * vdd, slew_rise_upper_v=thresholds.slew_upper_rise * vdd,
@@ -104,11 +111,12 @@ def arc_deck_text(view, subckt_text, corner, arc, state, thresholds):
 class ArcDeck:
     """One arc state's deck loaded in this process's ngspice; point() measures one (slew, load)."""
 
-    def __init__(self, text, corner, arc, thresholds, session=None):
+    def __init__(self, text, corner, arc, thresholds, session=None, supply="VPWR"):
         self.session = session or ngspice.session()
         self.corner, self.th, self.vdd = corner, thresholds, corner.vdd
         self.first, self.second = output_edges(arc["timing_sense"])
         self.pin = arc["pin"]
+        self.supply = supply
         self.title = text.split("\n", 1)[0].lstrip("* ").strip()
         self.session.load(text, name=self.title)
 
@@ -129,7 +137,7 @@ class ArcDeck:
         """
         ramp = self.th.ramp_ns(slew_ns)
         window_ns = window_guess_ns(guess, ramp)
-        edge_ns = min(ramp, edge_guess_ns(guess, ramp))
+        edge_ns = edge_guess_ns(guess, ramp)
         self.session.alter(f"cload = {load_pf:.9g}p")
         last_error = "no run"
         for _ in range(MAX_RERUNS + 1):
@@ -141,6 +149,8 @@ class ArcDeck:
             try:
                 values = self.session.run(f"tran {tmax:.6g}n {t['tstop_ns']:.6g}n 0 {tmax:.6g}n")
                 settled = self.settled(float(t["t_fall_ns"]) * 1e-9)
+                if settled:
+                    values.update(self.supply_charges(t, load_pf))
             except ngspice.NgspiceError as error:
                 values, settled, last_error = None, False, str(error)
             self.session.destroy()
@@ -148,7 +158,7 @@ class ArcDeck:
                 window_ns *= 2
                 continue
             result = self.result(values)
-            needed = min(ramp, result["rise_transition"], result["fall_transition"])
+            needed = min(result["rise_transition"], result["fall_transition"])
             if tmax > max(MIN_TMAX_NS, needed / STEPS_PER_EDGE) * COARSE_SLACK:
                 edge_ns = needed
                 continue
@@ -165,19 +175,71 @@ class ArcDeck:
         high, low = (before, after) if self.first == "rise" else (after, before)
         return high >= (1 - SETTLED_SHARE) * self.vdd and low <= SETTLED_SHARE * self.vdd
 
+    def supply_charges(self, t, load_pf):
+        """Charge drawn from the power pin over each input edge's window, with the load's tail moved
+        to the rising output's window.
+
+        The first window runs from the rising input edge to the falling one, the second from there to
+        the end of the run. A window ends once the output is within 1% of its rail, so the last part
+        of the load's charge is still to come: C (vdd - v) at the window's end. It belongs to the
+        rising edge: it is added there, and what of it flows before the output turns in the next
+        window is taken from that window. At a large load it is more than half of the internal energy.
+        i(V) of a source flows into its + node, so a supply that delivers charge reads negative.
+        """
+        time = self.session.vector("time")
+        current = -self.session.vector(f"i(v{self.supply.lower()})")
+        out = self.session.vector(f"v({self.pin})")
+        bounds = (float(t["t_rise_ns"]) * 1e-9, float(t["t_fall_ns"]) * 1e-9, time[-1])
+        found = {}
+        for edge, start, end in (("first", bounds[0], bounds[1]), ("second", bounds[1], bounds[2])):
+            inside = (time >= start) & (time <= end)
+            if inside.sum() < 3:
+                raise MeasureError(f"{self.title}: fewer than 3 time points in the {edge} supply window")
+            found[f"supply_charge_{edge}"] = float(np.trapezoid(current[inside], time[inside]))
+            found[f"window_{edge}"] = float(end - start)
+        load_f = load_pf * 1e-12
+        if self.first == "rise":
+            at_turn = float(np.interp(bounds[1], time, out))
+            peak = float(out[time >= bounds[1]].max())
+            found["supply_charge_first"] += load_f * (self.vdd - at_turn)
+            found["supply_charge_second"] -= load_f * max(0.0, peak - at_turn)
+        else:
+            found["supply_charge_second"] += load_f * (self.vdd - float(out[-1]))
+        return found
+
     def result(self, values):
-        """ns, by Liberty's names; slews undo the library's derate."""
+        """Delays and slews in ns, by Liberty's names, slews without the library's derate; the supply
+        charge of each output edge in pC and its window in ns."""
         try:
             out = {f"cell_{self.first}": values[f"{self.first}_delay"] * 1e9,
                    f"cell_{self.second}": values[f"{self.second}_delay"] * 1e9,
                    "rise_transition": values["rise_transition"] * 1e9 / self.th.slew_derate,
                    "fall_transition": values["fall_transition"] * 1e9 / self.th.slew_derate}
+            for edge, name in ((self.first, "first"), (self.second, "second")):
+                out[f"supply_charge_{edge}_pc"] = values[f"supply_charge_{name}"] * 1e12
+                out[f"window_{edge}_ns"] = values[f"window_{name}"] * 1e9
         except KeyError as missing:
             raise MeasureError(f"{self.title}: measurement {missing} missing") from None
         return out
 
     def close(self):
         self.session.remove_circuit()
+
+
+TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def guess_at(known, load_pf):
+    """A point's delays and slews from points measured at the same slew: a straight line through the
+    two nearest loads, never below the nearer one's values, or that one alone."""
+    if not known:
+        return None
+    near = sorted(known, key=lambda item: abs(item[0] - load_pf))[:2]
+    if len(near) == 1 or near[0][0] == near[1][0]:
+        return {k: near[0][1][k] for k in TIMING}
+    (l0, p0), (l1, p1) = near
+    share = (load_pf - l0) / (l1 - l0)
+    return {k: max(p0[k] + share * (p1[k] - p0[k]), p0[k]) for k in TIMING}
 
 
 def window_guess_ns(previous, ramp_ns):
@@ -190,7 +252,7 @@ def window_guess_ns(previous, ramp_ns):
 
 
 def edge_guess_ns(previous, ramp_ns):
-    """The shortest edge the run must resolve: a neighbouring point's output slews, else the ramp."""
+    """The shortest output edge the run must resolve: a neighbouring point's, else the ramp's."""
     if previous is None:
         return ramp_ns
-    return min(ramp_ns, previous["rise_transition"], previous["fall_transition"])
+    return min(previous["rise_transition"], previous["fall_transition"])

@@ -1,18 +1,16 @@
-"""A corner's Liberty: discovery views in, jobs through the pool, the writer out.
-
-A cell any of whose jobs failed is left out of the written library and reported by name with the
-reason; no failed run is given a value.
-"""
 import json
 import subprocess
 import sys
+from collections import defaultdict
 from datetime import datetime, timezone
 from pathlib import Path
 
 from kerrow import corners, jobs, kit
 from kerrow.characterise import cell as cellchar
+from kerrow.characterise import delay, grid, leakage, power
 from kerrow.discovery.netlist import read_subckt
 from kerrow.liberty import header as libheader
+from kerrow.liberty import reader
 from kerrow.liberty import writer
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -40,95 +38,6 @@ def generator_line(corner_name, command):
             f"run: `{command}` on {stamp}; commit {commit_id()}. Do not edit: rebuild with `make lib`.")
 
 
-def _run(job_list, workers, run_root):
-    results, failures = jobs.run(job_list, workers=workers, run_root=str(Path(run_root).resolve()))
-    return results, failures
-
-
-def build_corner(cells, corner_name, out_path, discovery_dir="build/discovery", workers=None,
-                 run_root="build/run", command=None, log=print):
-    """Characterise `cells` at one corner and write the Liberty; returns (written cells, {cell: reason})."""
-    corner = corners.corner(corner_name)
-    header = libheader.read_header(corners.header_liberty(corner))
-    slews = libheader.slew_index(header)
-    count_loads = header["delay_template"]["load_points"]
-    max_transition = float(header["default_max_transition"])
-    views = {c: load_view(c, discovery_dir) for c in cells}
-    # Decks include the subcircuit exactly as the file the view was discovered from writes it.
-    subckts = {c: read_subckt(views[c]["file"], views[c]["cell"]).text for c in cells}
-    common = {"corner": corner_name, "header": header_thresholds(header)}
-
-    # Phase 1: each arc state's load at the slew limit, taken at the middle of the slew index.
-    phase1 = []
-    for c, view in views.items():
-        for arc, state in cellchar.arc_states(view):
-            text = cellchar.arc_deck_text(view, subckts[c], corner_name, common["header"], arc, state)
-            phase1.append(jobs.Job(name=cellchar.state_key(c, arc, state), deck=text,
-                                   runner=f"{cellchar.RUNNER}:max_load_job",
-                                   params={**common, "arc": arc, "slew_ns": slews[len(slews) // 2],
-                                           "max_transition_ns": max_transition}))
-    res1, fail1 = _run(phase1, workers, run_root)
-    failed = {}
-    for name, reason in fail1.items():
-        failed.setdefault(name.split("/")[0], f"max_capacitance search {name}: {reason}")
-
-    # Phase 2: the tables on the load axis to each output's max_capacitance, and pin capacitances.
-    phase2, axes, max_load = [], {}, {}
-    for c, view in views.items():
-        short = kit.short_name(c)
-        if short in failed:
-            continue
-        max_load[c] = {}
-        axes[c] = {}
-        for out in view["outputs"]:
-            found = [res1[cellchar.state_key(c, arc, s)]["max_load_pf"]
-                     for arc, s in cellchar.arc_states(view) if arc["pin"] == out]
-            max_load[c][out] = min(found)
-            axes[c][out] = libheader.load_index(max_load[c][out], count_loads)
-        for arc, state in cellchar.arc_states(view):
-            # One job a slew row: the same deck, so rows of one state run side by side.
-            text = cellchar.arc_deck_text(view, subckts[c], corner_name, common["header"], arc, state)
-            for i, slew in enumerate(slews):
-                phase2.append(jobs.Job(name=f"{cellchar.state_key(c, arc, state)}/row{i}", deck=text,
-                                       runner=f"{cellchar.RUNNER}:table_job",
-                                       params={**common, "arc": arc, "slews_ns": [slew],
-                                               "loads_pf": axes[c][arc["pin"]]}))
-        ramp = cellchar.delay.Thresholds.from_header(common["header"]).ramp_ns(slews[len(slews) // 2])
-        for pin in view["inputs"]:
-            for k, state in enumerate(cellchar.pin_states(view, pin)):
-                text = cellchar.pincap_deck_text(view, subckts[c], corner_name, pin, state, ramp)
-                phase2.append(jobs.Job(name=f"{short}/pincap/{pin}/{k}", deck=text,
-                                       runner=f"{cellchar.RUNNER}:pincap_job",
-                                       params={**common, "cell": c, "pin": pin}))
-    res2, fail2 = _run(phase2, workers, run_root)
-    for name, reason in fail2.items():
-        failed.setdefault(name.split("/")[0], f"{name}: {reason}")
-
-    written = []
-    for c, view in views.items():
-        short = kit.short_name(c)
-        if short in failed:
-            continue
-        state_tables = {cellchar.state_key(c, arc, s): cellchar.stack_rows(
-                            [res2[f"{cellchar.state_key(c, arc, s)}/row{i}"] for i in range(len(slews))])
-                        for arc, s in cellchar.arc_states(view)}
-        pin_caps = {}
-        for pin in view["inputs"]:
-            found = [res2[f"{short}/pincap/{pin}/{k}"] for k in range(len(cellchar.pin_states(view, pin)))]
-            pin_caps[pin] = (sum(f["rise_capacitance"] for f in found) / len(found),
-                             sum(f["fall_capacitance"] for f in found) / len(found))
-        written.append(cellchar.liberty_cell(view, kit.macro_area_um2(c), slews, axes[c], max_load[c],
-                                             state_tables, pin_caps))
-    for short, reason in failed.items():
-        log(f"left out {short} at {corner_name}: {reason}")
-    if not written:
-        raise RuntimeError(f"no cell could be characterised at {corner_name}")
-    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
-    writer.write_library(out_path, header, corner, written,
-                         generator_line(corner_name, command or " ".join(["kerrow"] + sys.argv[1:])))
-    return [w["name"] for w in written], failed
-
-
 def header_thresholds(header):
     """The header's measurement settings, the only part of it the workers need."""
     names = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
@@ -138,3 +47,278 @@ def header_thresholds(header):
     if missing:
         raise KeyError(f"the Liberty header lacks {', '.join(missing)}")
     return {n: header[n] for n in names}
+
+
+class CornerBuild:
+    """One corner's cells on their way to a Liberty file: views, decks, results and failures."""
+
+    def __init__(self, corner_name, cells, discovery_dir):
+        self.corner = corners.corner(corner_name)
+        self.header = libheader.read_header(corners.header_liberty(self.corner))
+        self.slews = libheader.slew_index(self.header)
+        self.thresholds = header_thresholds(self.header)
+        self.views = {c: load_view(c, discovery_dir) for c in cells}
+        # decks include the subcircuit exactly as the file the view was discovered from writes it
+        self.subckts = {c: read_subckt(v["file"], v["cell"]).text for c, v in self.views.items()}
+        self.failed = {}
+        self.max_load = {}
+        self.grids = {}
+        self.pin_caps = {}
+        self.power = {}
+        self.committed = {}
+
+    def take_axes(self, path):
+        """Each arc's axes from a written Liberty of this corner: its cells skip refinement."""
+        for c, view in self.views.items():
+            if not reader.has_cell(path, kit.full_name(c)):
+                self.fail(f"{kit.short_name(c)}/axes", f"not in {path}, whose axes this build takes")
+                continue
+            tables = reader.read_tables(path, kit.full_name(c))
+            for arc in view["arcs"]:
+                key = (arc["pin"], arc["related_pin"], arc["timing_sense"], None, "cell_rise")
+                if key not in tables:
+                    raise reader.LibertyReadError(f"{path}: {kit.short_name(c)} has no timing group "
+                                                  f"{arc['related_pin']} -> {arc['pin']} ({arc['timing_sense']})")
+                self.committed[cellchar.arc_key(c, arc)] = (tables[key].index_1, tables[key].index_2)
+
+    def live(self):
+        return {c: v for c, v in self.views.items() if kit.short_name(c) not in self.failed}
+
+    def live_arcs(self):
+        return [cellchar.arc_key(c, arc) for c, view in self.live().items() for arc in view["arcs"]]
+
+    def fail(self, name, reason):
+        self.failed.setdefault(name.split("/")[0], f"{name}: {reason}")
+
+    def params(self, view, arc):
+        return {"corner": self.corner.name, "header": self.thresholds, "arc": arc,
+                "supply": delay.power_pin(view)}
+
+    def deck(self, c, arc, state):
+        return cellchar.arc_deck_text(self.views[c], self.subckts[c], self.corner.name, self.thresholds, arc, state)
+
+
+class Phases:
+    """CPU seconds the workers report, summed by phase and corner."""
+
+    def __init__(self):
+        self.cpu_s = defaultdict(float)
+        self.points = defaultdict(int)
+
+    def add(self, phase, corner_name, result, points=0):
+        self.cpu_s[f"{phase} {corner_name}"] += result.get("cpu_s", 0.0)
+        self.points[f"{phase} {corner_name}"] += points
+
+
+def run_jobs(builds, job_list, workers, run_root):
+    """One pool for every corner's jobs of a phase; a failed job fails its cell at its corner."""
+    if not job_list:
+        return {}
+    results, failures = jobs.run([job for job, _ in job_list], workers=workers, run_root=str(Path(run_root).resolve()))
+    for job, (corner_name, name) in job_list:
+        if job.name in failures:
+            builds[corner_name].fail(job.name.split("/", 1)[1], failures[job.name])
+    return results
+
+
+def max_load_phase(builds, workers, run_root, phases):
+    job_list = []
+    for b in builds.values():
+        middle = b.slews[len(b.slews) // 2]
+        for c, view in b.live().items():
+            for arc, state in cellchar.arc_states(view):
+                name = cellchar.state_key(c, arc, state)
+                job = jobs.Job(name=f"{b.corner.name}/{name}/max_load", deck=b.deck(c, arc, state),
+                               runner=f"{cellchar.RUNNER}:max_load_job",
+                               params={**b.params(view, arc), "slew_ns": middle,
+                                       "max_transition_ns": float(b.header["default_max_transition"])})
+                job_list.append((job, (b.corner.name, name)))
+    results = run_jobs(builds, job_list, workers, run_root)
+    for job, (corner_name, name) in job_list:
+        if job.name in results:
+            phases.add("max_capacitance", corner_name, results[job.name])
+    for b in builds.values():
+        count = b.header["delay_template"]["load_points"]
+        for c, view in b.live().items():
+            b.max_load[c] = {}
+            for out in view["outputs"]:
+                found = [results[f"{b.corner.name}/{cellchar.state_key(c, arc, s)}/max_load"]["max_load_pf"]
+                         for arc, s in cellchar.arc_states(view) if arc["pin"] == out]
+                b.max_load[c][out] = min(found)
+            for arc in view["arcs"]:
+                loads = libheader.load_index(b.max_load[c][arc["pin"]], count)
+                axes = b.committed.get(cellchar.arc_key(c, arc))
+                b.grids[cellchar.arc_key(c, arc)] = grid.ArcGrid(
+                    cellchar.arc_key(c, arc), [s["when"] or "-" for s in arc["states"]],
+                    *(axes or (b.slews, loads)), rounds=0 if axes else grid.MAX_ROUNDS)
+
+
+def pincap_jobs(b):
+    job_list = []
+    ramp = delay.Thresholds.from_header(b.thresholds).ramp_ns(b.slews[len(b.slews) // 2])
+    for c, view in b.live().items():
+        short = kit.short_name(c)
+        for pin in view["inputs"]:
+            for k, state in enumerate(cellchar.pin_states(view, pin)):
+                text = cellchar.pincap_deck_text(view, b.subckts[c], b.corner.name, pin, state, ramp)
+                job = jobs.Job(name=f"{b.corner.name}/{short}/pincap/{pin}/{k}", deck=text,
+                               runner=f"{cellchar.RUNNER}:pincap_job",
+                               params={"corner": b.corner.name, "cell": c, "pin": pin})
+                job_list.append((job, (b.corner.name, f"{short}/pincap/{pin}/{k}")))
+    return job_list
+
+
+def take_pincaps(b, results):
+    for c, view in b.live().items():
+        short = kit.short_name(c)
+        for pin in view["inputs"]:
+            found = [results[f"{b.corner.name}/{short}/pincap/{pin}/{k}"]
+                     for k in range(len(cellchar.pin_states(view, pin)))]
+            b.pin_caps.setdefault(c, {})[pin] = (sum(f["rise_capacitance"] for f in found) / len(found),
+                                                 sum(f["fall_capacitance"] for f in found) / len(found))
+
+
+def power_jobs(b):
+    """Each live cell's leakage deck and its input-pin power decks (toggles that switch no output)."""
+    job_list = []
+    for c, view in b.live().items():
+        found = leakage.jobs(view, b.subckts[c], b.corner, b.header)
+        found += power.input_jobs(view, b.subckts[c], b.corner, b.thresholds, b.slews)
+        job_list += [(job, (b.corner.name, job.name.split("/", 1)[1])) for job in found]
+    return job_list
+
+
+def take_power(b, results):
+    """leakage_power, cell_leakage_power and internal_power of each live cell; a missing or garbled
+    figure leaves the cell out."""
+    for c, view in list(b.live().items()):
+        try:
+            groups, mean = leakage.groups(view, results, b.corner)
+            watts = leakage.state_watts(view, results, b.corner)
+            arcs = [(arc, b.grids[cellchar.arc_key(c, arc)]) for arc in view["arcs"]]
+            b.power[c] = {"leakage_power": groups, "cell_leakage_power": mean,
+                          "inputs": power.input_groups(view, results, b.corner, watts),
+                          "outputs": {out: power.internal_power(view, out, arcs, watts, b.corner.vdd)
+                                      for out in view["outputs"]}}
+        except (leakage.LeakageError, power.PowerError) as error:
+            b.fail(f"{kit.short_name(c)}/power", str(error))
+
+
+def grid_round(builds, workers, run_root, phases, phase, extra=()):
+    """Every live arc grid's requests in one pool, one job an arc state; then each grid advances."""
+    job_list, asked = list(extra), []
+    for b in builds.values():
+        for c, view in b.live().items():
+            for arc in view["arcs"]:
+                arc_grid = b.grids[cellchar.arc_key(c, arc)]
+                if arc_grid.done:
+                    continue
+                requests = arc_grid.requests()
+                asked.append((b, c, arc, arc_grid, requests))
+                for state in arc["states"]:
+                    name = state["when"] or "-"
+                    if name not in requests:
+                        continue
+                    key = cellchar.state_key(c, arc, state)
+                    job = jobs.Job(name=f"{b.corner.name}/{key}/{phase}", deck=b.deck(c, arc, state),
+                                   runner=f"{cellchar.RUNNER}:points_job",
+                                   params={**b.params(view, arc), "points": [list(p) for p in requests[name]]})
+                    job_list.append((job, (b.corner.name, key)))
+    results = run_jobs(builds, job_list, workers, run_root)
+    for job, (corner_name, key) in job_list[len(extra):]:
+        if job.name in results:
+            phases.add(phase, corner_name, results[job.name], len(job.params["points"]))
+    for b, c, arc, arc_grid, requests in asked:
+        if kit.short_name(c) in b.failed:
+            continue
+        measured = {}
+        for state in arc["states"]:
+            name = state["when"] or "-"
+            if name in requests:
+                got = results[f"{b.corner.name}/{cellchar.state_key(c, arc, state)}/{phase}"]["points"]
+                measured[name] = dict(zip(requests[name], got))
+        try:
+            arc_grid.advance(measured)
+        except grid.GridError as error:
+            b.fail(cellchar.state_key(c, arc, arc["states"][0]), str(error))
+    return results
+
+
+def worst_miss(arc_grid):
+    """The refinement's last check, where it finds the tables missing the M5 bound itself: the worst
+    point in words, else None."""
+    if not arc_grid.log or arc_grid.log[-1]["worst_share"] <= 1.0:
+        return None
+    m = arc_grid.log[-1]["misses"][0]
+    return (f"misses M5 between grid points: {m['table']} when {m['state']} at slew {m['slew_ns']:.4g} ns, "
+            f"load {m['load_pf'] * 1e3:.4g} fF gives {m['table_ns'] * 1e3:.2f} ps against ngspice "
+            f"{m['direct_ns'] * 1e3:.2f} ps ({m['share']:.2f} of the bound)")
+
+
+def build(corner_names, cells, out_dir="build/lib", discovery_dir="build/discovery", workers=None,
+          run_root="build/run", command=None, log=print, axes_from=None):
+    """Characterise `cells` at every corner and write one Liberty a corner.
+
+    Axes are refined (the base grid, then up to MAX_ROUNDS rounds of midpoints), or, for the cells of
+    the Liberty files in the folder axes_from, taken from there. Every table is then measured afresh
+    on its final axes in one pass, so a library rebuilt on the axes it was refined to gives the same
+    numbers. Returns {corner: (written cells, {cell: reason}, the refinement log)}. A cell any of whose
+    jobs failed is left out of that corner's library and reported with the reason; no failed run is
+    given a value.
+    """
+    command = command or " ".join(["kerrow"] + sys.argv[1:])
+    builds = {name: CornerBuild(name, cells, discovery_dir) for name in corner_names}
+    if axes_from:
+        for name, b in builds.items():
+            path = Path(axes_from) / f"kerrow__{name}.lib"
+            if not path.exists():
+                raise FileNotFoundError(f"{path}: no Liberty to take the axes of {name} from")
+            b.take_axes(path)
+    phases = Phases()
+
+    max_load_phase(builds, workers, run_root, phases)
+    for k in range(grid.MAX_ROUNDS + 2):
+        if all(b.grids[key].done for b in builds.values() for key in b.live_arcs()):
+            break
+        grid_round(builds, workers, run_root, phases, "refinement" if k else "base")
+    for b in builds.values():
+        for key in b.live_arcs():
+            miss = worst_miss(b.grids[key])
+            if miss:
+                b.fail(f"{key}/between", miss)
+    refined = {name: dict(b.grids) for name, b in builds.items()}
+
+    for b in builds.values():
+        for key in b.live_arcs():
+            g = b.grids[key]
+            b.grids[key] = grid.ArcGrid(key, g.states, g.slews, g.loads, rounds=0)
+    extra = [pair for b in builds.values() for pair in pincap_jobs(b) + power_jobs(b)]
+    results = grid_round(builds, workers, run_root, phases, "tables", extra)
+    for job, (corner_name, _) in extra:
+        if job.name in results:
+            phases.add(job.name.split("/")[2].replace("pincap", "capacitance"), corner_name, results[job.name])
+    for b in builds.values():
+        take_pincaps(b, results)
+        take_power(b, results)
+
+    Path(out_dir).mkdir(parents=True, exist_ok=True)
+    outcome = {}
+    for name, b in builds.items():
+        written = []
+        for c, view in b.live().items():
+            grids = {cellchar.arc_key(c, arc): b.grids[cellchar.arc_key(c, arc)] for arc in view["arcs"]}
+            written.append(cellchar.liberty_cell(view, kit.macro_area_um2(c), grids, b.max_load[c], b.pin_caps[c],
+                                                 b.power[c]))
+        for short, reason in b.failed.items():
+            log(f"left out {short} at {name}: {reason}")
+        refinement = {key: {"slews": g.slews, "loads": g.loads, "rounds": g.log, "converged": g.converged,
+                            "committed_axes": key in b.committed, "left_out": b.failed.get(key.split("/")[0])}
+                      for key, g in refined[name].items()}
+        (Path(out_dir) / f"refinement.{name}.json").write_text(json.dumps(refinement, indent=1) + "\n")
+        if written:
+            writer.write_library(Path(out_dir) / f"kerrow__{name}.lib", b.header, b.corner, written,
+                                 generator_line(name, command))
+        outcome[name] = ([w["name"] for w in written], dict(b.failed), refinement)
+    (Path(out_dir) / "phases.json").write_text(json.dumps(
+        {"cpu_s": phases.cpu_s, "points": phases.points, "corners": list(corner_names)}, indent=1) + "\n")
+    return outcome

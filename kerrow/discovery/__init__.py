@@ -1,4 +1,3 @@
-"""Discovery (D1-D4): from one cell's transistors to its pins, pg_pins, functions and timing arcs."""
 from kerrow import kit as kit_paths
 from kerrow.discovery import arcs as arc_finder
 from kerrow.discovery import ccc, function, pins, view

@@ -1,9 +1,3 @@
-"""Timing arcs from a truth table (D4): the side-input states that sensitise each input, by sense.
-
-A side-input state s sensitises input x of output y when f(x=0, s) != f(x=1, s); its timing_sense is
-positive_unate when f(x=1, s) = 1. One timing group per (related_pin, timing_sense), so a pin with
-both senses gets two groups, as the kit writes xnor2_1 and mux2i_1's S.
-"""
 from dataclasses import dataclass
 
 from kerrow.discovery.boolean import BooleanError, levels, vector_index
@@ -40,7 +34,10 @@ def sensitising_states(inputs, truth, pin):
 
 
 def group(states, inputs, output):
-    """Timing groups of one output from states in any order: by (related_pin in port order, sense)."""
+    """Timing groups of one output from states in any order: by (related_pin in port order, sense).
+
+    A pin with both senses gets two groups, as the kit writes xnor2_1 and mux2i_1's S.
+    """
     groups = {}
     for state in states:
         groups.setdefault((state.related_pin, state.timing_sense), []).append(state)

@@ -1,9 +1,3 @@
-"""Truth tables to minimal sums of products in Liberty syntax, and Liberty functions evaluated (D3, D6).
-
-Truth-table bit order, everywhere in discovery: entry k holds the output for the vector in which
-input i (0-based, in the given order) is at level (k >> (n - 1 - i)) & 1, so the first input is the
-most significant bit: for inputs A, B the entries are AB = 00, 01, 10, 11.
-"""
 import re
 from itertools import product
 
@@ -16,7 +10,10 @@ class BooleanError(ValueError):
 
 
 def levels(k, n):
-    """Levels of the n inputs in vector k (first input most significant)."""
+    """Levels of the n inputs in vector k, the first input most significant (for A, B: AB = 00, 01, 10, 11).
+
+    Every truth table in discovery is in this order.
+    """
     return tuple((k >> (n - 1 - i)) & 1 for i in range(n))
 
 
@@ -27,7 +24,7 @@ def vector_index(bits):
     return k
 
 
-# ---- minimal sum of products (Quine-McCluskey, exact cover) ----
+# minimal sums by Quine-McCluskey
 
 def minimal_sop(truth, names):
     """The minimal sum of products of a truth table, as Liberty writes it: "(!A1&!B1) | (!A2&!B1)".
@@ -115,7 +112,7 @@ def _format_term(term, names):
     return "(" + "&".join(names[i] if p else "!" + names[i] for i, p in lits) + ")"
 
 
-# ---- Liberty function syntax: ! ' (not), ^ (xor), & * space (and), | + (or), 0 1, parentheses ----
+# reading Liberty functions
 
 def tokens(text):
     found, pos = [], 0
@@ -133,7 +130,10 @@ def tokens(text):
 
 
 class _Parser:
-    """Recursive descent; precedence from the Liberty reference: inversion, then XOR, then AND, then OR."""
+    """Recursive descent; precedence from the Liberty reference: inversion, then XOR, then AND, then OR.
+
+    Operators are ! and a trailing ' (not), ^ (xor), & * or a space (and), | + (or); constants 0 and 1.
+    """
 
     def __init__(self, text):
         self.text, self.items, self.pos = text, tokens(text), 0

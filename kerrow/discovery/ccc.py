@@ -1,4 +1,3 @@
-"""Channel-connected components (D1): transistors joined through channel nets other than the rails."""
 from dataclasses import dataclass
 
 import networkx as nx

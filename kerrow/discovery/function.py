@@ -1,8 +1,3 @@
-"""Each output's truth table from DC operating points in ngspice (D3), one deck a cell.
-
-The deck is kerrow/decks/vectors.sp; the circuit is loaded once and each vector is reached by
-`alter` of the input sources and a fresh `op`. Bit order of the tables: see boolean.py.
-"""
 from pathlib import Path
 
 from kerrow import kit, ngspice

@@ -1,8 +1,3 @@
-"""One `.subckt` of sky130_fd_pr FETs read from a SPICE file, and nothing else (D1's input).
-
-Widths and lengths are in the kit's scaled units: the kit's models set `.option scale=1.0u`, so
-w=650000u (0.65 in SPICE units) is 0.65 um, and the number itself is the size in micrometres.
-"""
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +8,8 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, 
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?$", re.I)
 REQUIRED = ("w", "l")
 OPTIONAL = {"nf": 1, "mult": 1}
-KIT_SCALE_M = 1.0e-6   # the kit's `.option scale=1.0u`: one SPICE unit of w or l is this many metres
+# the kit's models set `.option scale=1.0u`, so w=650000u (0.65 in SPICE units) is 0.65 um
+KIT_SCALE_M = 1.0e-6   # one SPICE unit of w or l, in metres
 M_PER_UM = 1.0e-6
 
 

@@ -1,8 +1,3 @@
-"""Ports bound to pg_pin types and directions from what they touch, never from their names (D2, DR-2).
-
-A channel's two terminals are an unordered pair (the kit writes a21oi_1's `X3 VGND B1 Y VNB`), so a
-port is judged by the kinds of channels it sits on, the gates it sits on and the bodies it sits on.
-"""
 from dataclasses import dataclass
 
 from kerrow.discovery.netlist import DiscoveryError
@@ -45,7 +40,11 @@ def pin_kind(on_gate, channel_kinds, body_kinds):
 
 
 def bind(subckt):
-    """Pins of one Subckt; a port that fits no kind raises DiscoveryError naming file, line and port."""
+    """Pins of one Subckt; a port that fits no kind raises DiscoveryError naming file, line and port.
+
+    A port is judged by the gates, channels and bodies it sits on, never by its name. A channel's two
+    terminals are an unordered pair, since the kit writes a21oi_1's `X3 VGND B1 Y VNB`.
+    """
     kinds = {}
     for port in subckt.ports:
         on_gate = any(t.g == port for t in subckt.transistors)

@@ -1,10 +1,3 @@
-"""D6: discovery against the kit's own tt Liberty; every mismatch printed as "CELL PIN ARC: what".
-
-Compared for each cell: pg_pin types and related_bias_pin, pin directions, each output's function
-(by truth table over the discovered inputs), each output's set of (related_pin, timing_sense), and
-the arcs' when conditions where the kit writes them (by truth set over the side inputs, not by text).
-Only the needed cells are cut out of the 12.8 MB file before parsing (the whole file takes 17 s).
-"""
 import sys
 
 from liberty.parser import parse_liberty
@@ -41,7 +34,10 @@ def _group_end(text, brace, name):
 
 
 def kit_cells(full_names, kit_name="sky130A"):
-    """{full name: liberty Group} for the named cells of the kit's tt Liberty."""
+    """{full name: liberty Group} for the named cells of the kit's tt Liberty.
+
+    Only these cells are cut out and parsed: the whole 12.8 MB file takes 17 s.
+    """
     text = kit.liberty_file(LIBERTY_CORNER, kit_name).read_text()
     wrapped = 'library ("kerrow_proof") {\n' + "\n".join(cut_cells(text, full_names)) + "\n}\n"
     library = parse_liberty(wrapped)
@@ -133,7 +129,10 @@ def _compare_output(cell, view, out, pin_group):
 
 
 def _when_set(when, related, inputs, say, arc):
-    """The side-input states (levels in port order) in which a kit `when` holds."""
+    """The side-input states (levels in port order) in which a kit `when` holds.
+
+    A `when` is compared by this set, not by its text.
+    """
     side = [p for p in inputs if p != related]
     try:
         return frozenset(bits for bits in (levels(k, len(side)) for k in range(2 ** len(side)))

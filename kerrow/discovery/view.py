@@ -1,13 +1,3 @@
-"""The cell view: what discovery found, as JSON in build/discovery/CELL.json.
-
-Keys: cell (full name), file, line (of the .subckt), ports (subckt order), pg_pins {name: pg_type},
-related_bias_pin {power/ground pin: bias pin}, inputs, outputs (port order), functions {output:
-Liberty string}, truth {output: [0/1 over the 2^n input vectors]}, cccs [[transistor names]], arcs
-[{pin, related_pin, timing_sense, states: [{when, side: {pin: 0/1}}]}].
-
-Bit order of truth: entry k is the vector in which input i (port order of "inputs", 0-based) is at
-level (k >> (n - 1 - i)) & 1, the first input being the most significant bit (boolean.py).
-"""
 import json
 from pathlib import Path
 
@@ -23,7 +13,7 @@ def build(subckt, pins, functions, truths, cccs, arcs):
         "inputs": list(pins.inputs),
         "outputs": list(pins.outputs),
         "functions": dict(functions),
-        "truth": {out: list(table) for out, table in truths.items()},
+        "truth": {out: list(table) for out, table in truths.items()},   # bit order of boolean.levels
         "cccs": [list(c.transistors) for c in cccs],
         "arcs": arcs,
     }

@@ -1,8 +1,4 @@
-"""The shipped Liberty header of a corner: units, thresholds, derate, slew index and delay template size.
-
-Only the text before the first `cell (` group is parsed: the kit's files are about 12 MB and
-liberty-parser takes about 17 s on a whole one, well under a second on the header.
-"""
+import itertools
 import math
 import re
 from pathlib import Path
@@ -23,7 +19,7 @@ LIBRARY_NUMBERS = THRESHOLDS + (
 CONDITION_NUMBERS = ("voltage", "process", "temperature")
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
-FIRST_LOAD_PF = 0.0005  # 0.5 fF, the lightest load of every delay table (architecture 4.1)
+FIRST_LOAD_PF = 0.0005  # the lightest load of every delay table
 
 _FIRST_CELL = re.compile(r"^[ \t]*cell[ \t]*\(", re.M)
 
@@ -42,7 +38,11 @@ def text_of(value):
 
 
 def header_text(path):
-    """The library group up to its first cell, closed with '}' so that it parses alone."""
+    """The library group up to its first cell, closed with '}' so that it parses alone.
+
+    The kit's files are about 12 MB: liberty-parser takes about 17 s on a whole one and well under a
+    second on the header.
+    """
     if not Path(path).is_file():
         raise HeaderError(f"{path}: no such file")
     text = Path(path).read_text()
@@ -198,12 +198,11 @@ def _delay_template(path, library):
 def slew_index(header):
     """The delay template's count of input slews (ns), chosen from the driver waveform index.
 
-    Rule: keep the first and last slew; while too many remain, drop the one interior point whose
-    removal leaves the most even spacing in log(slew), i.e. the least variance of the log gaps.
-    With the first and last kept the gaps' sum is fixed, so that is the point whose two adjacent
-    log gaps have the least product (merging gaps g1, g2 raises the sum of squares by 2 g1 g2).
-    A tie (equal to 1e-9 relative) goes to the lower slew. Too few points, or a non-increasing
-    index, raise.
+    The first slew is kept. Of the subsets that reach default_max_transition (or the index's last
+    slew, where none does), the one most nearly geometric wins: least spread of its log gaps over
+    their mean, equal to 1e-4 (the index is written to seven digits). A tie goes to the subset whose last slew lies nearest
+    default_max_transition, then to the lower slews. The ff header's index merges the tt series (to
+    1.5 ns) and the ss series (to 5 ns): both are geometric, and the tie gives the tt one.
     """
     slews_ns = list(header["driver_waveform_index_ns"])
     count = header["delay_template"]["slew_points"]
@@ -211,17 +210,26 @@ def slew_index(header):
     if count < 2 or len(slews_ns) < count:
         raise HeaderError(f"{header.get('source', 'header')}: driver waveform index has {len(slews_ns)} slews, "
                           f"the delay template needs {count}")
-    while len(slews_ns) > count:
-        logs = [math.log(s) for s in slews_ns]
-        merged_cost = [(logs[i] - logs[i - 1]) * (logs[i + 1] - logs[i]) for i in range(1, len(logs) - 1)]
-        # Costs equal but for rounding (1e-9 relative) are a tie.
-        least = min(merged_cost) * (1 + 1e-9)
-        del slews_ns[1 + next(k for k, cost in enumerate(merged_cost) if cost <= least)]
-    return slews_ns
+    limit = header.get("default_max_transition")
+    if limit is None or not math.isfinite(limit) or limit <= 0:
+        raise HeaderError(f"{header.get('source', 'header')}: default_max_transition {limit!r} is not a slew")
+    reach = min([s for s in slews_ns if s >= limit] or [slews_ns[-1]])
+    best = None
+    for rest in itertools.combinations(slews_ns[1:], count - 1):
+        if rest[-1] < reach:
+            continue
+        chosen = [slews_ns[0], *rest]
+        gaps = [math.log(b / a) for a, b in zip(chosen, chosen[1:])]
+        mean = sum(gaps) / len(gaps)
+        spread = math.sqrt(sum((g - mean) ** 2 for g in gaps) / len(gaps)) / mean
+        key = (round(spread, 4), abs(math.log(chosen[-1] / limit)), chosen)
+        if best is None or key < best:
+            best = key
+    return best[2]
 
 
 def load_index(max_capacitance_pf, count, first_pf=FIRST_LOAD_PF):
-    """count loads (pF), geometric from first_pf to the cell's own max_capacitance (architecture 4.1)."""
+    """count loads (pF), geometric from first_pf to the cell's own max_capacitance."""
     if not (math.isfinite(first_pf) and math.isfinite(max_capacitance_pf)
             and 0 < first_pf < max_capacitance_pf):
         raise HeaderError(f"load axis needs 0 < first load {first_pf} pF "

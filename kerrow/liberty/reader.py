@@ -1,9 +1,3 @@
-"""Timing tables of one cell read back from a written Liberty file, as table.Table objects.
-
-The cell's group is cut out of the file before liberty-parser sees it: a whole kit library takes
-about 17 s to parse, one cell a fraction of a second. Used by the sigma agreement check (M6) and
-the studies, so what they judge is what the file says.
-"""
 import re
 from pathlib import Path
 
@@ -48,6 +42,12 @@ def read_tables(path, cell):
     return tables
 
 
+def has_cell(path, cell):
+    """True if the Liberty file holds a cell group of that name."""
+    text = Path(path).read_text()
+    return re.search(rf'^[ \t]*cell[ \t]*\([ \t]*"?{re.escape(cell)}"?[ \t]*\)[ \t]*\{{', text, re.M) is not None
+
+
 def cell_text(path, cell):
     """The text of `cell (...) { ... }` in a Liberty file, matched brace for brace."""
     text = Path(path).read_text()
@@ -87,6 +87,7 @@ def group_end(text, open_brace):
 
 
 def _parse_cell(path, cell):
+    # liberty-parser takes about 17 s on a whole kit library and a fraction of a second on one cell
     try:
         group = parse_liberty(cell_text(path, cell))
     except LibertyReadError:

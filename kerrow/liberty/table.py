@@ -1,9 +1,3 @@
-"""One NLDM table and its lookup, done as OpenSTA does it (liberty/TableModel.cc, findValueOrder2).
-
-Within the grid the value is bilinear in the cell that holds the point; outside it the same
-formula runs on the nearest edge interval of each axis, so it extrapolates linearly along each
-axis and bilinearly across both. A one-axis table interpolates along that axis alone.
-"""
 import bisect
 import math
 
@@ -36,7 +30,12 @@ class Table:
         return self.values if self.index_2 is not None else self.values[0]
 
     def lookup(self, x1, x2=None):
-        """The value at (x1, x2); x2 is ignored by a one-axis table and needed by a two-axis one."""
+        """The value at (x1, x2); x2 is ignored by a one-axis table and needed by a two-axis one.
+
+        As in OpenSTA (liberty/TableModel.cc, findValueOrder2), a point outside the grid takes the
+        bilinear formula of the nearest edge interval of each axis: it extrapolates linearly along each
+        axis and bilinearly across both.
+        """
         if not _real(x1):
             raise TableError(f"lookup at index_1 = {x1!r}")
         if self.index_2 is None:

@@ -1,9 +1,3 @@
-"""Liberty text for one corner: the shipped header's units and thresholds, Kerrow's cells and NLDM tables.
-
-Every cell is checked whole before a line is written, and the file is replaced in one step, so a
-missing, ragged or non-finite value leaves no library behind (architecture 4.2: no failed run is
-given a value).
-"""
 import math
 import numbers
 import os
@@ -20,16 +14,23 @@ TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 POWER_TYPES = ("primary_power", "nwell")
 GROUND_TYPES = ("primary_ground", "pwell")
 WELL_OF = {"primary_power": "nwell", "primary_ground": "pwell"}
-# The cells' tables and capacitances are in ns and pF, voltages in V; a header in other units would
-# relabel them, so the writer takes only these.
+# The cells' tables and capacitances are in ns and pF, voltages in V, energies in pJ (what OpenSTA
+# takes for internal_power: capacitive_load_unit times voltage_unit squared); a header in other units
+# would relabel them, so the writer takes only these.
 EXPECTED_UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "capacitive_load_unit": (1.0, "pf")}
 
 # Keys the writer knows how to write; any other key raises, so that a value handed in (a sigma
 # table, a leakage) is never dropped from the file without a word.
-CELL_KEYS = {"name", "area", "pg_pins", "related_bias_pin", "pins"}
-INPUT_KEYS = {"name", "direction", "capacitance", "rise_capacitance", "fall_capacitance"}
-OUTPUT_KEYS = {"name", "direction", "capacitance", "function", "max_capacitance", "timing"}
+CELL_KEYS = {"name", "area", "pg_pins", "related_bias_pin", "pins", "leakage_power", "cell_leakage_power"}
+INPUT_KEYS = {"name", "direction", "capacitance", "rise_capacitance", "fall_capacitance", "internal_power"}
+OUTPUT_KEYS = {"name", "direction", "capacitance", "function", "max_capacitance", "internal_power", "timing"}
 ARC_KEYS = {"related_pin", "timing_sense", "when", "index_1", "index_2", *NLDM_KINDS}
+LEAKAGE_KEYS = {"when", "value"}
+POWER_KINDS = ("rise_power", "fall_power")
+OUTPUT_POWER_KEYS = {"related_pin", "when", "index_1", "index_2", *POWER_KINDS}
+INPUT_POWER_KEYS = {"when", "index_1", *POWER_KINDS}
+# cell_leakage_power is the states' mean; this much relative difference is left to rounding
+MEAN_SHARE = 1e-9
 
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 _WORD = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -66,12 +67,15 @@ def library_text(header, corner, cells, generator_line):
     if len(set(names)) != len(names):
         raise LibertyWriteError(f"a cell name appears twice: {names}")
     templates = _templates(checked)
+    power_templates = _power_templates(checked)
     lines = [f"/* {generator_line.strip()} */", f"library ({_q('kerrow__' + corner.name)}) {{"]
     lines += _indent(_library_attributes(header, corner, checked))
     for (index_1, index_2), name in templates.items():
         lines += _indent(_template_lines(name, index_1, index_2))
+    for grid, name in power_templates.items():
+        lines += _indent(_power_template_lines(name, grid))
     for cell in checked:
-        lines += _indent(_cell_lines(cell, templates))
+        lines += _indent(_cell_lines(cell, templates, power_templates))
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -90,7 +94,7 @@ def _check_units(header):
                                     f"the cells' values are in {expected!r}")
 
 
-# ---- checks: every cell whole, before any text ----
+# checks: every cell whole, before any text
 
 def _check_cell(cell):
     name = _need(cell, "name", "cell")
@@ -111,7 +115,30 @@ def _check_cell(cell):
         raise LibertyWriteError(f"{where}: pin names repeat or clash with pg_pins: {pin_names}")
     inputs = {pin["name"] for pin in pins if pin.get("direction") == "input"}
     checked_pins = [_check_pin(pin, f"{where} pin {pin['name']}", inputs) for pin in pins]
-    return {**cell, "pg_pins": pg_pins, "pins": checked_pins}
+    return {**cell, "pg_pins": pg_pins, "pins": checked_pins, "leakage_power": _check_leakage(cell, where, inputs)}
+
+
+def _check_leakage(cell, where, inputs):
+    """The states' leakage groups; cell_leakage_power comes with them and is their mean."""
+    groups = cell.get("leakage_power")
+    mean = cell.get("cell_leakage_power")
+    if groups is None and mean is None:
+        return []
+    if not groups or mean is None:
+        raise LibertyWriteError(f"{where}: leakage_power groups and cell_leakage_power come together")
+    for group in groups:
+        _known(group, LEAKAGE_KEYS, f"{where} leakage_power")
+        when = _need(group, "when", f"{where} leakage_power")
+        _check_expression(when, inputs, f"{where} leakage_power when")
+        _positive(_need(group, "value", f"{where} leakage_power when {when}"), f"{where} leakage_power when {when}")
+    whens = [group["when"] for group in groups]
+    if len(set(whens)) != len(whens):
+        raise LibertyWriteError(f"{where}: two leakage_power groups share a when: {whens}")
+    _positive(mean, f"{where} cell_leakage_power")
+    states_mean = sum(group["value"] for group in groups) / len(groups)
+    if abs(mean - states_mean) > MEAN_SHARE * states_mean:
+        raise LibertyWriteError(f"{where}: cell_leakage_power {mean!r} is not the states' mean {states_mean!r}")
+    return [dict(group) for group in groups]
 
 
 def _check_pg_pins(cell, where):
@@ -139,7 +166,9 @@ def _check_pin(pin, where, inputs):
     if direction == "input":
         for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
             _positive(_need(pin, name, where), f"{where} {name}")
-        return dict(pin)
+        power = [_check_input_power(group, where, inputs - {pin["name"]}) for group in pin.get("internal_power", [])]
+        _unique([group["when"] for group in power], f"{where}: two internal_power groups share a when")
+        return {**pin, "internal_power": power}
     if direction != "output":
         raise LibertyWriteError(f"{where}: direction {direction!r} (input or output only)")
     _check_expression(_need(pin, "function", where), inputs, f"{where} function")
@@ -151,7 +180,60 @@ def _check_pin(pin, where, inputs):
     keys = [(a["related_pin"], a["timing_sense"], a["when"]) for a in arcs]
     if len(set(keys)) != len(keys):
         raise LibertyWriteError(f"{where}: two timing groups share related_pin, timing_sense and when: {keys}")
-    return {**pin, "timing": arcs}
+    related = {a["related_pin"] for a in arcs}
+    power = [_check_output_power(group, where, inputs, related) for group in pin.get("internal_power", [])]
+    _unique([(group["related_pin"], group["when"]) for group in power],
+            f"{where}: two internal_power groups share related_pin and when")
+    return {**pin, "timing": arcs, "internal_power": power}
+
+
+def _check_output_power(group, pin_where, inputs, related_pins):
+    """One internal_power group of an output: energies (pJ) on input transition and load."""
+    related = _need(group, "related_pin", f"{pin_where} internal_power")
+    where = f"{pin_where} internal_power from {related}"
+    _known(group, OUTPUT_POWER_KEYS, where)
+    if related not in related_pins:
+        raise LibertyWriteError(f"{where}: no timing group of this pin has that related_pin")
+    when = _power_when(group, where, inputs - {related})
+    tables = {kind: _power_table(group, kind, where, two_axes=True) for kind in POWER_KINDS}
+    return {"related_pin": related, "when": when, "tables": tables, "grid": _grid(tables)}
+
+
+def _check_input_power(group, pin_where, side_pins):
+    """One internal_power group of an input: energies (pJ) on its own transition alone."""
+    where = f"{pin_where} internal_power"
+    _known(group, INPUT_POWER_KEYS, where)
+    when = _power_when(group, where, side_pins)
+    tables = {kind: _power_table(group, kind, where, two_axes=False) for kind in POWER_KINDS}
+    return {"when": when, "tables": tables, "grid": _grid(tables)}
+
+
+def _power_when(group, where, names):
+    when = _need(group, "when", where, allow_none=True)
+    if when is not None:
+        _check_expression(when, names, f"{where} when")
+    return when
+
+
+def _power_table(group, kind, where, two_axes):
+    index_2 = _need(group, "index_2", where) if two_axes else None
+    try:
+        table = Table(_need(group, "index_1", where), index_2, _need(group, kind, where))
+    except TableError as error:
+        raise LibertyWriteError(f"{where} {kind}: {error}") from error
+    if min(table.index_1) <= 0 or (two_axes and min(table.index_2) <= 0):
+        raise LibertyWriteError(f"{where} {kind}: transitions and loads must be positive")
+    return table
+
+
+def _grid(tables):
+    rise = tables["rise_power"]
+    return (tuple(rise.index_1),) + ((tuple(rise.index_2),) if rise.index_2 is not None else ())
+
+
+def _unique(keys, message):
+    if len(set(keys)) != len(keys):
+        raise LibertyWriteError(f"{message}: {keys}")
 
 
 def _check_arc(arc, pin_where, inputs):
@@ -209,7 +291,7 @@ def _positive(value, where):
         raise LibertyWriteError(f"{where} is {value!r}, not a positive number")
 
 
-# ---- text ----
+# text
 
 def _num(value):
     if not _finite(value):
@@ -274,6 +356,26 @@ def _templates(cells):
     return names
 
 
+def _power_templates(cells):
+    """One power_lut_template a grid: input transition alone (input pins), or with load (outputs)."""
+    names = {}
+    for cell in cells:
+        for pin in cell["pins"]:
+            for group in pin["internal_power"]:
+                if group["grid"] not in names:
+                    size = "x".join(str(len(axis)) for axis in group["grid"])
+                    names[group["grid"]] = f"kerrow_pwr_{size}_{len(names) + 1}"
+    return names
+
+
+def _power_template_lines(name, grid):
+    lines = [f"power_lut_template ({_q(name)}) {{", '    variable_1 : "input_transition_time";']
+    if len(grid) == 2:
+        lines.append('    variable_2 : "total_output_net_capacitance";')
+    lines += [f"    index_{k} ({_list(axis)});" for k, axis in enumerate(grid, 1)]
+    return lines + ["}"]
+
+
 def _template_lines(name, index_1, index_2):
     return [f"lu_table_template ({_q(name)}) {{",
             '    variable_1 : "input_net_transition";',
@@ -287,11 +389,16 @@ def _list(values):
     return _q(", ".join(_num(v) for v in values))
 
 
-def _cell_lines(cell, templates):
+def _cell_lines(cell, templates, power_templates):
     power = next(n for n, t in cell["pg_pins"].items() if t == "primary_power")
     ground = next(n for n, t in cell["pg_pins"].items() if t == "primary_ground")
     bias = cell.get("related_bias_pin") or {}
     lines = [f"cell ({_q(cell['name'])}) {{", f"    area : {_num(cell['area'])};"]
+    if cell["leakage_power"]:
+        lines.append(f"    cell_leakage_power : {_num(cell['cell_leakage_power'])};")
+    for group in cell["leakage_power"]:
+        lines += _indent(["leakage_power () {", f"    value : {_num(group['value'])};",
+                          f"    when : {_q(group['when'])};", "}"])
     for name, pg_type in cell["pg_pins"].items():
         body = [f"pg_type : {_q(pg_type)};", f"voltage_name : {_q(name)};"]
         if name in bias:
@@ -300,12 +407,12 @@ def _cell_lines(cell, templates):
             body.append('physical_connection : "device_layer";')  # wells, as the kit writes them
         lines += _indent([f"pg_pin ({_q(name)}) {{"] + _indent(body) + ["}"])
     for pin in cell["pins"]:
-        lines += _indent(_pin_lines(pin, power, ground, templates))
+        lines += _indent(_pin_lines(pin, power, ground, templates, power_templates))
     lines.append("}")
     return lines
 
 
-def _pin_lines(pin, power, ground, templates):
+def _pin_lines(pin, power, ground, templates, power_templates):
     body = [f"direction : {_q(pin['direction'])};"]
     for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
         if pin.get(name) is not None:
@@ -313,6 +420,9 @@ def _pin_lines(pin, power, ground, templates):
     body += [f"related_power_pin : {_q(power)};", f"related_ground_pin : {_q(ground)};"]
     if pin["direction"] == "output":
         body += [f"function : {_q(pin['function'])};", f"max_capacitance : {_num(pin['max_capacitance'])};"]
+    for group in pin["internal_power"]:
+        body += _internal_power_lines(group, power_templates[group["grid"]])
+    if pin["direction"] == "output":
         for arc in pin["timing"]:
             body += _timing_lines(arc, templates[arc["grid"]])
     return [f"pin ({_q(pin['name'])}) {{"] + _indent(body) + ["}"]
@@ -328,9 +438,20 @@ def _timing_lines(arc, template):
     return ["timing () {"] + _indent(body) + ["}"]
 
 
+def _internal_power_lines(group, template):
+    body = [f"related_pin : {_q(group['related_pin'])};"] if "related_pin" in group else []
+    if group["when"] is not None:
+        body.append(f"when : {_q(group['when'])};")
+    for kind in POWER_KINDS:
+        body += _table_lines(kind, template, group["tables"][kind])
+    return ["internal_power () {"] + _indent(body) + ["}"]
+
+
 def _table_lines(kind, template, table):
     rows = [_list(row) for row in table.values]
     values = ["values (" + rows[0] + (");" if len(rows) == 1 else ", \\")]
     values += ["        " + row + (");" if k == len(rows) - 1 else ", \\") for k, row in enumerate(rows[1:], 1)]
-    return ([f"{kind} ({_q(template)}) {{", f"    index_1 ({_list(table.index_1)});",
-             f"    index_2 ({_list(table.index_2)});"] + _indent(values) + ["}"])
+    indices = [f"    index_1 ({_list(table.index_1)});"]
+    if table.index_2 is not None:
+        indices.append(f"    index_2 ({_list(table.index_2)});")
+    return [f"{kind} ({_q(template)}) {{"] + indices + _indent(values) + ["}"]

@@ -1,4 +1,4 @@
-* inv_1, one point a run (alter Cl, tran 10p 1n, meas, destroy all): the DR-7 resident-size deck
+* inv_1, one point a run (alter Cl, tran 10p 1n, meas, destroy all): the resident-size deck
 {models}
 {inv_1}
 Vdd vpwr 0 1.8

@@ -2,49 +2,83 @@
 
 Kerrow reads one sky130_fd_sc_hd SPICE subcircuit, finds from its transistors what the cell does
 (pins, pg_pins, each output's function, the timing arcs with their `when` states) and writes Liberty
-that OpenSTA and Yosys read, with NLDM tables measured in its own ngspice runs, driven through
+that OpenSTA and Yosys read, with every figure measured in its own ngspice runs, driven through
 libngspice with ctypes. On that library it is to carry out the statistical timing method of the
 bundled-data statistical timing paper (IET Computers & Digital Techniques, 2026) for self-timed
 pipelines under voltage scaling: per-gate mean and sigma from Monte Carlo, the unified delay formula
 across supply, the pulse condition of delay lines and timing yield.
 
-What is built now: discovery of the eight cells (a21oi_1, o2bb2a_2, mux2i_1, xnor2_1, maj3_4,
-buf_8, inv_1, nand2_1) with its proof against the kit's Liberty, and a first NLDM Liberty of
-a21oi_1 and buf_8 at tt_025C_1v80 (cell_rise, cell_fall, rise_transition, fall_transition per
-sensitising state, pin capacitance). Everything of the specification that is not built yet stands
-in `signoff/pending`, one row each with its reason.
+## What it writes
+
+One Liberty file a corner, `build/lib/kerrow__<corner>.lib`, at the three library corners
+tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, each holding the eight cells a21oi_1, o2bb2a_2,
+mux2i_1, xnor2_1, maj3_4, buf_8, inv_1 and nand2_1:
+
+| group | what it holds |
+|---|---|
+| header | units, thresholds, slew derate, default_max_transition and operating conditions of the kit's own Liberty at that corner |
+| pin | direction, function, capacitance, rise_capacitance, fall_capacitance, max_capacitance |
+| timing | cell_rise, cell_fall, rise_transition, fall_transition per sensitising state (`when`), and a group without `when` that holds the slowest state |
+| internal_power | rise_power and fall_power per arc on the arc's own grid; on input pins, the energy of toggles that switch no output |
+| leakage_power | one group per input vector with its `when`, and cell_leakage_power as their mean |
+
+A table's slew axis is the delay template's count of points from the header's driver waveform index
+and its load axis runs geometrically from 0.5 fF to the output's max_capacitance. Grid refinement
+then adds midpoints where bilinear interpolation misses direct runs by more than half the M5 bound,
+in at most three rounds. `reports/refinement.md` lists what was added per arc and corner.
+
+Cells, arcs or corners whose model misses are left out of the written library and stand in
+`signoff/pending` by name with their measured error. Everything of the specification that is not built
+yet stands there too, one row each with its reason.
 
 ## Tools it needs
 
 | tool | what for | where it comes from |
 |---|---|---|
-| ngspice 45 with libngspice (`libngspice.so`) | every measurement: DC solves for functions, transients for tables | the machine's EDA install (`/usr/local/lib/libngspice.so`; set `KERROW_LIBNGSPICE` for another) |
+| ngspice 45 with libngspice (`libngspice.so`) | every measurement | the machine's EDA install (`/usr/local/lib/libngspice.so`; set `KERROW_LIBNGSPICE` for another) |
 | the sky130A kit in `$PDK_ROOT` | subcircuits, model sections (`libs.tech/combined`), shipped Liberty headers, LEF sizes | the machine's kit install (`/opt/pdk`) |
 | Python 3.11 with numpy, scipy, lmfit, networkx, liberty-parser, pytest | the code and its tests | PyPI, pinned in `pyproject.toml`, installed into `.venv` by `make` |
-| OpenSTA (`sta`) | reads every Liberty written (tests, signoff) | the machine's EDA install |
-| Yosys | reads the Liberty (tests, signoff) | the machine's EDA install |
-| `signoff` | the project's sign-off: it simulates the written Liberty again and judges it | the machine (`/opt/signoff`); its last line decides, and only `SIGNOFF PASS` is signed off |
+| OpenSTA (`sta`) | reads every Liberty written | the machine's EDA install |
+| Yosys | reads the Liberty and maps a 4-bit adder onto it (`tests/test_mapping.py`) | the machine's EDA install |
+| `signoff` | the project's sign-off: it simulates the written Liberty again and judges it | the machine (`/opt/signoff`) |
+
+`signoff run signoff/kerrow.toml` is the sign-off. Its last line decides: only `SIGNOFF PASS` is signed
+off. While `signoff/pending` holds rows, the last line is `SIGNOFF OPEN`, which is not signed off.
 
 ## Two commands
 
-    make lib     # the main job: discover the cells, prove discovery, write build/lib/kerrow__<corner>.lib
-    make test    # every test: unit tests, the library written afresh, then `signoff run signoff/kerrow.toml`
+    make lib     # the main job: discover and prove the cells, refine every grid, write build/lib/kerrow__<corner>.lib
+    make test    # CI: unit tests, the libraries written afresh, their own checks, then `signoff run`
 
-Each creates `.venv` with the pinned packages on a fresh machine. `make test` is what CI runs
-(`.ci/run`), and it fails when `signoff run` ends in SIGNOFF FAIL. While `signoff/pending` holds rows,
-signoff's last line is SIGNOFF OPEN: open, not signed off.
+`make test` writes the three libraries on the axes of the committed sample in `lib/` (`make tables`), so
+CI measures every table afresh without repeating the refinement; `make lib` refines the axes again.
+After `make test`, `tests/test_mapping.py` maps the adder onto each library and `kerrow prove power`
+holds capacitance, leakage and energy to the project's own bounds; signoff then judges all three corners
+and compares `lib/` with what CI just built. `.ci/run` installs what it needs and calls `make test`.
 
-The Makefile's `bench` target prints the deck load time and the cost of one arc point for each of
-the eight cells. The command behind the targets:
+Other targets:
 
-    .venv/bin/python -m kerrow.cli discover a21oi_1        # prints the cell view, writes build/discovery/a21oi_1.json
-    .venv/bin/python -m kerrow.cli prove discovery         # compares every view with the kit's Liberty, exit 1 on a mismatch
-    .venv/bin/python -m kerrow.cli build --corner tt_025C_1v80 --cells a21oi_1 buf_8 -j 8
+| target | what it does |
+|---|---|
+| `make tables` | the three libraries on the committed axes of `lib/`, measured afresh |
+| `make sample` | copies `build/lib/*.lib` into `lib/` and writes `reports/accuracy.md` from the last signoff run |
+| `make bench` | CPU seconds by phase of the last build, discovery time, the cost and step error of an arc point per cell, and one timed signoff run |
+
+The commands behind them:
+
+    .venv/bin/python -m kerrow.cli discover a21oi_1          # prints the cell view, writes build/discovery/a21oi_1.json
+    .venv/bin/python -m kerrow.cli prove discovery           # every view against the kit's Liberty, exit 1 on a mismatch
+    .venv/bin/python -m kerrow.cli build --corners tt_025C_1v80 --cells a21oi_1 buf_8 -j 8
+    .venv/bin/python -m kerrow.cli prove power --corner tt_025C_1v80
+    .venv/bin/python -m kerrow.cli report accuracy --run "make test"
+    .venv/bin/python -m kerrow.cli report refinement --run "make lib"
 
 ## Layout
 
-`kerrow/` holds the code (kit.py is the only module that knows the kit's paths; ngspice.py the
-libngspice session; jobs.py the process pool; discovery/, characterise/, liberty/), `kerrow/decks/`
-the SPICE deck templates, `signoff/` the sign-off configuration with the locked limits and the
-pending list, `docs/review.md` the design review's findings and what covers each, `tests/` the
-tests with `cases/` (inputs the project writes) and `fixtures/` (files from elsewhere).
+`kerrow/` holds the code: `kit.py` is the only module that knows the kit's paths, `ngspice.py` the
+libngspice session, `jobs.py` the process pool, then `discovery/`, `characterise/`, `liberty/` and
+`report/`. `kerrow/decks/` holds the SPICE deck templates, `designs/` the Verilog of the mapping test,
+`lib/` the committed Liberty sample, `reports/` the short reports (each names the run that made it),
+`signoff/` the sign-off configuration with the locked limits and the pending list, `docs/review.md` the
+design review's findings and what covers each, and `tests/` the tests with `cases/` (inputs the project
+writes) and `fixtures/` (files from elsewhere).
