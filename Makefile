@@ -34,8 +34,10 @@ tables: prove
 
 # the committed sample and its reports, from the last `make lib` and `make signoff`
 sample:
+	mkdir -p lib
 	cp build/lib/kerrow__*.lib lib/
-	$(KERROW) report accuracy --out reports/accuracy.md --run "make lib signoff"
+	$(KERROW) report refinement --run "make lib"
+	$(KERROW) report accuracy --run "make lib signoff"
 
 # the tests; tests/test_mapping.py maps onto every library in build/lib, so a library is built first
 unit: venv

@@ -1,4 +1,5 @@
 import json
+import re
 
 import pytest
 
@@ -169,3 +170,39 @@ def test_the_last_check_leaves_out_a_table_past_the_bound(share, misses):
     found = library.worst_miss(arc_grid)
     assert (found is not None) is misses
     assert not misses or "cell_fall when - at slew 0.2 ns" in found and f"{share:.2f} of the bound" in found
+
+
+def test_committed_axes_are_measured_once_and_a_cell_absent_from_them_is_left_out(tmp_path, monkeypatch):
+    views = tmp_path / "views"
+    for cell in ("inv_1", "nand2_1"):
+        discover(cell, out_dir=views)
+    phases = []
+
+    def fake_run(job_list, workers=None, run_root=None, **_):
+        results = {}
+        for job in job_list:
+            phases.append(job.name.split("/")[-1])
+            if job.runner.endswith("max_load_job"):
+                results[job.name] = {"max_load_pf": 0.05}
+            elif job.runner.endswith("pincap_job"):
+                results[job.name] = {"rise_capacitance": 0.002, "fall_capacitance": 0.002}
+            else:
+                results[job.name] = {"points": [{**point(0.01 / s + 2 * c), **supply()} for s, c in job.params["points"]]}
+        return results, {}
+    monkeypatch.setattr(library.jobs, "run", fake_run)
+    monkeypatch.setattr(library, "power_jobs", lambda b: [])
+    monkeypatch.setattr(library, "take_power", quiet_power)
+    first = library.build(["tt_025C_1v80"], ["inv_1"], out_dir=tmp_path / "lib", discovery_dir=views,
+                          command="test_grid", log=lambda *_: None)
+    assert first["tt_025C_1v80"][0] == [kit.full_name("inv_1")]
+    phases.clear()
+    again = library.build(["tt_025C_1v80"], ["inv_1", "nand2_1"], out_dir=tmp_path / "again", discovery_dir=views,
+                          command="test_grid", log=lambda *_: None, axes_from=tmp_path / "lib")
+    written, failed, _ = again["tt_025C_1v80"]
+    assert written == [kit.full_name("inv_1")] and "not in" in failed["nand2_1"]
+    assert "base" not in phases and "refinement" not in phases and phases.count("tables") == 1
+    # the same library but for the last of ten digits: the axes come back from the file's text
+    texts = [(tmp_path / d / "kerrow__tt_025C_1v80.lib").read_text().split("\n", 1)[1] for d in ("lib", "again")]
+    numbers = [[float(v) for v in re.findall(r"-?\d+\.\d+(?:e-?\d+)?", t)] for t in texts]
+    assert re.sub(r"[-\d.e]+", "#", texts[0]) == re.sub(r"[-\d.e]+", "#", texts[1])
+    assert numbers[1] == pytest.approx(numbers[0], rel=1e-8)

@@ -155,8 +155,9 @@ def test_state_energies_by_hand():
     tables = {"supply_charge_rise_pc": [[0.02, 0.05]], "supply_charge_fall_pc": [[0.001, -0.002]],
               "window_rise_ns": [[1.0, 3.0]], "window_fall_ns": [[2.0, 4.0]]}
     energies = power.state_energies_pj(tables, [0.001, 0.01], 2e-6, 1.8)
-    assert energies["rise_power"][0] == pytest.approx([0.036 - 0.002 - 0.00324, 0.09 - 0.006 - 0.0324])
-    assert energies["fall_power"][0] == pytest.approx([0.0018 - 0.004, -0.0036 - 0.008])
+    # half of C vdd^2 (0.00324 and 0.0324 pJ) off each edge: the split switching-power model
+    assert energies["rise_power"][0] == pytest.approx([0.036 - 0.002 - 0.00162, 0.09 - 0.006 - 0.0162])
+    assert energies["fall_power"][0] == pytest.approx([0.0018 - 0.004 - 0.00162, -0.0036 - 0.008 - 0.0162])
 
 
 @pytest.mark.parametrize("garble", ["ragged", "nan", "window"])
@@ -207,8 +208,8 @@ def test_output_energy_is_the_states_mean_with_their_own_leakage(order):
     fall = ((0.0018 - 3.5e-6 * 2.0e3) + (-0.0036 - 5.5e-6 * 1.5e3)) / 2
     assert groups[0]["index_2"] == [0.001, 0.01]
     for row in range(2):
-        assert groups[0]["rise_power"][row] == pytest.approx([rise - 0.00324, rise - 0.0324])
-        assert groups[0]["fall_power"][row] == pytest.approx([fall, fall])
+        assert groups[0]["rise_power"][row] == pytest.approx([rise - 0.00162, rise - 0.0162])
+        assert groups[0]["fall_power"][row] == pytest.approx([fall - 0.00162, fall - 0.0162])
 
 
 def test_one_input_through_two_arcs_gets_a_group_an_arc():
@@ -232,8 +233,9 @@ def test_one_input_through_two_arcs_gets_a_group_an_arc():
 
 def test_load_charge_comes_from_the_supply_on_the_rise_only(views):
     """inv_1 at 0.12 ns and two loads: the extra charge the supply delivers on the output's rise is the
-    extra load's C vdd (within 3%), its fall draws next to nothing for it, and the internal energy that
-    remains moves by less than a tenth of the load's C vdd^2."""
+    extra load's C vdd (within 3%), its fall draws next to nothing for it, the internal energy of a
+    cycle that remains moves by less than a tenth of the load's C vdd^2, and each edge's figure moves by
+    half of it, up on the rise and down on the fall (the split model)."""
     view = views["inv_1"]
     th = delay.Thresholds.from_header(HEADER)
     arc = view["arcs"][0]
@@ -245,8 +247,11 @@ def test_load_charge_comes_from_the_supply_on_the_rise_only(views):
     assert abs(1.8 * (heavy["supply_charge_fall_pc"] - light["supply_charge_fall_pc"])) < 0.03 * load_pj
     energies = [power.state_energies_pj({k: [[p[k]]] for k in power.SUPPLY_TABLES}, [c], 1e-12, 1.8)
                 for p, c in ((light, 0.01), (heavy, 0.04))]
-    assert abs(energies[1]["rise_power"][0][0] - energies[0]["rise_power"][0][0]) < 0.1 * load_pj
-    assert energies[0]["rise_power"][0][0] > 0
+    moved = {edge: energies[1][f"{edge}_power"][0][0] - energies[0][f"{edge}_power"][0][0] for edge in ("rise", "fall")}
+    assert abs(moved["rise"] + moved["fall"]) < 0.1 * load_pj
+    assert moved["rise"] == pytest.approx(0.5 * load_pj, abs=0.1 * load_pj)
+    assert moved["fall"] == pytest.approx(-0.5 * load_pj, abs=0.1 * load_pj)
+    assert energies[0]["rise_power"][0][0] > 0 > energies[0]["fall_power"][0][0]
 
 
 # input pins: toggles that switch no output

@@ -80,7 +80,7 @@ def test_lookup_point_lies_inside_the_last_interval_of_both_axes():
     assert (slew_at, load_at) == (0, 1)
     assert rise.index_1[-2] < slew < rise.index_1[-1] and rise.index_2[-2] < load < rise.index_2[-1]
     # the mean of the last interval's four corners, by hand
-    assert rise.lookup(slew, load) == pytest.approx((0.0090 + 0.0104 + 0.0101 + 0.0097) / 4)
+    assert rise.lookup(slew, load) == pytest.approx((0.0414 + 0.1076 + 0.0425 + 0.1069) / 4)
     fall, slew_at, load_at = pp.table(group.get_groups("fall_power")[0], facts, "fall_power")
     assert (slew_at, load_at) == (1, 0)
     with pytest.raises(pp.ProofError, match="one point"):
@@ -114,7 +114,7 @@ def test_missing_group_or_value_fails(views, tmp_path, old, new, figure, problem
 
 @pytest.mark.parametrize("old, new, figure", [
     (r"rise_capacitance : 0.002;", "rise_capacitance : 0.00x2;", "rise_capacitance"),
-    (r'"0.0150, 0.0170"', '"0.0150, O.0170"', "rise_power"),
+    (r'"0.0320, 0.0650"', '"0.0320, O.0650"', "rise_power"),
     (r'when : "!A";', 'when : "!A&";', "leakage_power 2"),
     (r'function : "\(A\)";', 'function : "(A";', "cell"),
 ])
@@ -190,8 +190,9 @@ def test_hand_cell_gives_the_figures_of_its_elements(views, tmp_path, capsys):
     assert found(checks, "rise_capacitance").second == pytest.approx(0.002, rel=0.002)
     assert found(checks, "fall_capacitance").second == pytest.approx(0.002, rel=0.002)
     assert found(checks, "leakage_power when A").second == pytest.approx(vdd ** 2, rel=1e-3)   # vdd^2 / 1 Gohm, nW
-    assert found(checks, "rise_power").second == pytest.approx(0.005 * vdd ** 2, rel=0.002)   # Cint vdd^2, pJ
-    assert abs(found(checks, "fall_power").second) < 1e-6
+    # Cint vdd^2 and half the 0.02 pF load's C vdd^2 on the rise, less that half on the fall (pJ)
+    assert found(checks, "rise_power").second == pytest.approx((0.005 + 0.01) * vdd ** 2, rel=0.002)
+    assert found(checks, "fall_power").second == pytest.approx(-0.01 * vdd ** 2, rel=0.002)
     assert all(r["cpu_s"] > 0 for r in results.values())
 
 

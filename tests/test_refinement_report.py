@@ -11,6 +11,7 @@ ARC = {"slews": [0.01, 0.05, 0.1, 0.15, 0.2], "loads": [0.001, 0.01], "converged
 
 def write(tmp_path, log):
     (tmp_path / "refinement.tt_025C_1v80.json").write_text(json.dumps(log))
+    (tmp_path / "phases.json").write_text(json.dumps({"run": "`make lib` at commit abc, 8 cores"}))
     return tmp_path
 
 
@@ -30,7 +31,7 @@ def test_a_left_out_cell_is_named_with_its_reason(tmp_path):
 
 def test_report_names_its_run_and_counts(tmp_path):
     text = refinement.text(write(tmp_path, {"x/A->Y/negative_unate": ARC}), ["tt_025C_1v80"], "make lib")
-    assert "`make lib` at commit" in text
+    assert "the build made by `make lib` at commit abc, 8 cores; this report was written by `make lib` at commit" in text
     assert "the last slew interval split in 1 of them" in text and "| x/A->Y/negative_unate | 5x2 |" in text
 
 
@@ -41,6 +42,14 @@ def test_garbled_or_short_log_fails(tmp_path, log):
         refinement.text(tmp_path, ["tt_025C_1v80"], "make lib")
 
 
+def test_a_build_that_names_no_run_fails(tmp_path):
+    write(tmp_path, {"x/A->Y/negative_unate": ARC})
+    (tmp_path / "phases.json").write_text("{}")
+    with pytest.raises(refinement.RefinementReportError, match="names no run"):
+        refinement.text(tmp_path, ["tt_025C_1v80"], "make lib")
+
+
 def test_missing_log_fails(tmp_path):
+    (tmp_path / "phases.json").write_text(json.dumps({"run": "`make lib`"}))
     with pytest.raises(refinement.RefinementReportError, match="no refinement log"):
         refinement.text(tmp_path, ["tt_025C_1v80"], "make lib")

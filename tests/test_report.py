@@ -134,7 +134,7 @@ def test_tiny_against_direct_runs(tiny):
     assert accuracy.worst(direct, lambda e: abs(e.error_pct)).where == "buf_1/slew/A-X/rise"
     used = accuracy.worst(direct, lambda e: accuracy.bound_share(e, LIMITS))
     assert (used.where, accuracy.bound_share(used, LIMITS)) == ("nand2_1/slew/A-Y@B/fall/between", 1.0)
-    # ngspice_ps 39 to 40: the slowest side state is the reference
+    # a slew's ngspice_ps 39 to 40 holds the table's 40: the nearest value is the reference
     slowest = next(e for e in direct if e.where == "nand2_1/slew/A-Y@B/rise")
     assert slowest.reference_ps == 40 and slowest.error_pct == 0
 
@@ -256,3 +256,12 @@ def test_run_needs_a_command_and_a_commit(tmp_path):
         runs.this_run("  ")
     with pytest.raises(runs.RunError):
         runs.commit_id(tmp_path)
+
+
+@pytest.mark.parametrize("quantity, table_ps, reference_ps", [
+    ("delay", 30.0, 40.0), ("delay", 45.0, 40.0), ("slew", 30.0, 36.0), ("slew", 38.0, 38.0), ("slew", 45.0, 40.0)])
+def test_a_delay_takes_the_slowest_state_and_a_slew_the_nearest(quantity, table_ps, reference_ps):
+    item = {"name": f"sky130_fd_sc_hd__a21oi_1/tt_025C_1v80/{quantity}/B1-Y/fall", "table_ps": table_ps,
+            "ngspice_ps": [40.0, 36.0]}
+    entry = accuracy._direct_entry(item, item["name"].split("/"), "item")
+    assert entry.reference_ps == reference_ps

@@ -87,19 +87,18 @@ def output_edges(timing_sense):
 def arc_fields(view, subckt_text, corner, arc, state, thresholds):
     """The arc.sp template's fields for one arc state (the first point's times are placeholders)."""
     vdd = corner.vdd
-    first, second = output_edges(arc["timing_sense"])
-    out_v = {"rise": thresholds.output_rise * vdd, "fall": thresholds.output_fall * vdd}
     return dict(
         title=f"{view['cell']} {arc['related_pin']}->{arc['pin']} when {state['when'] or '(none)'} at {corner.name}",
         cell=view["cell"], related_pin=arc["related_pin"], pin=arc["pin"], timing_sense=arc["timing_sense"],
         when=state["when"] or "(none)", models="\n".join(kit.model_cards(corner.process)),
         temp_c=corner.temp, vdd=vdd, subckt=subckt_text.strip(), supplies=supplies(view, vdd),
-        side_inputs=side_inputs(state["side"], vdd), ports=" ".join(view["ports"]),
-        power_pin=power_pin(view), out_first=first, out_second=second,
-        in_rise_v=thresholds.input_rise * vdd, in_fall_v=thresholds.input_fall * vdd,
-        out_first_v=out_v[first], out_second_v=out_v[second],
-        slew_rise_lower_v=thresholds.slew_lower_rise * vdd, slew_rise_upper_v=thresholds.slew_upper_rise * vdd,
-        slew_fall_lower_v=thresholds.slew_lower_fall * vdd, slew_fall_upper_v=thresholds.slew_upper_fall * vdd,
+        side_inputs=side_inputs(state["side"], vdd), ports=" ".join(view["ports"]), power_pin=power_pin(view),
+        in_v=f"{thresholds.input_rise * vdd:.6g}", out_rise_v=f"{thresholds.output_rise * vdd:.6g}",
+        out_fall_v=f"{thresholds.output_fall * vdd:.6g}",
+        slew_low_rise_v=f"{thresholds.slew_lower_rise * vdd:.6g}",
+        slew_high_rise_v=f"{thresholds.slew_upper_rise * vdd:.6g}",
+        slew_low_fall_v=f"{thresholds.slew_lower_fall * vdd:.6g}",
+        slew_high_fall_v=f"{thresholds.slew_upper_fall * vdd:.6g}",
         load_pf=0.001, **ArcDeck.times(0.01, 0.1))
 
 
@@ -115,7 +114,7 @@ class ArcDeck:
         self.session = session or ngspice.session()
         self.corner, self.th, self.vdd = corner, thresholds, corner.vdd
         self.first, self.second = output_edges(arc["timing_sense"])
-        self.pin = arc["pin"]
+        self.related, self.pin = arc["related_pin"], arc["pin"]
         self.supply = supply
         self.title = text.split("\n", 1)[0].lstrip("* ").strip()
         self.session.load(text, name=self.title)
@@ -123,104 +122,91 @@ class ArcDeck:
     @staticmethod
     def times(ramp_ns, window_ns):
         start = 0.01 + 0.05 * ramp_ns
-        fall = start + ramp_ns + window_ns
-        return dict(ramp_ns=f"{ramp_ns:.6g}", t_rise_ns=f"{start:.6g}", t_rise_end_ns=f"{start + ramp_ns:.6g}",
-                    t_fall_ns=f"{fall:.6g}", t_fall_end_ns=f"{fall + ramp_ns:.6g}",
-                    tstop_ns=fall + ramp_ns + window_ns)
+        return dict(ramp_ns=f"{ramp_ns:.6g}", t_start_ns=f"{start:.6g}", t_end_ns=f"{start + ramp_ns:.6g}",
+                    tstop_ns=start + ramp_ns + window_ns)
 
     def point(self, slew_ns, load_pf, guess=None):
-        """Both edges at one (slew, load).
+        """Both edges at one (slew, load), each in a transient of its own that starts from DC.
 
-        guess is a neighbouring point's result: it sets the wait after each edge and the time-step
+        guess is a neighbouring point's result: it sets the wait after the edge and the time-step
         ceiling. A run whose output has not settled is widened; one whose step was coarse for the
-        edges it measured is run again with the step those edges need. Both are counted.
+        edge it measured is run again with the step that edge needs. Both are counted.
         """
         ramp = self.th.ramp_ns(slew_ns)
-        window_ns = window_guess_ns(guess, ramp)
-        edge_ns = edge_guess_ns(guess, ramp)
         self.session.alter(f"cload = {load_pf:.9g}p")
+        found = {}
+        for in_edge, out_edge in (("rise", self.first), ("fall", self.second)):
+            found.update(self.edge(in_edge, out_edge, slew_ns, ramp, load_pf, guess))
+        return found
+
+    def edge(self, in_edge, out_edge, slew_ns, ramp, load_pf, guess):
+        window_ns = window_guess_ns(guess, ramp, out_edge)
+        edge_ns = edge_guess_ns(guess, ramp, out_edge)
+        start, end = (0, self.vdd) if in_edge == "rise" else (self.vdd, 0)
         last_error = "no run"
         for _ in range(MAX_RERUNS + 1):
             t = self.times(ramp, window_ns)
-            pwl = " ".join(f"{v}" for v in (0, 0, t["t_rise_ns"] + "n", 0, t["t_rise_end_ns"] + "n", self.vdd,
-                                           t["t_fall_ns"] + "n", self.vdd, t["t_fall_end_ns"] + "n", 0))
-            self.session.alter(f"@vin[pwl] = [ {pwl} ]")
+            self.session.alter(f"@vin[pwl] = [ 0 {start} {t['t_start_ns']}n {start} {t['t_end_ns']}n {end} ]")
             tmax = max(MIN_TMAX_NS, edge_ns / STEPS_PER_EDGE)
+            values, settled = None, False
             try:
-                values = self.session.run(f"tran {tmax:.6g}n {t['tstop_ns']:.6g}n 0 {tmax:.6g}n")
-                settled = self.settled(float(t["t_fall_ns"]) * 1e-9)
+                self.session.command(f"tran {tmax:.6g}n {t['tstop_ns']:.6g}n 0 {tmax:.6g}n")
+                settled = self.settled(out_edge)
                 if settled:
-                    values.update(self.supply_charges(t, load_pf))
+                    values = self.measure(in_edge, out_edge, t, load_pf)
             except ngspice.NgspiceError as error:
-                values, settled, last_error = None, False, str(error)
+                last_error = str(error)
             self.session.destroy()
-            if not settled:
+            if not settled or values is None:
                 window_ns *= 2
                 continue
-            result = self.result(values)
-            needed = min(result["rise_transition"], result["fall_transition"])
+            needed = values[f"{out_edge}_transition"]
             if tmax > max(MIN_TMAX_NS, needed / STEPS_PER_EDGE) * COARSE_SLACK:
                 edge_ns = needed
                 continue
-            return result
-        raise MeasureError(f"{self.title}: slew {slew_ns} ns, load {load_pf} pF: no complete, "
+            return values
+        raise MeasureError(f"{self.title}: {in_edge} at slew {slew_ns} ns, load {load_pf} pF: no complete, "
                            f"finely stepped run in {MAX_RERUNS + 1} tries (last error: {last_error})")
 
-    def settled(self, t_second_s):
-        """The output reached its rail before the second edge and again by the end."""
-        time = self.session.vector("time")
-        out = self.session.vector(f"v({self.pin})")
-        before = out[time <= t_second_s][-1]
-        after = out[-1]
-        high, low = (before, after) if self.first == "rise" else (after, before)
-        return high >= (1 - SETTLED_SHARE) * self.vdd and low <= SETTLED_SHARE * self.vdd
+    def settled(self, out_edge):
+        """The output ends the run within SETTLED_SHARE of the swing from the rail of its edge."""
+        last = self.session.vector(f"v({self.pin})")[-1]
+        return last >= (1 - SETTLED_SHARE) * self.vdd if out_edge == "rise" else last <= SETTLED_SHARE * self.vdd
 
-    def supply_charges(self, t, load_pf):
-        """Charge drawn from the power pin over each input edge's window, with the load's tail moved
-        to the rising output's window.
+    def measure(self, in_edge, out_edge, t, load_pf):
+        """Delay, slew and supply charge of one edge, by Liberty's names, in ns and pC; slews without
+        the library's derate."""
+        th, vdd = self.th, self.vdd
+        in_v = (th.input_rise if in_edge == "rise" else th.input_fall) * vdd
+        out_v = (th.output_rise if out_edge == "rise" else th.output_fall) * vdd
+        low = (th.slew_lower_rise if out_edge == "rise" else th.slew_lower_fall) * vdd
+        high = (th.slew_upper_rise if out_edge == "rise" else th.slew_upper_fall) * vdd
+        first, last = (low, high) if out_edge == "rise" else (high, low)
+        delay_s = self.session.measure(f"meas tran cell_{out_edge} trig v({self.related}) val={in_v:.6g} "
+                                       f"{in_edge}=1 targ v({self.pin}) val={out_v:.6g} {out_edge}=1")
+        slew_s = self.session.measure(f"meas tran {out_edge}_transition trig v({self.pin}) val={first:.6g} "
+                                      f"{out_edge}=1 targ v({self.pin}) val={last:.6g} {out_edge}=1")
+        charge_c, window_s = self.supply_charge(float(t["t_start_ns"]) * 1e-9, out_edge, load_pf)
+        return {f"cell_{out_edge}": delay_s * 1e9, f"{out_edge}_transition": slew_s * 1e9 / th.slew_derate,
+                f"supply_charge_{out_edge}_pc": charge_c * 1e12, f"window_{out_edge}_ns": window_s * 1e9}
 
-        The first window runs from the rising input edge to the falling one, the second from there to
-        the end of the run. A window ends once the output is within 1% of its rail, so the last part
-        of the load's charge is still to come: C (vdd - v) at the window's end. It belongs to the
-        rising edge: it is added there, and what of it flows before the output turns in the next
-        window is taken from that window. At a large load it is more than half of the internal energy.
-        i(V) of a source flows into its + node, so a supply that delivers charge reads negative.
+    def supply_charge(self, start_s, out_edge, load_pf):
+        """Charge drawn from the power pin from the ramp's start to the end of the run, and that
+        window's length.
+
+        The run ends once the output is within 1% of its rail, so a rising output's load still lacks
+        C (vdd - v) of its charge. It is added: at a large load it is more than half of the internal
+        energy. i(V) of a source flows into its + node, so a supply that delivers charge reads negative.
         """
         time = self.session.vector("time")
         current = -self.session.vector(f"i(v{self.supply.lower()})")
-        out = self.session.vector(f"v({self.pin})")
-        bounds = (float(t["t_rise_ns"]) * 1e-9, float(t["t_fall_ns"]) * 1e-9, time[-1])
-        found = {}
-        for edge, start, end in (("first", bounds[0], bounds[1]), ("second", bounds[1], bounds[2])):
-            inside = (time >= start) & (time <= end)
-            if inside.sum() < 3:
-                raise MeasureError(f"{self.title}: fewer than 3 time points in the {edge} supply window")
-            found[f"supply_charge_{edge}"] = float(np.trapezoid(current[inside], time[inside]))
-            found[f"window_{edge}"] = float(end - start)
-        load_f = load_pf * 1e-12
-        if self.first == "rise":
-            at_turn = float(np.interp(bounds[1], time, out))
-            peak = float(out[time >= bounds[1]].max())
-            found["supply_charge_first"] += load_f * (self.vdd - at_turn)
-            found["supply_charge_second"] -= load_f * max(0.0, peak - at_turn)
-        else:
-            found["supply_charge_second"] += load_f * (self.vdd - float(out[-1]))
-        return found
-
-    def result(self, values):
-        """Delays and slews in ns, by Liberty's names, slews without the library's derate; the supply
-        charge of each output edge in pC and its window in ns."""
-        try:
-            out = {f"cell_{self.first}": values[f"{self.first}_delay"] * 1e9,
-                   f"cell_{self.second}": values[f"{self.second}_delay"] * 1e9,
-                   "rise_transition": values["rise_transition"] * 1e9 / self.th.slew_derate,
-                   "fall_transition": values["fall_transition"] * 1e9 / self.th.slew_derate}
-            for edge, name in ((self.first, "first"), (self.second, "second")):
-                out[f"supply_charge_{edge}_pc"] = values[f"supply_charge_{name}"] * 1e12
-                out[f"window_{edge}_ns"] = values[f"window_{name}"] * 1e9
-        except KeyError as missing:
-            raise MeasureError(f"{self.title}: measurement {missing} missing") from None
-        return out
+        inside = time >= start_s
+        if inside.sum() < 3:
+            raise MeasureError(f"{self.title}: fewer than 3 time points in the supply window")
+        charge = float(np.trapezoid(current[inside], time[inside]))
+        if out_edge == "rise":
+            charge += load_pf * 1e-12 * (self.vdd - float(self.session.vector(f"v({self.pin})")[-1]))
+        return charge, float(time[-1] - start_s)
 
     def close(self):
         self.session.remove_circuit()
@@ -242,17 +228,16 @@ def guess_at(known, load_pf):
     return {k: max(p0[k] + share * (p1[k] - p0[k]), p0[k]) for k in TIMING}
 
 
-def window_guess_ns(previous, ramp_ns):
-    """The wait after an edge: from a neighbouring point, else a generous first guess."""
+def window_guess_ns(previous, ramp_ns, out_edge):
+    """The wait after the edge: from a neighbouring point, else a generous first guess."""
     if previous is None:
         return 0.3 + ramp_ns
-    longest = max(abs(previous[k]) for k in ("cell_rise", "cell_fall")) + \
-        3.0 * max(previous["rise_transition"], previous["fall_transition"])
+    longest = abs(previous[f"cell_{out_edge}"]) + 3.0 * previous[f"{out_edge}_transition"]
     return max(0.05, 1.2 * longest, ramp_ns)
 
 
-def edge_guess_ns(previous, ramp_ns):
-    """The shortest output edge the run must resolve: a neighbouring point's, else the ramp's."""
+def edge_guess_ns(previous, ramp_ns, out_edge):
+    """The output edge the run must resolve: a neighbouring point's, else the ramp's."""
     if previous is None:
         return ramp_ns
-    return min(previous["rise_transition"], previous["fall_transition"])
+    return previous[f"{out_edge}_transition"]

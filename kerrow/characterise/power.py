@@ -48,11 +48,13 @@ def state_leakage_w(view, pin, side, leakage_w):
 def state_energies_pj(tables, loads_pf, leakage_w, vdd):
     """rise_power and fall_power (pJ) of one arc state at each (slew, load) from its supply figures.
 
-    The load charges from the supply on the output's rising edge only, so its C vdd^2 comes off the
-    rise; the leakage over each window comes off both.
+    The split switching-power model, as the kit writes its own tables: a tool counts C vdd^2 / 2 of
+    switching energy on each output edge, so half of the load's C vdd^2 comes off each edge (the
+    supply charges the load on the rise only, so the fall's figure is negative by about that half).
+    The leakage over each window comes off both.
     """
     energies = {}
-    for edge, load_share in (("rise", 1.0), ("fall", 0.0)):
+    for edge, load_share in (("rise", 0.5), ("fall", 0.5)):
         charges, windows = tables[f"supply_charge_{edge}_pc"], tables[f"window_{edge}_ns"]
         if len(charges) != len(windows):
             raise PowerError(f"{len(charges)} rows of {edge} supply charge, {len(windows)} of windows")

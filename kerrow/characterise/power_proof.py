@@ -580,15 +580,16 @@ def _figure_check(check, bench, facts, group, where, pin, sides, output):
 def edge_energy_pj(values, bench, facts, pin, side, slew_ns, load_pf, output, figure):
     """rise_power or fall_power of one state from its run.
 
-    An output's figure is taken over the input edge that moves the output that way, and a rising
-    output's less the C*vdd^2 the supply put on the load; an input's is taken over its own edge.
+    An output's figure is taken over the input edge that moves the output that way, less half the
+    load's C*vdd^2 on either edge (the split switching-power model the library declares); an input's
+    is taken over its own edge.
     """
     rising = figure == "rise_power"
     edge = "rise" if rising else "fall"
     if output:
         edge = "rise" if output_after(bench, output, pin, side, 1) == int(rising) else "fall"
     energy = window_energy_pj(values, bench, facts, pin, side, slew_ns, edge)
-    return energy - (load_pf * bench.vdd ** 2 if output and rising else 0.0)
+    return energy - (0.5 * load_pf * bench.vdd ** 2 if output else 0.0)
 
 
 def cell_checks(path, cell, facts, discovery_dir):

@@ -317,7 +317,10 @@ def _indent(lines):
 def _library_attributes(header, corner, cells):
     units = header["units"]
     load_number, load_unit = units["capacitive_load_unit"]
-    lines = ['technology ("cmos");', 'delay_model : "table_lookup";']
+    # internal_power takes half the load's C vdd^2 off each output edge, as the kit's own libraries
+    # declare with this attribute of their own
+    lines = ['technology ("cmos");', 'delay_model : "table_lookup";',
+             "define (switching_power_split_model, library, string);", 'switching_power_split_model : "true";']
     for name in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
         lines.append(f"{name} : {_q(_need(units, name, 'header units'))};")
     lines.append(f"capacitive_load_unit ({_num(load_number)}, {_q(load_unit)});")

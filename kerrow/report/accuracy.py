@@ -16,6 +16,7 @@ from kerrow.report import histogram, runs
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SENSES = ("positive_unate", "negative_unate")
+BOTH_SENSES = "both senses, one arc"
 REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 ARC_TABLES = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
               ("slew", "rise"): "rise_transition", ("slew", "fall"): "fall_transition"}
@@ -201,8 +202,10 @@ def _csv_number(text, where):
 def read_direct(report, path):
     """({corner: [Entry]}, Counter of quantities left out) from signoff's arcs items.
 
-    ngspice_ps spans the side states that the arc's when allows, and the table has to hold the
-    slowest of them, so its greatest value is the reference.
+    ngspice_ps spans the side states that the arc's when allows. A delay has to be the slowest of
+    them, so its greatest value is a delay's reference. A slew belongs to whichever state is slowest
+    and the range does not say which, so a slew's reference is the value in the range nearest the
+    table's, as signoff judges it.
     """
     by_corner, left_out = {}, Counter()
     for k, item in enumerate(report["checks"]["arcs"]["items"]):
@@ -236,9 +239,10 @@ def _direct_entry(item, parts, key):
     if not runs_ps:
         raise ReportError(f"{key}: ngspice_ps is empty")
     runs_ps = [finite(v, f"{key}: ngspice_ps") for v in runs_ps]
+    liberty_ps = finite(item["table_ps"], f"{key}: table_ps")
+    reference = max(runs_ps) if parts[2] == "delay" else min(max(liberty_ps, min(runs_ps)), max(runs_ps))
     return Entry(cell=parts[0], arc=parts[3], table=table, where="/".join([short_name(parts[0])] + parts[2:]),
-                 liberty_ps=finite(item["table_ps"], f"{key}: table_ps"),
-                 reference_ps=reference_value(max(runs_ps), f"{key}: ngspice_ps"),
+                 liberty_ps=liberty_ps, reference_ps=reference_value(reference, f"{key}: ngspice_ps"),
                  point="between" if len(parts) == 6 else "grid", source=key)
 
 
@@ -248,12 +252,23 @@ def read_senses(path):
     cells = re.findall(r'^[ \t]*cell[ \t]*\([ \t]*"?([^")\s]+)"?[ \t]*\)', text, re.M)
     if not cells:
         raise ReportError(f"{path}: no cell group")
-    senses = {}
+    found = {}
     for cell in cells:
         for pin, related, sense, when, _kind in read_tables(path, cell):
             arc = f"{related}-{pin}" + (f"@{when}" if when else "")
-            if senses.setdefault((cell, arc), sense) != sense:
-                raise ReportError(f"{path}: {cell} arc {arc} is both {senses[(cell, arc)]} and {sense}")
+            found.setdefault((cell, arc), set()).add(sense)
+    senses = {}
+    for (cell, arc), kinds in found.items():
+        if len(kinds) == 1:
+            senses[(cell, arc)] = kinds.pop()
+            continue
+        # a pin with both senses (xnor2_1, mux2i_1 S): signoff's reference rows name the arc alone and
+        # hold both groups, its direct runs name each group with ~pos or ~neg
+        if kinds != set(SENSES) or "@" in arc:
+            raise ReportError(f"{path}: {cell} arc {arc} has the senses {sorted(kinds)}")
+        senses[(cell, arc)] = BOTH_SENSES
+        senses[(cell, f"{arc}~pos")] = "positive_unate"
+        senses[(cell, f"{arc}~neg")] = "negative_unate"
     return senses, cells
 
 
@@ -306,9 +321,14 @@ def arc_classes(corner, entries, source):
         "cell kind": {k: [e for e in entries if cell_kind(e.cell) == k] for k in kinds},
     }
     for grouping, classes in groups.items():
-        for name, members in classes.items():
-            if not members:
-                raise ReportError(f"{source}: the {grouping} class {name} of corner {corner.name} holds no entry")
+        for name, members in list(classes.items()):
+            if members:
+                continue
+            # the rows of a pin with both senses are one class in the reference and two in direct runs
+            if name == BOTH_SENSES:
+                del classes[name]
+                continue
+            raise ReportError(f"{source}: the {grouping} class {name} of corner {corner.name} holds no entry")
     return groups
 
 
@@ -362,7 +382,8 @@ def report_text(signoff_dir, command=None, root=".", limits_path=None):
         "An error is the Liberty value less the reference, over the reference. Against the kit, the reference "
         "is the entry of the kit's shipped table at the same index, and M4 bounds the median of the absolute "
         f"errors to {limits.reference_plain_pct:g}%. Against direct runs, the reference is signoff's ngspice run "
-        "of the slowest side state that the arc's when allows, on a grid point or between grid points. M5 "
+        "of the slowest side state that the arc's when allows for a delay, and for a slew the value nearest the "
+        "table's among the side states, on a grid point or between grid points. M5 "
         f"bounds each such point to {limits.arc_error_pct:g}% of the reference or {limits.arc_error_ps:g} ps, "
         "whichever is larger.",
         "",

@@ -63,9 +63,22 @@ def base_grid(corner_name):
     return template["slew_points"], template["load_points"]
 
 
+def build_run(lib_dir):
+    """The run that wrote the build's refinement logs, as its phases.json names it."""
+    path = Path(lib_dir) / "phases.json"
+    try:
+        run = json.loads(path.read_text()).get("run")
+    except (OSError, json.JSONDecodeError) as error:
+        raise RefinementReportError(f"{path}: {error}") from error
+    if not isinstance(run, str) or not run:
+        raise RefinementReportError(f"{path}: names no run")
+    return run
+
+
 def text(lib_dir, corner_names, command):
     run = runs.this_run(command)
-    lines = ["# Grid refinement", "", f"Made by {run.sentence()}.", "", "## Method", "", METHOD, ""]
+    lines = ["# Grid refinement", "", f"The figures come from the build made by {build_run(lib_dir)}; this report "
+             f"was written by {run.sentence()}.", "", "## Method", "", METHOD, ""]
     for corner in corner_names:
         log = load(lib_dir, corner)
         base = base_grid(corner)

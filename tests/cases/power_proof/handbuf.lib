@@ -67,14 +67,14 @@ library ("power_proof_case") {
                 rise_power ("power_2x2") {
                     index_1 ("0.2, 0.6");
                     index_2 ("0.01, 0.03");
-                    values ("0.0150, 0.0170", \
-                            "0.0160, 0.0168");
+                    values ("0.0320, 0.0650", \
+                            "0.0330, 0.0645");
                 }
                 fall_power ("power_2x2") {
                     index_1 ("0.2, 0.6");
                     index_2 ("0.01, 0.03");
-                    values ("-0.0001, 0.0002", \
-                            "0.0001, -0.0002");
+                    values ("-0.0163, -0.0485", \
+                            "-0.0161, -0.0487");
                 }
             }
         }

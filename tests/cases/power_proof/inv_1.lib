@@ -69,16 +69,16 @@ library ("power_proof_case") {
                 rise_power ("power_3x3") {
                     index_1 ("0.05, 0.2, 0.6");
                     index_2 ("0.002, 0.01, 0.03");
-                    values ("0.0040, 0.0070, 0.0080", \
-                            "0.0050, 0.0090, 0.0104", \
-                            "0.0060, 0.0101, 0.0097");
+                    values ("0.01048, 0.0394, 0.1052", \
+                            "0.01148, 0.0414, 0.1076", \
+                            "0.01248, 0.0425, 0.1069");
                 }
                 fall_power ("load_first_3x3") {
                     index_1 ("0.002, 0.01, 0.03");
                     index_2 ("0.05, 0.2, 0.6");
-                    values ("-0.0003, -0.0004, -0.0005", \
-                            "-0.0006, -0.0010, -0.0011", \
-                            "-0.0007, -0.0008, -0.00086");
+                    values ("-0.00192, -0.00202, -0.00212", \
+                            "-0.0087, -0.0091, -0.0092", \
+                            "-0.025, -0.0251, -0.02516");
                 }
             }
         }

@@ -19,13 +19,15 @@ mux2i_1, xnor2_1, maj3_4, buf_8, inv_1 and nand2_1:
 | header | units, thresholds, slew derate, default_max_transition and operating conditions of the kit's own Liberty at that corner |
 | pin | direction, function, capacitance, rise_capacitance, fall_capacitance, max_capacitance |
 | timing | cell_rise, cell_fall, rise_transition, fall_transition per sensitising state (`when`), and a group without `when` that holds the slowest state |
-| internal_power | rise_power and fall_power per arc on the arc's own grid; on input pins, the energy of toggles that switch no output |
+| internal_power | rise_power and fall_power per arc on the arc's own grid, half the load's C vdd^2 off each edge (`switching_power_split_model`, as the kit writes it); on input pins, the energy of toggles that switch no output |
 | leakage_power | one group per input vector with its `when`, and cell_leakage_power as their mean |
 
 A table's slew axis is the delay template's count of points from the header's driver waveform index
 and its load axis runs geometrically from 0.5 fF to the output's max_capacitance. Grid refinement
 then adds midpoints where bilinear interpolation misses direct runs by more than half the M5 bound,
-in at most three rounds. `reports/refinement.md` lists what was added per arc and corner.
+in at most three rounds, and a last round checks what the third added; a cell whose tables still miss
+the whole bound there is left out. `reports/refinement.md` lists what was added per arc and corner.
+Each edge of each point is its own transient, started from the DC state of the input's first level.
 
 Cells, arcs or corners whose model misses are left out of the written library and stand in
 `signoff/pending` by name with their measured error. Everything of the specification that is not built
@@ -50,11 +52,13 @@ off. While `signoff/pending` holds rows, the last line is `SIGNOFF OPEN`, which 
     make lib     # the main job: discover and prove the cells, refine every grid, write build/lib/kerrow__<corner>.lib
     make test    # CI: unit tests, the libraries written afresh, their own checks, then `signoff run`
 
-`make test` writes the three libraries on the axes of the committed sample in `lib/` (`make tables`), so
-CI measures every table afresh without repeating the refinement; `make lib` refines the axes again.
-After `make test`, `tests/test_mapping.py` maps the adder onto each library and `kerrow prove power`
-holds capacitance, leakage and energy to the project's own bounds; signoff then judges all three corners
-and compares `lib/` with what CI just built. `.ci/run` installs what it needs and calls `make test`.
+`make test` first writes the three libraries on the axes of the committed sample in `lib/` (`make
+tables`), so CI measures every table afresh without repeating the refinement; `make lib` refines the
+axes again. The tests run next (`tests/test_mapping.py` maps a 4-bit adder onto each library just
+written), then `kerrow prove power` holds capacitance, leakage and energy to the project's own bounds,
+and signoff judges all three corners and compares `lib/` with what CI just built. Last, `kerrow report
+accuracy` writes `build/reports/accuracy.md` from that signoff run. `.ci/run` installs what it needs and
+calls `make test`.
 
 Other targets:
 
@@ -63,6 +67,7 @@ Other targets:
 | `make tables` | the three libraries on the committed axes of `lib/`, measured afresh |
 | `make sample` | copies `build/lib/*.lib` into `lib/` and writes `reports/accuracy.md` from the last signoff run |
 | `make bench` | CPU seconds by phase of the last build, discovery time, the cost and step error of an arc point per cell, and one timed signoff run |
+| `make power` | `kerrow prove power` at every corner |
 
 The commands behind them:
 
@@ -78,7 +83,8 @@ The commands behind them:
 `kerrow/` holds the code: `kit.py` is the only module that knows the kit's paths, `ngspice.py` the
 libngspice session, `jobs.py` the process pool, then `discovery/`, `characterise/`, `liberty/` and
 `report/`. `kerrow/decks/` holds the SPICE deck templates, `designs/` the Verilog of the mapping test,
-`lib/` the committed Liberty sample, `reports/` the short reports (each names the run that made it),
+`lib/` the committed Liberty sample, `reports/` the short reports (each names the run that made it:
+accuracy, refinement, runtime and the second review's cases),
 `signoff/` the sign-off configuration with the locked limits and the pending list, `docs/review.md` the
 design review's findings and what covers each, and `tests/` the tests with `cases/` (inputs the project
 writes) and `fixtures/` (files from elsewhere).
