@@ -2,6 +2,7 @@ import ctypes
 import ctypes.util
 import os
 import re
+import shutil
 import tempfile
 import threading
 from pathlib import Path
@@ -108,13 +109,19 @@ class Session:
         self._callbacks = (
             _SEND_CHAR(self._on_char), _SEND_STAT(lambda *_: 0), _CONTROLLED_EXIT(self._on_exit),
             _SEND_DATA(lambda *_: 0), _SEND_INIT_DATA(lambda *_: 0), _BG_RUNNING(lambda *_: 0))
-        # A user's ~/.spiceinit must not change the models' behaviour, so ngspice is pointed at a folder of
-        # our own. (ngSpice_nospiceinit, the library's switch for this, crashes ngSpice_Init in ngspice 45.)
+        # a user's ~/.spiceinit must not change the models' behaviour, so ngspice is pointed at a folder
+        # of our own (ngSpice_nospiceinit, the library's switch for this, crashes ngSpice_Init in
+        # ngspice 45); ngspice reads the file only in ngSpice_Init, so a folder made here goes after it
+        made = init_dir is None
         init_dir = Path(init_dir or tempfile.mkdtemp(prefix="kerrow-spiceinit-"))
-        init_dir.mkdir(parents=True, exist_ok=True)
-        (init_dir / ".spiceinit").write_text("\n".join(SETTINGS) + "\n")
-        os.environ["SPICE_USERINIT_DIR"] = str(init_dir)
-        self.lib.ngSpice_Init(*self._callbacks, None)
+        try:
+            init_dir.mkdir(parents=True, exist_ok=True)
+            (init_dir / ".spiceinit").write_text("\n".join(SETTINGS) + "\n")
+            os.environ["SPICE_USERINIT_DIR"] = str(init_dir)
+            self.lib.ngSpice_Init(*self._callbacks, None)
+        finally:
+            if made:
+                shutil.rmtree(init_dir, ignore_errors=True)
         for setting in SETTINGS:
             self.command(setting)
         self.version = self._version()

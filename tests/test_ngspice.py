@@ -1,4 +1,5 @@
 import json
+import os
 import re
 import subprocess
 import sys
@@ -157,3 +158,23 @@ def test_reduced_include_set_equals_section_lib_line(session):
     reduced, whole = delays.values()
     assert 5e-12 < reduced < 500e-12
     assert reduced == whole
+
+
+def test_sessions_leave_no_folder_in_the_temporary_directory(tmp_path):
+    """Four workers, each with its own ngspice, then this process's: the folder each session made for
+    its .spiceinit is gone after ngSpice_Init, and every session ran."""
+    temp = tmp_path / "tmp"
+    temp.mkdir()
+    script = (
+        "from pathlib import Path\n"
+        "from kerrow import jobs, ngspice\n"
+        "deck = Path(%r).read_text().format(r_ohm=1000)\n"
+        "done, failed = jobs.run([jobs.Job(f'rc{k}', deck, params={'analyses': ['tran 10p 5n']}) for k in range(8)],\n"
+        "                        workers=4, run_root=%r)\n"
+        "assert len(done) == 8 and not failed, failed\n"
+        "print(ngspice.session().version)\n"
+    ) % (str(CASES / "rc_step.sp"), str(tmp_path / "run"))
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, cwd=ROOT,
+                          env={**os.environ, "TMPDIR": str(temp)})
+    assert done.returncode == 0 and "ngspice-" in done.stdout, done.stdout + done.stderr
+    assert list(temp.glob("kerrow-spiceinit-*")) == []

@@ -5,17 +5,9 @@
 * an xnor2_1 sum input (B; A = xnor(a_i, b_i) = 0), the last node by one of each as well.
 * One launch ramp drives a maj3_4 in each (the SRC register's output: c0 and r0, real edges);
 * the launch edge rises, then falls. Delays 50%/50%, transitions 20-80%.
-* Run: ngspice -b carry_chain.sp  (beside a .spiceinit: set ngbehavior=hsa, set ng_nomodcheck, set num_threads=1)
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+* Run: python3 tests/cases/review/run_cases.py, which fills the models field with the tt section's model lines
+* from kerrow/kit.py and runs the deck as ngspice -b carry_chain.sp beside a .spiceinit of its own.
+{models}
 .temp 25
 
 .subckt sky130_fd_sc_hd__maj3_4 A B C VGND VNB VPB VPWR X

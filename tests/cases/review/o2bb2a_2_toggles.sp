@@ -4,17 +4,9 @@
 * X2 (switching, for scale): A2_N = 1, B1 = 1, B2 = 0, so X = !A1_N switches.
 * Each has its own VPWR source (VPB on it too); energy from VPWR over each edge's 1 ns window
 * = -1.8 V x integ i, and over the fall edge's 10 ns window to show what the settling tail adds.
-* Run: ngspice -b o2bb2a_2_toggles.sp  (beside a .spiceinit: set ngbehavior=hsa, set ng_nomodcheck, set num_threads=1)
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+* Run: python3 tests/cases/review/run_cases.py, which fills the models field with the tt section's model lines
+* from kerrow/kit.py and runs the deck as ngspice -b o2bb2a_2_toggles.sp beside a .spiceinit of its own.
+{models}
 .temp 25
 
 .subckt sky130_fd_sc_hd__o2bb2a_2 A1_N A2_N B1 B2 VGND VNB VPB VPWR X

@@ -1,34 +1,35 @@
-"""Runs the three decks of the second review's cases (issue 5) and prints their figures.
-
-python3 tests/cases/review/run_cases.py
-Each deck runs as `ngspice -b` in a scratch folder beside a .spiceinit of its own (HOME points
-there too), so that no user's ngspice settings reach the models.
-"""
 import datetime
 import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
+from kerrow import kit  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 DECKS = ("carry_chain.sp", "o2bb2a_2_toggles.sp", "maj3_4_toggles.sp")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 MEAS = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
-SETUP_SHARE = 0.25     # the plan's sizing: nominal setup margin at least 25% of D_long
-MARGIN_BUDGET = 0.05   # the plan's error budget on the margin (Y3)
+SETUP_SHARE = 0.25     # sizing: nominal setup margin at least 25% of D_long
+MARGIN_BUDGET = 0.05   # error budget on the margin (Y3)
 HOLD_ERROR = 0.025     # the case's error on D_chain alone
 
 
 def run_decks():
-    """All three decks at once; returns {deck: {measurement: value in s, A or J}}."""
+    """All three decks at once, each as `ngspice -b` in a scratch folder beside a .spiceinit of its own
+    (HOME points there too, so no user's settings reach the models), with the tt section's model lines
+    from kit.py; returns {deck: {measurement: value in s, A or J}}."""
     scratch = Path(tempfile.mkdtemp(prefix="kerrow-review-"))
     (scratch / ".spiceinit").write_text(SPICEINIT)
     env = dict(os.environ, HOME=str(scratch))
+    models = "\n".join(kit.model_cards("tt"))
     jobs = {}
     for deck in DECKS:
-        shutil.copy(HERE / deck, scratch / deck)
+        (scratch / deck).write_text((HERE / deck).read_text().format(models=models))
         jobs[deck] = subprocess.Popen(["ngspice", "-b", deck], cwd=scratch, env=env,
                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     values = {}

@@ -3,7 +3,9 @@
 Run: `python3 tests/cases/review/run_cases.py` (runs the three decks in `tests/cases/review/` with
 `ngspice -b`, ngspice-45, each beside its own `.spiceinit`), at commit 0b61aa7, 2026-12-19 21:33 UTC,
 8 cores, 16.1 s wall; its figures equal those of the first run of the same decks (21:32 UTC, before
-that commit).
+that commit). The decks now take their model lines from kerrow/kit.py (the tt section's reduced include
+set) when the script fills them in; run again that way on 2026-12-20 at 04:51 UTC, on top of commit
+5efe428 (8 cores, 21.3 s wall), every figure below came out the same to its printed digit.
 Corner tt_025C_1v80: the kit's tt model section, 1.80 V, 25 C. Every figure below comes from this run
 unless it names the kit's Liberty file.
 
