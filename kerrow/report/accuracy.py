@@ -10,6 +10,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
+from kerrow.characterise import grid
 from kerrow.kit import short_name
 from kerrow.liberty.reader import read_tables
 from kerrow.report import histogram, runs
@@ -386,6 +387,14 @@ def report_text(signoff_dir, command=None, root=".", limits_path=None):
         "table's among the side states, on a grid point or between grid points. M5 "
         f"bounds each such point to {limits.arc_error_pct:g}% of the reference or {limits.arc_error_ps:g} ps, "
         "whichever is larger.",
+        "",
+        "The tables between grid points are as good as the grid refinement made them. It runs the cell "
+        "directly at the midpoint of every interval of each axis, at every point of the other axis, and at "
+        "the centre of every cell; a midpoint joins its axis where bilinear interpolation misses by more than "
+        f"{grid.REFINE_SHARE:g} of the M5 bound. The last interval of the slew axis is judged as every other: "
+        "its midpoint runs at every load, so where the delay bends at slow ramps it is split, into up to "
+        f"{2 ** grid.SPLIT_LEVELS} pieces a round where the miss is large. reports/refinement.md lists the "
+        "points each arc gained and the worst miss left after the last round.",
         "",
         "## Against the kit's tables (M4)",
         "",

@@ -1,0 +1,216 @@
+Design review
+=============
+
+Every finding of the design reviews, with its severity, the fix or the reason for none, and the test
+or run that covers it. Severity is high where a gate of the specification would fail or pass falsely,
+medium where a figure is wrong but no gate moves, and low for cost or convenience. A finding whose
+part is not built yet names its row in ``signoff/pending``.
+
+Design review of the plan
+-------------------------
+
+The review of the architecture before any code, in one round that looked for failures in ordinary
+operation, at limits, errors and mode changes, and against the budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - Yosys cannot map onto a library of the six cells alone: ``synth; abc -liberty`` finds no inverter.
+     - high
+     - inv_1 and nand2_1 are discovered, characterised and written with the six at every corner.
+     - ``tests/test_mapping.py`` maps a 4-bit adder (``designs/adder4.v``) onto every written library and proves it equal to the design.
+   * - DR-2
+     - Pins bound by drain/source slot misread outputs as rails: a21oi_1 ``X3 VGND B1 Y VNB`` puts Y in an NMOS source slot.
+     - high
+     - A channel's two terminals are an unordered pair; power, ground and output follow from the device kinds a port touches.
+     - ``tests/test_discovery.py``: every port renamed and every drain swapped with its source, on all eight cells, gives the same binding.
+   * - DR-3
+     - The stage margin mean (Y3, 10%) needs 1-2% path accuracy at the first sizing.
+     - high
+     - The matched chain is the long path's own cell and state; STA holds the transistor run's vector; the margin's error budget is written before the Monte Carlo.
+     - Not built: the stage study and its Y3 gate (pending row ``spec:stage``).
+   * - DR-4
+     - Two honest 100-sample sigmas differ by more than 25% on 1.4-1.5% of entries, so the sigma check (M6) would fail from sampling alone.
+     - high
+     - One estimator fixed in advance for both runs: the control-variate sigma over each device's drawn delvto.
+     - Not built: M6 in CI with the delvto-spread check (pending rows ``spec:M2``, ``spec:M3``).
+   * - DR-5
+     - Eq. 2's absolute value drops the sign that the chain needs: a high-going pulse through maj3_4 never dies.
+     - medium
+     - The narrowing pulse is the one whose leading edge is the slower transition; pulse.py hands the polarity to chain.sp.
+     - Not built: the Eq. 2 hand test in both orders and the Y2 chain run (``spec:Y2``, ``fault:F2``).
+   * - DR-6
+     - CI time was priced from one small cell: about 137 minutes on 2 cores.
+     - high
+     - Sigma on a 4x4 subgrid, a 4-bit stage, per-point cost cut, and CI measures the tables on the committed axes of ``lib/`` without refining them.
+     - ``make bench`` and ``reports/runtime.md`` (``.ci/run`` wall time on 8 and on 2 cores).
+   * - DR-7
+     - Memory grows without limit: ``remcirc`` frees the circuit, not the plots.
+     - high
+     - ``destroy all`` after each point, ``remcirc`` after each deck, ``.save`` of measured nodes only.
+     - ``tests/test_ngspice.py``: 1,000 points in one worker hold its resident size flat.
+   * - DR-8
+     - The margin sigma (Y3) misses from correlated table error and from root-sum-square alone.
+     - high
+     - The control-variate sigma; the path walk adds slew variation to first order; OpenSTA's POCV sum printed beside it.
+     - Not built: the Y3 sigma gate (``spec:stage``).
+   * - DR-9
+     - CI built only tt, so signoff could never pass.
+     - high
+     - ``make test`` writes all three corners afresh, on the committed axes of ``lib/``.
+     - ``signoff run`` in CI judges tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95.
+   * - DR-10
+     - One worker's exit breaks the whole process pool: with 2 workers and 40 jobs, 35 failed.
+     - high
+     - A new pool resubmits every deck without a result; only the deck the dead worker had marked is charged.
+     - ``tests/test_jobs.py``: a worker killed mid-run at -j 1 and -j 4; every other deck completes.
+   * - DR-11
+     - The sigma-as-variance fault (F1) could not make its check fail: the copy's library was written before the patch.
+     - high
+     - The cache holds raw samples; sigma.py and the writer run after it; F1's build is ``make sigma``.
+     - Not built: signoff's faults check with F1 (``spec:M3``, ``fault:F1``).
+   * - DR-12
+     - Liberty at the lowest study supply would hold no usable load: at -55 C and 1.00 V the 5 ns slew limit falls below 2 fF.
+     - medium
+     - The supply study (Y1) runs at reference points, not as Liberty.
+     - Not built: the Y1 report's reference-point table (``spec:Y1``).
+
+Second review
+-------------
+
+Cases found by reading the plan as it stood at the first landing. The figures come from the short
+simulations in ``reports/review-cases.md``, which names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 2-1
+     - Stage margins too small for the error budget, and hold errors do not cancel: N = 5 leaves 0.56% error per path; 2.5% on D_chain moves MH by 12.5%.
+     - high
+     - Budget setup and hold separately with signed errors; raise N and T_c until each is at most 5%.
+     - Not built (``review:2-1``); the figures are from ``reports/review-cases.md``.
+   * - 2-2
+     - Setup yield judged for one data edge: a chain sized on the rising edge leaves MS = -400 ps against a falling carry.
+     - high
+     - Run both data edges in STA and in each transistor-level sample; gate setup on the slower long-path edge, hold on the faster short-path edge.
+     - Not built (``review:2-2``); ``reports/review-cases.md``.
+   * - 2-3
+     - Input toggles that switch no output draw supply energy that no arc's internal_power holds: 6.9 fJ a cycle of o2bb2a_2 A1_N.
+     - medium
+     - Input-pin internal_power with ``when`` for every side state in which no output switches.
+     - ``tests/test_power.py`` (a nand2_1 toggle against a second simulation); the groups in every library.
+   * - 2-4
+     - One deck that always crashes ngspice also failed the innocent decks beside it.
+     - high
+     - Each deck marked running when a pool breaks is rerun alone; only a death there is charged.
+     - ``tests/test_jobs.py``: a deck that exits every time beside long decks at -j 4; only it fails.
+
+Building the three corners
+--------------------------
+
+Cases found while the eight cells were characterised at the three corners, and by a random draw of
+off-grid points on the first tt library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 3-1
+     - ABC needs a buffer too: a library of a21oi_1 and buf_8 stops on 'only 2 cell classes', and one of inv_1, nand2_1, xnor2_1 and maj3_4 crashes ABC. A corner that left buf_8 out would fail C3.
+     - high
+     - None needed while buf_8 is written at every corner; the mapping test fails loudly if it is not.
+     - ``tests/test_mapping.py`` (the two-cell, no-buffer and no-inverter libraries).
+   * - 3-2
+     - A build killed by its parent's end leaves its workers running their current deck; a new build in the same run folder had five decks fail when those workers removed its marks.
+     - medium
+     - Each worker removes only the mark it wrote.
+     - ``tests/test_jobs.py::test_a_mark_of_another_worker_is_left_in_place``.
+   * - 3-3
+     - The energy window of a rising output ended with the load 1% short of its rail; at buf_8 and 0.73 pF that moved 0.009 pJ of a 0.039 pJ rise_power into the fall window (a scratch tt build before the fix, checked by ``kerrow prove power``).
+     - medium
+     - The load's missing charge C (vdd - v) is added to the rising edge, and what of it the next window draws is taken from there.
+     - ``kerrow prove power`` in ``make test`` (energy against a second simulation within 1.15).
+   * - 3-4
+     - Six steps an output edge with ngspice's default tolerances put a21oi_1's cell_fall at ss, 5 ns slew, 0.8 fF up to 14 ps off a run at 40 steps, and refinement chased that noise.
+     - high
+     - The arc deck sets reltol 1e-5 and trtol 1, and the step ceiling is the output slew over eight.
+     - ``make bench`` prints each cell's step error against 40 steps an edge; ``reports/runtime.md``.
+   * - 3-5
+     - Input-pin power at ss never settled: a quiet toggle moves attocoulombs, and leakage over a doubling wait outgrew the 1% tail rule (a21oi_1 B1 and o2bb2a_2 B2 were left out of a build).
+     - high
+     - The tail rule subtracts a steady share (twice the last eighth of the window) and has a floor of 1e-18 C.
+     - ``tests/test_power.py::test_tail_rule_just_either_side_of_its_share``; the ss library in ``make test``.
+   * - 3-6
+     - Leakage counted from VPWR alone reads hundreds of times low where the output is low: the nwell carries nearly all of a cell's few pA there.
+     - medium
+     - Leakage is vdd times the current of the primary_power and nwell pins, in the library and in its proof alike.
+     - ``tests/test_power.py::test_inv_1_leakage_against_a_long_transient``; ``kerrow prove power``.
+   * - 3-7
+     - a21oi_1 B1->Y when !A1&!A2, cell_fall at 1.1042 ns and 0.04415 pF missed M5 by 5.05% on the unrefined tt grid.
+     - high
+     - Grid refinement; the point is a fixed case run against the refined table.
+     - ``tests/test_unseen.py`` with ``tests/cases/unseen/a21oi_1_B1_Y_cell_fall.json``.
+
+Review of the changed plan
+--------------------------
+
+A review of the plan's changes for the three corners, made from the specification and those changes
+alone, with short ngspice runs to test them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 4-1
+     - Output internal_power took the load's whole C vdd^2 off the rise and none off the fall; the kit's libraries take half off each edge (``switching_power_split_model``), so per-edge figures differed by up to about 100x from what a library user expects at large loads, though rise plus fall agreed.
+     - high
+     - Half of C vdd^2 off each edge in the library and in its own proof, and the library declares ``switching_power_split_model``.
+     - ``tests/test_power.py::test_load_charge_comes_from_the_supply_on_the_rise_only`` (each edge moves by half the load's C vdd^2); ``kerrow prove power``.
+   * - 4-2
+     - A cell left out of a corner takes the gates built on it with it: without inv_1, nand2_1 or buf_8 the adder cannot map (C3); without maj3_4 or xnor2_1 at tt the stage (Y3, C5) cannot be built; a cell left out of ``lib/`` stays out of CI until ``make lib`` runs again.
+     - high
+     - None yet beyond failing loudly: the mapping test fails on a library that cannot map, and a missing cell stands in ``signoff/pending``. Leaving out one conditional group instead of the whole cell is later work.
+     - ``tests/test_mapping.py``; ``tests/test_pending.py`` (every cell missing from ``lib/`` has its row).
+   * - 4-3
+     - The check round leaves a cell in while its worst midpoint miss is below the whole M5 bound, although the arc measurements themselves move by up to 0.18 of the bound against runs at 40 steps an edge; a table accepted near the bound may miss at a nearby point.
+     - medium
+     - None: signoff's arcs check judges a grid and a between point of every table; the refinement report prints each arc's last worst share so a table near the bound is visible.
+     - ``reports/refinement.md``; signoff's arcs check in CI.
+   * - 4-4
+     - Leakage differs from the kit's shipped values by large factors at ss (inv_1 with A high: 1.13 pW against the kit's 7,645 pW) and flows mostly through the nwell where the output is low.
+     - medium
+     - None for the kit difference: leakage is judged against simulations of the same models (signoff's and the project's own second route), not against the kit's tables; both count the nwell.
+     - ``kerrow prove power`` (leakage within 1.10 of a held transient at every corner).
+   * - 4-5
+     - A slew-axis rule that compares the spread of log gaps exactly picks the ff series to 5 ns, whose spread is smaller in the seventh digit, against the kit's ff tables to 1.5 ns.
+     - medium
+     - Spreads equal to 1e-4 are a tie, and a tie goes to the series ending nearest default_max_transition.
+     - ``tests/test_liberty_header.py::test_slew_index_ff_takes_the_series_that_ends_at_max_transition`` and the tie test.
+   * - 4-6
+     - Nothing bounds the axis sizes that CI measures from ``lib/``: a round may add up to seven points an interval.
+     - medium
+     - None: the CI time that the committed axes cost is measured on 2 cores and written in ``reports/runtime.md``.
+     - ``reports/runtime.md``; ``make bench`` prints the points and CPU seconds by phase and corner.

@@ -85,6 +85,6 @@ libngspice session, `jobs.py` the process pool, then `discovery/`, `characterise
 `report/`. `kerrow/decks/` holds the SPICE deck templates, `designs/` the Verilog of the mapping test,
 `lib/` the committed Liberty sample, `reports/` the short reports (each names the run that made it:
 accuracy, refinement, runtime and the second review's cases),
-`signoff/` the sign-off configuration with the locked limits and the pending list, `docs/review.md` the
+`signoff/` the sign-off configuration with the locked limits and the pending list, `doc/design_review.rst` the
 design review's findings and what covers each, and `tests/` the tests with `cases/` (inputs the project
 writes) and `fixtures/` (files from elsewhere).
