@@ -163,6 +163,11 @@ off-grid points on the first tt library.
      - medium
      - Leakage is vdd times the current of the primary_power and nwell pins, in the library and in its proof alike.
      - ``tests/test_power.py::test_inv_1_leakage_against_a_long_transient``; ``kerrow prove power``.
+   * - 3-8
+     - The second edge of a point ran from the state the first edge left, with inner nodes still settling: in signoff's arcs check of a build before the fix, a21oi_1 A2->Y when A1&!B1, cell_rise at ss, 79 ps and 0.5 fF, was 122.7 ps against ngspice's 128.3 ps from DC (4.4%); in a scratch run of the same point, waiting thirty times longer between the edges still left 2.5 ps.
+     - high
+     - Each edge of a point is a transient of its own that starts from the DC state of the input's first level.
+     - Signoff's arcs check in CI (on grid points the median error is now 0.06%, ``reports/accuracy.md``).
    * - 3-7
      - a21oi_1 B1->Y when !A1&!A2, cell_fall at 1.1042 ns and 0.04415 pF missed M5 by 5.05% on the unrefined tt grid.
      - high
