@@ -50,5 +50,14 @@ and the output edge still needs its fine step. Several slews in one transient we
 
 ## CI
 
-The wall time of `.ci/run` on a fresh clone, with an empty HOME, is in the section below for the commit
-it ran on.
+`bash .ci/run` with CI=true and an empty HOME, each on a fresh clone of commit 67a46fb (2026-12-20,
+06:09 UTC), the two runs at once on disjoint cores of this 8-core machine:
+
+| cores (taskset) | `make test` | `.ci/run` wall | tests | signoff |
+|---|---|---|---|---|
+| 2 (`-c 0,1`) | 1046 s | 17 min 26 s | 394 passed | SIGNOFF PASS |
+| 6 (`-c 2-7`) | 501 s | 8 min 21 s | 394 passed | SIGNOFF PASS |
+
+Its libraries took 1219 worker CPU seconds (the 6-core run's `build/lib/phases.json`), one signoff run
+about 130 CPU seconds, and the tests about 110 s wall. Both runs are well within the 60 minutes
+that C7 allows on 2 cores.
