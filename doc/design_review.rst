@@ -163,16 +163,21 @@ off-grid points on the first tt library.
      - medium
      - Leakage is vdd times the current of the primary_power and nwell pins, in the library and in its proof alike.
      - ``tests/test_power.py::test_inv_1_leakage_against_a_long_transient``; ``kerrow prove power``.
-   * - 3-8
-     - The second edge of a point ran from the state the first edge left, with inner nodes still settling: in signoff's arcs check of a build before the fix, a21oi_1 A2->Y when A1&!B1, cell_rise at ss, 79 ps and 0.5 fF, was 122.7 ps against ngspice's 128.3 ps from DC (4.4%); in a scratch run of the same point, waiting thirty times longer between the edges still left 2.5 ps.
-     - high
-     - Each edge of a point is a transient of its own that starts from the DC state of the input's first level.
-     - Signoff's arcs check in CI (on grid points the median error is now 0.06%, ``reports/accuracy.md``).
    * - 3-7
      - a21oi_1 B1->Y when !A1&!A2, cell_fall at 1.1042 ns and 0.04415 pF missed M5 by 5.05% on the unrefined tt grid.
      - high
      - Grid refinement; the point is a fixed case run against the refined table.
      - ``tests/test_unseen.py`` with ``tests/cases/unseen/a21oi_1_B1_Y_cell_fall.json``.
+   * - 3-8
+     - The second edge of a point ran from the state the first edge left, with inner nodes still settling: in signoff's arcs check of a build before the fix, a21oi_1 A2->Y when A1&!B1, cell_rise at ss, 79 ps and 0.5 fF, was 122.7 ps against ngspice's 128.3 ps from DC (4.4%); in a scratch run of the same point, waiting thirty times longer between the edges still left 2.5 ps.
+     - high
+     - Each edge of a point is a transient of its own that starts from the DC state of the input's first level.
+     - Signoff's arcs check in CI (on grid points the median error is now 0.06%, ``reports/accuracy.md``).
+   * - 3-9
+     - Every libngspice session left its ``kerrow-spiceinit-*`` folder in the temporary directory: one ``.ci/run`` of the first landing left 85.
+     - low
+     - A worker's ngspice finds its .spiceinit in the worker's run folder (build/run/wK/); any other process's folder goes right after ngSpice_Init, the only time ngspice reads it.
+     - ``tests/test_ngspice.py::test_sessions_leave_no_folder_in_the_temporary_directory``.
 
 Review of the changed plan
 --------------------------

@@ -123,6 +123,7 @@ def _start_worker(run_root, indices):
     os.chdir(folder)
     (folder / "pid").write_text(f"{os.getpid()}\n")
     _WORKER.update(folder=folder, ngspice_dead=False)
+    ngspice.use_init_dir(folder)
 
 
 def _work(job):

@@ -58,6 +58,7 @@ _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes
 
 _SESSION = None
 _SESSION_PID = None
+_INIT_DIR = None
 _LOCK = threading.Lock()
 
 
@@ -77,12 +78,19 @@ def library_path():
     return found
 
 
+def use_init_dir(folder):
+    """The folder where this process's ngspice will find its .spiceinit; a worker gives its run folder,
+    which outlives a worker killed while ngspice starts."""
+    global _INIT_DIR
+    _INIT_DIR = folder
+
+
 def session(init_dir=None):
     """This process's one ngspice, started on first use (after fork, never inherited)."""
     global _SESSION, _SESSION_PID
     with _LOCK:
         if _SESSION is None or _SESSION_PID != os.getpid():
-            _SESSION = Session(init_dir=init_dir)
+            _SESSION = Session(init_dir=init_dir or _INIT_DIR)
             _SESSION_PID = os.getpid()
         if _SESSION.dead:
             raise NgspiceExit("ngspice exited earlier in this process and cannot run again here")

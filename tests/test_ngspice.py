@@ -1,8 +1,10 @@
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -161,10 +163,10 @@ def test_reduced_include_set_equals_section_lib_line(session):
 
 
 def test_sessions_leave_no_folder_in_the_temporary_directory(tmp_path):
-    """Four workers, each with its own ngspice, then this process's: the folder each session made for
-    its .spiceinit is gone after ngSpice_Init, and every session ran."""
-    temp = tmp_path / "tmp"
-    temp.mkdir()
+    """Four workers, each with its own ngspice and its .spiceinit in its run folder, then this
+    process's, whose folder in the temporary directory is gone after ngSpice_Init; every session ran."""
+    # a short folder of its own: the forkserver's socket lives in TMPDIR and its path has a length limit
+    temp = Path(tempfile.mkdtemp(prefix="kt-"))
     script = (
         "from pathlib import Path\n"
         "from kerrow import jobs, ngspice\n"
@@ -176,5 +178,8 @@ def test_sessions_leave_no_folder_in_the_temporary_directory(tmp_path):
     ) % (str(CASES / "rc_step.sp"), str(tmp_path / "run"))
     done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, cwd=ROOT,
                           env={**os.environ, "TMPDIR": str(temp)})
+    left = sorted(p.name for p in temp.glob("kerrow-spiceinit-*"))
+    shutil.rmtree(temp)
     assert done.returncode == 0 and "ngspice-" in done.stdout, done.stdout + done.stderr
-    assert list(temp.glob("kerrow-spiceinit-*")) == []
+    assert left == []
+    assert all((tmp_path / "run" / f"w{k}" / ".spiceinit").exists() for k in range(4))
