@@ -149,7 +149,7 @@ off-grid points on the first tt library.
      - The load's missing charge C (vdd - v) is added to the rising edge, and what of it the next window draws is taken from there.
      - ``kerrow prove power`` in ``make test`` (energy against a second simulation within 1.15).
    * - 3-4
-     - Six steps an output edge with ngspice's default tolerances put a21oi_1's cell_fall at ss, 5 ns slew, 0.8 fF up to 14 ps off a run at 40 steps, and refinement chased that noise.
+     - Six steps an output edge with ngspice's default tolerances put a21oi_1's cell_fall at ss, 4.4 to 5 ns slew, 0.79 fF up to 14 ps off a run at 40 steps (a scratch run of seven slews there), and refinement chased that noise.
      - high
      - The arc deck sets reltol 1e-5 and trtol 1, and the step ceiling is the output slew over eight.
      - ``make bench`` prints each cell's step error against 40 steps an edge; ``reports/runtime.md``.
@@ -195,7 +195,7 @@ alone, with short ngspice runs to test them.
      - Fix, or reason for none
      - Covered by
    * - 4-1
-     - Output internal_power took the load's whole C vdd^2 off the rise and none off the fall; the kit's libraries take half off each edge (``switching_power_split_model``), so per-edge figures differed by up to about 100x from what a library user expects at large loads, though rise plus fall agreed.
+     - Output internal_power took the load's whole C vdd^2 off the rise and none off the fall; the kit's libraries take half off each edge (``switching_power_split_model``), so per-edge figures differed by up to about 100x from what a library user expects at large loads (the review's scratch runs of inv_1 at tt), though rise plus fall agreed.
      - high
      - Half of C vdd^2 off each edge in the library and in its own proof, and the library declares ``switching_power_split_model``.
      - ``tests/test_power.py::test_load_charge_comes_from_the_supply_on_the_rise_only`` (each edge moves by half the load's C vdd^2); ``kerrow prove power``.
@@ -210,7 +210,7 @@ alone, with short ngspice runs to test them.
      - None: signoff's arcs check judges a grid and a between point of every table; the refinement report prints each arc's last worst share so a table near the bound is visible.
      - ``reports/refinement.md``; signoff's arcs check in CI.
    * - 4-4
-     - Leakage differs from the kit's shipped values by large factors at ss (inv_1 with A high: 1.13 pW against the kit's 7,645 pW) and flows mostly through the nwell where the output is low.
+     - Leakage differs from the kit's shipped values by large factors at ss (inv_1 with A high, in the review's scratch DC solves: 1.13 pW against the kit's 7,645 pW) and flows mostly through the nwell where the output is low.
      - medium
      - None for the kit difference: leakage is judged against simulations of the same models (signoff's and the project's own second route), not against the kit's tables; both count the nwell.
      - ``kerrow prove power`` (leakage within 1.10 of a held transient at every corner).

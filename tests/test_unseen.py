@@ -15,6 +15,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = sorted((ROOT / "tests" / "cases" / "unseen").glob("*.json"))
 
 
+def test_there_are_cases():
+    assert CASES, "tests/cases/unseen holds no case"
+
+
 def direct_ns(case, tmp_path):
     """The point by a deck that loads the kit's whole section by its .lib line."""
     corner = corners.corner(case["corner"])

@@ -10,8 +10,9 @@ MAX_RERUNS = 5             # reruns of one point, wider window or finer step
 SETTLED_SHARE = 0.01       # within 1% of the swing from its rail, an output has finished its edge
 # The step ceiling is the faster output slew over this count. The input ramp needs none: it is a
 # straight line between breakpoints, so its crossings interpolate exactly. With the deck's reltol 1e-5
-# and trtol 1, eight steps an edge kept every delay and slew of a21oi_1 and maj3_4 at tt and ss within
-# 0.18 of the M5 bound of runs at forty (`make bench` prints the figure for each cell).
+# and trtol 1, eight steps an edge kept every delay and slew within 0.08 of the M5 bound of runs at
+# forty, for each of the eight cells at tt (`make bench`, reports/runtime.md), and within 0.18 for
+# a21oi_1 and maj3_4 at ss in a scratch run.
 STEPS_PER_EDGE = 8
 COARSE_SLACK = 1.5         # a run stands if its step was within this factor of the ceiling its edges need
 MIN_TMAX_NS = 0.001
