@@ -7,9 +7,10 @@ KERROW := $(PY) -m kerrow.cli
 JOBS ?= $(shell nproc)
 CELLS := a21oi_1 o2bb2a_2 mux2i_1 xnor2_1 maj3_4 buf_8 inv_1 nand2_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+LVF_CORNER := tt_025C_1v80
 TIMEFORMAT := %U user %S sys %R wall seconds
 
-.PHONY: venv discover prove lib tables sample unit power test bench signoff clean
+.PHONY: venv discover prove lib tables montecarlo sigma prove-sigma sample unit power test bench signoff clean
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,20 +25,40 @@ discover: venv
 prove: discover
 	$(KERROW) prove discovery
 
-# every corner, axes refined from the header's grid
+# every corner, axes refined from the header's grid; at the LVF corner every sigma entry of both
+# Monte Carlo runs, with the header grid's other points in the reference run
 lib: prove
 	$(KERROW) build --corners $(CORNERS) --cells $(CELLS) -j $(JOBS)
+	$(MAKE) montecarlo SAMPLE=all
+	$(MAKE) sigma prove-sigma
 
-# every corner on the axes of the committed lib/, measured afresh
+# every corner on the axes of the committed lib/, measured afresh; CI's fixed sample of sigma entries
 tables: prove
 	$(KERROW) build --corners $(CORNERS) --cells $(CELLS) --axes-from lib -j $(JOBS)
+	$(MAKE) montecarlo SAMPLE=ci
+	$(MAKE) sigma
+
+# sample decks not yet in build/cache, both runs
+montecarlo:
+	$(KERROW) montecarlo --corner $(LVF_CORNER) --sample $(SAMPLE) -j $(JOBS)
+
+# the ocv_sigma tables rewritten from the cached samples; starts no ngspice
+sigma:
+	$(KERROW) sigma --corner $(LVF_CORNER)
+
+# M6 against the reference run, and one fitted slope against a second simulation
+prove-sigma:
+	$(KERROW) prove sigma --corner $(LVF_CORNER)
+	$(KERROW) prove sensitivity --corner $(LVF_CORNER)
 
 # the committed sample and its reports, from the last `make lib` and `make signoff`
 sample:
-	mkdir -p lib
+	mkdir -p lib/ci
 	cp build/lib/kerrow__*.lib lib/
+	cp build/lib/ci/kerrow__$(LVF_CORNER).lib lib/ci/
 	$(KERROW) report refinement --run "make lib"
 	$(KERROW) report accuracy --run "make lib signoff"
+	$(KERROW) report sigma --run "make lib"
 
 # the tests; tests/test_mapping.py maps onto every library in build/lib, so a library is built first
 unit: venv
@@ -50,12 +71,13 @@ power:
 signoff:
 	time signoff run signoff/kerrow.toml
 
-# CI: the libraries written afresh on the committed axes, the tests, the own power bound, signoff
-# whole, then the accuracy report of that run
+# CI: the libraries written afresh on the committed axes with CI's sample of sigma tables, the
+# tests, the own power and sigma checks, signoff whole, then the reports of that run
 test: tables
-	$(MAKE) unit power
+	$(MAKE) unit power prove-sigma
 	time signoff run signoff/kerrow.toml
 	$(KERROW) report accuracy --out build/reports/accuracy.md --run "make test"
+	$(KERROW) report sigma --out build/reports/sigma.md --run "make test"
 
 bench: discover
 	$(KERROW) bench --corner tt_025C_1v80 --signoff

@@ -40,7 +40,7 @@ operation, at limits, errors and mode changes, and against the budgets.
      - Two honest 100-sample sigmas differ by more than 25% on 1.4-1.5% of entries, so the sigma check (M6) would fail from sampling alone.
      - high
      - One estimator fixed in advance for both runs: the control-variate sigma over each device's drawn delvto.
-     - Not built: M6 in CI with the delvto-spread check (pending rows ``spec:M2``, ``spec:M3``).
+     - ``kerrow prove sigma`` (M6) in ``make lib`` and CI (tests/test_sigma_proof.py); the estimator exact on a linear model and the delvto-spread check (tests/test_sigma.py); ``kerrow sigma`` fails the build when a spread misses.
    * - DR-5
      - Eq. 2's absolute value drops the sign that the chain needs: a high-going pulse through maj3_4 never dies.
      - medium
@@ -75,7 +75,7 @@ operation, at limits, errors and mode changes, and against the budgets.
      - The sigma-as-variance fault (F1) could not make its check fail: the copy's library was written before the patch.
      - high
      - The cache holds raw samples; sigma.py and the writer run after it; F1's build is ``make sigma``.
-     - Not built: signoff's faults check with F1 (``spec:M3``, ``fault:F1``).
+     - Signoff's faults check with F1 (``make sigma``, then ``kerrow prove sigma``); tests/test_cache.py (a changed model, deck, measuring module or seed misses, a changed sigma.py or writer hits); tests/test_fault_patches.py.
    * - DR-12
      - Liberty at the lowest study supply would hold no usable load: at -55 C and 1.00 V the 5 ns slew limit falls below 2 fF.
      - medium
@@ -224,3 +224,109 @@ alone, with short ngspice runs to test them.
      - medium
      - None: the CI time that the committed axes cost is measured on 2 cores and written in ``reports/runtime.md``.
      - ``reports/runtime.md``; ``make bench`` prints the points and CPU seconds by phase and corner.
+
+Sigma tables at tt
+------------------
+
+Cases found while the Monte Carlo runs, the sigma step and the agreement check were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 5-1
+     - CI samples only some arc states, so its tt library has sigma tables in only some timing groups; signoff's rebuilt check fails on a table group that one file has and the other lacks (seen by deleting one table from a copy of ``lib/``).
+     - high
+     - The sigma step also writes ``build/lib/ci/kerrow__tt_025C_1v80.lib``, the library with CI's sample of sigma tables only; ``make lib`` writes it from the same estimates, both copies are committed, and [[rebuilt]] compares ``lib/ci/`` at tt.
+     - Signoff's rebuilt check in CI; ``tests/test_lib_sample.py`` holds ``lib/ci/`` equal to ``lib/`` table for table.
+   * - 5-2
+     - The cache key's list of included files looked up a nested relative ``.include`` from the current folder, not the including file's, and took a library's ``.lib SECTION`` lines for file names: a deck that loads the kit's ``.lib`` line got no key.
+     - medium
+     - Relative paths are taken from the including file's folder, and ``.lib`` counts as an include only with a file and a section. The sample decks include absolute paths only, so no key made before changed.
+     - ``tests/test_cache.py`` (nested relative include, ``.lib`` line).
+   * - 5-3
+     - The same seed gives every cell the same sequence of normal draws: at seed 1 the first nfet of a21oi_1 and of inv_1 both draw -0.0594 V. Each cell's sigma is unaffected, but the pooled delvto spread counts repeated draws as independent.
+     - low
+     - None: the eight cells hold four device sizes, the smallest used by five devices (1,000 draws over both runs), so the 10% spread bound is several standard errors wide even with repeats. A stage deck holds many cells and draws each instance afresh.
+     - The spread table in ``reports/sigma.md``.
+   * - 5-4
+     - The plain-sigma count expected from sampling alone is 1.60% of entries (two 100-sample standard deviations more than 25% apart, both tails of F(99, 99)), not the 1.4% of the upper tail alone.
+     - low
+     - The report computes the expected count from both tails.
+     - ``tests/test_sigma_report.py`` (1,000 entries expect 10 to 20).
+   * - 5-5
+     - A change to the writer above the planted line moves the F1 patch, and a patch that does not apply is no catch in signoff's faults check.
+     - medium
+     - The patch is applied with no fuzz to a copy in every test run, so a moved line fails a test before signoff runs.
+     - ``tests/test_fault_patches.py``.
+   * - 5-6
+     - Where sigma is a few hundredths of a picosecond (inv_1 rise_transition at the fastest slews), up to half of its variance is residual: the time step's noise, not the devices.
+     - low
+     - None: such entries lie far below M6's 0.5 ps floor. The residual share per arc is printed.
+     - ``reports/sigma.md`` (residual share per arc).
+   * - 5-7
+     - The 4x4 sigma grid misses M6 between its points for the transition sigma of the single-stage cells: in the reference run's 33 other header-grid points of the checked states, inv_1's interpolated fall-transition sigma at 0.65 ns and 55.6 fF is 6.90 ps against 2.29 ps measured (8.05 of the bound), where the output edge turns from following the input ramp to following the load. a21oi_1, inv_1, mux2i_1, nand2_1 and xnor2_1 miss at 78 of 660 transition points; the buffered cells (buf_8, maj3_4, o2bb2a_2) and every delay sigma pass (worst 0.83 of the bound).
+     - high
+     - The sigma step checks each kind of table between sigma points before writing and leaves out a kind that misses, for every group of the cell; CI leaves out what ``lib/`` left out. The five cells' transition sigma tables stand in ``signoff/pending`` with their measured error. No finer grid is built: every header point triples the Monte Carlo cost, past the 2-core CI budget, and would itself need a check between points.
+     - ``make lib`` (``kerrow sigma``, ``kerrow prove sigma``); ``tests/test_lvf.py`` (a kind missing between points is left out); ``tests/test_sigma_proof.py`` (left-out tables); pending rows ``lvf:*``.
+
+Review of the sigma plan
+------------------------
+
+A review of the plan of this landing (Monte Carlo, the sigma step, M6, the second simulation, the cache
+and F1), made from the specification and that plan only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 6-1
+     - CI's sample holds the first state of most cells; the stage (Y3, C5) times maj3_4 and xnor2_1 in the states its vector sets, whose groups may carry no sigma tables in CI, so OpenSTA would time them with zero sigma.
+     - high
+     - Not built: when stage.py lands, CI's sample takes every state that the stage's vector and chain time, and Y3 fails on a timed group without sigma tables.
+     - Pending row ``review:6-1``.
+   * - 6-2
+     - A device size used by one device would give the pooled spread a standard error near 5% over 200 draws, so a correct sigma_j could fail the 10% bound from sampling alone, frozen by the fixed seeds.
+     - high
+     - None needed for these cells: their four sizes are used by 5 to 39 devices each (1,000 to 7,800 draws). The bound stays 10% per kind and size, as the specification sets it.
+     - The spread table in ``reports/sigma.md``; the sigma step fails on a miss.
+   * - 6-3
+     - ``make sigma`` in signoff's copy would repeat both runs if it ran uncached decks or the key held a project path.
+     - high
+     - ``kerrow sigma`` starts no ngspice and fails naming a deck not in the cache; the key holds the kit's absolute paths and no project path; the ngspice version is read from the cache folder; a cache file is written under a temporary name and renamed.
+     - ``tests/test_lvf.py`` (a second run starts no ngspice and writes the same file); signoff's faults check with F1.
+   * - 6-4
+     - A sample far from nominal outlasts the window set from the nominal tables; one failed point drops the whole cell from the tt library.
+     - medium
+     - The window widens, counted, until the output settles (as every nominal point). A cell short of 100 good samples is left out with the count and must stand in ``signoff/pending``; dropping only the group's sigma tables is not built.
+     - ``tests/test_lvf.py`` (a missing sample and a failed entry leave the cell out with the count).
+   * - 6-5
+     - CI's time on 2 cores was priced from 8-core figures, and a Monte Carlo point costs more than a nominal one because each edge runs from DC.
+     - medium
+     - Each edge stays its own transient (case 3-8: the second edge of one transient ran 2.5-4.4% fast). ``.ci/run`` is timed on 2 cores in the closing note.
+     - ``reports/runtime.md``.
+   * - 6-6
+     - Both runs use the same sigma_j, so an error in sigma_j shared by both would pass M6.
+     - medium
+     - The drawn delvto spread is held to sigma_j (10%), and the plain sample sigma is printed beside the regression sigma for every entry with the count beyond 25%.
+     - ``kerrow sigma`` (spread check); ``reports/sigma.md``.
+   * - 6-7
+     - CI's decks measure fewer entries than ``make lib``'s on the same seeds; if the draw depended on more than the circuit and the seed, every sigma of ``lib/ci/`` would differ from CI's.
+     - medium
+     - The deck text is the same for both samples (the entries are alters only), and the draw is made once at load.
+     - Signoff's rebuilt check at tt in CI.
+   * - 6-8
+     - The sigma step picked the slowest state from unrounded delays and M6 from the written ones; two states equal in print could be told apart differently.
+     - low
+     - The sigma step compares the delays as written, with the same tie rule as M6.
+     - ``tests/test_lvf.py::test_states_equal_as_written_go_to_the_first_when``.

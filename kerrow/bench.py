@@ -66,6 +66,23 @@ def bench_cell(cell, corner, header, slews, count, discovery_dir):
     return load_s, spent / len(points) * 1e3, share, len(points)
 
 
+def bench_sample(cell, corner, header, lib_dir, discovery_dir):
+    """Entries and CPU seconds of one cell's sample deck at seed 1, measured here without the cache."""
+    from kerrow.characterise import lvf, montecarlo
+    cells, _ = lvf.nominal_cells(lib_dir, corner.name)
+    if cell not in cells:
+        raise BenchError(f"{cell} is not in the nominal build in {lib_dir}")
+    view = load_view(cell, discovery_dir)
+    subckt = read_subckt(view["file"], view["cell"])
+    plan = montecarlo.cell_plan(view, cells[cell], header, "all", "library")
+    params = {"corner": corner.name, "header": header_thresholds(header), "plan": plan,
+              "devices": montecarlo.devices(subckt), "title": f"{kit.short_name(cell)} seed 1",
+              "ngspice": ngspice.session().version}
+    start = cpu_s()
+    found = montecarlo.sample_job(montecarlo.deck_text(view, subckt.text, corner, 1), params)
+    return len(found["values"]), cpu_s() - start
+
+
 def phase_table(path):
     """CPU seconds by phase and corner from a build's phases.json."""
     if not Path(path).exists():
@@ -93,6 +110,13 @@ def main(args):
         load_s, point_ms, share, n = bench_cell(kit.full_name(cell), corner, header, slews, args.points,
                                                 args.discovery)
         print(f"{cell:10s} {load_s:11.3f} {point_ms:9.1f} {n:6d} {share:24.3f}")
+
+    print(f"Monte Carlo at {corner.name}: CPU seconds of one sample deck (seed 1, every arc state at every "
+          f"sigma-grid point, both edges)")
+    print(f"{'cell':10s} {'entries':>7s} {'CPU s':>7s} {'ms/entry':>9s}")
+    for cell in args.cells:
+        entries, spent = bench_sample(kit.full_name(cell), corner, header, args.lib_dir, args.discovery)
+        print(f"{cell:10s} {entries:7d} {spent:7.2f} {spent / entries * 1e3:9.1f}")
 
     built = phase_table(Path(args.lib_dir) / "phases.json")
     print(f"phases of the last build in {args.lib_dir} (worker CPU seconds; points measured):")

@@ -1,4 +1,4 @@
-"""kerrow discover | build | prove | report | bench"""
+"""kerrow discover | build | montecarlo | sigma | prove | report | bench"""
 import argparse
 import json
 import sys
@@ -31,6 +31,18 @@ def cmd_prove(args):
     if args.what == "power":
         from kerrow.characterise import power_proof
         return power_proof.main(args)
+    if args.what == "sigma":
+        from kerrow.characterise import sigma_proof
+        corner = args.corner or "tt_025C_1v80"
+        args.lib = args.lib or f"build/lib/kerrow__{corner}.lib"
+        args.sigma = args.sigma or f"build/lib/sigma.{corner}.json"
+        args.out = args.out or f"build/lib/sigma_agreement.{corner}.json"
+        return sigma_proof.main(args)
+    if args.what == "sensitivity":
+        from kerrow.characterise import sensitivity
+        args.corner = args.corner or "tt_025C_1v80"
+        args.sigma = args.sigma or f"build/lib/sigma.{args.corner}.json"
+        return sensitivity.main(args)
     print(f"prove {args.what}: not a proof Kerrow has", file=sys.stderr)
     return 2
 
@@ -40,6 +52,9 @@ def cmd_report(args):
     if args.what == "refinement":
         from kerrow.report import refinement
         return refinement.main(args)
+    if args.what == "sigma":
+        from kerrow.report import sigma
+        return sigma.main(args)
     from kerrow.report import accuracy
     return accuracy.main(args)
 
@@ -61,6 +76,17 @@ def cmd_build(args):
     return status
 
 
+def cmd_montecarlo(args):
+    from kerrow.characterise import lvf
+    args.command = " ".join(["kerrow"] + sys.argv[1:])
+    return lvf.montecarlo_main(args)
+
+
+def cmd_sigma(args):
+    from kerrow.characterise import lvf
+    return lvf.sigma_main(args)
+
+
 def cmd_bench(args):
     from kerrow import bench
     return bench.main(args)
@@ -79,24 +105,32 @@ def main(argv=None):
     p.set_defaults(func=cmd_discover)
 
     p = sub.add_parser("prove", help="discovery against the kit's Liberty (D6); power figures against "
-                                     "second simulations (M8)")
-    p.add_argument("what", choices=["discovery", "power"])
+                                     "second simulations (M8); sigma against the reference run (M6); one fitted slope against "
+                                     "a nominal deck with a device's delvto moved")
+    p.add_argument("what", choices=["discovery", "power", "sigma", "sensitivity"])
     p.add_argument("--cells", nargs="+", help="default: the eight cells (discovery), every cell written (power)")
     p.add_argument("--discovery", default="build/discovery")
     p.add_argument("--corner", help="power: the corner of the Liberty file")
-    p.add_argument("--lib", help="power: the written Liberty file (default build/lib/kerrow__<corner>.lib)")
+    p.add_argument("--lib", help="power, sigma: the written Liberty file (default build/lib/kerrow__<corner>.lib)")
+    p.add_argument("--sigma", help="sigma, sensitivity: the sigma step's file (default build/lib/sigma.<corner>.json)")
+    p.add_argument("--lib-dir", default="build/lib", help="sensitivity: the nominal build (cells.<corner>.json)")
+    p.add_argument("--out", help="sigma: where the compared entries go (default "
+                                 "build/lib/sigma_agreement.<corner>.json)")
     p.add_argument("--run-root", default="build/run")
     p.add_argument("-j", "--jobs", type=int)
     p.set_defaults(func=cmd_prove)
 
     p = sub.add_parser("report", help="accuracy per corner from signoff's report (M4, M5, M7); the grid "
-                                      "points refinement added")
-    p.add_argument("what", choices=["accuracy", "refinement"])
+                                      "points refinement added; sigma agreement and the estimator's figures")
+    p.add_argument("what", choices=["accuracy", "refinement", "sigma"])
     p.add_argument("--signoff", default="build/signoff/kerrow", help="signoff's output folder")
     p.add_argument("--lib-dir", default="build/lib", help="refinement: the build's folder")
     p.add_argument("--corners", nargs="+", default=["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
     p.add_argument("--out")
-    p.add_argument("--run", help="the command that made the signoff run, named in the report")
+    p.add_argument("--sigma", default="build/lib/sigma.tt_025C_1v80.json", help="sigma: the sigma step's file")
+    p.add_argument("--agreement", default="build/lib/sigma_agreement.tt_025C_1v80.json",
+                   help="sigma: the file `kerrow prove sigma` wrote")
+    p.add_argument("--run", help="the command that made the run the report reads, named in it")
     p.set_defaults(func=cmd_report)
 
     p = sub.add_parser("build", help="characterise cells at each corner and write one Liberty a corner")
@@ -109,6 +143,31 @@ def main(argv=None):
     p.add_argument("--run-root", default="build/run")
     p.add_argument("-j", "--jobs", type=int)
     p.set_defaults(func=cmd_build)
+
+    p = sub.add_parser("montecarlo", help="sample decks of the kit's local mismatch at the LVF corner, into "
+                                          "the cache (M3)")
+    p.add_argument("--corner", default="tt_025C_1v80")
+    p.add_argument("--sample", choices=["all", "ci"], default="all",
+                   help="every entry, or CI's fixed sample of arc states")
+    p.add_argument("--runs", nargs="+", choices=["library", "reference"], default=["library", "reference"])
+    p.add_argument("--cells", nargs="+", help="default: every cell of the nominal build")
+    p.add_argument("--lib-dir", default="build/lib", help="the nominal build (cells.<corner>.json)")
+    p.add_argument("--discovery", default="build/discovery")
+    p.add_argument("--cache", default="build/cache")
+    p.add_argument("--run-root", default="build/run")
+    p.add_argument("-j", "--jobs", type=int)
+    p.set_defaults(func=cmd_montecarlo)
+
+    p = sub.add_parser("sigma", help="ocv_sigma tables from the cached samples into the written Liberty (M2); "
+                                     "starts no ngspice")
+    p.add_argument("--corner", default="tt_025C_1v80")
+    p.add_argument("--lib-dir", default="build/lib")
+    p.add_argument("--discovery", default="build/discovery")
+    p.add_argument("--cache", default="build/cache")
+    p.add_argument("--committed", default="lib", help="CI's sample leaves out the kinds of sigma table that the "
+                                                     "tt library in this folder leaves out")
+    p.add_argument("--run-root", default="build/run")
+    p.set_defaults(func=cmd_sigma)
 
     p = sub.add_parser("bench", help="CPU seconds by phase, cost and step error of an arc point, per cell")
     p.add_argument("--cells", nargs="+", default=list(CELLS))
@@ -123,7 +182,7 @@ def main(argv=None):
     try:
         return args.func(args)
     except (OSError, ValueError, RuntimeError, KeyError) as error:
-        # A failure is said in one line and ends the command non-zero; nothing is written for it.
+        # one line for a failure, exit 1, and nothing written for it
         print(f"kerrow {args.command}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 

@@ -10,12 +10,16 @@ class Corner:
     vdd: float         # V
     temp: float        # C
     header: str        # the shipped Liberty corner whose header (thresholds, units, index) this one reads
-    lvf: bool = False  # carries ocv_sigma tables
+    mismatch: str = ""  # the kit's section with local mismatch, where the corner carries ocv_sigma tables
+
+    @property
+    def lvf(self):
+        return bool(self.mismatch)
 
 
-# The locked library corners (signoff/kerrow.limits.toml): tt carries LVF, ss and ff are the kit's own corners.
+# the locked library corners; tt carries the ocv_sigma tables
 CORNERS = {
-    "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.80, 25.0, "tt_025C_1v80", lvf=True),
+    "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.80, 25.0, "tt_025C_1v80", mismatch="tt_mm"),
     "ss_100C_1v60": Corner("ss_100C_1v60", "ss", 1.60, 100.0, "ss_100C_1v60"),
     "ff_n40C_1v95": Corner("ff_n40C_1v95", "ff", 1.95, -40.0, "ff_n40C_1v95"),
 }

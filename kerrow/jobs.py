@@ -13,10 +13,10 @@ from kerrow import ngspice
 
 # a deck fails on its second death in a pool of its own, where no other deck can have caused it
 CHARGED_DEATHS = 2
-# A worker whose ngspice made a controlled exit leaves with this code when handed its next deck:
+# a worker whose ngspice made a controlled exit leaves with this code when handed its next deck:
 # the library cannot be reset in that process, so any further deck there would fail.
 RETIRED_EXIT = 3
-# The non-tty progress line is printed at most this many times a run.
+# lines of the non-tty progress display, at most, a run
 PROGRESS_LINES = 20
 # forkserver: a worker is forked from a clean server, so it never inherits an ngspice that the
 # parent may hold (a dead one stays dead through ngSpice_Init).
@@ -140,7 +140,7 @@ def _work(job):
             return "failed", f"runner {job.runner} returned {type(data).__name__}, not a dict"
         return "done", data
     except ngspice.NgspiceError as e:
-        # After a controlled exit the library is dead in this process: the worker retires.
+        # after a controlled exit the library is dead in this process, so the worker retires
         if isinstance(e, ngspice.NgspiceExit):
             _WORKER["ngspice_dead"] = True
         return "failed", f"ngspice: {e}"
@@ -227,11 +227,12 @@ def describe_exit(code):
 # progress line
 
 class Progress:
-    """'jobs: 12/40 done, 0 cached, 1 failed' on stderr: rewritten in place on a tty, else at most
-    PROGRESS_LINES lines a run."""
+    """'jobs: 12/40 done, 3 cached, 1 failed' on stderr: rewritten in place on a tty, else at most
+    PROGRESS_LINES lines a run. total counts the cached decks, which never reach the pool."""
 
-    def __init__(self, total, stream=None):
+    def __init__(self, total, stream=None, cached=0):
         self.total = total
+        self.cached = cached
         self.stream = stream or sys.stderr
         self.tty = hasattr(self.stream, "isatty") and self.stream.isatty()
         self.every = max(1, math.ceil(total / PROGRESS_LINES))
@@ -239,7 +240,7 @@ class Progress:
         self.lines = 0
 
     def line(self, done, failed):
-        return f"jobs: {done}/{self.total} done, 0 cached, {failed} failed"
+        return f"jobs: {done + self.cached}/{self.total} done, {self.cached} cached, {failed} failed"
 
     def update(self, done, failed, final=False):
         settled = done + failed
@@ -255,7 +256,7 @@ class Progress:
 # the run
 
 class _Run:
-    def __init__(self, jobs, workers, run_root, stream, max_pools):
+    def __init__(self, jobs, workers, run_root, stream, max_pools, cached=0):
         self.jobs = {job.name: job for job in jobs}
         self.workers = workers
         self.run_root = Path(run_root).resolve()   # the workers' cwd is the forkserver's, not ours
@@ -264,7 +265,7 @@ class _Run:
         self.deaths = {}          # name -> exit codes of charged deaths
         self.pools = 0
         self.max_pools = max_pools
-        self.progress = Progress(len(jobs), stream)
+        self.progress = Progress(len(jobs) + cached, stream, cached)
 
     def settle(self, name, outcome):
         kind, value = outcome
@@ -342,11 +343,12 @@ class _Run:
         return self.results, self.failures
 
 
-def run(jobs, workers=None, run_root="build/run", stream=None, max_pools=None):
+def run(jobs, workers=None, run_root="build/run", stream=None, max_pools=None, cached=0):
     """Run every job; returns (results: name -> data, failures: name -> reason).
 
     workers is -j (default: os.cpu_count()). max_pools bounds the shared pools started (default: the
-    number of decks + 1; each rebuild after a death settles or isolates at least one deck).
+    number of decks + 1; each rebuild after a death settles or isolates at least one deck). cached
+    counts decks whose results the caller took from the cache, for the progress line only.
     Workers are forked from a forkserver and see the environment (PDK_ROOT, KERROW_LIBNGSPICE) of
     this process when its first pool started, so set those before the first run.
     """
@@ -363,7 +365,7 @@ def run(jobs, workers=None, run_root="build/run", stream=None, max_pools=None):
     max_pools = len(jobs) + 1 if max_pools is None else max_pools
     Path(run_root).mkdir(parents=True, exist_ok=True)
     take_marks(run_root, _worker_indices(run_root))   # marks left by an earlier run that was ended
-    return _Run(jobs, workers, run_root, stream, max_pools).go()
+    return _Run(jobs, workers, run_root, stream, max_pools, cached).go()
 
 
 def _worker_indices(run_root):

@@ -34,18 +34,6 @@ def kit_deck(case, models=None, **fields):
     return text.format(models=models or "\n".join(kit.model_cards("tt")), **cells, **fields)
 
 
-@pytest.fixture
-def session():
-    s = ngspice.session()
-    yield s
-    # Leave the test process's ngspice empty for the next test, whatever this one left behind.
-    for command in ("destroy all", "remcirc"):
-        try:
-            s.command(command)
-        except ngspice.NgspiceError:
-            pass
-
-
 def test_unknown_subckt_fails_with_ngspice_words(session):
     with pytest.raises(ngspice.NgspiceError, match="unknown subckt"):
         session.load((CASES / "unknown_subckt.sp").read_text())

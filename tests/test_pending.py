@@ -29,10 +29,15 @@ BUILT = {
     "C2": "signoff's liberty check and tests/test_writer.py",
     "C6": "signoff run, whole, in make test",
     "C7": ".ci/run wall time on 2 cores, in the closing note of each landing",
+    "M2": "ocv_sigma tables in every timing group of lib/kerrow__tt_025C_1v80.lib (tests/test_lib_sample.py, "
+          "tests/test_writer.py, tests/test_pocv.py)",
+    "M3": "`kerrow montecarlo` in make lib and CI (tests/test_montecarlo.py, tests/test_cache.py)",
+    "M6": "`kerrow prove sigma` in make lib and CI (tests/test_sigma_proof.py)",
+    "F1": "tests/faults/sigma_as_variance.patch, a [[fault]] in signoff/kerrow.toml (tests/test_fault_patches.py)",
 }
 # Accuracy gates never stand in pending; an unbuilt one is named in the row of the part it gates.
 GATES = {"M4", "M5", "M6", "C5", "Y3"}
-GATED_WITH = {"M6": "spec:M2", "C5": "spec:stage", "Y3": "spec:stage"}
+GATED_WITH = {"C5": "spec:stage", "Y3": "spec:stage"}
 
 
 def rows(text):
@@ -115,3 +120,18 @@ def test_corners_without_lib_stand_in_pending(pending, config):
     for corner in locked["corner"]:
         key = f"kerrow:liberty:{corner['name']}/present"
         assert (key in pending) == (corner["name"] not in with_lib), corner["name"]
+
+
+def test_left_out_sigma_tables_stand_in_pending_exactly_when_the_tt_sample_lacks_them(pending):
+    path = ROOT / "lib" / "kerrow__tt_025C_1v80.lib"
+    text = path.read_text()
+    kinds = {"delay": "ocv_sigma_cell_rise", "transition": "ocv_sigma_rise_transition"}
+    for cell in written_cells("tt_025C_1v80"):
+        body = text[text.index(f'cell ("{cell}")'):]
+        body = body[:body.find('\n    cell (', 1) if '\n    cell (' in body[1:] else len(body)]
+        short = cell.split("__", 1)[1]
+        for kind, table in kinds.items():
+            key = f"lvf:{short}/{kind}"
+            assert (key in pending) == (table not in body), \
+                f"{short} {kind} sigma: written {table in body}, listed {key in pending}"
+

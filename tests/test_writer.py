@@ -195,7 +195,7 @@ GARBLED = {
     "missing area": lambda c, y, t: c.pop("area"),
     "no primary power": lambda c, y, t: c["pg_pins"].__setitem__("VPWR", "nwell"),
     "bias pin not a well": lambda c, y, t: c["related_bias_pin"].__setitem__("VPWR", "VGND"),
-    "a table the writer does not write": lambda c, y, t: t.__setitem__("ocv_sigma_cell_rise", t["cell_rise"]),
+    "a table the writer does not write": lambda c, y, t: t.__setitem__("ocv_skewness_cell_rise", t["cell_rise"]),
 }
 
 
@@ -450,3 +450,138 @@ def test_garbled_power_raises_before_writing(tmp_path, header, name):
 def test_mean_within_rounding_is_written(tmp_path, header):
     cells = _garble_power(lambda c, a1, y: c.__setitem__("cell_leakage_power", c["cell_leakage_power"] * (1 + 5e-10)))
     write_library(tmp_path / "x.lib", header, corner("tt_025C_1v80"), cells, GENERATOR)
+
+
+# ocv_sigma tables
+
+SIGMA_KINDS = ("ocv_sigma_cell_rise", "ocv_sigma_rise_transition", "ocv_sigma_cell_fall", "ocv_sigma_fall_transition")
+SIGMA_KEYS = ("sigma_index_1", "sigma_index_2", *SIGMA_KINDS)
+SIGMA_SLEWS_NS = [0.02, 0.1, 0.4, 1.2]
+SIGMA_LOADS_PF = [0.001, 0.006, 0.025, 0.07]
+
+
+def _sigma(arc, k, loads=SIGMA_LOADS_PF):
+    # made-up sigmas (ns), unequal across kinds and arcs, with digits past %.10g's reach
+    arc.update({"sigma_index_1": SIGMA_SLEWS_NS, "sigma_index_2": loads})
+    for n, kind in enumerate(SIGMA_KINDS):
+        arc[kind] = [[0.0011 * (n + 1) + 0.0003 * k + 0.002 * i + 0.0004 * j + 1.234567890123e-9
+                      for j in range(len(loads))] for i in range(len(SIGMA_SLEWS_NS))]
+    return arc
+
+
+def sigma_cells():
+    a21oi, inv = two_cells()
+    for k, arc in enumerate(a21oi["pins"][3]["timing"], 1):
+        _sigma(arc, k)
+    arc = _sigma(inv["pins"][1]["timing"][0], 6, SIGMA_LOADS_PF[:3])
+    arc["ocv_sigma_fall_transition"][0][0] = 1e-12   # just inside positive
+    return [a21oi, inv]
+
+
+@pytest.fixture
+def with_sigma(tmp_path, header):
+    path = tmp_path / "kerrow__tt_025C_1v80.lib"
+    return path, write_library(path, header, corner("tt_025C_1v80"), sigma_cells(), GENERATOR)
+
+
+def test_sigma_tables_read_back_as_given(with_sigma):
+    path = with_sigma[0]
+    for cell in sigma_cells():
+        tables = read_tables(path, cell["name"])
+        arcs = cell["pins"][-1]["timing"]
+        assert len(tables) == 8 * len(arcs)
+        for arc in arcs:
+            for kind in SIGMA_KINDS:
+                table = tables[("Y", arc["related_pin"], "negative_unate", arc["when"], kind)]
+                assert table.index_1 == arc["sigma_index_1"] and table.index_2 == arc["sigma_index_2"]
+                assert table.values == [[_printed(v) for v in row] for row in arc[kind]]
+    assert read_tables(path, "sky130_fd_sc_hd__inv_1")[
+        ("Y", "A", "negative_unate", None, "ocv_sigma_fall_transition")].values[0][0] == 1e-12
+
+
+def test_sigma_groups_follow_the_nldm_tables_early_and_late(with_sigma):
+    cell = parse_liberty(with_sigma[1]).get_group("cell", "sky130_fd_sc_hd__a21oi_1")
+    for timing in cell.get_group("pin", "Y").get_groups("timing"):
+        assert [g.group_name for g in timing.groups] == [
+            "cell_rise", "rise_transition", "cell_fall", "fall_transition", *SIGMA_KINDS]
+        assert all(text_of(timing.get_group(kind)["sigma_type"]) == "early_and_late" for kind in SIGMA_KINDS)
+
+
+def test_same_sigma_grid_shares_a_template(with_sigma):
+    text = with_sigma[1]
+    templates = {text_of(g.args[0]): g for g in parse_liberty(text).get_groups("lu_table_template")}
+    assert set(templates) == {"kerrow_del_4x5_1", "kerrow_del_4x4_2", "kerrow_sigma_4x4_1", "kerrow_sigma_4x3_2"}
+    for kind in SIGMA_KINDS:
+        assert text.count(f'{kind} ("kerrow_sigma_4x4_1")') == 5 and text.count(f'{kind} ("kerrow_sigma_4x3_2")') == 1
+    shared = templates["kerrow_sigma_4x4_1"]
+    assert text_of(shared["variable_1"]) == "input_net_transition"
+    assert text_of(shared["variable_2"]) == "total_output_net_capacitance"
+    assert [float(v) for v in text_of(shared["index_2"][0]).split(",")] == SIGMA_LOADS_PF
+
+
+def test_sigma_grid_beside_a_larger_delay_grid_gets_its_own_template(tmp_path, header):
+    slews = [0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.5]
+    loads = [0.0005, 0.001, 0.002, 0.005, 0.01, 0.05, 0.1]
+    inv = two_cells()[1]
+    arc = inv["pins"][1]["timing"][0]
+    arc.update({"index_1": slews, "index_2": loads})
+    for n, kind in enumerate(("cell_rise", "rise_transition", "cell_fall", "fall_transition")):
+        arc[kind] = [[0.01 * (n + 1) + 0.3 * x + 4 * y for y in loads] for x in slews]
+    _sigma(arc, 1)
+    text = write_library(tmp_path / "x.lib", header, corner("tt_025C_1v80"), [inv], GENERATOR)
+    library = parse_liberty(text)
+    templates = {text_of(g.args[0]): g for g in library.get_groups("lu_table_template")}
+    assert set(templates) == {"kerrow_del_7x7_1", "kerrow_sigma_4x4_1"}
+    assert [float(v) for v in text_of(templates["kerrow_sigma_4x4_1"]["index_1"][0]).split(",")] == SIGMA_SLEWS_NS
+    timing = library.get_group("cell", "sky130_fd_sc_hd__inv_1").get_group("pin", "Y").get_group("timing")
+    assert text_of(timing.get_group("cell_fall").args[0]) == "kerrow_del_7x7_1"
+    assert all(text_of(timing.get_group(kind).args[0]) == "kerrow_sigma_4x4_1" for kind in SIGMA_KINDS)
+    tables = read_tables(tmp_path / "x.lib", "sky130_fd_sc_hd__inv_1")
+    assert tables[("Y", "A", "negative_unate", None, "cell_fall")].index_1 == slews
+    assert tables[("Y", "A", "negative_unate", None, "ocv_sigma_cell_fall")].index_1 == SIGMA_SLEWS_NS
+
+
+@pytest.mark.parametrize("left_out", [("ocv_sigma_rise_transition", "ocv_sigma_fall_transition"),
+                                      ("ocv_sigma_cell_rise", "ocv_sigma_cell_fall")])
+def test_a_pair_of_sigma_tables_may_be_left_out(tmp_path, header, left_out):
+    cells = sigma_cells()
+    arc = cells[1]["pins"][1]["timing"][0]
+    for kind in left_out:
+        arc.pop(kind)
+    write_library(tmp_path / "x.lib", header, corner("tt_025C_1v80"), cells, GENERATOR)
+    kinds = {key[4] for key in read_tables(tmp_path / "x.lib", "sky130_fd_sc_hd__inv_1")}
+    assert not kinds & set(left_out) and set(SIGMA_KINDS) - set(left_out) <= kinds
+
+
+GARBLED_SIGMA = {
+    **{f"no {key}": (lambda t, key=key: t.pop(key)) for key in SIGMA_KEYS},
+    "zero sigma": lambda t: t["ocv_sigma_cell_fall"][2].__setitem__(1, 0.0),
+    "negative sigma": lambda t: t["ocv_sigma_rise_transition"][0].__setitem__(3, -0.0004),
+    "NaN sigma": lambda t: t["ocv_sigma_cell_rise"][1].__setitem__(2, math.nan),
+    "infinite sigma": lambda t: t["ocv_sigma_fall_transition"][3].__setitem__(0, math.inf),
+    "ragged sigma table": lambda t: t["ocv_sigma_cell_fall"][1].pop(),
+    "sigma slews not increasing": lambda t: t.__setitem__("sigma_index_1", [0.02, 0.4, 0.1, 1.2]),
+    "sigma load zero": lambda t: t.__setitem__("sigma_index_2", [0.0, 0.006, 0.025, 0.07]),
+    "sigma slew negative": lambda t: t.__setitem__("sigma_index_1", [-0.02, 0.1, 0.4, 1.2]),
+}
+
+
+@pytest.mark.parametrize("name", sorted(GARBLED_SIGMA))
+def test_garbled_sigma_raises_naming_its_group(tmp_path, header, name):
+    cells = sigma_cells()
+    GARBLED_SIGMA[name](cells[0]["pins"][3]["timing"][3])
+    path = tmp_path / "garbled.lib"
+    with pytest.raises(LibertyWriteError, match=re.escape("sky130_fd_sc_hd__a21oi_1 pin Y timing from B1 when A1&!A2")):
+        write_library(path, header, corner("tt_025C_1v80"), cells, GENERATOR)
+    assert not list(tmp_path.iterdir())
+
+
+def test_opensta_reads_sigma_in_pocv_mode_without_warning(tmp_path, with_sigma):
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    script = tmp_path / "read_pocv.tcl"
+    script.write_text("sta::set_pocv_mode normal\n" + (CASES / "read_liberty.tcl").read_text())
+    run = subprocess.run([shutil.which("sta"), "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                         text=True, timeout=60, env={**os.environ, "KERROW_LIB": str(with_sigma[0])})
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and "Warning" not in output and "Error" not in output, output
+    assert "kerrow_cell_count 2" in output, output

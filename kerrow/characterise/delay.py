@@ -8,11 +8,11 @@ from kerrow import kit, ngspice
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 MAX_RERUNS = 5             # reruns of one point, wider window or finer step
 SETTLED_SHARE = 0.01       # within 1% of the swing from its rail, an output has finished its edge
-# The step ceiling is the faster output slew over this count. The input ramp needs none: it is a
-# straight line between breakpoints, so its crossings interpolate exactly. With the deck's reltol 1e-5
-# and trtol 1, eight steps an edge kept every delay and slew within 0.08 of the M5 bound of runs at
-# forty, for each of the eight cells at tt (`make bench`, reports/runtime.md), and within 0.18 for
-# a21oi_1 and maj3_4 at ss in a scratch run.
+# the step ceiling is the output slew over this count; the input ramp needs none, since its
+# crossings interpolate exactly between breakpoints. With the deck's reltol 1e-5 and trtol 1, eight
+# steps an edge kept every delay and slew within 0.08 of the M5 bound of runs at forty for each of
+# the eight cells at tt (`make bench`, reports/runtime.md), and within 0.18 for a21oi_1 and maj3_4
+# at ss in a scratch run.
 STEPS_PER_EDGE = 8
 COARSE_SLACK = 1.5         # a run stands if its step was within this factor of the ceiling its edges need
 MIN_TMAX_NS = 0.001
@@ -111,14 +111,21 @@ def arc_deck_text(view, subckt_text, corner, arc, state, thresholds):
 class ArcDeck:
     """One arc state's deck loaded in this process's ngspice; point() measures one (slew, load)."""
 
-    def __init__(self, text, corner, arc, thresholds, session=None, supply="VPWR"):
+    def __init__(self, text, corner, arc, thresholds, session=None, supply="VPWR", source="vin", load="cload",
+                 title=None):
+        """text None takes the deck already loaded in session (a Monte Carlo sample holds every arc);
+        source and load name the related input's PWL source and the output's capacitor there. supply
+        None measures no supply charge."""
         self.session = session or ngspice.session()
         self.corner, self.th, self.vdd = corner, thresholds, corner.vdd
         self.first, self.second = output_edges(arc["timing_sense"])
         self.related, self.pin = arc["related_pin"], arc["pin"]
-        self.supply = supply
-        self.title = text.split("\n", 1)[0].lstrip("* ").strip()
-        self.session.load(text, name=self.title)
+        self.supply, self.source, self.load = supply, source.lower(), load.lower()
+        if text is None:
+            self.title = title or f"{arc['related_pin']}->{arc['pin']}"
+        else:
+            self.title = text.split("\n", 1)[0].lstrip("* ").strip()
+            self.session.load(text, name=self.title)
 
     @staticmethod
     def times(ramp_ns, window_ns):
@@ -134,7 +141,7 @@ class ArcDeck:
         edge it measured is run again with the step that edge needs. Both are counted.
         """
         ramp = self.th.ramp_ns(slew_ns)
-        self.session.alter(f"cload = {load_pf:.9g}p")
+        self.session.alter(f"{self.load} = {load_pf:.9g}p")
         found = {}
         for in_edge, out_edge in (("rise", self.first), ("fall", self.second)):
             found.update(self.edge(in_edge, out_edge, slew_ns, ramp, load_pf, guess))
@@ -147,7 +154,7 @@ class ArcDeck:
         last_error = "no run"
         for _ in range(MAX_RERUNS + 1):
             t = self.times(ramp, window_ns)
-            self.session.alter(f"@vin[pwl] = [ 0 {start} {t['t_start_ns']}n {start} {t['t_end_ns']}n {end} ]")
+            self.session.alter(f"@{self.source}[pwl] = [ 0 {start} {t['t_start_ns']}n {start} {t['t_end_ns']}n {end} ]")
             tmax = max(MIN_TMAX_NS, edge_ns / STEPS_PER_EDGE)
             values, settled = None, False
             try:
@@ -187,9 +194,11 @@ class ArcDeck:
                                        f"{in_edge}=1 targ v({self.pin}) val={out_v:.6g} {out_edge}=1")
         slew_s = self.session.measure(f"meas tran {out_edge}_transition trig v({self.pin}) val={first:.6g} "
                                       f"{out_edge}=1 targ v({self.pin}) val={last:.6g} {out_edge}=1")
-        charge_c, window_s = self.supply_charge(float(t["t_start_ns"]) * 1e-9, out_edge, load_pf)
-        return {f"cell_{out_edge}": delay_s * 1e9, f"{out_edge}_transition": slew_s * 1e9 / th.slew_derate,
-                f"supply_charge_{out_edge}_pc": charge_c * 1e12, f"window_{out_edge}_ns": window_s * 1e9}
+        found = {f"cell_{out_edge}": delay_s * 1e9, f"{out_edge}_transition": slew_s * 1e9 / th.slew_derate}
+        if self.supply is not None:
+            charge_c, window_s = self.supply_charge(float(t["t_start_ns"]) * 1e-9, out_edge, load_pf)
+            found.update({f"supply_charge_{out_edge}_pc": charge_c * 1e12, f"window_{out_edge}_ns": window_s * 1e9})
+        return found
 
     def supply_charge(self, start_s, out_edge, load_pf):
         """Charge drawn from the power pin from the ramp's start to the end of the run, and that

@@ -308,6 +308,9 @@ def build(corner_names, cells, out_dir="build/lib", discovery_dir="build/discove
         if written:
             writer.write_library(Path(out_dir) / f"kerrow__{name}.lib", b.header, b.corner, written,
                                  generator_line(name, run))
+            # the writer's input, for the sigma tables to be added from cached samples without a new run
+            (Path(out_dir) / f"cells.{name}.json").write_text(json.dumps(
+                {"corner": name, "generator_line": generator_line(name, run), "cells": written}) + "\n")
         outcome[name] = ([w["name"] for w in written], dict(b.failed), refinement)
     (Path(out_dir) / "phases.json").write_text(json.dumps(
         {"cpu_s": phases.cpu_s, "points": phases.points, "corners": list(corner_names),

@@ -10,21 +10,26 @@ from kerrow.liberty.table import Table, TableError
 NUMBER = "%.10g"  # one precision for every number in the file
 NLDM_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TRANSITION_KINDS = ("rise_transition", "fall_transition")
+SIGMA_KINDS = ("ocv_sigma_cell_rise", "ocv_sigma_rise_transition", "ocv_sigma_cell_fall", "ocv_sigma_fall_transition")
+SIGMA_KEYS = {"sigma_index_1", "sigma_index_2", *SIGMA_KINDS}
+SIGMA_PAIRS = {"ocv_sigma_cell_rise": "ocv_sigma_cell_fall", "ocv_sigma_cell_fall": "ocv_sigma_cell_rise",
+               "ocv_sigma_rise_transition": "ocv_sigma_fall_transition",
+               "ocv_sigma_fall_transition": "ocv_sigma_rise_transition"}
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 POWER_TYPES = ("primary_power", "nwell")
 GROUND_TYPES = ("primary_ground", "pwell")
 WELL_OF = {"primary_power": "nwell", "primary_ground": "pwell"}
-# The cells' tables and capacitances are in ns and pF, voltages in V, energies in pJ (what OpenSTA
+# the cells' tables and capacitances are in ns and pF, voltages in V, energies in pJ (what OpenSTA
 # takes for internal_power: capacitive_load_unit times voltage_unit squared); a header in other units
 # would relabel them, so the writer takes only these.
 EXPECTED_UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "capacitive_load_unit": (1.0, "pf")}
 
-# Keys the writer knows how to write; any other key raises, so that a value handed in (a sigma
-# table, a leakage) is never dropped from the file without a word.
+# keys the writer knows how to write; any other key raises, so that a value handed in (a skewness
+# table, say) is never dropped from the file without a word.
 CELL_KEYS = {"name", "area", "pg_pins", "related_bias_pin", "pins", "leakage_power", "cell_leakage_power"}
 INPUT_KEYS = {"name", "direction", "capacitance", "rise_capacitance", "fall_capacitance", "internal_power"}
 OUTPUT_KEYS = {"name", "direction", "capacitance", "function", "max_capacitance", "internal_power", "timing"}
-ARC_KEYS = {"related_pin", "timing_sense", "when", "index_1", "index_2", *NLDM_KINDS}
+ARC_KEYS = {"related_pin", "timing_sense", "when", "index_1", "index_2", *NLDM_KINDS, *SIGMA_KEYS}
 LEAKAGE_KEYS = {"when", "value"}
 POWER_KINDS = ("rise_power", "fall_power")
 OUTPUT_POWER_KEYS = {"related_pin", "when", "index_1", "index_2", *POWER_KINDS}
@@ -67,15 +72,16 @@ def library_text(header, corner, cells, generator_line):
     if len(set(names)) != len(names):
         raise LibertyWriteError(f"a cell name appears twice: {names}")
     templates = _templates(checked)
+    sigma_templates = _sigma_templates(checked)
     power_templates = _power_templates(checked)
     lines = [f"/* {generator_line.strip()} */", f"library ({_q('kerrow__' + corner.name)}) {{"]
     lines += _indent(_library_attributes(header, corner, checked))
-    for (index_1, index_2), name in templates.items():
+    for (index_1, index_2), name in {**templates, **sigma_templates}.items():
         lines += _indent(_template_lines(name, index_1, index_2))
     for grid, name in power_templates.items():
         lines += _indent(_power_template_lines(name, grid))
     for cell in checked:
-        lines += _indent(_cell_lines(cell, templates, power_templates))
+        lines += _indent(_cell_lines(cell, templates, sigma_templates, power_templates))
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -262,8 +268,44 @@ def _check_arc(arc, pin_where, inputs):
         if kind in TRANSITION_KINDS and min(min(row) for row in table.values) <= 0:
             raise LibertyWriteError(f"{where} {kind}: a transition is not positive")
         tables[kind] = table
+    sigma = _check_sigma(arc, where)
     return {"related_pin": related, "timing_sense": sense, "when": when, "tables": tables,
-            "grid": (tuple(tables["cell_rise"].index_1), tuple(tables["cell_rise"].index_2))}
+            "grid": (tuple(tables["cell_rise"].index_1), tuple(tables["cell_rise"].index_2)),
+            "sigma": sigma, "sigma_grid": _sigma_grid(sigma)}
+
+
+def _check_sigma(arc, where):
+    """The ocv_sigma tables (ns) on their own slew and load axes, or {} for a group without them. They
+    come in rise and fall pairs, delay and transition, with both axes."""
+    given = {key for key in SIGMA_KEYS if arc.get(key) is not None}
+    if not given:
+        return {}
+    kinds = [kind for kind in SIGMA_KINDS if kind in given]
+    missing = [name for name in ("sigma_index_1", "sigma_index_2") if name not in given]
+    missing += [other for kind, other in SIGMA_PAIRS.items() if kind in given and other not in given]
+    if missing or not kinds:
+        raise LibertyWriteError(f"{where}: the sigma tables come in rise and fall pairs with both axes; "
+                                f"missing {sorted(set(missing)) or 'every table'}")
+    sigma = {}
+    for kind in kinds:
+        try:
+            table = Table(arc["sigma_index_1"], arc["sigma_index_2"], arc[kind])
+        except TableError as error:
+            raise LibertyWriteError(f"{where} {kind} on sigma_index_1 and sigma_index_2: {error}") from error
+        if min(table.index_1) <= 0 or min(table.index_2) <= 0:
+            raise LibertyWriteError(f"{where}: sigma_index_1 (slews) and sigma_index_2 (loads) must be positive")
+        least = min(min(row) for row in table.values)
+        if least <= 0:
+            raise LibertyWriteError(f"{where} {kind}: a sigma of {least!r} ns is not positive")
+        sigma[kind] = table
+    return sigma
+
+
+def _sigma_grid(sigma):
+    if not sigma:
+        return None
+    table = next(iter(sigma.values()))
+    return (tuple(table.index_1), tuple(table.index_2))
 
 
 def _check_expression(text, names, where):
@@ -359,6 +401,18 @@ def _templates(cells):
     return names
 
 
+def _sigma_templates(cells):
+    """One lu_table_template a sigma grid, named apart from the delay grids even where they match."""
+    names = {}
+    for cell in cells:
+        for pin in cell["pins"]:
+            for arc in pin.get("timing", []):
+                grid = arc["sigma_grid"]
+                if grid is not None and grid not in names:
+                    names[grid] = f"kerrow_sigma_{len(grid[0])}x{len(grid[1])}_{len(names) + 1}"
+    return names
+
+
 def _power_templates(cells):
     """One power_lut_template a grid: input transition alone (input pins), or with load (outputs)."""
     names = {}
@@ -392,7 +446,7 @@ def _list(values):
     return _q(", ".join(_num(v) for v in values))
 
 
-def _cell_lines(cell, templates, power_templates):
+def _cell_lines(cell, templates, sigma_templates, power_templates):
     power = next(n for n, t in cell["pg_pins"].items() if t == "primary_power")
     ground = next(n for n, t in cell["pg_pins"].items() if t == "primary_ground")
     bias = cell.get("related_bias_pin") or {}
@@ -410,12 +464,12 @@ def _cell_lines(cell, templates, power_templates):
             body.append('physical_connection : "device_layer";')  # wells, as the kit writes them
         lines += _indent([f"pg_pin ({_q(name)}) {{"] + _indent(body) + ["}"])
     for pin in cell["pins"]:
-        lines += _indent(_pin_lines(pin, power, ground, templates, power_templates))
+        lines += _indent(_pin_lines(pin, power, ground, templates, sigma_templates, power_templates))
     lines.append("}")
     return lines
 
 
-def _pin_lines(pin, power, ground, templates, power_templates):
+def _pin_lines(pin, power, ground, templates, sigma_templates, power_templates):
     body = [f"direction : {_q(pin['direction'])};"]
     for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
         if pin.get(name) is not None:
@@ -427,18 +481,26 @@ def _pin_lines(pin, power, ground, templates, power_templates):
         body += _internal_power_lines(group, power_templates[group["grid"]])
     if pin["direction"] == "output":
         for arc in pin["timing"]:
-            body += _timing_lines(arc, templates[arc["grid"]])
+            body += _timing_lines(arc, templates[arc["grid"]], sigma_templates.get(arc["sigma_grid"]))
     return [f"pin ({_q(pin['name'])}) {{"] + _indent(body) + ["}"]
 
 
-def _timing_lines(arc, template):
+def _timing_lines(arc, template, sigma_template):
     body = [f"related_pin : {_q(arc['related_pin'])};", f"timing_sense : {_q(arc['timing_sense'])};",
             'timing_type : "combinational";']
     if arc["when"] is not None:
         body.append(f"when : {_q(arc['when'])};")
     for kind in NLDM_KINDS:
         body += _table_lines(kind, template, arc["tables"][kind])
+    for kind in (k for k in SIGMA_KINDS if k in arc["sigma"]):
+        body += _sigma_lines(kind, sigma_template, arc["sigma"][kind])
     return ["timing () {"] + _indent(body) + ["}"]
+
+
+def _sigma_lines(kind, template, table):
+    """One ocv_sigma table, a standard deviation in ns for both early and late paths."""
+    lines = _table_lines(kind, template, table)
+    return lines[:1] + ["    sigma_type : early_and_late;"] + lines[1:]
 
 
 def _internal_power_lines(group, template):

@@ -1,0 +1,547 @@
+import json
+import math
+import os
+import shlex
+import statistics
+import sys
+from pathlib import Path
+
+from scipy import stats
+
+from kerrow import kit
+from kerrow.characterise import montecarlo
+from kerrow.characterise import sigma as estimator
+from kerrow.characterise import sigma_proof
+from kerrow.report import histogram, runs
+from kerrow.report.accuracy import TABLES
+
+ERROR_EDGES_PCT = (-25, -10, -5, -2, 0, 2, 5, 10, 25)
+UNATE_SENSES = ("positive_unate", "negative_unate")
+CLASSES = tuple(f"{table} ({kind})" for table in TABLES for kind in ("unate", "non-unate"))
+PLAIN_SHARE = 0.25
+PARTS = {"grid": "sigma grid", "off_grid": "header grid between sigma points"}
+
+SIGMA_KEYS = ("corner", "sample", "run", "lvf_groups", "entries", "left_out", "missing_samples", "devices",
+              "spreads")
+ENTRY_KEYS = ("cell", "pin", "related_pin", "timing_sense", "when", "table", "slew_ns", "load_pf", "on_grid",
+              "library", "reference")
+ESTIMATE_KEYS = ("sigma_ns", "plain_sigma_ns", "residual_share", "samples")
+SPREAD_KEYS = ("model", "w_um", "l_um", "mult", "devices", "samples", "spread_v", "sigma_v", "ratio")
+AGREEMENT_KEYS = ("run", "lib", "bound_share", "bound_floor_ns", "passed", "failures", "parts", "entries")
+PART_KEYS = ("compared", "misses", "worst")
+COMPARED_KEYS = ("part", "cell", "pin", "related_pin", "timing_sense", "when", "state", "table", "slew_ns",
+                 "load_pf", "written_ns", "reference_ns", "bound_ns", "share", "miss")
+MISSES_LISTED = 20
+
+# relative error of sigma, |PM - MC| / MC in percent, at 1.1 V down to 0.7 V
+PAPER_VOLTAGES = (1.1, 1.0, 0.9, 0.8, 0.7)
+PAPER_SIGMA_ERROR_PCT = {
+    ("Click", "Table 3"): {"Dclmin": (18.2, 24.3, 32.4, 48.2, 53.1), "Dclmax": (22.3, 27.6, 38.2, 50.9, 58.1),
+                           "T1": (33.3, 37.6, 44.7, 55.9, 62.1)},
+    ("SRBDHF", "Table 4"): {"Dclmin": (16.2, 26.3, 30.4, 46.2, 50.2), "Dclmax": (20.3, 29.6, 33.2, 50.9, 55.1),
+                            "De": (28.3, 33.6, 39.7, 52.6, 58.5)},
+}
+PAPER = "the bundled-data statistical timing paper (IET Computers & Digital Techniques, 2026)"
+
+
+class SigmaReportError(ValueError):
+    """A missing, garbled or mismatched input of the sigma report."""
+
+
+# reading
+
+def read_json(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise SigmaReportError(f"{path}: no {what} file")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise SigmaReportError(f"{path}: does not parse: {error}") from error
+    if not isinstance(data, dict):
+        raise SigmaReportError(f"{path}: not a JSON object")
+    return data
+
+
+def require(item, keys, where):
+    if not isinstance(item, dict):
+        raise SigmaReportError(f"{where}: {item!r} is not an object")
+    missing = [k for k in keys if k not in item]
+    if missing:
+        raise SigmaReportError(f"{where}: no {', '.join(missing)}")
+    return item
+
+
+def finite(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SigmaReportError(f"{where}: {value!r} is not a finite number")
+    return float(value)
+
+
+def of_type(value, kind, where):
+    if not isinstance(value, kind) or isinstance(value, bool) and kind is not bool:
+        raise SigmaReportError(f"{where}: {value!r} is not a {kind.__name__}")
+    return value
+
+
+def read_names(entry, where):
+    for key in ("cell", "pin", "related_pin", "timing_sense"):
+        if not isinstance(entry[key], str) or not entry[key]:
+            raise SigmaReportError(f"{where}.{key}: {entry[key]!r} is not a name")
+    for key in ("when", "state"):
+        if entry.get(key) is not None and not isinstance(entry[key], str):
+            raise SigmaReportError(f"{where}.{key}: {entry[key]!r} is not a when")
+
+
+def read_estimate(found, where):
+    if found is None:
+        return None
+    require(found, ESTIMATE_KEYS, where)
+    for key in ESTIMATE_KEYS:
+        finite(found[key], f"{where}.{key}")
+    if found["samples"] < 2:
+        raise SigmaReportError(f"{where}: {found['samples']} samples give no standard deviation")
+    return found
+
+
+def read_sigma(path):
+    data = require(read_json(path, "sigma"), SIGMA_KEYS, path)
+    if data["sample"] not in ("all", "ci"):
+        raise SigmaReportError(f"{path}: sample {data['sample']!r} is neither 'all' nor 'ci'")
+    of_type(data["run"], str, f"{path}: run")
+    for key, kind in (("lvf_groups", list), ("entries", list), ("left_out", dict), ("missing_samples", dict),
+                      ("devices", dict), ("spreads", list)):
+        of_type(data[key], kind, f"{path}: {key}")
+    for k, entry in enumerate(data["entries"]):
+        where = f"{path}: entries[{k}]"
+        require(entry, ENTRY_KEYS, where)
+        read_names(entry, where)
+        if entry["table"] not in TABLES:
+            raise SigmaReportError(f"{where}: table {entry['table']!r} is none of {', '.join(TABLES)}")
+        of_type(entry["on_grid"], bool, f"{where}.on_grid")
+        finite(entry["slew_ns"], f"{where}.slew_ns")
+        finite(entry["load_pf"], f"{where}.load_pf")
+        read_estimate(entry["library"], f"{where}.library")
+        read_estimate(entry["reference"], f"{where}.reference")
+    for k, spread in enumerate(data["spreads"]):
+        where = f"{path}: spreads[{k}]"
+        require(spread, SPREAD_KEYS, where)
+        for key in SPREAD_KEYS[1:]:
+            finite(spread[key], f"{where}.{key}")
+    for name, seeds in data["missing_samples"].items():
+        of_type(seeds, list, f"{path}: missing_samples.{name}")
+    if not data["spreads"]:
+        raise SigmaReportError(f"{path}: no delvto spread")
+    return data
+
+
+def read_agreement(path):
+    data = require(read_json(path, "agreement"), AGREEMENT_KEYS, path)
+    finite(data["bound_share"], f"{path}: bound_share")
+    finite(data["bound_floor_ns"], f"{path}: bound_floor_ns")
+    of_type(data["passed"], bool, f"{path}: passed")
+    of_type(data["failures"], list, f"{path}: failures")
+    of_type(data["entries"], list, f"{path}: entries")
+    require(data["parts"], PARTS, f"{path}: parts")
+    for k, entry in enumerate(data["entries"]):
+        where = f"{path}: entries[{k}]"
+        require(entry, COMPARED_KEYS, where)
+        read_names(entry, where)
+        finite(entry["slew_ns"], f"{where}.slew_ns")
+        finite(entry["load_pf"], f"{where}.load_pf")
+        if entry["part"] not in PARTS:
+            raise SigmaReportError(f"{where}: part {entry['part']!r} is none of {', '.join(PARTS)}")
+        if entry["table"] not in sigma_proof.OCV_KINDS:
+            raise SigmaReportError(f"{where}: table {entry['table']!r} is no ocv_sigma table")
+        of_type(entry["miss"], bool, f"{where}.miss")
+        for key in ("written_ns", "reference_ns", "share"):
+            if entry[key] is not None:
+                finite(entry[key], f"{where}.{key}")
+        if entry["share"] is not None and (entry["written_ns"] is None or entry["reference_ns"] is None):
+            raise SigmaReportError(f"{where}: a share without both sigmas")
+    for part in PARTS:
+        counted = require(data["parts"][part], PART_KEYS, f"{path}: parts.{part}")
+        entries = [e for e in data["entries"] if e["part"] == part]
+        found = (sum(1 for e in entries if e["share"] is not None), sum(1 for e in entries if e["miss"]))
+        if (counted["compared"], counted["misses"]) != found:
+            raise SigmaReportError(f"{path}: parts.{part} counts {counted['compared']} compared and "
+                                   f"{counted['misses']} misses, its entries {found[0]} and {found[1]}")
+    return data
+
+
+# figures
+
+def relative_pct(written, reference, where=""):
+    if reference == 0:
+        raise SigmaReportError(f"{where}: a reference sigma of 0 leaves the relative error undefined")
+    return 100.0 * (written - reference) / reference
+
+
+def greatest(items, measure):
+    """The item with the greatest measure; the first of equals."""
+    if not items:
+        raise SigmaReportError("the greatest of no entries")
+    return max(items, key=measure)
+
+
+def compared(entries, part):
+    return [e for e in entries if e["part"] == part and e["share"] is not None]
+
+
+def where(entry):
+    fields = {k: entry[k] for k in ("part", "cell", "pin", "related_pin", "timing_sense", "when", "state",
+                                    "table", "slew_ns", "load_pf")}
+    return sigma_proof.Entry(**fields).where()
+
+
+def absolute_pct(entry):
+    return abs(relative_pct(entry["written_ns"], entry["reference_ns"], where(entry)))
+
+
+def unateness(timing_sense):
+    return "unate" if timing_sense in UNATE_SENSES else "non-unate"
+
+
+def arc_class(table, timing_sense):
+    """cell_rise (unate): the class of an entry by its table (rise or fall, delay or slew) and its group's sense."""
+    table = table.removeprefix("ocv_sigma_")
+    if table not in TABLES:
+        raise SigmaReportError(f"table {table!r} is none of {', '.join(TABLES)}")
+    return f"{table} ({unateness(timing_sense)})"
+
+
+def class_errors(entries):
+    """{class: [(written - reference) / reference in percent]}, every class listed in order."""
+    found = {name: [] for name in CLASSES}
+    for entry in entries:
+        found[arc_class(entry["table"], entry["timing_sense"])].append(
+            relative_pct(entry["written_ns"], entry["reference_ns"], where(entry)))
+    return found
+
+
+def state_name(entry):
+    arc = f"{kit.short_name(entry['cell'])} {entry['related_pin']}->{entry['pin']} {entry['timing_sense']}"
+    return arc + (f" when {entry['when']}" if entry["when"] else "")
+
+
+def residual_rows(entries):
+    """(arc state, entries, median share, greatest share, the entry of the greatest) over the library run."""
+    arcs = {}
+    for entry in entries:
+        if entry["library"] is not None:
+            arcs.setdefault(state_name(entry), []).append(entry)
+    rows = []
+    for name, members in arcs.items():
+        top = greatest(members, lambda e: e["library"]["residual_share"])
+        rows.append((name, len(members), statistics.median(e["library"]["residual_share"] for e in members),
+                     top["library"]["residual_share"], top))
+    return rows
+
+
+def beyond(mine, theirs, share=PLAIN_SHARE):
+    return abs(mine - theirs) > share * theirs
+
+
+def sampling_probability(samples_mine, samples_theirs, share=PLAIN_SHARE):
+    """P(|s1 - s2| > share s2) for two sample standard deviations of one Gaussian quantity.
+
+    s1^2 / s2^2 follows F(n1 - 1, n2 - 1), so the ratio leaves [1 - share, 1 + share] with the sum of
+    both tails.
+    """
+    dof = (samples_mine - 1, samples_theirs - 1)
+    return float(stats.f.sf((1 + share) ** 2, *dof) + stats.f.cdf((1 - share) ** 2, *dof))
+
+
+def both_runs(entries):
+    return [e for e in entries if e["on_grid"] and e["library"] is not None and e["reference"] is not None]
+
+
+def expected_plain(entries, share=PLAIN_SHARE):
+    return sum(sampling_probability(e["library"]["samples"], e["reference"]["samples"], share) for e in entries)
+
+
+def count_beyond(entries, key, share=PLAIN_SHARE):
+    return sum(1 for e in entries if beyond(e["library"][key], e["reference"][key], share))
+
+
+def median_difference_pct(entries, key):
+    return statistics.median(abs(relative_pct(e["library"][key], e["reference"][key], state_name(e)))
+                             for e in entries)
+
+
+# sections
+
+def ps(value_ns):
+    return f"{value_ns * 1e3:.4f} ps"
+
+
+def design_lines(data, agreement):
+    library, reference = montecarlo.SEEDS["library"], montecarlo.SEEDS["reference"]
+    cells = len(data["devices"])
+    devices = sum(len(listed) for listed in data["devices"].values())
+    sample = "CI's fixed sample of arc states" if data["sample"] == "ci" else "every arc state"
+    return [
+        "## Design",
+        "",
+        f"The ocv_sigma tables (LVF) come from the kit's local mismatch at {data['corner']}, in which each "
+        f"device's delvto is a normal draw with the sigma of the model expression. A Monte Carlo sample is one "
+        f"ngspice deck with its own seed, holding every arc state and sigma-grid point of one cell. An entry's "
+        f"sigma is the regression estimate. The entry is fitted over the samples' drawn delvto by least "
+        f"squares, and its variance is the sum of each slope squared times its device's model variance, plus "
+        f"the residual variance. The library "
+        f"run takes seeds {library[0]}-{library[-1]}. M6 compares every written entry with the same estimator "
+        f"over seeds {reference[0]}-{reference[-1]}, and passes an entry within "
+        f"{agreement['bound_share']:.0%} of the reference sigma or {agreement['bound_floor_ns'] * 1e3:g} ps, "
+        f"whichever is larger.",
+        "",
+        f"This run covers {sample} of {cells} cells with {devices} devices.",
+    ]
+
+
+def agreement_row(part, entries, counted):
+    found = compared(entries, part)
+    if not found:
+        return f"| {PARTS[part]} | 0 | {counted['misses']} | none | | | |"
+    worst = greatest(found, lambda e: e["share"])
+    return (f"| {PARTS[part]} | {len(found)} | {counted['misses']} | {where(worst)} | {ps(worst['written_ns'])} "
+            f"| {ps(worst['reference_ns'])} | {worst['share']:.3f} |")
+
+
+def agreement_lines(data, agreement):
+    entries = agreement["entries"]
+    lines = [
+        "## Agreement with the reference run (M6)",
+        "",
+        f"The check read the ocv_sigma tables of {agreement['lib']} back. On the sigma grid each entry is "
+        "compared with the reference run's sigma of the arc state the group holds there. Between sigma "
+        "points, at the header grid's points, the written table is interpolated and compared with the "
+        "reference run's sigma measured at that point. The share is the difference over M6's bound, so 1 "
+        "is on the bound.",
+        "",
+        "| points | entries compared | misses | worst entry | written | reference | share of the bound |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    lines += [agreement_row(part, entries, agreement["parts"][part]) for part in PARTS]
+    if not compared(entries, "off_grid"):
+        if data["sample"] == "ci":
+            lines += ["", "CI's sample measures no reference point between sigma points, so the second row is empty."]
+        else:
+            lines += ["", "The reference run holds no point between sigma points, so the second row is empty."]
+    misses = sorted((e for e in entries if e["miss"]), key=lambda e: -math.inf if e["share"] is None else -e["share"])
+    if misses:
+        lines += ["", f"Misses, the {min(len(misses), MISSES_LISTED)} greatest of {len(misses)}:", "",
+                  "| entry | written | reference | share of the bound | reason |", "|---|---|---|---|---|"]
+        for e in misses[:MISSES_LISTED]:
+            lines.append(f"| {where(e)} | {ps(e['written_ns']) if e['written_ns'] is not None else '-'} "
+                         f"| {ps(e['reference_ns']) if e['reference_ns'] is not None else '-'} "
+                         f"| {'-' if e['share'] is None else format(e['share'], '.3f')} | {e.get('reason') or ''} |")
+    verdict = "M6 passed." if agreement["passed"] else "M6 failed: " + "; ".join(
+        map(str, agreement["failures"] or ["an entry misses its bound"])) + "."
+    return lines + ["", verdict]
+
+
+def left_out_tables_lines(data, agreement):
+    """The kinds of sigma table the sigma step left out, with the measured reason of each."""
+    found = data.get("left_out_tables") or {}
+    lines = ["## Sigma tables left out", ""]
+    if not isinstance(found, dict):
+        raise SigmaReportError(f"left_out_tables is {found!r}, not a map")
+    if not found:
+        return lines + ["Every timing group written carries all four ocv_sigma tables."]
+    skipped = agreement.get("between_points_of_left_out_tables", 0)
+    lines += [f"The sigma step checks each table between sigma points before it writes it, with the reference "
+              f"run's values at the header grid's other points and M6's bound, and leaves out a kind of table "
+              f"(delay or transition) of a cell where any checked point misses. The kinds below are left out "
+              f"of every timing group of their cell and stand in signoff/pending; the agreement check above "
+              f"compares {skipped} reference values between sigma points fewer for them.", "",
+              "| cell and kind | reason, as the sigma step measured it |", "|---|---|"]
+    lines += [f"| {name} | {reason} |" for name, reason in sorted(found.items())]
+    return lines
+
+
+def histogram_section(agreement):
+    edges = ", ".join(f"{e:g}" for e in ERROR_EDGES_PCT)
+    lines = [
+        "## Error histograms (M7)",
+        "",
+        "The error is the written sigma less the reference over the reference, in percent. An entry's class "
+        "is its table (rise or fall, delay or slew) and its group's timing sense; a pin with both senses has "
+        f"one group a sense, each in its own class. The bins have edges at {edges}, and a bin holds its "
+        "lower edge but not its upper one.",
+    ]
+    for part in PARTS:
+        found = compared(agreement["entries"], part)
+        if not found:
+            continue
+        classes = class_errors(found)
+        empty = [name for name, values in classes.items() if not values]
+        lines += ["", f"### {PARTS[part].capitalize()}", "", "```"]
+        for name, values in classes.items():
+            if values:
+                lines += histogram.histogram_lines(name, values, ERROR_EDGES_PCT) + [""]
+        lines[-1] = "```"
+        if empty:
+            lines += ["", f"No entry falls in {', '.join(empty)}."]
+    return lines
+
+
+def residual_lines(data):
+    rows = residual_rows(data["entries"])
+    if not rows:
+        raise SigmaReportError("no entry has a library run estimate")
+    lines = [
+        "## Residual share",
+        "",
+        "The residual share is the part of an entry's variance that the drawn delvto does not explain, from "
+        "the library run. It is given per arc state over its entries.",
+        "",
+        "| arc state | entries | median | greatest | at |",
+        "|---|---|---|---|---|",
+    ]
+    for name, count, median, top, entry in rows:
+        lines.append(f"| {name} | {count} | {100 * median:.3f}% | {100 * top:.3f}% | {entry['table']} at "
+                     f"{entry['slew_ns']:.6g} ns, {entry['load_pf']:.6g} pF |")
+    return lines
+
+
+def plain_lines(data):
+    entries = both_runs(data["entries"])
+    if not entries:
+        raise SigmaReportError("no sigma-grid entry has estimates of both runs")
+    samples = sorted({(e["library"]["samples"], e["reference"]["samples"]) for e in entries})
+    probability = ", ".join(f"{100 * sampling_probability(*pair):.2f}% at {pair[0]} and {pair[1]} samples"
+                            for pair in samples)
+    expected = expected_plain(entries)
+    return [
+        "## Plain and regression sigma",
+        "",
+        f"For each sigma-grid entry with estimates of both runs, the two runs' sigmas are said to differ when "
+        f"they are more than {PLAIN_SHARE:.0%} of the reference run's apart. For plain sample standard "
+        f"deviations of a Gaussian quantity, the squared ratio of the two follows the F distribution, which "
+        f"gives the probability of such a difference from sampling alone ({probability}). The regression "
+        f"estimate's own sampling error is smaller where the residual share is small, and no such count is "
+        f"expected of it.",
+        "",
+        "| sigma | entries | differ | expected from sampling alone | median difference |",
+        "|---|---|---|---|---|",
+        f"| sample standard deviation | {len(entries)} | {count_beyond(entries, 'plain_sigma_ns')} | {expected:.1f} "
+        f"| {median_difference_pct(entries, 'plain_sigma_ns'):.2f}% |",
+        f"| regression | {len(entries)} | {count_beyond(entries, 'sigma_ns')} | | "
+        f"{median_difference_pct(entries, 'sigma_ns'):.2f}% |",
+    ]
+
+
+def spread_lines(data):
+    lines = [
+        "## Drawn delvto against the model",
+        "",
+        "The drawn delvto of each device kind and size is pooled over its devices and the samples of both "
+        "runs, each device about its own mean. Its spread must lie within "
+        f"{estimator.SPREAD_SHARE:.0%} of the model expression's sigma.",
+        "",
+        "| model | w (um) | l (um) | mult | devices | samples | pooled spread | model sigma | ratio | |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for s in data["spreads"]:
+        within = estimator.Spread(*(s[key] for key in SPREAD_KEYS[:-1])).within
+        lines.append(f"| {s['model']} | {s['w_um']:g} | {s['l_um']:g} | {s['mult']:g} | {s['devices']:g} "
+                     f"| {s['samples']:g} | {s['spread_v'] * 1e3:.3f} mV | {s['sigma_v'] * 1e3:.3f} mV "
+                     f"| {s['ratio']:.3f} | {'within' if within else 'over'} |")
+    return lines
+
+
+def paper_lines(agreement):
+    columns = [(circuit, table, delay) for (circuit, table), delays in PAPER_SIGMA_ERROR_PCT.items()
+               for delay in delays]
+    everything = [v for delays in PAPER_SIGMA_ERROR_PCT.values() for values in delays.values() for v in values]
+    lines = [
+        "## The paper's sigma errors",
+        "",
+        f"Tables 3 and 4 of {PAPER} give the relative error of each delay's sigma, its model against a "
+        f"1000-sample Monte Carlo at 25 C, from 1.1 V down to 0.7 V. Over both circuits it runs from "
+        f"{min(everything):g}% to {max(everything):g}%.",
+        "",
+        "| supply (V) | " + " | ".join(f"{circuit} {delay} ({table})" for circuit, table, delay in columns) + " |",
+        "|---|" + "---|" * len(columns),
+    ]
+    for k, volts in enumerate(PAPER_VOLTAGES):
+        lines.append(f"| {volts:.1f} | " + " | ".join(
+            f"{PAPER_SIGMA_ERROR_PCT[circuit, table][delay][k]:g}%" for circuit, table, delay in columns) + " |")
+    lines += ["", "Ours, |written - reference| / reference over the entries M6 compared:", "",
+              "| points | entries | median | worst | worst entry |", "|---|---|---|---|---|"]
+    for part in PARTS:
+        found = compared(agreement["entries"], part)
+        if not found:
+            continue
+        worst = greatest(found, absolute_pct)
+        lines.append(f"| {PARTS[part]} | {len(found)} | {statistics.median(map(absolute_pct, found)):.2f}% "
+                     f"| {absolute_pct(worst):.2f}% | {where(worst)} |")
+    lines += ["", "The figures are not the same measure. The paper's error is a closed-form model against Monte "
+              "Carlo over supplies, for whole pipeline delays. Ours is between two Monte Carlo runs of the same "
+              "estimator on different seeds, per table entry, at one corner."]
+    return lines
+
+
+def left_out_lines(data):
+    lines = ["## Left out and missing samples", ""]
+    if not data["left_out"] and not data["missing_samples"]:
+        return lines + ["No cell was left out, and every sample deck gave its sample."]
+    if data["left_out"]:
+        lines += [f"{len(data['left_out'])} cells are left out of the sigma tables:", ""]
+        lines += [f"- {cell}: {reason}" for cell, reason in sorted(data["left_out"].items())]
+        lines.append("")
+    if data["missing_samples"]:
+        lines += ["Sample decks that gave no sample, by run and cell:", "",
+                  "| run and cell | missing | seeds |", "|---|---|---|"]
+        for name, seeds in sorted(data["missing_samples"].items()):
+            lines.append(f"| {name} | {len(seeds)} | {', '.join(map(str, seeds))} |")
+    return lines
+
+
+def report_text(sigma_path, agreement_path, command):
+    data = read_sigma(sigma_path)
+    agreement = read_agreement(agreement_path)
+    if agreement["run"] != data["run"]:
+        raise SigmaReportError(f"{agreement_path}: checks the Monte Carlo run {agreement['run']!r}, and "
+                               f"{sigma_path} holds {data['run']!r}")
+    run = runs.this_run(command)
+    lines = [
+        "<!-- written by `kerrow report sigma` (kerrow/report/sigma.py); rerun it rather than edit -->",
+        f"# Sigma tables at {data['corner']}",
+        "",
+        f"Run: this report was written by {run.sentence()}. Its figures come from the Monte Carlo run "
+        f"{data['run']}, {data['sample']} sample, as {sigma_path} holds it, and from M6's check of that run in "
+        f"{agreement_path}. The paper's figures are the paper's own.",
+        "",
+    ]
+    for section in (design_lines(data, agreement), agreement_lines(data, agreement),
+                    left_out_tables_lines(data, agreement), histogram_section(agreement),
+                    residual_lines(data), plain_lines(data), spread_lines(data), paper_lines(agreement),
+                    left_out_lines(data)):
+        lines += section + [""]
+    return "\n".join(lines[:-1]) + "\n", data, agreement
+
+
+def write_whole(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+def main(args):
+    """kerrow report sigma: exit status 0 with the report written, else 1 and nothing written."""
+    command = args.run or shlex.join(["kerrow", "report", "sigma", "--sigma", str(args.sigma),
+                                      "--agreement", str(args.agreement), "--out", str(args.out)])
+    try:
+        text, data, agreement = report_text(args.sigma, args.agreement, command)
+    except (SigmaReportError, runs.RunError, histogram.HistogramError) as error:
+        print(f"report sigma: FAIL: {error}", file=sys.stderr)
+        return 1
+    write_whole(args.out, text)
+    grid = agreement["parts"]["grid"]
+    print(f"report sigma {data['corner']}: {grid['compared']} sigma-grid entries compared, {grid['misses']} "
+          f"misses (M6 {'passed' if agreement['passed'] else 'failed'})")
+    print(f"report sigma: wrote {args.out}")
+    return 0

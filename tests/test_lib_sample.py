@@ -1,0 +1,51 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from kerrow.liberty import reader
+
+ROOT = Path(__file__).resolve().parents[1]
+FULL = ROOT / "lib" / "kerrow__tt_025C_1v80.lib"
+CI = ROOT / "lib" / "ci" / "kerrow__tt_025C_1v80.lib"
+OCV = ("ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition")
+CELLS = ("a21oi_1", "o2bb2a_2", "mux2i_1", "xnor2_1", "maj3_4", "buf_8", "inv_1", "nand2_1")
+
+
+def cells(path):
+    assert path.exists(), f"{path} is missing"
+    return re.findall(r'^\s*cell \("([^"]+)"\)', path.read_text(), re.M)
+
+
+def groups(tables):
+    return {key[:4] for key in tables}
+
+
+def left_out():
+    """(cell, kind) of the lvf: rows of signoff/pending."""
+    rows = re.findall(r"^lvf:(\S+)/(delay|transition)\s", (ROOT / "signoff" / "pending").read_text(), re.M)
+    return set(rows)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_timing_group_of_the_tt_sample_has_its_sigma_tables(cell):
+    name = f"sky130_fd_sc_hd__{cell}"
+    assert name in cells(FULL), f"{cell} is not in {FULL.name}"
+    tables = reader.read_tables(FULL, name)
+    wanted = [kind for kind in OCV if (cell, "transition" if "transition" in kind else "delay") not in left_out()]
+    assert wanted, f"{cell}: every sigma table is left out"
+    for group in groups(tables):
+        missing = [kind for kind in wanted if group + (kind,) not in tables]
+        assert not missing, f"{cell} {group}: no {missing}"
+
+
+def test_the_ci_copy_holds_the_same_tables_and_a_sigma_table_of_each_cell():
+    assert cells(CI) == cells(FULL)
+    for name in cells(CI):
+        full, ci = reader.read_tables(FULL, name), reader.read_tables(CI, name)
+        assert set(ci) <= set(full), f"{name}: the CI copy holds a table the library lacks"
+        for key, table in ci.items():
+            assert (table.index_1, table.index_2, table.values) == \
+                (full[key].index_1, full[key].index_2, full[key].values), f"{name} {key} differs"
+        assert {k for k in full if k[4] not in OCV} <= set(ci), f"{name}: the CI copy lacks an NLDM table"
+        assert any(k[4] in OCV for k in ci), f"{name}: no sigma table in the CI copy"

@@ -1,0 +1,141 @@
+import json
+from types import SimpleNamespace
+
+import pytest
+
+from kerrow.report import sigma as report
+
+CELL = "sky130_fd_sc_hd__nand2_1"
+RUN = "`kerrow montecarlo --sample ci` at commit abc, 2 cores"
+ARC = {"cell": CELL, "pin": "Y", "related_pin": "A", "timing_sense": "negative_unate", "when": "B"}
+
+
+def estimate(sigma_ns, plain_sigma_ns=None, residual_share=0.01):
+    return {"sigma_ns": sigma_ns, "plain_sigma_ns": plain_sigma_ns or sigma_ns, "residual_share": residual_share,
+            "mean_ns": 0.02, "samples": 100, "slopes_ns_per_v": [0.01, -0.02], "shares": [0.3, 0.69]}
+
+
+def sigma_entry(table, slew_ns, library, reference):
+    return {**ARC, "table": table, "slew_ns": slew_ns, "load_pf": 0.0005, "on_grid": True,
+            "library": library, "reference": reference}
+
+
+def compared_entry(table, slew_ns, written_ns, reference_ns, part="grid", timing_sense="negative_unate"):
+    share = abs(written_ns - reference_ns) / max(0.25 * reference_ns, 0.0005)
+    return {**ARC, "timing_sense": timing_sense, "part": part, "state": "B", "table": f"ocv_sigma_{table}",
+            "slew_ns": slew_ns, "load_pf": 0.0005, "written_ns": written_ns, "reference_ns": reference_ns,
+            "reason": None, "bound_ns": max(0.25 * reference_ns, 0.0005), "share": share, "miss": share > 1}
+
+
+def spread(model, spread_v, sigma_v):
+    return {"model": model, "w_um": 0.65, "l_um": 0.15, "mult": 1, "devices": 4, "samples": 400,
+            "spread_v": spread_v, "sigma_v": sigma_v, "ratio": spread_v / sigma_v}
+
+
+def sigma_data():
+    entries = [sigma_entry("cell_rise", 0.01, estimate(0.004, 0.0052, 0.02), estimate(0.0041, 0.004)),
+               sigma_entry("cell_fall", 0.01, estimate(0.005, 0.005, 0.30), estimate(0.0052, 0.0051))]
+    return {"corner": "tt_025C_1v80", "sample": "ci", "run": RUN, "lvf_groups": [ARC], "entries": entries,
+            "left_out": {"a21oi_1": "3 entries with fewer than 100 good samples"},
+            "missing_samples": {"library/a21oi_1": [17, 42]},
+            "devices": {CELL: [{"name": "X0", "model": "sky130_fd_pr__nfet_01v8", "w_um": 0.65, "l_um": 0.15,
+                                "nf": 1, "mult": 1, "sigma_v": 0.0322}]},
+            "spreads": [spread("sky130_fd_pr__nfet_01v8", 0.0322 * 1.1005, 0.0322),
+                        spread("sky130_fd_pr__pfet_01v8_hvt", 0.0142 * 1.0995, 0.0142)]}
+
+
+def agreement_data(flip=False):
+    entries = [compared_entry("cell_rise", 0.01, 0.0043, 0.0040), compared_entry("cell_fall", 0.01, 0.0061, 0.0050)]
+    entries = entries[::-1] if flip else entries
+    worst = entries[1] if not flip else entries[0]
+    return {"corner": "tt_025C_1v80", "sample": "ci", "run": RUN, "lib": "build/lib/kerrow__tt_025C_1v80.lib",
+            "sigma": "build/lib/sigma.tt_025C_1v80.json", "bound_share": 0.25, "bound_floor_ns": 0.0005,
+            "passed": True, "failures": [],
+            "parts": {"grid": {"compared": 2, "misses": 0, "worst": worst},
+                      "off_grid": {"compared": 0, "misses": 0, "worst": None}},
+            "entries": entries}
+
+
+def write(tmp_path, sigma=None, agreement=None):
+    (tmp_path / "sigma.json").write_text(sigma if isinstance(sigma, str) else json.dumps(sigma or sigma_data()))
+    (tmp_path / "agree.json").write_text(agreement if isinstance(agreement, str)
+                                         else json.dumps(agreement or agreement_data()))
+    return SimpleNamespace(sigma=tmp_path / "sigma.json", agreement=tmp_path / "agree.json",
+                           out=tmp_path / "reports" / "sigma.md", run="make sigma-report")
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_report_names_the_worst_entry_and_the_counts(tmp_path, flip):
+    args = write(tmp_path, agreement=agreement_data(flip))
+    assert report.main(args) == 0
+    text = args.out.read_text()
+    assert "`make sigma-report` at commit" in text and RUN in text
+    assert ("| sigma grid | 2 | 0 | nand2_1 A->Y negative_unate when B, ocv_sigma_cell_fall at 0.01 ns, "
+            "0.0005 pF | 6.1000 ps | 5.0000 ps | 0.880 |") in text
+    assert "CI's sample measures no reference point between sigma points" in text
+    assert "| sample standard deviation | 2 | 1 | 0.0 |" in text and "| regression | 2 | 0 | |" in text
+    assert "| sigma grid | 2 | 14.75% | 22.00% |" in text
+    assert "- a21oi_1: 3 entries" in text and "| library/a21oi_1 | 2 | 17, 42 |" in text
+    assert "| 1.101 | over |" in text and "| 1.099 | within |" in text
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_unequal_rise_and_fall_go_to_their_own_class(flip):
+    rise = compared_entry("cell_rise", 0.01, 0.0103, 0.0100)
+    fall = compared_entry("cell_fall", 0.01, 0.0093, 0.0100, timing_sense="non_unate")
+    classes = report.class_errors([fall, rise] if flip else [rise, fall])
+    assert classes["cell_rise (unate)"] == [pytest.approx(3.0)]
+    assert classes["cell_fall (non-unate)"] == [pytest.approx(-7.0)]
+    assert sum(map(len, classes.values())) == 2
+
+
+def test_both_senses_are_unate_and_slews_are_their_own_class():
+    assert report.arc_class("ocv_sigma_rise_transition", "positive_unate") == "rise_transition (unate)"
+    assert report.arc_class("fall_transition", "non_unate") == "fall_transition (non-unate)"
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_greatest_residual_share_in_either_order(flip):
+    small = sigma_entry("cell_rise", 0.01, estimate(0.004, residual_share=0.02), None)
+    large = sigma_entry("cell_rise", 0.5, estimate(0.004, residual_share=0.40), None)
+    [(name, count, median, top, entry)] = report.residual_rows([large, small] if flip else [small, large])
+    assert name == "nand2_1 A->Y negative_unate when B" and count == 2
+    assert (median, top, entry["slew_ns"]) == (pytest.approx(0.21), 0.40, 0.5)
+
+
+def test_plain_difference_just_past_a_quarter():
+    assert report.beyond(1.2501, 1.0) and report.beyond(0.7499, 1.0)
+    assert not report.beyond(1.2499, 1.0) and not report.beyond(0.7501, 1.0)
+
+
+def test_expected_plain_count_from_sampling_alone():
+    entries = [{"library": estimate(1.0), "reference": estimate(1.0)}] * 1000
+    assert 10 < report.expected_plain(entries) < 20
+
+
+@pytest.mark.parametrize("which", ["sigma", "agreement"])
+def test_missing_input_fails_and_writes_nothing(tmp_path, capsys, which):
+    args = write(tmp_path)
+    getattr(args, which).unlink()
+    assert report.main(args) == 1
+    assert f"no {which} file" in capsys.readouterr().err and not args.out.exists()
+
+
+@pytest.mark.parametrize("sigma, agreement, message", [
+    ("{", None, "does not parse"),
+    (None, "[]", "not a JSON object"),
+    ({k: v for k, v in sigma_data().items() if k != "spreads"}, None, "no spreads"),
+    ({**sigma_data(), "entries": [{**sigma_data()["entries"][0], "library": {"sigma_ns": 0.004}}]}, None,
+     "no plain_sigma_ns"),
+    (None, {k: v for k, v in agreement_data().items() if k != "parts"}, "no parts"),
+    (None, {**agreement_data(), "entries": agreement_data()["entries"][:1]}, "counts 2 compared"),
+    (None, {**agreement_data(), "run": "another run"}, "checks the Monte Carlo run"),
+    (None, {**agreement_data(), "entries": [{**e, "cell": None} for e in agreement_data()["entries"]]},
+     "is not a name"),
+])
+def test_garbled_input_fails_and_keeps_the_old_report(tmp_path, capsys, sigma, agreement, message):
+    args = write(tmp_path, sigma, agreement)
+    args.out.parent.mkdir()
+    args.out.write_text("old report\n")
+    assert report.main(args) == 1
+    assert message in capsys.readouterr().err and args.out.read_text() == "old report\n"

@@ -19,6 +19,7 @@ mux2i_1, xnor2_1, maj3_4, buf_8, inv_1 and nand2_1:
 | header | units, thresholds, slew derate, default_max_transition and operating conditions of the kit's own Liberty at that corner |
 | pin | direction, function, capacitance, rise_capacitance, fall_capacitance, max_capacitance |
 | timing | cell_rise, cell_fall, rise_transition, fall_transition per sensitising state (`when`), and a group without `when` that holds the slowest state |
+| timing, tt_025C_1v80 only | ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition, ocv_sigma_fall_transition (`sigma_type : early_and_late`) on a 4x4 template of their own, every other point of the header's 7x7 grid, less the kinds left out below; the group without `when` takes each entry's sigma from the state whose delay it holds |
 | internal_power | rise_power and fall_power per arc on the arc's own grid, half the load's C vdd^2 off each edge (`switching_power_split_model`, as the kit writes it); on input pins, the energy of toggles that switch no output |
 | leakage_power | one group per input vector with its `when`, and cell_leakage_power as their mean |
 
@@ -28,6 +29,27 @@ then adds midpoints where bilinear interpolation misses direct runs by more than
 in at most three rounds, and a last round checks what the third added; a cell whose tables still miss
 the whole bound there is left out. `reports/refinement.md` lists what was added per arc and corner.
 Each edge of each point is its own transient, started from the DC state of the input's first level.
+
+The sigma tables come from the kit's local mismatch (the `tt_mm` section: MC_MM_SWITCH=1,
+MC_PR_SWITCH=0). One deck a cell and sample (`kerrow/decks/mc_sample.sp`, `.option seed=<n>`) is loaded
+once and measures every arc state and sigma-grid point by `alter`, so that all of a sample's entries
+share its draw; it also reads every device's drawn delvto. The library takes seeds 1 to 100. Each entry's
+sigma is the regression estimate over the drawn delvto: sigma^2 is the sum of b_j^2 sigma_j^2, with b_j
+fitted over the samples and sigma_j from the model expression for the device's w, l and mult, plus the
+residual variance. `kerrow prove sigma` reads the tables back from the written file and holds each entry
+to the same estimate over seeds 1001 to 1100 (M6: 25% or 0.5 ps). `make lib` samples every entry and, in
+the reference run, the other 33 points of the header grid for one arc state of each cell, where the
+interpolated sigma is checked too. The sigma step makes that check before it writes, and leaves out a
+kind of table (delay or transition) of a cell where the 4x4 table misses M6 between its points; such
+tables stand in `signoff/pending` with their measured error (the transition sigma of the single-stage
+cells, whose output edge turns from following the input to following the load between sigma points).
+CI samples a fixed set: one arc state of each cell and every state of a21oi_1 and nand2_1, and leaves
+out what `lib/` leaves out; `lib/ci/kerrow__tt_025C_1v80.lib` is the committed library with that set's
+sigma tables only, which signoff compares with CI's.
+
+Raw sample results are cached as JSON in `build/cache/`, keyed by the sha256 of the deck, every file it
+includes, the alters and measurements, the ngspice version, the deck templates and the measuring
+modules. `make sigma` rewrites the sigma tables from the cache alone and starts no ngspice.
 
 Cells, arcs or corners whose model misses are left out of the written library and stand in
 `signoff/pending` by name with their measured error. Everything of the specification that is not built
@@ -49,15 +71,20 @@ off. While `signoff/pending` holds rows, the last line is `SIGNOFF OPEN`, which 
 
 ## Two commands
 
-    make lib     # the main job: discover and prove the cells, refine every grid, write build/lib/kerrow__<corner>.lib
-    make test    # CI: unit tests, the libraries written afresh, their own checks, then `signoff run`
+    make lib     # the main job: discover and prove the cells, refine every grid, write build/lib/kerrow__<corner>.lib,
+                 # every sigma entry from both Monte Carlo runs and their agreement check
+    make test    # CI: the libraries written afresh, unit tests, their own checks, then `signoff run`
 
 `make test` first writes the three libraries on the axes of the committed sample in `lib/` (`make
 tables`), so CI measures every table afresh without repeating the refinement; `make lib` refines the
-axes again. The tests run next (`tests/test_mapping.py` maps a 4-bit adder onto each library just
-written), then `kerrow prove power` holds capacitance, leakage and energy to the project's own bounds,
-and signoff judges all three corners and compares `lib/` with what CI just built. Last, `kerrow report
-accuracy` writes `build/reports/accuracy.md` from that signoff run. `.ci/run` installs what it needs and
+axes again; it then runs both Monte Carlo runs on CI's fixed sample and writes their sigma tables. The
+tests run next (`tests/test_mapping.py` maps a 4-bit adder onto each library just written, and
+`tests/test_pocv.py` times a path under OpenSTA's POCV), then `kerrow prove power` holds capacitance,
+leakage and energy to the project's own bounds, `kerrow prove sigma` holds the sigma tables to the
+reference run and `kerrow prove sensitivity` holds one fitted slope to a second simulation. Signoff
+judges all three corners, compares `lib/` with what CI just built and plants fault F1 (sigma written as
+variance) in a copy. Last, `kerrow report accuracy` and `kerrow report sigma` write
+`build/reports/accuracy.md` and `build/reports/sigma.md` from that run. `.ci/run` installs what it needs and
 calls `make test`.
 
 Other targets:
@@ -65,8 +92,11 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make tables` | the three libraries on the committed axes of `lib/`, measured afresh |
-| `make sample` | copies `build/lib/*.lib` into `lib/` and writes `reports/accuracy.md` from the last signoff run |
-| `make bench` | CPU seconds by phase of the last build, discovery time, the cost and step error of an arc point per cell, and one timed signoff run |
+| `make sample` | copies `build/lib/*.lib` (and the CI sample's tt library) into `lib/` and writes `reports/refinement.md`, `reports/accuracy.md` and `reports/sigma.md` |
+| `make montecarlo SAMPLE=all` | the sample decks of both runs not yet in the cache (`SAMPLE=ci`: CI's fixed sample) |
+| `make sigma` | the sigma tables rewritten from the cached samples |
+| `make prove-sigma` | `kerrow prove sigma` and `kerrow prove sensitivity` |
+| `make bench` | CPU seconds by phase of the last build, discovery time, the cost and step error of an arc point per cell, the CPU seconds of one Monte Carlo sample per cell, and one timed signoff run |
 | `make power` | `kerrow prove power` at every corner |
 
 The commands behind them:
@@ -75,6 +105,9 @@ The commands behind them:
     .venv/bin/python -m kerrow.cli prove discovery           # every view against the kit's Liberty, exit 1 on a mismatch
     .venv/bin/python -m kerrow.cli build --corners tt_025C_1v80 --cells a21oi_1 buf_8 -j 8
     .venv/bin/python -m kerrow.cli prove power --corner tt_025C_1v80
+    .venv/bin/python -m kerrow.cli montecarlo --sample ci -j 8 # both runs' sample decks into build/cache
+    .venv/bin/python -m kerrow.cli sigma                     # the sigma tables from the cache, no ngspice
+    .venv/bin/python -m kerrow.cli prove sigma               # M6, exit 1 on a miss
     .venv/bin/python -m kerrow.cli report accuracy --run "make test"
     .venv/bin/python -m kerrow.cli report refinement --run "make lib"
 
@@ -83,8 +116,9 @@ The commands behind them:
 `kerrow/` holds the code: `kit.py` is the only module that knows the kit's paths, `ngspice.py` the
 libngspice session, `jobs.py` the process pool, then `discovery/`, `characterise/`, `liberty/` and
 `report/`. `kerrow/decks/` holds the SPICE deck templates, `designs/` the Verilog of the mapping test,
-`lib/` the committed Liberty sample, `reports/` the short reports (each names the run that made it:
-accuracy, refinement, runtime and the second review's cases),
+`lib/` the committed Liberty sample (`lib/ci/` the tt library with CI's sample of sigma tables),
+`reports/` the short reports (each names the run that made it: accuracy, refinement, sigma, runtime and
+the second review's cases),
 `signoff/` the sign-off configuration with the locked limits and the pending list, `doc/design_review.rst` the
 design review's findings and what covers each, and `tests/` the tests with `cases/` (inputs the project
 writes) and `fixtures/` (files from elsewhere).
