@@ -105,7 +105,8 @@ def test_make_sigma_again_starts_no_ngspice_and_writes_the_same_file(tmp_path, m
     monkeypatch.setattr(ngspice, "Session", refuse)
     monkeypatch.setattr(jobs, "run", refuse)
     args = type("Args", (), dict(corner=CORNER, lib_dir=str(tmp_path), discovery=str(ROOT / "build" / "discovery"),
-                                 cache=str(ROOT / "build" / "cache"), run_root=str(tmp_path / "run")))
+                                 cache=str(ROOT / "build" / "cache"), committed=str(ROOT / "lib"),
+                                 run_root=str(tmp_path / "run")))
     assert lvf.sigma_main(args) == 0
     assert (tmp_path / f"kerrow__{CORNER}.lib").read_text() == (built / f"kerrow__{CORNER}.lib").read_text()
     assert (tmp_path / "ci" / f"kerrow__{CORNER}.lib").read_text() == \
