@@ -1,4 +1,5 @@
 import json
+import math
 from pathlib import Path
 
 from kerrow import corners, jobs, kit
@@ -36,6 +37,13 @@ def shift_job(text, params):
     finally:
         deck.close()
     return {"delvto_nominal_v": nominal, **found}
+
+
+def slope_share(fitted, simulated):
+    """How far the simulated slope lies from the fitted one, as a share of the fitted."""
+    if not (math.isfinite(fitted) and math.isfinite(simulated)) or fitted == 0:
+        raise SensitivityError(f"slopes {fitted!r} (fitted) and {simulated!r} (simulated) cannot be compared")
+    return abs(simulated - fitted) / abs(fitted)
 
 
 def library_entries(sigma_file, cell, table):
@@ -87,7 +95,8 @@ def main(args):
         raise SensitivityError(f"the shifted runs failed: {failures['sensitivity']}")
     found = results["sensitivity"]
     simulated = (found["plus"] - found["minus"]) / (2 * device["sigma_v"])
-    miss = abs(simulated - fitted) > SLOPE_SHARE * abs(fitted)
+    share = slope_share(fitted, simulated)
+    miss = share > SLOPE_SHARE
     where = (f"{CELL} {arc['related_pin']}->{arc['pin']} when {state['when'] or '(none)'}, {TABLE} at {slew:g} ns, "
              f"{load * 1e3:.4g} fF")
     print(f"prove sensitivity {corner.name}: {where}: device {device['name']} ({device['model']}, "
@@ -95,6 +104,6 @@ def main(args):
     print(f"prove sensitivity {corner.name}: fitted slope {fitted * 1e3:.3f} ps/V over seeds 1-100; nominal deck "
           f"with delvto -sigma, 0, +sigma: {found['minus'] * 1e3:.3f}, {found['nominal'] * 1e3:.3f}, "
           f"{found['plus'] * 1e3:.3f} ps, slope {simulated * 1e3:.3f} ps/V; "
-          f"{abs(simulated - fitted) / abs(fitted):.1%} apart (bound {SLOPE_SHARE:.0%}): "
+          f"{share:.1%} apart (bound {SLOPE_SHARE:.0%}): "
           f"{'MISS' if miss else 'within'}")
     return 1 if miss else 0
