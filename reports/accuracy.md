@@ -1,7 +1,7 @@
 <!-- written by `kerrow report accuracy` (kerrow/report/accuracy.py); rerun it rather than edit -->
 # Timing accuracy per corner
 
-Run: `make lib signoff` at commit a930c41c7da4, 2026-12-20 06:04 UTC, 8 cores. Every figure below comes from that run's build/signoff/kerrow/report.json and its reference files in build/signoff/kerrow/models. Timing senses come from the Liberty files that the run judged, whose sha256 still equals the one the run recorded.
+Run: `make lib signoff` at commit 13f7ad115d5a+changes, 2026-12-20 09:06 UTC, 8 cores. Every figure below comes from that run's build/signoff/kerrow/report.json and its reference files in build/signoff/kerrow/models. Timing senses come from the Liberty files that the run judged, whose sha256 still equals the one the run recorded.
 
 An error is the Liberty value less the reference, over the reference. Against the kit, the reference is the entry of the kit's shipped table at the same index, and M4 bounds the median of the absolute errors to 25%. Against direct runs, the reference is signoff's ngspice run of the slowest side state that the arc's when allows for a delay, and for a slew the value nearest the table's among the side states, on a grid point or between grid points. M5 bounds each such point to 5% of the reference or 2 ps, whichever is larger.
 
