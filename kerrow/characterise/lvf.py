@@ -273,12 +273,11 @@ class CellSigma:
                              f"{c * 1e3:.4g} fF: {count}")
 
     def draws(self):
-        """(device, sigma_v, drawn delvto over the samples) of every device, each run."""
-        for samples in self.runs.values():
-            if len(samples.seeds) < 2:
-                continue
-            for k, device in enumerate(self.devices):
-                yield device, self.sigma_v[k], [samples.delvto[seed][k] for seed in samples.seeds]
+        """(device, sigma_v, drawn delvto over the samples of both runs) of every device."""
+        for k, device in enumerate(self.devices):
+            values = [samples.delvto[seed][k] for samples in self.runs.values() for seed in samples.seeds]
+            if len(values) >= 2:
+                yield device, self.sigma_v[k], values
 
     def estimates(self):
         """The library run's estimates by (related_pin, pin, timing_sense, when, table, slew, load), and
