@@ -1,7 +1,7 @@
 <!-- written by `kerrow report sigma` (kerrow/report/sigma.py); rerun it rather than edit -->
 # Sigma tables at tt_025C_1v80
 
-Run: this report was written by `make lib` at commit 13f7ad115d5a+changes, 2026-12-20 09:06 UTC, 8 cores. Its figures come from the Monte Carlo run `kerrow montecarlo --corner tt_025C_1v80 --sample all -j 8` at commit b910a2a47667, 2026-12-20 09:03 UTC, 8 cores, all sample, as build/lib/sigma.tt_025C_1v80.json holds it, and from M6's check of that run in build/lib/sigma_agreement.tt_025C_1v80.json. The paper's figures are the paper's own.
+Run: this report was written by `make sigma prove-sigma on make lib's cached samples, then kerrow report sigma` at commit 319570c369ce, 2026-12-20 09:34 UTC, 8 cores (4 usable). Its figures come from the Monte Carlo run `kerrow montecarlo --corner tt_025C_1v80 --sample all -j 8` at commit b910a2a47667, 2026-12-20 09:03 UTC, 8 cores, all sample, as build/lib/sigma.tt_025C_1v80.json holds it, and from M6's check of that run in build/lib/sigma_agreement.tt_025C_1v80.json. The paper's figures are the paper's own.
 
 ## Design
 
@@ -203,10 +203,10 @@ The drawn delvto of each device kind and size is pooled over its devices and the
 
 | model | w (um) | l (um) | mult | devices | samples | pooled spread | model sigma | ratio | |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | 10 | 1000 | 56.124 mV | 55.446 mV | 1.012 | within |
-| sky130_fd_pr__nfet_01v8 | 0.65 | 0.15 | 1 | 78 | 7800 | 32.501 mV | 32.193 mV | 1.010 | within |
-| sky130_fd_pr__pfet_01v8_hvt | 0.64 | 0.15 | 1 | 10 | 1000 | 18.622 mV | 17.751 mV | 1.049 | within |
-| sky130_fd_pr__pfet_01v8_hvt | 1 | 0.15 | 1 | 78 | 7800 | 14.598 mV | 14.201 mV | 1.028 | within |
+| sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | 5 | 1000 | 56.202 mV | 55.446 mV | 1.014 | within |
+| sky130_fd_pr__nfet_01v8 | 0.65 | 0.15 | 1 | 39 | 7800 | 32.501 mV | 32.193 mV | 1.010 | within |
+| sky130_fd_pr__pfet_01v8_hvt | 0.64 | 0.15 | 1 | 5 | 1000 | 18.638 mV | 17.751 mV | 1.050 | within |
+| sky130_fd_pr__pfet_01v8_hvt | 1 | 0.15 | 1 | 39 | 7800 | 14.595 mV | 14.201 mV | 1.028 | within |
 
 ## The paper's sigma errors
 
