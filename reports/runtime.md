@@ -78,10 +78,14 @@ nand2_1) about 12 s.
 
 ## CI
 
-`bash .ci/run` with CI=true and an empty HOME, each on a fresh clone of commit COMMIT (2026-12-20,
-TIME UTC), the two runs at once on disjoint cores of this 8-core machine:
+`bash .ci/run` with CI=true and an empty HOME, each on a fresh clone of commit 8d63705 (2026-12-20,
+09:12 UTC), the two runs at once on disjoint cores of this 8-core machine:
 
-| cores (taskset) | `make test` | `.ci/run` wall | tests | signoff |
+| cores (taskset) | `.ci/run` wall (`make test`) | Monte Carlo, both runs (worker CPU s) | tests | signoff |
 |---|---|---|---|---|
-| 2 (`-c 0,1`) | TWO_TEST | TWO_WALL | TWO_TESTS | TWO_SIGNOFF |
-| 6 (`-c 2-7`) | SIX_TEST | SIX_WALL | SIX_TESTS | SIX_SIGNOFF |
+| 2 (`-c 0,1`) | 41 min 47 s | 2633 | 539 passed | SIGNOFF PASS |
+| 6 (`-c 2-7`) | 17 min 41 s | 2663 | 539 passed | SIGNOFF PASS |
+
+CI's sample of sigma entries is the larger part of the 2-core run: its two Monte Carlo runs took 2633
+worker CPU seconds, about 22 minutes of the two cores. Both runs are within the 60 minutes that C7 allows on 2 cores. In both, signoff's
+rebuilt check found `lib/ci/` equal to the tables CI wrote, and its faults check caught F1.
