@@ -250,7 +250,7 @@ Cases found while the Monte Carlo runs, the sigma step and the agreement check w
      - Relative paths are taken from the including file's folder, and ``.lib`` counts as an include only with a file and a section. The sample decks include absolute paths only, so no key made before changed.
      - ``tests/test_cache.py`` (nested relative include, ``.lib`` line).
    * - 5-3
-     - The same seed gives every cell the same sequence of normal draws: at seed 1 the first nfet of a21oi_1 and of inv_1 both draw -0.0594 V. Each cell's sigma is unaffected, but the pooled delvto spread counts repeated draws as independent.
+     - The same seed gives every cell the same sequence of normal draws: at seed 1 the first nfet of a21oi_1 and of inv_1 both draw -0.0594 V (a scratch run of the sample decks). Each cell's sigma is unaffected, but the pooled delvto spread counts repeated draws as independent.
      - low
      - None: the eight cells hold four device sizes, the smallest used by five devices (1,000 draws over both runs), so the 10% spread bound is several standard errors wide even with repeats. A stage deck holds many cells and draws each instance afresh.
      - The spread table in ``reports/sigma.md``.
@@ -265,12 +265,12 @@ Cases found while the Monte Carlo runs, the sigma step and the agreement check w
      - The patch is applied with no fuzz to a copy in every test run, so a moved line fails a test before signoff runs.
      - ``tests/test_fault_patches.py``.
    * - 5-6
-     - Where sigma is a few hundredths of a picosecond (inv_1 rise_transition at the fastest slews), up to half of its variance is residual: the time step's noise, not the devices.
+     - Where sigma is a few hundredths of a picosecond (inv_1 rise_transition at the fastest slews), up to half of its variance is residual (48% in ``make lib``'s library run, Monte Carlo at commit b910a2a): the time step's noise, not the devices.
      - low
      - None: such entries lie far below M6's 0.5 ps floor. The residual share per arc is printed.
      - ``reports/sigma.md`` (residual share per arc).
    * - 5-7
-     - The 4x4 sigma grid misses M6 between its points for the transition sigma of the single-stage cells: in the reference run's 33 other header-grid points of the checked states, inv_1's interpolated fall-transition sigma at 0.65 ns and 55.6 fF is 6.90 ps against 2.29 ps measured (8.05 of the bound), where the output edge turns from following the input ramp to following the load. a21oi_1, inv_1, mux2i_1, nand2_1 and xnor2_1 miss at 78 of 660 transition points; the buffered cells (buf_8, maj3_4, o2bb2a_2) and every delay sigma pass (worst 0.83 of the bound).
+     - The 4x4 sigma grid misses M6 between its points for the transition sigma of the single-stage cells: in the reference run's 33 other header-grid points of the checked states (``make lib``, Monte Carlo at commit b910a2a), inv_1's interpolated fall-transition sigma at 0.65 ns and 55.6 fF is 6.90 ps against 2.29 ps measured (8.05 of the bound), where the output edge turns from following the input ramp to following the load. a21oi_1, inv_1, mux2i_1, nand2_1 and xnor2_1 miss at 78 of 660 transition points; the buffered cells (buf_8, maj3_4, o2bb2a_2) and every delay sigma pass (worst 0.83 of the bound).
      - high
      - The sigma step checks each kind of table between sigma points before writing and leaves out a kind that misses, for every group of the cell; CI leaves out what ``lib/`` left out. The five cells' transition sigma tables stand in ``signoff/pending`` with their measured error. No finer grid is built: every header point triples the Monte Carlo cost, past the 2-core CI budget, and would itself need a check between points.
      - ``make lib`` (``kerrow sigma``, ``kerrow prove sigma``); ``tests/test_lvf.py`` (a kind missing between points is left out); ``tests/test_sigma_proof.py`` (left-out tables); pending rows ``lvf:*``.

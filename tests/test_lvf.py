@@ -138,7 +138,8 @@ def test_a_kind_missing_between_points_is_left_out_with_its_worst_point(order):
 
 
 def test_ci_leaves_out_what_the_committed_library_leaves_out(tmp_path):
-    assert lvf.committed_kinds(tmp_path / "none.lib", "sky130_fd_sc_hd__inv_1") == {"delay", "transition"}
+    with pytest.raises(montecarlo.MonteCarloError, match="no committed library"):
+        lvf.committed_kinds(tmp_path / "none.lib", "sky130_fd_sc_hd__inv_1")
     full = ROOT / "lib" / "kerrow__tt_025C_1v80.lib"
     kinds = lvf.committed_kinds(full, "sky130_fd_sc_hd__buf_8")
     assert kinds == {"delay", "transition"}, f"{full}: buf_8 carries {kinds}"

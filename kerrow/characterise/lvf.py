@@ -239,9 +239,10 @@ def between_points_left_out(cell, checked):
 
 def committed_kinds(path, name):
     """The kinds of sigma table a cell's groups carry in a committed library: CI leaves out what
-    `make lib` left out."""
+    `make lib` left out. A missing file or cell raises."""
     if not Path(path).exists() or not reader.has_cell(path, name):
-        return set(KINDS)
+        raise montecarlo.MonteCarloError(f"{path}: no committed library holding {name}, whose sigma tables "
+                                         f"CI's sample follows")
     written = {key[4] for key in reader.read_tables(path, name)}
     return {kind for kind, names in KINDS.items() if set(names) & written}
 
@@ -323,10 +324,11 @@ def sigma_main(args):
     if "library" not in found:
         raise montecarlo.MonteCarloError(f"{plan_file}: the library run (seeds 1-{montecarlo.SAMPLES}) is missing")
 
-    draws, records, left_out, missing, tables_out = [], [], {}, {}, {}
+    draws, records, left_out, missing, tables_out, devices = [], [], {}, {}, {}, {}
     written, ci_written, lvf_groups = [], [], []
     for name in found["library"].cells:
         c = CellSigma(name, found, corner)
+        devices[name] = [dict(d, sigma_v=v) for d, v in zip(c.devices, c.sigma_v)]
         draws += list(c.draws())
         for run, seeds in c.missing.items():
             missing[f"{run}/{c.short}"] = seeds
@@ -370,10 +372,7 @@ def sigma_main(args):
     (out / f"sigma.{args.corner}.json").write_text(json.dumps(
         {"corner": args.corner, "sample": plan["sample"], "run": plan["run"], "lvf_groups": lvf_groups,
          "entries": records, "left_out": left_out, "left_out_tables": tables_out, "missing_samples": missing,
-         "devices": {name: [dict(d, sigma_v=v) for d, v in zip(
-             found["library"].cells[name]["devices"],
-             [mismatch.delvto_sigma_v(d["model"], d["w_um"], d["l_um"], d["mult"], corner.mismatch)
-              for d in found["library"].cells[name]["devices"]])] for name in found["library"].cells},
+         "devices": devices,
          "spreads": [dict(vars(s), ratio=s.ratio) for s in spreads]}, indent=None) + "\n")
     groups = sum(len(pin.get("timing", [])) for cell in written for pin in cell["pins"])
     print(f"sigma {args.corner}: {len(written)} cells, ocv_sigma tables in {len(lvf_groups)} of {groups} timing "
