@@ -307,6 +307,19 @@ def ci_arcs(view):
             for arc, state in montecarlo.ci_states(view)}
 
 
+def sigma_line(generator_line, tables, run):
+    """The written file's comment: the nominal build, then which arc states carry sigma tables and the
+    Monte Carlo run they come from."""
+    if tables == "all":
+        held = "every arc state"
+    elif tables == "ci":
+        held = (f"CI's fixed sample of arc states only (every state of {' and '.join(montecarlo.WHOLE_IN_CI)}, "
+                f"the first state of each other cell)")
+    else:
+        raise montecarlo.MonteCarloError(f"sample {tables!r} is neither 'all' nor 'ci'")
+    return f"{generator_line} Sigma tables: `kerrow sigma`, {held}, from {run}."
+
+
 def sigma_main(args):
     """kerrow sigma: the ocv_sigma tables from the cached samples, written into the corner's Liberty
     (and, for the whole sample, into CI's sample of it as well); no ngspice is started."""
@@ -363,12 +376,12 @@ def sigma_main(args):
     if not written:
         raise montecarlo.MonteCarloError(f"no cell of {args.corner} has {montecarlo.SAMPLES} good samples")
     spreads = sigma.check_spreads(sigma.pooled_spreads(draws))
-    line = (f"{stored['generator_line']} Sigma tables: `kerrow sigma` from the {plan['sample']} sample of "
-            f"{plan['run']}.")
     out = Path(args.lib_dir)
-    writer.write_library(out / f"kerrow__{args.corner}.lib", header, corner, written, line)
+    writer.write_library(out / f"kerrow__{args.corner}.lib", header, corner, written,
+                         sigma_line(stored["generator_line"], plan["sample"], plan["run"]))
     (out / "ci").mkdir(exist_ok=True)
-    writer.write_library(out / "ci" / f"kerrow__{args.corner}.lib", header, corner, ci_written, line)
+    writer.write_library(out / "ci" / f"kerrow__{args.corner}.lib", header, corner, ci_written,
+                         sigma_line(stored["generator_line"], "ci", plan["run"]))
     (out / f"sigma.{args.corner}.json").write_text(json.dumps(
         {"corner": args.corner, "sample": plan["sample"], "run": plan["run"], "lvf_groups": lvf_groups,
          "entries": records, "left_out": left_out, "left_out_tables": tables_out, "missing_samples": missing,
