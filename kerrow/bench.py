@@ -1,9 +1,8 @@
 import json
 import os
-import subprocess
 from pathlib import Path
 
-from kerrow import corners, kit, ngspice
+from kerrow import corners, kit, ngspice, tools
 from kerrow.characterise import cell as cellchar
 from kerrow.characterise import delay, grid
 from kerrow.characterise.library import header_thresholds, load_view
@@ -126,7 +125,7 @@ def main(args):
 
     if args.signoff:
         start = cpu_s(children=True)
-        done = subprocess.run(["signoff", "run", "signoff/kerrow.toml"], capture_output=True, text=True)
+        done = tools.run(["signoff", "run", "signoff/kerrow.toml"], capture_output=True, text=True)
         last = (done.stdout.strip().split("\n") or [""])[-1]
         print(f"signoff run: {cpu_s(children=True) - start:.1f} CPU s, exit {done.returncode}: {last}")
     return 0

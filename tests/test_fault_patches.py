@@ -1,10 +1,10 @@
 import json
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from kerrow import tools
 from kerrow.liberty.reader import read_tables
 
 REPO = Path(__file__).parents[1]
@@ -54,8 +54,8 @@ def _write(root, tmp_path, cell):
     cells = tmp_path / "cells.json"
     cells.write_text(json.dumps([cell]))
     library = root / "kerrow__tt_025C_1v80.lib"
-    run = subprocess.run([sys.executable, "-c", WRITE_SCRIPT, str(cells), str(library)], cwd=root,
-                         capture_output=True, text=True, timeout=120, env={**os.environ, "PYTHONPATH": str(root)})
+    run = tools.run([sys.executable, "-c", WRITE_SCRIPT, str(cells), str(library)], cwd=root,
+                    capture_output=True, text=True, wait_s=120, env={**os.environ, "PYTHONPATH": str(root)})
     assert run.returncode == 0, run.stdout + run.stderr
     assert f"kerrow_from {root / 'kerrow' / '__init__.py'}" in run.stdout, run.stdout
     return read_tables(library, CELL)
@@ -67,14 +67,12 @@ def _sigmas(tables):
 
 def test_sigma_as_variance_writes_the_square(tmp_path):
     tree_writer = (REPO / "kerrow" / "liberty" / "writer.py").read_bytes()
-    patch_tool = shutil.which("patch")
-    assert patch_tool, "patch is not on PATH"
     cell = _sigma_inverter()
     plain = _copy(tmp_path, "plain")
     faulty = _copy(tmp_path, "faulty")
-    run = subprocess.run([patch_tool, "-p1", "--fuzz=0", "--batch", "--no-backup-if-mismatch",
-                          "-i", str(FAULTS / "sigma_as_variance.patch")],
-                         cwd=faulty, capture_output=True, text=True, timeout=60)
+    run = tools.run(["patch", "-p1", "--fuzz=0", "--batch", "--no-backup-if-mismatch",
+                     "-i", str(FAULTS / "sigma_as_variance.patch")], cwd=faulty, capture_output=True, text=True,
+                    wait_s=60)
     assert run.returncode == 0, run.stdout + run.stderr
     assert run.stdout.strip() == "patching file kerrow/liberty/writer.py", run.stdout + run.stderr
     assert not list(faulty.rglob("*.rej"))

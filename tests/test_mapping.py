@@ -2,14 +2,14 @@
 import json
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from collections import Counter
 from pathlib import Path
 
 import pytest
+
+from kerrow import tools
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "mapping"
@@ -18,6 +18,8 @@ DESIGN = ROOT / "designs" / "adder4.v"
 TOP = "adder4"
 PROVED = "SAT proof finished - no model found: SUCCESS!"
 ABC_NEEDS = "ABC maps only onto three or more cells with an inverter and a buffer among them"
+COMMITTED_LIB = ROOT / "lib" / "kerrow__tt_025C_1v80.lib"
+LONG_TMPDIR_CHARS = 90
 
 
 class MappingError(RuntimeError):
@@ -33,21 +35,16 @@ def written_libraries(lib_dir=LIB_DIR):
 
 def run_yosys(script, work_dir, **files):
     """One Tcl script of cases/mapping under yosys; returns (status, printed lines, log text)."""
-    yosys = shutil.which("yosys")
-    if not yosys:
-        raise MappingError("yosys is not on PATH")
-
-    # yosys caches abc's reading of a Liberty file in $TMPDIR, keyed on the path and trusted while
-    # newer than the file, so a library rewritten within the same second (or given an older time)
-    # would be mapped from its old cells. A TMPDIR of the run's own makes every run read it afresh.
-    tmp = work_dir / "tmp"
-    tmp.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, TMPDIR=str(tmp), KERROW_OUT=str(work_dir))
+    work_dir.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, KERROW_OUT=str(work_dir))
     env.update({f"KERROW_{name.upper()}": str(path) for name, path in files.items()})
     log = work_dir / f"{Path(script).stem}.log"
     log.unlink(missing_ok=True)
-    done = subprocess.run([yosys, "-q", "-l", str(log), "-c", str(CASES / script)], cwd=work_dir, env=env,
-                          capture_output=True, text=True)
+    try:
+        done = tools.yosys(["-q", "-l", str(log), "-c", str(CASES / script)], cwd=work_dir, env=env, log=log,
+                           capture_output=True, text=True)
+    except tools.ToolError as error:
+        raise MappingError(str(error)) from error
     printed = [line.strip() for line in (done.stdout + done.stderr).splitlines() if line.strip()]
     return done.returncode, printed, log.read_text() if log.is_file() else ""
 
@@ -159,6 +156,36 @@ def test_library_that_cannot_map_is_refused(tmp_path, name, said):
     with pytest.raises(MappingError, match=f"{name}.lib: yosys cannot map adder4") as refused:
         map_library(CASES / f"{name}.lib", tmp_path)
     assert said in str(refused.value) and ABC_NEEDS in str(refused.value)
+
+
+@pytest.fixture
+def no_terminal(tmp_path, monkeypatch):
+    """The environment of a CI job: no TERM, COLUMNS or LINES, and a TMPDIR of 90 characters or more."""
+    for name in ("TERM", "COLUMNS", "LINES"):
+        monkeypatch.delenv(name, raising=False)
+    long_tmp = tmp_path / ("t" * max(1, LONG_TMPDIR_CHARS - len(str(tmp_path)) - 1))
+    long_tmp.mkdir()
+    monkeypatch.setenv("TMPDIR", str(long_tmp))
+    assert len(str(long_tmp)) >= LONG_TMPDIR_CHARS
+    return long_tmp
+
+
+@pytest.mark.parametrize("lib", [CASES / "three_cells.lib", COMMITTED_LIB], ids=["three_cells", "committed_tt"])
+def test_adder_maps_with_no_terminal_and_a_long_tmpdir(tmp_path, no_terminal, lib):
+    used = map_library(lib, tmp_path / "work")
+    assert sum(used.values()) > 0
+
+
+def test_long_tmpdir_left_to_yosys_stalls_after_abc(tmp_path, no_terminal):
+    """The stall that tools.yosys removes: the same map with the long TMPDIR passed through outlives
+    its wait although abc has written its netlist."""
+    env = dict(os.environ, KERROW_LIB=str(CASES / "three_cells.lib"), KERROW_DESIGN=str(DESIGN), KERROW_TOP=TOP,
+               KERROW_OUT=str(tmp_path))
+    with pytest.raises(tools.ToolError, match="yosys ran past its wait of 10 s"):
+        tools.run(["yosys", "-q", "-c", str(CASES / "map.tcl")], wait_s=10, cwd=tmp_path, env=env,
+                  capture_output=True, text=True)
+    assert list(no_terminal.glob("yosys-abc-*/output.blif"))
+    assert not (tmp_path / "mapped.json").exists()
 
 
 def test_two_cell_library_fails_the_script(capsys):

@@ -2,14 +2,13 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import pytest
 
-from kerrow import kit, ngspice
+from kerrow import kit, ngspice, tools
 
 CASES = Path(__file__).parent / "cases" / "ngspice"
 ROOT = Path(__file__).parent.parent
@@ -60,7 +59,7 @@ def test_undefined_parameter_is_a_controlled_exit():
         "except ngspice.NgspiceExit as e:\n"
         "    print('after:', e)\n"
         "sys.stdout.flush(); import os; os._exit(0)\n")
-    out = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, check=True)
+    out = tools.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, check=True)
     assert "ngspice exited (status 1)" in out.stdout
     assert "Cannot compute substitute" in out.stdout
     # The dead library is refused from then on, never loaded into (that can crash the process).
@@ -125,7 +124,7 @@ def rss_in_fresh_process(points, destroy):
     """points_rss_mb in a process of its own: one worker's memory, not the test runner's."""
     script = (f"import json, sys; sys.path.insert(0, {str(Path(__file__).parent)!r})\n"
               f"import test_ngspice\nprint(json.dumps(test_ngspice.points_rss_mb({points}, {destroy})))\n")
-    out = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True)
+    out = tools.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True)
     assert out.returncode == 0, out.stderr[-2000:]
     return {int(k): v for k, v in json.loads(out.stdout.strip().split("\n")[-1]).items()}
 
@@ -164,8 +163,8 @@ def test_sessions_leave_no_folder_in_the_temporary_directory(tmp_path):
         "assert len(done) == 8 and not failed, failed\n"
         "print(ngspice.session().version)\n"
     ) % (str(CASES / "rc_step.sp"), str(tmp_path / "run"))
-    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, cwd=ROOT,
-                          env={**os.environ, "TMPDIR": str(temp)})
+    done = tools.run([sys.executable, "-c", script], capture_output=True, text=True, cwd=ROOT,
+                     env={**os.environ, "TMPDIR": str(temp)})
     left = sorted(p.name for p in temp.glob("kerrow-spiceinit-*"))
     shutil.rmtree(temp)
     assert done.returncode == 0 and "ngspice-" in done.stdout, done.stdout + done.stderr

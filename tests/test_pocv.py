@@ -1,11 +1,10 @@
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from kerrow import tools
 from kerrow.liberty.reader import read_tables
 
 LIBRARY = Path(__file__).parents[1] / "build" / "lib" / "kerrow__tt_025C_1v80.lib"
@@ -47,12 +46,10 @@ def library_path():
 
 
 def _sta(tmp_path, script, **env):
-    sta = shutil.which("sta")
-    assert sta, "OpenSTA (sta) is not on PATH"
     tcl = tmp_path / "pocv.tcl"
     tcl.write_text(script)
-    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                         timeout=120, env={**os.environ, "KERROW_LIB": str(library_path()), **env})
+    run = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                    wait_s=120, env={**os.environ, "KERROW_LIB": str(library_path()), **env})
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert "kerrow_pocv_mode normal" in output, output

@@ -1,13 +1,12 @@
 import io
 import math
 import re
-import subprocess
 from itertools import product
 from pathlib import Path
 
 import pytest
 
-from kerrow import corners, jobs, kit, ngspice
+from kerrow import corners, jobs, kit, ngspice, tools
 from kerrow.characterise import delay, grid, leakage, power
 from kerrow.discovery import discover
 from kerrow.discovery.netlist import read_subckt
@@ -35,8 +34,8 @@ def batch_ngspice(lines, folder, names):
     """A deck written here by hand, run by ngspice -b; returns the values of its .meas lines `names`."""
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (folder / "hand.sp").write_text("\n".join(lines) + "\n")
-    out = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
-                         env={"HOME": str(folder), "PATH": "/usr/local/bin:/usr/bin:/bin"})
+    out = tools.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True, wait_s=120,
+                    env={"HOME": str(folder), "PATH": "/usr/local/bin:/usr/bin:/bin"})
     found = {m[0]: float(m[1]) for m in re.findall(r"^(\w+)\s*=\s*([-+\d.eE]+)", out.stdout, re.M)}
     return {name: found[name] for name in names if name in found}, out.stdout
 

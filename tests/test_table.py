@@ -1,13 +1,11 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from kerrow import kit
+from kerrow import kit, tools
 from kerrow.corners import corner
 from kerrow.liberty.header import read_header
 from kerrow.liberty.table import Table, TableError
@@ -132,8 +130,6 @@ OPENSTA_POINTS = [(0.004, 0.0002), (1.3, 0.2), (0.5, 0.03), (0.07, 0.0013), (0.0
 
 
 def test_lookups_agree_with_opensta(tmp_path):
-    sta = shutil.which("sta")
-    assert sta, "OpenSTA (sta) is not on PATH"
     header = read_header(kit.liberty_file("tt_025C_1v80"))
     kinds = ("cell_fall", "fall_transition", "cell_rise", "rise_transition")  # report_dcalc's order
     tables = {kind: [[v * (1 + 0.1 * k) for v in row] for row in CURVED] for k, kind in enumerate(kinds)}
@@ -148,9 +144,9 @@ def test_lookups_agree_with_opensta(tmp_path):
     lib = tmp_path / "lookup.lib"
     write_library(lib, header, corner("tt_025C_1v80"), [cell], "kerrow test_table, run pytest, commit none")
     points = ";".join(f"{x} {y}" for x, y in OPENSTA_POINTS)
-    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(CASES / "table_lookup.tcl")],
-                         capture_output=True, text=True, env={**os.environ, "KERROW_LIB": str(lib),
-                                                              "KERROW_POINTS": points}, timeout=60)
+    run = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(CASES / "table_lookup.tcl")],
+                    capture_output=True, text=True, env={**os.environ, "KERROW_LIB": str(lib), "KERROW_POINTS": points},
+                    wait_s=60)
     output = run.stdout + run.stderr
     assert run.returncode == 0 and "Error" not in output and "Warning" not in output, output
     found = [float(v) for v in re.findall(r"Table value = (\S+)", output)]

@@ -2,14 +2,12 @@ import copy
 import math
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from kerrow import kit
+from kerrow import kit, tools
 from kerrow.corners import corner
 from kerrow.liberty.header import read_header, text_of
 from kerrow.liberty.reader import LibertyReadError, read_tables
@@ -133,11 +131,8 @@ def test_reader_gives_back_every_table(written):
 
 
 def test_opensta_reads_it_without_warning(written):
-    sta = shutil.which("sta")
-    assert sta, "OpenSTA (sta) is not on PATH"
-    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(CASES / "read_liberty.tcl")],
-                         capture_output=True, text=True, timeout=60,
-                         env={**os.environ, "KERROW_LIB": str(written[0])})
+    run = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(CASES / "read_liberty.tcl")],
+                    capture_output=True, text=True, wait_s=60, env={**os.environ, "KERROW_LIB": str(written[0])})
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert "Warning" not in output and "Error" not in output, output
@@ -149,16 +144,13 @@ def test_opensta_check_sees_a_warning(tmp_path, written):
     # The check above can fail: a when naming no port draws OpenSTA's warning.
     bad = tmp_path / "bad.lib"
     bad.write_text(written[1].replace('when : "A1&!A2"', 'when : "Q9"'))
-    run = subprocess.run([shutil.which("sta"), "-no_init", "-no_splash", "-exit", str(CASES / "read_liberty.tcl")],
-                         capture_output=True, text=True, timeout=60, env={**os.environ, "KERROW_LIB": str(bad)})
+    run = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(CASES / "read_liberty.tcl")],
+                    capture_output=True, text=True, wait_s=60, env={**os.environ, "KERROW_LIB": str(bad)})
     assert "Warning" in run.stdout + run.stderr
 
 
 def test_yosys_reads_it(written):
-    yosys = shutil.which("yosys")
-    assert yosys, "yosys is not on PATH"
-    run = subprocess.run([yosys, "-p", f"read_liberty -lib {written[0]}"], capture_output=True, text=True,
-                         timeout=60, env={**os.environ, "TMPDIR": "/tmp"})
+    run = tools.yosys(["-p", f"read_liberty -lib {written[0]}"], capture_output=True, text=True, wait_s=60)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert not re.search(r"warning|error", output, re.I), output
@@ -367,9 +359,8 @@ def test_input_internal_power_round_trips(powered):
 
 
 def test_opensta_reads_power_without_warning(powered):
-    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
-    run = subprocess.run([shutil.which("sta"), "-no_init", "-no_splash", "-exit", str(CASES / "read_liberty.tcl")],
-                         capture_output=True, text=True, timeout=60, env={**os.environ, "KERROW_LIB": str(powered[0])})
+    run = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(CASES / "read_liberty.tcl")],
+                    capture_output=True, text=True, wait_s=60, env={**os.environ, "KERROW_LIB": str(powered[0])})
     output = run.stdout + run.stderr
     assert run.returncode == 0 and "Warning" not in output and "Error" not in output, output
     assert "kerrow_cell_count 2" in output, output
@@ -379,10 +370,9 @@ def test_opensta_takes_energies_in_pj_and_leakage_in_nw(powered):
     """OpenSTA's report of one inverter toggled 0.2 times a ns: internal power is that rate times the
     mean rise and fall energy of the input and of the output (looked up at 0.05 ns and 0.01 pF), so a
     writer that put energy in fJ or leakage in pW would be off by a thousand."""
-    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
     script = str(POWER_CASES / "power_report.tcl")
-    run = subprocess.run([shutil.which("sta"), "-no_init", "-no_splash", "-exit", script], capture_output=True,
-                         text=True, timeout=60, env={**os.environ, "KERROW_LIB": str(powered[0])})
+    run = tools.run(["sta", "-no_init", "-no_splash", "-exit", script], capture_output=True, text=True, wait_s=60,
+                    env={**os.environ, "KERROW_LIB": str(powered[0])})
     output = run.stdout + run.stderr
     assert run.returncode == 0 and "Warning" not in output, output
     row = re.search(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+u1$", output, re.M)
@@ -399,9 +389,7 @@ def test_opensta_takes_energies_in_pj_and_leakage_in_nw(powered):
 
 
 def test_yosys_reads_power(powered):
-    assert shutil.which("yosys"), "yosys is not on PATH"
-    run = subprocess.run([shutil.which("yosys"), "-p", f"read_liberty -lib {powered[0]}"], capture_output=True,
-                         text=True, timeout=60, env={**os.environ, "TMPDIR": "/tmp"})
+    run = tools.yosys(["-p", f"read_liberty -lib {powered[0]}"], capture_output=True, text=True, wait_s=60)
     output = run.stdout + run.stderr
     assert run.returncode == 0 and not re.search(r"warning|error", output, re.I), output
 
@@ -577,11 +565,10 @@ def test_garbled_sigma_raises_naming_its_group(tmp_path, header, name):
 
 
 def test_opensta_reads_sigma_in_pocv_mode_without_warning(tmp_path, with_sigma):
-    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
     script = tmp_path / "read_pocv.tcl"
     script.write_text("sta::set_pocv_mode normal\n" + (CASES / "read_liberty.tcl").read_text())
-    run = subprocess.run([shutil.which("sta"), "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
-                         text=True, timeout=60, env={**os.environ, "KERROW_LIB": str(with_sigma[0])})
+    run = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                    wait_s=60, env={**os.environ, "KERROW_LIB": str(with_sigma[0])})
     output = run.stdout + run.stderr
     assert run.returncode == 0 and "Warning" not in output and "Error" not in output, output
     assert "kerrow_cell_count 2" in output, output

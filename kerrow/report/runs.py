@@ -1,8 +1,9 @@
 import os
-import subprocess
 from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
+
+from kerrow import tools
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -30,14 +31,20 @@ class Run:
 
 def commit_id(root=ROOT):
     """Short HEAD, with +changes when tracked files differ from it."""
-    done = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True, text=True)
+    done = _git(root, "rev-parse", "--short=12", "HEAD")
     if done.returncode != 0 or not done.stdout.strip():
         raise RunError(f"{root}: git rev-parse gives no commit: {done.stderr.strip()}")
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                            capture_output=True, text=True)
+    status = _git(root, "status", "--porcelain", "--untracked-files=no")
     if status.returncode != 0:
         raise RunError(f"{root}: git status failed: {status.stderr.strip()}")
     return done.stdout.strip() + ("+changes" if status.stdout.strip() else "")
+
+
+def _git(root, *args):
+    try:
+        return tools.run(["git", *args], cwd=root, capture_output=True, text=True)
+    except tools.ToolError as error:
+        raise RunError(f"{root}: no commit: {error}") from error
 
 
 def utc_date():

@@ -5,10 +5,11 @@ import shutil
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
-from kerrow import kit  # noqa: E402
+from kerrow import kit, tools  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 DECKS = ("carry_chain.sp", "o2bb2a_2_toggles.sp", "maj3_4_toggles.sp")
@@ -27,17 +28,20 @@ def run_decks():
     (scratch / ".spiceinit").write_text(SPICEINIT)
     env = dict(os.environ, HOME=str(scratch))
     models = "\n".join(kit.model_cards("tt"))
-    jobs = {}
     for deck in DECKS:
         (scratch / deck).write_text((HERE / deck).read_text().format(models=models))
-        jobs[deck] = subprocess.Popen(["ngspice", "-b", deck], cwd=scratch, env=env,
-                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+    def batch(deck):
+        return tools.run(["ngspice", "-b", deck], cwd=scratch, env=env, stdout=subprocess.PIPE,
+                         stderr=subprocess.STDOUT, text=True)
+
+    with ThreadPoolExecutor(len(DECKS)) as pool:
+        runs = dict(zip(DECKS, pool.map(batch, DECKS)))
     values = {}
-    for deck, job in jobs.items():
-        log = job.communicate()[0]
-        if job.returncode != 0:
-            raise SystemExit(f"{deck}: ngspice exited {job.returncode}\n{log[-2000:]}")
-        values[deck] = {k: float(v) for k, v in MEAS.findall(log)}
+    for deck, done in runs.items():
+        if done.returncode != 0:
+            raise SystemExit(f"{deck}: ngspice exited {done.returncode}\n{done.stdout[-2000:]}")
+        values[deck] = {k: float(v) for k, v in MEAS.findall(done.stdout)}
     shutil.rmtree(scratch)
     return values
 
@@ -130,8 +134,8 @@ def case_3(o2, mj):
 
 def run_line():
     git = ["git", "-C", str(HERE.parents[2])]
-    head = subprocess.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    changed = subprocess.run(git + ["status", "--porcelain", "--", str(HERE)], capture_output=True, text=True)
+    head = tools.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    changed = tools.run(git + ["status", "--porcelain", "--", str(HERE)], capture_output=True, text=True)
     commit = f"commit {head.stdout.strip()}" if head.returncode == 0 else "no commit"
     if head.returncode != 0 or changed.stdout.strip():
         commit = f"uncommitted tree ({commit}; tests/cases/review differs from it)"
