@@ -3,7 +3,10 @@ import argparse
 import json
 import sys
 
+from kerrow import corners, jobs
 from kerrow.discovery.proof import CELLS   # the eight cells of D5
+
+SPECIFICATION = "Items such as D6 or M6 are defined in doc/specification.rst."
 
 
 def cmd_discover(args):
@@ -92,14 +95,26 @@ def cmd_bench(args):
     return bench.main(args)
 
 
+def check_arguments(args):
+    """An unknown corner or a -j below 1 fails here, before any job or ngspice starts."""
+    names = list(getattr(args, "corners", None) or [])
+    if getattr(args, "corner", None) is not None:
+        names.append(args.corner)
+    for name in names:
+        corners.corner(name)
+    if getattr(args, "jobs", None) is not None:
+        jobs.check_workers(args.jobs)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="kerrow", description=__doc__)
+    parser = argparse.ArgumentParser(prog="kerrow", description=__doc__, epilog=SPECIFICATION)
     sub = parser.add_subparsers(dest="command", required=True)
 
     p = sub.add_parser("discover", help="find a cell's pins, functions and arcs from its transistors")
     p.add_argument("cells", nargs="+")
     p.add_argument("--kit", default="sky130A")
-    p.add_argument("--netlist", help="read the subcircuit from this file instead of the kit's")
+    p.add_argument("--netlist", help="read the subcircuit from this file instead of the kit's, by the name "
+                                     "given or else its full name")
     p.add_argument("--out", default="build/discovery")
     p.add_argument("--quiet", action="store_true", help="one line a cell instead of the JSON view")
     p.set_defaults(func=cmd_discover)
@@ -110,7 +125,8 @@ def main(argv=None):
     p.add_argument("what", choices=["discovery", "power", "sigma", "sensitivity"])
     p.add_argument("--cells", nargs="+", help="default: the eight cells (discovery), every cell written (power)")
     p.add_argument("--discovery", default="build/discovery")
-    p.add_argument("--corner", help="power: the corner of the Liberty file")
+    p.add_argument("--corner", help="power, sigma, sensitivity: the corner of the Liberty file (needed for "
+                                    "power; default tt_025C_1v80 for sigma and sensitivity)")
     p.add_argument("--lib", help="power, sigma: the written Liberty file (default build/lib/kerrow__<corner>.lib)")
     p.add_argument("--sigma", help="sigma, sensitivity: the sigma step's file (default build/lib/sigma.<corner>.json)")
     p.add_argument("--lib-dir", default="build/lib", help="sensitivity: the nominal build (cells.<corner>.json)")
@@ -179,11 +195,14 @@ def main(argv=None):
     p.set_defaults(func=cmd_bench)
 
     args = parser.parse_args(argv)
+    # montecarlo puts the whole command line in args.command, for its run record
+    command = " ".join([args.command] + ([args.what] if hasattr(args, "what") else []))
     try:
+        check_arguments(args)
         return args.func(args)
     except (OSError, ValueError, RuntimeError, KeyError) as error:
         # one line for a failure, exit 1, and nothing written for it
-        print(f"kerrow {args.command}: {type(error).__name__}: {error}", file=sys.stderr)
+        print(f"kerrow {command}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 
 

@@ -359,13 +359,18 @@ def run(jobs, workers=None, run_root="build/run", stream=None, max_pools=None, c
         raise JobError(f"duplicate job names: {', '.join(duplicates)}")
     for runner in {job.runner for job in jobs}:
         resolve(runner)
-    workers = os.cpu_count() if workers is None else workers
-    if not isinstance(workers, int) or workers < 1:
-        raise JobError(f"workers must be a count of at least 1, not {workers!r}")
+    workers = check_workers(os.cpu_count() if workers is None else workers)
     max_pools = len(jobs) + 1 if max_pools is None else max_pools
     Path(run_root).mkdir(parents=True, exist_ok=True)
     take_marks(run_root, _worker_indices(run_root))   # marks left by an earlier run that was ended
     return _Run(jobs, workers, run_root, stream, max_pools, cached).go()
+
+
+def check_workers(workers):
+    """workers (-j) itself, if it is a count of at least 1; else JobError."""
+    if not isinstance(workers, int) or workers < 1:
+        raise JobError(f"workers must be a count of at least 1, not {workers!r}")
+    return workers
 
 
 def _worker_indices(run_root):

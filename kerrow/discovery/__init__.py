@@ -10,9 +10,9 @@ __all__ = ["discover", "DiscoveryError", "NetlistError"]
 def discover(cell, kit="sky130A", netlist_file=None, out_dir="build/discovery"):
     """The cell view of CELL (short or full name), also written to OUT_DIR/SHORT.json.
 
-    netlist_file: read the subcircuit named CELL, exactly as the file names it, from this file
-    instead of the kit's. Any failure (KitError for an unknown kit, NetlistError, DiscoveryError,
-    NgspiceError) is raised, and no view of that cell is left in out_dir.
+    netlist_file: read the subcircuit from this file instead of the kit's, named CELL as given or else
+    by its full name, as the kit's file names it. Any failure (KitError for an unknown kit,
+    NetlistError, DiscoveryError, NgspiceError) is raised, and no view of that cell is left in out_dir.
     """
     short = kit_paths.short_name(cell)
     try:
@@ -20,7 +20,7 @@ def discover(cell, kit="sky130A", netlist_file=None, out_dir="build/discovery"):
         if netlist_file is None:
             subckt = read_subckt(kit_paths.spice_file(kit), kit_paths.full_name(cell, kit))
         else:
-            subckt = read_subckt(netlist_file, cell)
+            subckt = read_subckt(netlist_file, *dict.fromkeys((cell, kit_paths.full_name(cell, kit))))
         bound = pins.bind(subckt)
         cccs = ccc.components(subckt, bound)
         truths = function.truth_tables(subckt, bound, kit)

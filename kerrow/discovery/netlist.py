@@ -74,17 +74,19 @@ def logical_lines(lines):
     return joined
 
 
-def read_subckt(path, name):
-    """The subcircuit NAME from the SPICE file PATH; NetlistError names the file and line of any fault."""
+def read_subckt(path, *names):
+    """The subcircuit from the SPICE file PATH named by the first of NAMES that the file holds;
+    NetlistError names the file and line of any fault."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}:0: no such file")
     lines = path.read_text().split("\n")
     cards = logical_lines(lines)
-    start = next((i for i, (_, text) in enumerate(cards) if _is_subckt(text, name)), None)
+    start = next((i for name in names for i, (_, text) in enumerate(cards) if _is_subckt(text, name)), None)
     if start is None:
-        raise NetlistError(f"{path}:{len(lines)}: no .subckt {name} up to the end of the file")
+        raise NetlistError(f"{path}:{len(lines)}: no .subckt {' or '.join(names)} up to the end of the file")
     first_line, header = cards[start]
+    name = header.split()[1]
     ports = tuple(header.split()[2:])
     transistors = []
     for number, text in cards[start + 1:]:
@@ -94,7 +96,7 @@ def read_subckt(path, name):
         keyword = words[0].lower()
         if keyword == ".ends":
             body = "\n".join(lines[first_line - 1:number])
-            return Subckt(header.split()[1], ports, tuple(transistors), str(path), first_line, body)
+            return Subckt(name, ports, tuple(transistors), str(path), first_line, body)
         if keyword == ".subckt":
             raise NetlistError(f"{path}:{first_line}: .subckt {name} has no .ends before the next .subckt "
                                f"at line {number}")
