@@ -265,3 +265,53 @@ def test_a_delay_takes_the_slowest_state_and_a_slew_the_nearest(quantity, table_
             "ngspice_ps": [40.0, 36.0]}
     entry = accuracy._direct_entry(item, item["name"].split("/"), "item")
     assert entry.reference_ps == reference_ps
+
+
+def near_zero_corner(entries):
+    return accuracy.Corner("tt_025C_1v80", entries, [], {}, [], "", "")
+
+
+def delay(liberty_ps, reference_ps, table="cell_fall"):
+    return Entry("sky130_fd_sc_hd__a21oi_1", "B1-Y", table, "x", liberty_ps, reference_ps, "kit")
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_negative_delays_count_with_the_least_in_either_order(flip):
+    entries = [delay(-20, 3.2), delay(-55.6, 5), delay(100, -2), delay(-9, 40, "fall_transition"),
+               delay(102, 100)]
+    row = accuracy.near_zero_row(near_zero_corner(entries[::-1] if flip else entries))
+    # four delay entries; the transition's negative value is no delay
+    assert row.startswith("| tt_025C_1v80 | 4 | 2 (least -55.6 ps) | 1 (least -2 ps) | 4 |")
+    # errors 725, 1212, 5100, 122.5 and 2 percent; kit values under 10 ps left out leave 122.5 and 2
+    assert row.endswith("| 725.00% | 62.25% of 2 |")
+
+
+def test_near_zero_bound_is_kept_from_ten_ps():
+    inside, outside = delay(12, 10.0), delay(12, 9.99)
+    assert accuracy.near_zero_row(near_zero_corner([inside, outside])).endswith("| 20.00% of 1 |")
+    assert accuracy.near_zero_row(near_zero_corner([outside])).endswith("| no entry left |")
+
+
+def test_tiny_report_explains_negative_delays(tiny):
+    text = text_of(tiny)
+    assert "### Negative delays and errors near zero delay" in text
+    assert "| tt_025C_1v80 | 4 | 0 | 0 | 0 | 7.50% | 7.50% of 8 |" in text
+
+
+def test_report_names_the_build_of_the_libraries(tiny):
+    assert ("The libraries it judged were written by `kerrow build --corners tt_025C_1v80 --cells nand2_1 "
+            "buf_1 -j 1` at commit 0123456789ab") in text_of(tiny)
+
+
+def test_libraries_of_two_builds_are_named_per_corner():
+    one = accuracy.Corner("ff_n40C_1v95", [], [], {}, [], "", "", "`a` at commit 1")
+    two = accuracy.Corner("tt_025C_1v80", [], [], {}, [], "", "", "`b` at commit 2")
+    assert accuracy.built_text([one, two]) == ("The libraries it judged were written by ff_n40C_1v95: `a` at "
+                                               "commit 1; tt_025C_1v80: `b` at commit 2.")
+
+
+def test_library_without_its_run_comment_fails(tiny):
+    lib = tiny / "build" / "lib" / "kerrow__tt_025C_1v80.lib"
+    lib.write_text(lib.read_text().split("\n", 1)[1])
+    with pytest.raises(ReportError, match=r"kerrow__tt_025C_1v80.lib:1: no comment naming the run"):
+        accuracy.built_by(lib)

@@ -23,6 +23,9 @@ ARC_TABLES = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
               ("slew", "rise"): "rise_transition", ("slew", "fall"): "fall_transition"}
 LIMITS_FILE = "signoff/kerrow.limits.toml"
 LIMIT_KEYS = ("reference_plain_pct", "arc_error_pct", "arc_error_ps")
+DELAY_TABLES = ("cell_rise", "cell_fall")
+# kit references below this are near zero delay, where a relative error says little
+NEAR_ZERO_PS = 10.0
 
 
 class ReportError(ValueError):
@@ -62,6 +65,7 @@ class Corner:
     cells: list
     kit_source: str
     direct_source: str
+    built_by: str = ""
 
 
 def median_pct(entries):
@@ -286,6 +290,23 @@ def liberty_path(report, report_path, corner, root):
     return path
 
 
+def built_by(path):
+    """The build run named in a written Liberty file's first comment."""
+    first = Path(path).read_text().split("\n", 1)[0]
+    found = re.search(r"; run: (.+?)\. Do not edit", first)
+    if not found:
+        raise ReportError(f"{path}:1: no comment naming the run that wrote it")
+    return found.group(1)
+
+
+def built_text(corners):
+    runs_seen = list(dict.fromkeys(c.built_by for c in corners))
+    if len(runs_seen) == 1:
+        return f"The libraries it judged were written by {runs_seen[0]}."
+    return "The libraries it judged were written by " + "; ".join(
+        f"{c.name}: {c.built_by}" for c in corners) + "."
+
+
 def read_corners(signoff_dir, root):
     report_path = Path(signoff_dir) / "report.json"
     report = read_report(report_path)
@@ -300,7 +321,8 @@ def read_corners(signoff_dir, root):
         lib = liberty_path(report, report_path, name, root)
         senses, cells = read_senses(lib)
         corner = Corner(name, read_reference(csvs[name]), direct.get(name, []), senses, cells,
-                        kit_source=str(csvs[name]), direct_source=f"{report_path}: checks.arcs.items")
+                        kit_source=str(csvs[name]), direct_source=f"{report_path}: checks.arcs.items",
+                        built_by=built_by(lib))
         if not corner.direct:
             raise ReportError(f"{corner.direct_source} hold no delay or slew of corner {name}")
         for entry in corner.kit + corner.direct:
@@ -348,6 +370,47 @@ def kit_row(corner, limits):
             f"| {far.error_pct:+.1f}% | {_md(far.where)}: {far.liberty_ps:.4g} ps against {far.reference_ps:.4g} ps |")
 
 
+def near_zero_row(corner):
+    """Negative delays on both sides, errors over 100% and the median without near-zero references."""
+    delays = [e for e in corner.kit if e.table in DELAY_TABLES]
+    own_negative = [e.liberty_ps for e in delays if e.liberty_ps < 0]
+    kit_negative = [e.reference_ps for e in delays if e.reference_ps < 0]
+    over = sum(1 for e in corner.kit if abs(e.error_pct) > 100)
+    kept = [e for e in corner.kit if abs(e.reference_ps) >= NEAR_ZERO_PS]
+    least = f" (least {min(own_negative):.4g} ps)" if own_negative else ""
+    kit_least = f" (least {min(kit_negative):.4g} ps)" if kit_negative else ""
+    median = f"{median_pct(kept):.2f}% of {len(kept)}" if kept else "no entry left"
+    return (f"| {corner.name} | {len(delays)} | {len(own_negative)}{least} | {len(kit_negative)}{kit_least} "
+            f"| {over} | {median_pct(corner.kit):.2f}% | {median} |")
+
+
+def near_zero_lines(corners):
+    return [
+        "",
+        "### Negative delays and errors near zero delay",
+        "",
+        "A cell delay runs from the input's crossing of the delay threshold to the output's. With a slow "
+        "input ramp and a light load, the switching transistors of a stage start to conduct once the input "
+        "passes their threshold voltage, well before it reaches the delay threshold, and a small load is "
+        "charged or discharged before the input gets there. The output then crosses first and the delay is "
+        "negative. Kerrow writes such a delay as measured. The kit's table at the same index may hold a small "
+        "delay of a few picoseconds there, so that a difference of a few tens of picoseconds gives a "
+        "relative error of thousands of percent, as the worst entries above show. The table below counts "
+        "the negative entries on both sides.",
+        "",
+        "M4 counts the error as signoff does, the Liberty value less the kit's over the absolute kit value, "
+        "with no floor in picoseconds, and takes the median of the absolute errors. Each entry near zero "
+        "delay therefore counts once, as one large error whatever its size. It lies above the median and "
+        "can move it by one place in the sorted list, not by its magnitude. The last column repeats the "
+        f"median without the entries whose kit value lies within {NEAR_ZERO_PS:g} ps of zero. It is printed "
+        "for comparison only, and M4 is judged on every entry.",
+        "",
+        "| corner | delay entries | negative in Liberty | negative in the kit | errors over 100% | M4 median "
+        f"| median without kit values under {NEAR_ZERO_PS:g} ps |",
+        "|---|---|---|---|---|---|---|",
+    ] + [near_zero_row(c) for c in corners]
+
+
 def direct_row(corner, point, entries, limits):
     far = worst(entries, lambda e: abs(e.error_pct))
     used = worst(entries, lambda e: bound_share(e, limits))
@@ -378,7 +441,7 @@ def report_text(signoff_dir, command=None, root=".", limits_path=None):
         "",
         f"Run: {run.sentence()}. Every figure below comes from that run's {_md(report_path)} and its "
         f"reference files in {_md(signoff_dir / 'models')}. Timing senses come from the Liberty files that "
-        "the run judged, whose sha256 still equals the one the run recorded.",
+        f"the run judged, whose sha256 still equals the one the run recorded. {_md(built_text(corners))}",
         "",
         "An error is the Liberty value less the reference, over the reference. Against the kit, the reference "
         "is the entry of the kit's shipped table at the same index, and M4 bounds the median of the absolute "
@@ -398,10 +461,11 @@ def report_text(signoff_dir, command=None, root=".", limits_path=None):
         "",
         "## Against the kit's tables (M4)",
         "",
-        "| corner | entries | median error | M4 | worst error | worst entry |",
+        "| corner | entries | median error | M4 on the median | worst error | worst entry |",
         "|---|---|---|---|---|---|",
     ]
     lines += [kit_row(c, limits) for c in corners]
+    lines += near_zero_lines(corners)
     lines += [
         "",
         "## Against direct runs (M5)",
