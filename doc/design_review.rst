@@ -330,3 +330,44 @@ and F1), made from the specification and that plan only.
      - low
      - The sigma step compares the delays as written, with the same tie rule as M6.
      - ``tests/test_lvf.py::test_states_equal_as_written_go_to_the_first_when``.
+
+Repairs after three landings
+----------------------------
+
+Cases found by running the project as CI and as a new user would, on a clean clone of the landing with
+the sigma tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 7-1
+     - With TERM unset and a long TMPDIR (pytest's own folders), every ``abc -liberty`` hangs: yosys waits for the echo of ``source <TMPDIR>/yosys-abc-XXXXXX/abc.script``, which ABC's readline redraws past 80 columns, and both sit idle until CI's own limit.
+     - high
+     - Every yosys run gets a fresh TMPDIR of 20 characters under ``/tmp``, which keeps the line within 80 columns. Every external tool (yosys, sta, batch ngspice, signoff, git, patch, child interpreters) runs in a session of its own and is ended, group and all, after a generous wait, failing with the tool, the command and its log.
+     - ``tests/test_mapping.py`` maps the adder with TERM unset and a TMPDIR of over 90 characters; ``tests/test_tools.py``; ``.ci/run`` under ``env -i`` with TERM unset (closing note of the landing).
+   * - 7-2
+     - ``kerrow prove discovery -j 0`` ran; an unknown corner reached the Monte Carlo step, which started a job and printed the command twice, and the sigma steps blamed a missing file.
+     - low
+     - The CLI checks every corner and ``-j`` once, before any job, with the pool's own rule and the corner table's message.
+     - ``tests/test_cli.py``.
+   * - 7-3
+     - ``kerrow discover nand2_1 --netlist FILE`` found no subcircuit where FILE names it in full.
+     - low
+     - The name given is tried first, then its full name.
+     - ``tests/test_cli.py``.
+   * - 7-4
+     - The first comment of ``lib/ci/kerrow__tt_025C_1v80.lib`` said its sigma tables came from "the all sample", while it holds CI's sample only; two reports named a tree with uncommitted changes.
+     - medium
+     - The comment names the arc states that carry sigma tables. ``lib/`` and the reports are written again by ``make lib`` and ``make sample`` from a commit.
+     - ``tests/test_lib_sample.py`` (the comment, and no committed run line names an uncommitted tree).
+   * - 7-5
+     - Negative cell delays (slow input, light load) and near-zero kit entries give relative errors of thousands of percent, shown beside the M4 median as if they were within it.
+     - low
+     - ``reports/accuracy.md`` explains the negative delays and how M4's median counts them, and prints the counts and the median without near-zero kit values for comparison. M4 is judged unchanged.
+     - ``tests/test_report.py`` (counts and the least delay in both orders, the 10 ps edge).

@@ -49,3 +49,23 @@ def test_the_ci_copy_holds_the_same_tables_and_a_sigma_table_of_each_cell():
                 (full[key].index_1, full[key].index_2, full[key].values), f"{name} {key} differs"
         assert {k for k in full if k[4] not in OCV} <= set(ci), f"{name}: the CI copy lacks an NLDM table"
         assert any(k[4] in OCV for k in ci), f"{name}: no sigma table in the CI copy"
+
+
+def run_lines(path):
+    """The lines of a committed sample or report that name a commit."""
+    return [line for line in path.read_text().splitlines()[:12] if "commit " in line]
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "lib").rglob("*.lib")) + sorted((ROOT / "reports").glob("*.md")),
+                         ids=lambda p: str(p.relative_to(ROOT)))
+def test_committed_files_name_a_committed_tree(path):
+    lines = run_lines(path)
+    assert lines, f"{path.name} names no commit in its opening lines"
+    for line in lines:
+        assert "+changes" not in line and "-dirty" not in line, f"{path.name} was made on an uncommitted tree"
+
+
+def test_the_ci_copy_says_it_holds_ci_sample_only():
+    comment = CI.read_text().splitlines()[0]
+    assert "CI's fixed sample of arc states only" in comment
+    assert "every arc state" in FULL.read_text().splitlines()[0]

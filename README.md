@@ -8,6 +8,30 @@ bundled-data statistical timing paper (IET Computers & Digital Techniques, 2026)
 pipelines under voltage scaling: per-gate mean and sigma from Monte Carlo, the unified delay formula
 across supply, the pulse condition of delay lines and timing yield.
 
+## Getting started
+
+The specification's items (D1 to D6, M1 to M8, Y1 to Y4, F1 to F3, C1 to C8 and N1) and their bounds
+are defined in `doc/specification.rst`. This README names them only.
+
+    make venv    # .venv with the packages pinned in pyproject.toml
+    make prove   # discovers the eight cells and proves them against the kit's Liberty (D6)
+
+`make prove` takes seconds. `time make prove PYTHON=python3` on a fresh clone of commit 6a765be
+(2026-12-20 13:51 UTC, 8 cores, while a `make lib` kept all eight busy) took 8.2 s wall and 8.5 s user.
+The main job and CI come next:
+
+    make lib     # every corner, refined grids, both Monte Carlo runs
+    make test    # CI
+
+| command | cores | wall | run |
+|---|---|---|---|
+| `make lib JOBS=8` | 8 | 36 min 10 s | nominal build at commit 3b2a1ac, Monte Carlo and sigma steps at b910a2a, 2026-12-20 |
+| `bash .ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 41 min 47 s | fresh clone of commit 8d63705, 2026-12-20, at the same time as the 6-core run |
+| `bash .ci/run` (`make test`) | 6 (`taskset -c 2-7`) | 17 min 41 s | fresh clone of commit 8d63705, 2026-12-20, at the same time as the 2-core run |
+
+`make lib` has no measured figure on 2 cores, and `make test` has none on 8. `reports/runtime.md`
+gives these runs by phase.
+
 ## What it writes
 
 One Liberty file a corner, `build/lib/kerrow__<corner>.lib`, at the three library corners
@@ -80,9 +104,9 @@ tables`), so CI measures every table afresh without repeating the refinement; `m
 axes again; it then runs both Monte Carlo runs on CI's fixed sample and writes their sigma tables. The
 tests run next (`tests/test_mapping.py` maps a 4-bit adder onto each library just written, and
 `tests/test_pocv.py` times a path under OpenSTA's POCV), then `kerrow prove power` holds capacitance,
-leakage and energy to the project's own bounds, `kerrow prove sigma` holds the sigma tables to the
-reference run and `kerrow prove sensitivity` holds one fitted slope to a second simulation. Signoff
-judges all three corners, compares `lib/` with what CI just built and plants fault F1 (sigma written as
+leakage and energy to the project's own bounds (M8), `kerrow prove sigma` holds the sigma tables to the
+reference run (M6) and `kerrow prove sensitivity` holds one fitted slope to a second simulation. Signoff
+(C6) judges all three corners, compares `lib/` with what CI just built and plants fault F1 (sigma written as
 variance) in a copy. Last, `kerrow report accuracy` and `kerrow report sigma` write
 `build/reports/accuracy.md` and `build/reports/sigma.md` from that run. `.ci/run` installs what it needs and
 calls `make test`.
@@ -119,6 +143,7 @@ libngspice session, `jobs.py` the process pool, then `discovery/`, `characterise
 `lib/` the committed Liberty sample (`lib/ci/` the tt library with CI's sample of sigma tables),
 `reports/` the short reports (each names the run that made it: accuracy, refinement, sigma, runtime and
 the second review's cases),
-`signoff/` the sign-off configuration with the locked limits and the pending list, `doc/design_review.rst` the
-design review's findings and what covers each, and `tests/` the tests with `cases/` (inputs the project
+`signoff/` the sign-off configuration with the locked limits and the pending list, `doc/specification.rst`
+the specification's items and bounds, `doc/design_review.rst` the design review's findings and what
+covers each, and `tests/` the tests with `cases/` (inputs the project
 writes) and `fixtures/` (files from elsewhere).
