@@ -51,14 +51,16 @@ prove-sigma:
 	$(KERROW) prove sigma --corner $(LVF_CORNER)
 	$(KERROW) prove sensitivity --corner $(LVF_CORNER)
 
-# the committed sample and its reports, from the last `make lib` and `make signoff`
+# the committed sample and its reports, from the last `make lib` and `make signoff`; every report is
+# written before any tracked file changes, so that each names the same clean commit
 sample:
+	$(KERROW) report refinement --run "make lib" --out build/sample/refinement.md
+	$(KERROW) report accuracy --run "make lib signoff" --out build/sample/accuracy.md
+	$(KERROW) report sigma --run "make lib" --out build/sample/sigma.md
 	mkdir -p lib/ci
 	cp build/lib/kerrow__*.lib lib/
 	cp build/lib/ci/kerrow__$(LVF_CORNER).lib lib/ci/
-	$(KERROW) report refinement --run "make lib"
-	$(KERROW) report accuracy --run "make lib signoff"
-	$(KERROW) report sigma --run "make lib"
+	cp build/sample/refinement.md build/sample/accuracy.md build/sample/sigma.md reports/
 
 # the tests; tests/test_mapping.py maps onto every library in build/lib, so a library is built first
 unit: venv
