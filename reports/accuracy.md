@@ -1,7 +1,7 @@
 <!-- written by `kerrow report accuracy` (kerrow/report/accuracy.py); rerun it rather than edit -->
 # Timing accuracy per corner
 
-Run: `make lib signoff` at commit 13f7ad115d5a+changes, 2026-12-20 09:06 UTC, 8 cores. Every figure below comes from that run's build/signoff/kerrow/report.json and its reference files in build/signoff/kerrow/models. Timing senses come from the Liberty files that the run judged, whose sha256 still equals the one the run recorded.
+Run: `make lib signoff` at commit ea3be0858c72, 2026-12-20 14:37 UTC, 8 cores. Every figure below comes from that run's build/signoff/kerrow/report.json and its reference files in build/signoff/kerrow/models. Timing senses come from the Liberty files that the run judged, whose sha256 still equals the one the run recorded. The libraries it judged were written by `kerrow build --corners tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 --cells a21oi_1 o2bb2a_2 mux2i_1 xnor2_1 maj3_4 buf_8 inv_1 nand2_1 -j 8` at commit 6a765be57263, 2026-12-20 13:47 UTC, 8 cores.
 
 An error is the Liberty value less the reference, over the reference. Against the kit, the reference is the entry of the kit's shipped table at the same index, and M4 bounds the median of the absolute errors to 25%. Against direct runs, the reference is signoff's ngspice run of the slowest side state that the arc's when allows for a delay, and for a slew the value nearest the table's among the side states, on a grid point or between grid points. M5 bounds each such point to 5% of the reference or 2 ps, whichever is larger.
 
@@ -9,11 +9,23 @@ The tables between grid points are as good as the grid refinement made them. It 
 
 ## Against the kit's tables (M4)
 
-| corner | entries | median error | M4 | worst error | worst entry |
+| corner | entries | median error | M4 on the median | worst error | worst entry |
 |---|---|---|---|---|---|
 | ff_n40C_1v95 | 28416 | 10.71% | within | +23572.8% | a21oi_1 A1-Y cell_fall at index 11 6: 71.43 ps against 0.3017 ps |
 | ss_100C_1v60 | 28664 | 23.47% | within | +129.3% | inv_1 A-Y cell_rise at index 18 0: 622.7 ps against 271.6 ps |
 | tt_025C_1v80 | 22424 | 10.39% | within | -1811.4% | a21oi_1 B1-Y@!A1&A2 cell_fall at index 12 0: -55.6 ps against 3.249 ps |
+
+### Negative delays and errors near zero delay
+
+A cell delay runs from the input's crossing of the delay threshold to the output's. With a slow input ramp and a light load, the switching transistors of a stage start to conduct once the input passes their threshold voltage, well before it reaches the delay threshold, and a small load is charged or discharged before the input gets there. The output then crosses first and the delay is negative. Kerrow writes such a delay as measured. The kit's table at the same index may hold a small delay of a few picoseconds there, so that a difference of a few tens of picoseconds gives a relative error of thousands of percent, as the worst entries above show. The table below counts the negative entries on both sides.
+
+M4 counts the error as signoff does, the Liberty value less the kit's over the absolute kit value, with no floor in picoseconds, and takes the median of the absolute errors. Each entry near zero delay therefore counts once, as one large error whatever its size. It lies above the median and can move it by one place in the sorted list, not by its magnitude. The last column repeats the median without the entries whose kit value lies within 10 ps of zero. It is printed for comparison only, and M4 is judged on every entry.
+
+| corner | delay entries | negative in Liberty | negative in the kit | errors over 100% | M4 median | median without kit values under 10 ps |
+|---|---|---|---|---|---|---|
+| ff_n40C_1v95 | 14208 | 406 (least -145.9 ps) | 730 (least -165.6 ps) | 721 | 10.71% | 10.56% of 28129 |
+| ss_100C_1v60 | 14332 | 74 (least -124.5 ps) | 0 | 85 | 23.47% | 23.47% of 28664 |
+| tt_025C_1v80 | 11212 | 58 (least -62.89 ps) | 0 | 58 | 10.39% | 10.39% of 22417 |
 
 ## Against direct runs (M5)
 
