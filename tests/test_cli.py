@@ -58,7 +58,7 @@ def kerrow(command, folder):
     return cli.main(words + PATHS[words[0]].format(w=folder).split())
 
 
-# -j
+# worker counts
 
 @pytest.mark.parametrize("command", [
     "prove discovery -j 0",
