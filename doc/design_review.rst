@@ -350,7 +350,7 @@ the sigma tables.
      - With TERM unset and a long TMPDIR (pytest's own folders), every ``abc -liberty`` hangs: yosys waits for the echo of ``source <TMPDIR>/yosys-abc-XXXXXX/abc.script``, which ABC's readline redraws past 80 columns, and both sit idle until CI's own limit.
      - high
      - Every yosys run gets a fresh TMPDIR of 20 characters under ``/tmp``, which keeps the line within 80 columns. Every external tool (yosys, sta, batch ngspice, signoff, git, patch, child interpreters) runs in a session of its own and is ended, group and all, after a generous wait, failing with the tool, the command and its log.
-     - ``tests/test_mapping.py`` maps the adder with TERM unset and a TMPDIR of over 90 characters; ``tests/test_tools.py``; ``.ci/run`` under ``env -i`` with TERM unset (closing note of the landing).
+     - ``tests/test_mapping.py`` maps the adder with TERM unset and a TMPDIR of over 90 characters; ``tests/test_tools.py``; ``.ci/run`` under ``env -i`` with no TERM (``reports/runtime.md``).
    * - 7-2
      - ``kerrow prove discovery -j 0`` ran; an unknown corner reached the Monte Carlo step, which started a job and printed the command twice, and the sigma steps blamed a missing file.
      - low

@@ -26,11 +26,12 @@ The main job and CI come next:
 | command | cores | wall | run |
 |---|---|---|---|
 | `make lib JOBS=8` | 8 | 36 min 10 s | nominal build at commit 3b2a1ac, Monte Carlo and sigma steps at b910a2a, 2026-12-20 |
-| `bash .ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 41 min 47 s | fresh clone of commit 8d63705, 2026-12-20, at the same time as the 6-core run |
-| `bash .ci/run` (`make test`) | 6 (`taskset -c 2-7`) | 17 min 41 s | fresh clone of commit 8d63705, 2026-12-20, at the same time as the 2-core run |
+| `make lib JOBS=8` | 8 | 46 min 29 s | fresh clone of commit 6a765be, 2026-12-20, sharing the machine with a `.ci/run` for 21 minutes |
+| `bash .ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 37 min 57 s | fresh clone of commit ec6c071, 2026-12-20, at the same time as the 6-core run |
+| `bash .ci/run` (`make test`) | 6 (`taskset -c 2-7`) | 16 min 16 s | fresh clone of commit ec6c071, 2026-12-20, with no TERM (`env -i`), at the same time as the 2-core run |
 
-`make lib` has no measured figure on 2 cores, and `make test` has none on 8. `reports/runtime.md`
-gives these runs by phase.
+`make lib` has not been timed on 2 cores. Its worker CPU seconds put it near 2 h 15 min there, an
+estimate. `reports/runtime.md` gives these runs by phase.
 
 ## What it writes
 
@@ -61,7 +62,7 @@ share its draw; it also reads every device's drawn delvto. The library takes see
 sigma is the regression estimate over the drawn delvto: sigma^2 is the sum of b_j^2 sigma_j^2, with b_j
 fitted over the samples and sigma_j from the model expression for the device's w, l and mult, plus the
 residual variance. `kerrow prove sigma` reads the tables back from the written file and holds each entry
-to the same estimate over seeds 1001 to 1100 (M6: 25% or 0.5 ps). `make lib` samples every entry and, in
+to the same estimate over seeds 1001 to 1100 (M6). `make lib` samples every entry and, in
 the reference run, the other 33 points of the header grid for one arc state of each cell, where the
 interpolated sigma is checked too. The sigma step makes that check before it writes, and leaves out a
 kind of table (delay or transition) of a cell where the 4x4 table misses M6 between its points; such
@@ -90,6 +91,12 @@ yet stands there too, one row each with its reason.
 | Yosys | reads the Liberty and maps a 4-bit adder onto it (`tests/test_mapping.py`) | the machine's EDA install |
 | `signoff` | the project's sign-off: it simulates the written Liberty again and judges it | the machine (`/opt/signoff`) |
 
+Where the code or the tests start a tool as a process of its own (yosys, sta, batch ngspice, signoff
+in `make bench`, git, patch), they do so through `kerrow/tools.py`. A run that outlasts a generous
+wait (900 s for yosys, sta and ngspice, 3600 s for signoff) is ended with its children and fails,
+naming the tool, the command and its log. Yosys runs with a short TMPDIR of its own, because with no
+terminal its ABC co-process stalls when the path of ABC's script runs past 80 columns.
+
 `signoff run signoff/kerrow.toml` is the sign-off. Its last line decides: only `SIGNOFF PASS` is signed
 off. While `signoff/pending` holds rows, the last line is `SIGNOFF OPEN`, which is not signed off.
 
@@ -100,8 +107,8 @@ off. While `signoff/pending` holds rows, the last line is `SIGNOFF OPEN`, which 
     make test    # CI: the libraries written afresh, unit tests, their own checks, then `signoff run`
 
 `make test` first writes the three libraries on the axes of the committed sample in `lib/` (`make
-tables`), so CI measures every table afresh without repeating the refinement; `make lib` refines the
-axes again; it then runs both Monte Carlo runs on CI's fixed sample and writes their sigma tables. The
+tables`), so CI measures every table afresh without repeating the refinement, which only `make lib`
+runs. `make tables` then runs both Monte Carlo runs on CI's fixed sample and writes their sigma tables. The
 tests run next (`tests/test_mapping.py` maps a 4-bit adder onto each library just written, and
 `tests/test_pocv.py` times a path under OpenSTA's POCV), then `kerrow prove power` holds capacitance,
 leakage and energy to the project's own bounds (M8), `kerrow prove sigma` holds the sigma tables to the

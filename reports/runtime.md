@@ -1,6 +1,37 @@
 # Run time
 
-## The main job and its phases
+## This landing's runs
+
+`make lib JOBS=8` on a fresh clone of commit 6a765be (2026-12-20 13:47 to 14:34 UTC, 8 cores) took
+2789 s wall (46 min 29 s). A `.ci/run` on another clone shared the machine from 14:10 to 14:31, so the
+wall time is longer than the machine alone would give. It wrote the same tables as the run below, to
+the printed digit, and left none out. Its workers' CPU seconds:
+
+| phase | worker CPU s |
+|---|---|
+| nominal build, three corners (`build/lib/phases.json`) | 4771 |
+| Monte Carlo library run, seeds 1-100, 800 decks | 4538 |
+| Monte Carlo reference run, seeds 1001-1100, 800 decks | 6856 |
+
+`make signoff` on that build took 67 s wall and 160 CPU s, SIGNOFF PASS. `make sample` at commit
+ea3be08 then wrote `lib/` and the refinement, accuracy and sigma reports from it. No `make lib` has been
+timed on 2 cores. Its 16,165 worker CPU seconds above would take about 2 h 15 min on 2 cores, an
+estimate and not a measurement.
+
+`bash .ci/run`, CI=true, each on a fresh clone of commit ec6c071 (2026-12-20 14:39 UTC), the two runs at
+once on disjoint cores of this 8-core machine. One ran with the environment that `env -i` leaves with
+only PATH, HOME (empty), CI and PDK_ROOT, so with no TERM. The other ran in the session's usual
+environment with an empty HOME.
+
+| cores (taskset) | environment | `make test` wall | Monte Carlo, both runs (worker CPU s) | tests | signoff |
+|---|---|---|---|---|---|
+| 2 (`-c 0,1`) | usual, TERM=xterm | 2277 s (37 min 57 s) | 2405 | 591 passed | SIGNOFF PASS |
+| 6 (`-c 2-7`) | `env -i`, no TERM | 976 s (16 min 16 s) | 2419 | 591 passed | SIGNOFF PASS |
+
+Both are within the 60 minutes that C7 allows on 2 cores. In the run with no TERM every Yosys mapping
+of `tests/test_mapping.py` finished, the case with a TMPDIR of over 90 characters among them.
+
+## The main job and its phases at the first LVF landing
 
 `make lib JOBS=8` (nominal build at commit 3b2a1ac, Monte Carlo and sigma steps at b910a2a, which
 changes only `.ci/run`; 2026-12-20 08:27 to 09:04 UTC, 8 cores) took 36 min 10 s wall. It wrote the
@@ -76,7 +107,7 @@ tables at that point, so no run is widened or repeated. One sample of every entr
 costs about 50 CPU s; CI's fixed sample (one arc state of each cell, every state of a21oi_1 and
 nand2_1) about 12 s.
 
-## CI
+## CI at the first LVF landing
 
 `bash .ci/run` with CI=true and an empty HOME, each on a fresh clone of commit 8d63705 (2026-12-20,
 09:12 UTC), the two runs at once on disjoint cores of this 8-core machine:
