@@ -27,6 +27,7 @@ The main job and CI come next:
 |---|---|---|---|
 | `make lib JOBS=8` | 8 | 36 min 10 s | nominal build at commit 3b2a1ac, Monte Carlo and sigma steps at b910a2a, 2026-12-20 |
 | `make lib JOBS=8` | 8 | 46 min 29 s | fresh clone of commit 6a765be, 2026-12-20, sharing the machine with a `.ci/run` for 21 minutes |
+| `bash .ci/run` (`make test`) | 8 | 14 min 39 s | fresh clone of commit f7aad96, 2026-12-20, the machine alone |
 | `bash .ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 37 min 57 s | fresh clone of commit ec6c071, 2026-12-20, at the same time as the 6-core run |
 | `bash .ci/run` (`make test`) | 6 (`taskset -c 2-7`) | 16 min 16 s | fresh clone of commit ec6c071, 2026-12-20, with no TERM (`env -i`), at the same time as the 2-core run |
 

@@ -28,7 +28,11 @@ environment with an empty HOME.
 | 2 (`-c 0,1`) | usual, TERM=xterm | 2277 s (37 min 57 s) | 2405 | 591 passed | SIGNOFF PASS |
 | 6 (`-c 2-7`) | `env -i`, no TERM | 976 s (16 min 16 s) | 2419 | 591 passed | SIGNOFF PASS |
 
-Both are within the 60 minutes that C7 allows on 2 cores. In the run with no TERM every Yosys mapping
+On the whole machine alone, `bash .ci/run` in the usual environment on a fresh clone of commit f7aad96
+(2026-12-20 15:21 UTC, 8 cores), which adds these figures and README's to ec6c071, took 879 s (14 min
+39 s) for `make test`, with 591 tests passed and SIGNOFF PASS.
+
+The 2- and 6-core runs are within the 60 minutes that C7 allows on 2 cores. In the run with no TERM every Yosys mapping
 of `tests/test_mapping.py` finished, the case with a TMPDIR of over 90 characters among them.
 
 ## The main job and its phases at the first LVF landing
