@@ -29,8 +29,9 @@ environment with an empty HOME.
 | 6 (`-c 2-7`) | `env -i`, no TERM | 976 s (16 min 16 s) | 2419 | 591 passed | SIGNOFF PASS |
 
 On the whole machine alone, `bash .ci/run` in the usual environment on a fresh clone of commit f7aad96
-(2026-12-20 15:21 UTC, 8 cores), which adds these figures and README's to ec6c071, took 879 s (14 min
-39 s) for `make test`, with 591 tests passed and SIGNOFF PASS.
+(2026-12-20 15:21 UTC, 8 cores) took 879 s (14 min 39 s) for `make test`, with 591 tests passed and
+SIGNOFF PASS. That commit differs from ec6c071 in README, this report, the review table and a test's
+comment.
 
 The 2- and 6-core runs are within the 60 minutes that C7 allows on 2 cores. In the run with no TERM every Yosys mapping
 of `tests/test_mapping.py` finished, the case with a TMPDIR of over 90 characters among them.
