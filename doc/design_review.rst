@@ -347,7 +347,7 @@ the sigma tables.
      - Fix, or reason for none
      - Covered by
    * - 7-1
-     - With TERM unset and a long TMPDIR (pytest's own folders), every ``abc -liberty`` hangs: yosys waits for the echo of ``source <TMPDIR>/yosys-abc-XXXXXX/abc.script``, which ABC's readline redraws past 80 columns, and both sit idle until CI's own limit.
+     - With TERM unset and a long TMPDIR (pytest's own folders), every ``abc -liberty`` hangs: yosys waits for the echo of ``source <TMPDIR>/yosys-abc-XXXXXX/abc.script``, which ABC's readline redraws past 80 columns, and both sit idle until CI's own limit. A scratch trial (one yosys run of the mapping script on the committed tt library under ``env -i``, commit 92b4489) mapped with a TMPDIR of 35 characters and hung from 36; COLUMNS=200 mapped at 93 characters and hung at 190, so a column count only moves the limit; TERM=dumb and INPUTRC=/dev/null hung.
      - high
      - Every yosys run gets a fresh TMPDIR of 20 characters under ``/tmp``, which keeps the line within 80 columns. Every external tool (yosys, sta, batch ngspice, signoff, git, patch, child interpreters) runs in a session of its own and is ended, group and all, after a generous wait, failing with the tool, the command and its log.
      - ``tests/test_mapping.py`` maps the adder with TERM unset and a TMPDIR of over 90 characters; ``tests/test_tools.py``; ``.ci/run`` under ``env -i`` with no TERM (``reports/runtime.md``).

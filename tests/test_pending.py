@@ -28,7 +28,7 @@ BUILT = {
     "C1": "make test writes the Liberty afresh with ngspice on every landing",
     "C2": "signoff's liberty check and tests/test_writer.py",
     "C6": "signoff run, whole, in make test",
-    "C7": ".ci/run wall time on 2 cores, in the closing note of each landing",
+    "C7": ".ci/run wall time on 2 cores, in reports/runtime.md",
     "M2": "ocv_sigma tables in every timing group of lib/kerrow__tt_025C_1v80.lib (tests/test_lib_sample.py, "
           "tests/test_writer.py, tests/test_pocv.py)",
     "M3": "`kerrow montecarlo` in make lib and CI (tests/test_montecarlo.py, tests/test_cache.py)",
