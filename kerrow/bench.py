@@ -67,7 +67,7 @@ def bench_cell(cell, corner, header, slews, count, discovery_dir):
 
 def bench_sample(cell, corner, header, lib_dir, discovery_dir):
     """Entries and CPU seconds of one cell's sample deck at seed 1, measured here without the cache."""
-    from kerrow.characterise import lvf, montecarlo
+    from kerrow.variation import lvf, montecarlo
     cells, _ = lvf.nominal_cells(lib_dir, corner.name)
     if cell not in cells:
         raise BenchError(f"{cell} is not in the nominal build in {lib_dir}")

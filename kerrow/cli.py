@@ -35,14 +35,14 @@ def cmd_prove(args):
         from kerrow.characterise import power_proof
         return power_proof.main(args)
     if args.what == "sigma":
-        from kerrow.characterise import sigma_proof
+        from kerrow.variation import sigma_proof
         corner = args.corner or "tt_025C_1v80"
         args.lib = args.lib or f"build/lib/kerrow__{corner}.lib"
         args.sigma = args.sigma or f"build/lib/sigma.{corner}.json"
         args.out = args.out or f"build/lib/sigma_agreement.{corner}.json"
         return sigma_proof.main(args)
     if args.what == "sensitivity":
-        from kerrow.characterise import sensitivity
+        from kerrow.variation import sensitivity
         args.corner = args.corner or "tt_025C_1v80"
         args.sigma = args.sigma or f"build/lib/sigma.{args.corner}.json"
         return sensitivity.main(args)
@@ -80,13 +80,13 @@ def cmd_build(args):
 
 
 def cmd_montecarlo(args):
-    from kerrow.characterise import lvf
+    from kerrow.variation import lvf
     args.command = " ".join(["kerrow"] + sys.argv[1:])
     return lvf.montecarlo_main(args)
 
 
 def cmd_sigma(args):
-    from kerrow.characterise import lvf
+    from kerrow.variation import lvf
     return lvf.sigma_main(args)
 
 

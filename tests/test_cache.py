@@ -6,12 +6,12 @@ from pathlib import Path
 import pytest
 
 from kerrow import cache
-from kerrow.characterise import montecarlo
+from kerrow.variation import montecarlo
 
 PACKAGE = Path(montecarlo.__file__).resolve().parent.parent
 MEASURING = ("ngspice.py", "characterise/delay.py", "characterise/capacitance.py", "characterise/leakage.py",
-             "characterise/power.py", "characterise/montecarlo.py")
-NOT_MEASURING = ("characterise/sigma.py", "characterise/lvf.py", "liberty/writer.py")
+             "characterise/power.py", "variation/montecarlo.py")
+NOT_MEASURING = ("variation/sigma.py", "variation/lvf.py", "liberty/writer.py")
 VERSION = "ngspice-45"
 REQUEST = {"alters": ["@va[pwl] = [ 0 0 1n 0 1.1n 1.8 ]", "cload_y = 0.01p"],
            "measurements": ["cell_rise", "rise_transition"]}

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from kerrow import corners, jobs, ngspice
-from kerrow.characterise import lvf, montecarlo, sigma
+from kerrow.variation import lvf, montecarlo, sigma
 from kerrow.liberty import header as libheader
 
 ROOT = Path(__file__).resolve().parents[1]

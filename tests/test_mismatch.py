@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from kerrow.characterise import mismatch
-from kerrow.characterise.mismatch import MismatchError
+from kerrow.variation import mismatch
+from kerrow.variation.mismatch import MismatchError
 
 NFET = "sky130_fd_pr__nfet_01v8"
 HVT_PFET = "sky130_fd_pr__pfet_01v8_hvt"

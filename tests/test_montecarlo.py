@@ -6,8 +6,8 @@ import pytest
 
 from kerrow import corners, kit, ngspice
 from kerrow.characterise import cell as cellchar
-from kerrow.characterise import montecarlo
-from kerrow.characterise.montecarlo import SNAP_SHARE, MonteCarloError
+from kerrow.variation import montecarlo
+from kerrow.variation.montecarlo import SNAP_SHARE, MonteCarloError
 from kerrow.discovery.netlist import read_subckt
 from kerrow.discovery.proof import CELLS
 from kerrow.liberty import header as libheader

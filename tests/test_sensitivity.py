@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from kerrow.characterise import sensitivity
+from kerrow.variation import sensitivity
 
 
 @pytest.mark.parametrize("fitted", [60.0, -60.0])

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from kerrow.characterise import sigma
-from kerrow.characterise.sigma import SPREAD_SHARE, SigmaError
+from kerrow.variation import sigma
+from kerrow.variation.sigma import SPREAD_SHARE, SigmaError
 
 # three devices: slopes in ps per V, drawn sigmas in V (an nfet, a pfet, a wider nfet)
 SLOPES_PS_V = np.array([120.0, -80.0, 30.0])

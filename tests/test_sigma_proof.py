@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from kerrow.characterise import sigma_proof as sp
+from kerrow.variation import sigma_proof as sp
 from kerrow.liberty.table import Table
 
 CELL = "sky130_fd_sc_hd__a21oi_1"

@@ -10,7 +10,7 @@ from kerrow.discovery.netlist import read_subckt
 from kerrow.liberty import header as libheader
 from kerrow.liberty import reader
 from kerrow.liberty import writer
-from kerrow.report import runs
+from kerrow import runs
 
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 from kerrow import corners
 from kerrow.characterise import grid
 from kerrow.liberty import header as libheader
-from kerrow.report import runs
+from kerrow import runs
 
 METHOD = f"""\
 Each arc's tables start on the header's slew index and a geometric load axis from 0.5 fF to the

@@ -9,9 +9,9 @@ from pathlib import Path
 from scipy import stats
 
 from kerrow import kit
-from kerrow.characterise import montecarlo
-from kerrow.characterise import sigma as estimator
-from kerrow.characterise import sigma_proof
+from kerrow.variation import montecarlo
+from kerrow.variation import sigma as estimator
+from kerrow.variation import sigma_proof
 from kerrow.report import histogram, runs
 from kerrow.report.accuracy import TABLES
 

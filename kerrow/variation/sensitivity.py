@@ -4,12 +4,13 @@ from pathlib import Path
 
 from kerrow import corners, jobs, kit
 from kerrow.characterise import cell as cellchar
-from kerrow.characterise import delay, lvf, montecarlo
+from kerrow.characterise import delay
+from kerrow.variation import lvf, montecarlo
 from kerrow.characterise.library import header_thresholds, load_view
 from kerrow.discovery.netlist import read_subckt
 from kerrow.liberty import header as libheader
 
-RUNNER = "kerrow.characterise.sensitivity:shift_job"
+RUNNER = "kerrow.variation.sensitivity:shift_job"
 SLOPE_SHARE = 0.10      # fitted slope against the two shifted runs
 # the entry held to a second simulation: a21oi_1's first arc state, cell_fall, at the sigma grid's
 # second slew and second load

@@ -8,7 +8,7 @@ from kerrow.discovery.netlist import read_subckt
 from kerrow.liberty import header as libheader
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
-RUNNER = "kerrow.characterise.montecarlo:sample_job"
+RUNNER = "kerrow.variation.montecarlo:sample_job"
 SAMPLES = 100
 # the library's seeds, and the independent reference run's
 SEEDS = {"library": range(1, 1 + SAMPLES), "reference": range(1001, 1001 + SAMPLES)}
@@ -216,7 +216,7 @@ def sample_job(text, params):
 # jobs, with the cache in front
 
 MEASURING_MODULES = ("ngspice.py", "characterise/delay.py", "characterise/capacitance.py",
-                     "characterise/leakage.py", "characterise/power.py", "characterise/montecarlo.py")
+                     "characterise/leakage.py", "characterise/power.py", "variation/montecarlo.py")
 
 
 def measuring_sources():

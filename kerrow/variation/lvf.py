@@ -2,12 +2,13 @@ import json
 from pathlib import Path
 
 from kerrow import cache, corners, jobs, kit
-from kerrow.characterise import grid, mismatch, montecarlo, sigma, sigma_proof
+from kerrow.characterise import grid
+from kerrow.variation import mismatch, montecarlo, sigma, sigma_proof
 from kerrow.characterise.library import load_view
 from kerrow.liberty import header as libheader
 from kerrow.liberty import reader, writer
 from kerrow.liberty.table import Table
-from kerrow.report import runs as runinfo
+from kerrow import runs as runinfo
 
 
 def nominal_cells(lib_dir, corner_name):

@@ -146,8 +146,9 @@ The commands behind them:
 ## Layout
 
 `kerrow/` holds the code: `kit.py` is the only module that knows the kit's paths, `ngspice.py` the
-libngspice session, `jobs.py` the process pool, then `discovery/`, `characterise/`, `liberty/` and
-`report/`. `kerrow/decks/` holds the SPICE deck templates, `designs/` the Verilog of the mapping test,
+libngspice session, `jobs.py` the process pool, `runs.py` the run line that every written file names,
+then `discovery/`, `characterise/` (the nominal measurements), `variation/` (the Monte Carlo runs, the
+sigma estimator and the LVF tables), `liberty/` and `report/`. `kerrow/decks/` holds the SPICE deck templates, `designs/` the Verilog of the mapping test,
 `lib/` the committed Liberty sample (`lib/ci/` the tt library with CI's sample of sigma tables),
 `reports/` the short reports (each names the run that made it: accuracy, refinement, sigma, runtime and
 the second review's cases),
