@@ -73,7 +73,11 @@ def bench_sample(cell, corner, header, lib_dir, discovery_dir):
         raise BenchError(f"{cell} is not in the nominal build in {lib_dir}")
     view = load_view(cell, discovery_dir)
     subckt = read_subckt(view["file"], view["cell"])
-    plan = montecarlo.cell_plan(view, cells[cell], header, "all", "library")
+    wanted = {}
+    for arc, state in cellchar.arc_states(view):
+        (slews, loads), _ = montecarlo.arc_axes(cells[cell], arc, state, header)
+        wanted[montecarlo.state_key(arc, state)] = [(s, c) for s in slews for c in loads]
+    plan = montecarlo.state_plan(view, cells[cell], wanted)
     params = {"corner": corner.name, "header": header_thresholds(header), "plan": plan,
               "devices": montecarlo.devices(subckt), "title": f"{kit.short_name(cell)} seed 1",
               "ngspice": ngspice.session().version}

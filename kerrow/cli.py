@@ -146,6 +146,8 @@ def main(argv=None):
     p.add_argument("--sigma", default="build/lib/sigma.tt_025C_1v80.json", help="sigma: the sigma step's file")
     p.add_argument("--agreement", default="build/lib/sigma_agreement.tt_025C_1v80.json",
                    help="sigma: the file `kerrow prove sigma` wrote")
+    p.add_argument("--montecarlo", default="build/lib/montecarlo.tt_025C_1v80.json",
+                   help="sigma: the file `kerrow montecarlo` wrote")
     p.add_argument("--run", help="the command that made the run the report reads, named in it")
     p.set_defaults(func=cmd_report)
 
@@ -164,8 +166,8 @@ def main(argv=None):
                                           "the cache (M3)")
     p.add_argument("--corner", default="tt_025C_1v80")
     p.add_argument("--sample", choices=["all", "ci"], default="all",
-                   help="every entry, or CI's fixed sample of arc states")
-    p.add_argument("--runs", nargs="+", choices=["library", "reference"], default=["library", "reference"])
+                   help="every arc state with its sigma axes refined, or CI's fixed sample on the committed axes")
+    p.add_argument("--committed", default="lib", help="ci: the folder whose tt library gives the sigma axes")
     p.add_argument("--cells", nargs="+", help="default: every cell of the nominal build")
     p.add_argument("--lib-dir", default="build/lib", help="the nominal build (cells.<corner>.json)")
     p.add_argument("--discovery", default="build/discovery")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from kerrow import tools
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[1]
 
 
 class RunError(RuntimeError):

@@ -112,7 +112,7 @@ def test_deck_text_has_seed_mismatch_models_and_one_source_an_input():
         for card in kit.model_cards("tt_mm"):
             assert card in lines, card
         sources = [line.split()[0] for line in lines if "PWL(" in line and not line.startswith("*")]
-        assert sources == [f"V{pin}" for pin in v["inputs"]]
+        assert sources == [f"V{pin}" for pin in v["inputs"]] + ["Vedge"]
 
 
 def test_corner_without_mismatch_raises():

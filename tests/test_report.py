@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from kerrow import cli
-from kerrow.report import accuracy, histogram, runs
+from kerrow import runs
+from kerrow.report import accuracy, histogram
 from kerrow.report.accuracy import Entry, Limits, ReportError
 
 HERE = Path(__file__).parent

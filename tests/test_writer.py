@@ -529,6 +529,47 @@ def test_sigma_grid_beside_a_larger_delay_grid_gets_its_own_template(tmp_path, h
     assert tables[("Y", "A", "negative_unate", None, "ocv_sigma_cell_fall")].index_1 == SIGMA_SLEWS_NS
 
 
+def test_transition_sigma_on_its_own_axes_gets_its_own_template(tmp_path, header):
+    cells = sigma_cells()
+    arc = cells[1]["pins"][1]["timing"][0]
+    slews, loads = [0.02, 0.05, 0.1, 0.4, 1.2], [0.001, 0.003, 0.006, 0.025]
+    arc.update({"transition_sigma_index_1": slews, "transition_sigma_index_2": loads})
+    for n, kind in enumerate(("ocv_sigma_rise_transition", "ocv_sigma_fall_transition")):
+        arc[kind] = [[0.002 * (n + 1) + 0.001 * i + 0.0002 * j for j in range(len(loads))] for i in range(len(slews))]
+    text = write_library(tmp_path / "x.lib", header, corner("tt_025C_1v80"), cells, GENERATOR)
+    templates = {text_of(g.args[0]) for g in parse_liberty(text).get_groups("lu_table_template")}
+    assert "kerrow_sigma_5x4_3" in templates
+    tables = read_tables(tmp_path / "x.lib", "sky130_fd_sc_hd__inv_1")
+    key = ("Y", "A", "negative_unate", None)
+    assert tables[key + ("ocv_sigma_fall_transition",)].index_1 == slews
+    assert tables[key + ("ocv_sigma_rise_transition",)].index_2 == loads
+    assert tables[key + ("ocv_sigma_cell_rise",)].index_2 == SIGMA_LOADS_PF[:3]
+    assert tables[key + ("ocv_sigma_fall_transition",)].values[4][3] == pytest.approx(0.004 + 0.004 + 0.0006)
+
+
+def test_a_sigma_grid_equal_to_a_delay_grid_keeps_both_templates(tmp_path, header):
+    inv = two_cells()[1]
+    arc = inv["pins"][1]["timing"][0]
+    _sigma(arc, 1, arc["index_2"])
+    arc["sigma_index_1"] = arc["index_1"]
+    text = write_library(tmp_path / "x.lib", header, corner("tt_025C_1v80"), [inv], GENERATOR)
+    library = parse_liberty(text)
+    names = sorted(text_of(g.args[0]) for g in library.get_groups("lu_table_template"))
+    assert len(names) == 2 and names[0].startswith("kerrow_del_") and names[1].startswith("kerrow_sigma_")
+    timing = library.get_group("cell", "sky130_fd_sc_hd__inv_1").get_group("pin", "Y").get_group("timing")
+    assert text_of(timing.get_group("cell_fall").args[0]) == names[0]
+    assert text_of(timing.get_group("ocv_sigma_cell_fall").args[0]) == names[1]
+
+
+def test_a_transition_table_on_its_own_axes_without_its_pair_raises(tmp_path, header):
+    cells = sigma_cells()
+    arc = cells[1]["pins"][1]["timing"][0]
+    arc.pop("ocv_sigma_rise_transition")
+    arc["transition_sigma_index_1"] = [0.02, 0.1]
+    with pytest.raises(LibertyWriteError, match="rise and fall pairs"):
+        write_library(tmp_path / "x.lib", header, corner("tt_025C_1v80"), cells, GENERATOR)
+
+
 @pytest.mark.parametrize("left_out", [("ocv_sigma_rise_transition", "ocv_sigma_fall_transition"),
                                       ("ocv_sigma_cell_rise", "ocv_sigma_cell_fall")])
 def test_a_pair_of_sigma_tables_may_be_left_out(tmp_path, header, left_out):

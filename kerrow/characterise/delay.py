@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,6 +17,11 @@ SETTLED_SHARE = 0.01       # within 1% of the swing from its rail, an output has
 STEPS_PER_EDGE = 8
 COARSE_SLACK = 1.5         # a run stands if its step was within this factor of the ceiling its edges need
 MIN_TMAX_NS = 0.001
+# where the ramp is long beside the output edge, a deck with an edge source takes the ramp's ceiling
+# and forces the edge's own only over the expected edge: that source's PWL corners are breakpoints
+PACED_GAIN = 8             # pace only where the ramp's ceiling is at least this many of the edge's
+PACED_REACH_SLEWS = 1.0    # corners reach this many expected slews either side of the output's crossing
+PACED_REACH_DELAY = 0.1    # and this share of the expected delay
 
 
 class MeasureError(RuntimeError):
@@ -112,15 +118,17 @@ class ArcDeck:
     """One arc state's deck loaded in this process's ngspice; point() measures one (slew, load)."""
 
     def __init__(self, text, corner, arc, thresholds, session=None, supply="VPWR", source="vin", load="cload",
-                 title=None):
+                 title=None, edge_source=None):
         """text None takes the deck already loaded in session (a Monte Carlo sample holds every arc);
         source and load name the related input's PWL source and the output's capacitor there. supply
-        None measures no supply charge."""
+        None measures no supply charge. edge_source names a PWL source tied to nothing in the cell
+        whose corners pace the steps over the output edge; None keeps the edge's ceiling throughout."""
         self.session = session or ngspice.session()
         self.corner, self.th, self.vdd = corner, thresholds, corner.vdd
         self.first, self.second = output_edges(arc["timing_sense"])
         self.related, self.pin = arc["related_pin"], arc["pin"]
         self.supply, self.source, self.load = supply, source.lower(), load.lower()
+        self.edge_source = edge_source and edge_source.lower()
         if text is None:
             self.title = title or f"{arc['related_pin']}->{arc['pin']}"
         else:
@@ -150,15 +158,18 @@ class ArcDeck:
     def edge(self, in_edge, out_edge, slew_ns, ramp, load_pf, guess):
         window_ns = window_guess_ns(guess, ramp, out_edge)
         edge_ns = edge_guess_ns(guess, ramp, out_edge)
+        delay_ns = None if guess is None else guess[f"cell_{out_edge}"]
         start, end = (0, self.vdd) if in_edge == "rise" else (self.vdd, 0)
         last_error = "no run"
         for _ in range(MAX_RERUNS + 1):
             t = self.times(ramp, window_ns)
             self.session.alter(f"@{self.source}[pwl] = [ 0 {start} {t['t_start_ns']}n {start} {t['t_end_ns']}n {end} ]")
             tmax = max(MIN_TMAX_NS, edge_ns / STEPS_PER_EDGE)
+            span = self.pace(t, ramp, tmax, edge_ns, delay_ns)
+            ceiling = tmax if span is None else ramp / STEPS_PER_EDGE
             values, settled = None, False
             try:
-                self.session.command(f"tran {tmax:.6g}n {t['tstop_ns']:.6g}n 0 {tmax:.6g}n")
+                self.session.command(f"tran {tmax:.6g}n {t['tstop_ns']:.6g}n 0 {ceiling:.6g}n")
                 settled = self.settled(out_edge)
                 if settled:
                     values = self.measure(in_edge, out_edge, t, load_pf)
@@ -169,12 +180,43 @@ class ArcDeck:
                 window_ns *= 2
                 continue
             needed = values[f"{out_edge}_transition"]
-            if tmax > max(MIN_TMAX_NS, needed / STEPS_PER_EDGE) * COARSE_SLACK:
-                edge_ns = needed
+            if tmax > max(MIN_TMAX_NS, needed / STEPS_PER_EDGE) * COARSE_SLACK or \
+                    not self.paced_over(span, t, ramp, values[f"cell_{out_edge}"], needed):
+                edge_ns, delay_ns = needed, values[f"cell_{out_edge}"]
                 continue
             return values
         raise MeasureError(f"{self.title}: {in_edge} at slew {slew_ns} ns, load {load_pf} pF: no complete, "
                            f"finely stepped run in {MAX_RERUNS + 1} tries (last error: {last_error})")
+
+    def pace(self, t, ramp, step_ns, edge_ns, delay_ns):
+        """Corners of the edge source every step_ns over the expected output edge; returns the span
+        they cover, or None where the whole run keeps step_ns as its ceiling.
+
+        ngspice cuts the step to a tenth of the corners' spacing after each corner and restarts at
+        first order, so an edge takes about four steps a corner; paced runs pay only where the
+        ramp is long beside the edge."""
+        if self.edge_source is None:
+            return None
+        if delay_ns is None or ramp / STEPS_PER_EDGE < PACED_GAIN * step_ns:
+            self.session.alter(f"@{self.edge_source}[pwl] = [ 0 0 1 0 ]")
+            return None
+        ramp_start = float(t["t_start_ns"])
+        crossing = ramp_start + 0.5 * ramp + delay_ns
+        reach = PACED_REACH_SLEWS * edge_ns + PACED_REACH_DELAY * abs(delay_ns)
+        first = max(ramp_start, crossing - reach)
+        count = math.ceil((crossing + reach - first) / step_ns) + 1
+        corners = " ".join(f"{first + k * step_ns:.6g}n {k % 2}" for k in range(count))
+        self.session.alter(f"@{self.edge_source}[pwl] = [ 0 0 {corners} ]")
+        return first, first + (count - 1) * step_ns
+
+    def paced_over(self, span, t, ramp, delay_ns, slew_ns):
+        """The measured edge, its crossing within three quarters of its slew, lies inside the span;
+        the output does not move before the ramp starts."""
+        if span is None:
+            return True
+        ramp_start = float(t["t_start_ns"])
+        crossing = ramp_start + 0.5 * ramp + delay_ns
+        return span[0] <= max(ramp_start, crossing - 0.75 * slew_ns) and crossing + 0.75 * slew_ns <= span[1]
 
     def settled(self, out_edge):
         """The output ends the run within SETTLED_SHARE of the swing from the rail of its edge."""

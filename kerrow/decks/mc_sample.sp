@@ -16,6 +16,11 @@
 {supplies}
 {inputs}
 {loads}
+* Vedge is tied to nothing in the cell. Where the ramp is long beside the output edge, each run alters
+* its PWL to corners every output-edge step over the expected edge and lets the rest take the ramp's
+* step (delay.py, ArcDeck.pace); 1 s is past every run's end.
+Vedge edge 0 PWL(0 0 1 0)
+Redge edge 0 1k
 Xdut {ports} {cell}
 .save {saved}
 .end

@@ -11,7 +11,12 @@ NUMBER = "%.10g"  # one precision for every number in the file
 NLDM_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TRANSITION_KINDS = ("rise_transition", "fall_transition")
 SIGMA_KINDS = ("ocv_sigma_cell_rise", "ocv_sigma_rise_transition", "ocv_sigma_cell_fall", "ocv_sigma_fall_transition")
-SIGMA_KEYS = {"sigma_index_1", "sigma_index_2", *SIGMA_KINDS}
+# each kind of sigma table on its own axes; the transition tables fall back to the delay's
+SIGMA_AXES = {"ocv_sigma_cell_rise": ("sigma_index_1", "sigma_index_2"),
+              "ocv_sigma_cell_fall": ("sigma_index_1", "sigma_index_2"),
+              "ocv_sigma_rise_transition": ("transition_sigma_index_1", "transition_sigma_index_2"),
+              "ocv_sigma_fall_transition": ("transition_sigma_index_1", "transition_sigma_index_2")}
+SIGMA_KEYS = {*(name for axes in SIGMA_AXES.values() for name in axes), *SIGMA_KINDS}
 SIGMA_PAIRS = {"ocv_sigma_cell_rise": "ocv_sigma_cell_fall", "ocv_sigma_cell_fall": "ocv_sigma_cell_rise",
                "ocv_sigma_rise_transition": "ocv_sigma_fall_transition",
                "ocv_sigma_fall_transition": "ocv_sigma_rise_transition"}
@@ -76,7 +81,7 @@ def library_text(header, corner, cells, generator_line):
     power_templates = _power_templates(checked)
     lines = [f"/* {generator_line.strip()} */", f"library ({_q('kerrow__' + corner.name)}) {{"]
     lines += _indent(_library_attributes(header, corner, checked))
-    for (index_1, index_2), name in {**templates, **sigma_templates}.items():
+    for (index_1, index_2), name in list(templates.items()) + list(sigma_templates.items()):
         lines += _indent(_template_lines(name, index_1, index_2))
     for grid, name in power_templates.items():
         lines += _indent(_power_template_lines(name, grid))
@@ -271,29 +276,38 @@ def _check_arc(arc, pin_where, inputs):
     sigma = _check_sigma(arc, where)
     return {"related_pin": related, "timing_sense": sense, "when": when, "tables": tables,
             "grid": (tuple(tables["cell_rise"].index_1), tuple(tables["cell_rise"].index_2)),
-            "sigma": sigma, "sigma_grid": _sigma_grid(sigma)}
+            "sigma": sigma}
+
+
+def _sigma_axes(arc, kind):
+    """The slew and load axes' keys of one kind of sigma table in a group."""
+    slews, loads = SIGMA_AXES[kind]
+    if arc.get(slews) is None and arc.get(loads) is None:
+        return SIGMA_AXES["ocv_sigma_cell_rise"]
+    return slews, loads
 
 
 def _check_sigma(arc, where):
     """The ocv_sigma tables (ns) on their own slew and load axes, or {} for a group without them. They
-    come in rise and fall pairs, delay and transition, with both axes."""
+    come in rise and fall pairs, delay and transition, each pair with both its axes."""
     given = {key for key in SIGMA_KEYS if arc.get(key) is not None}
     if not given:
         return {}
     kinds = [kind for kind in SIGMA_KINDS if kind in given]
-    missing = [name for name in ("sigma_index_1", "sigma_index_2") if name not in given]
+    missing = [name for kind in kinds for name in _sigma_axes(arc, kind) if name not in given]
     missing += [other for kind, other in SIGMA_PAIRS.items() if kind in given and other not in given]
     if missing or not kinds:
         raise LibertyWriteError(f"{where}: the sigma tables come in rise and fall pairs with both axes; "
                                 f"missing {sorted(set(missing)) or 'every table'}")
     sigma = {}
     for kind in kinds:
+        slews, loads = _sigma_axes(arc, kind)
         try:
-            table = Table(arc["sigma_index_1"], arc["sigma_index_2"], arc[kind])
+            table = Table(arc[slews], arc[loads], arc[kind])
         except TableError as error:
-            raise LibertyWriteError(f"{where} {kind} on sigma_index_1 and sigma_index_2: {error}") from error
+            raise LibertyWriteError(f"{where} {kind} on {slews} and {loads}: {error}") from error
         if min(table.index_1) <= 0 or min(table.index_2) <= 0:
-            raise LibertyWriteError(f"{where}: sigma_index_1 (slews) and sigma_index_2 (loads) must be positive")
+            raise LibertyWriteError(f"{where}: {slews} (slews) and {loads} (loads) must be positive")
         least = min(min(row) for row in table.values)
         if least <= 0:
             raise LibertyWriteError(f"{where} {kind}: a sigma of {least!r} ns is not positive")
@@ -301,10 +315,7 @@ def _check_sigma(arc, where):
     return sigma
 
 
-def _sigma_grid(sigma):
-    if not sigma:
-        return None
-    table = next(iter(sigma.values()))
+def _grid_of(table):
     return (tuple(table.index_1), tuple(table.index_2))
 
 
@@ -407,9 +418,10 @@ def _sigma_templates(cells):
     for cell in cells:
         for pin in cell["pins"]:
             for arc in pin.get("timing", []):
-                grid = arc["sigma_grid"]
-                if grid is not None and grid not in names:
-                    names[grid] = f"kerrow_sigma_{len(grid[0])}x{len(grid[1])}_{len(names) + 1}"
+                for table in arc["sigma"].values():
+                    grid = _grid_of(table)
+                    if grid not in names:
+                        names[grid] = f"kerrow_sigma_{len(grid[0])}x{len(grid[1])}_{len(names) + 1}"
     return names
 
 
@@ -481,11 +493,11 @@ def _pin_lines(pin, power, ground, templates, sigma_templates, power_templates):
         body += _internal_power_lines(group, power_templates[group["grid"]])
     if pin["direction"] == "output":
         for arc in pin["timing"]:
-            body += _timing_lines(arc, templates[arc["grid"]], sigma_templates.get(arc["sigma_grid"]))
+            body += _timing_lines(arc, templates[arc["grid"]], sigma_templates)
     return [f"pin ({_q(pin['name'])}) {{"] + _indent(body) + ["}"]
 
 
-def _timing_lines(arc, template, sigma_template):
+def _timing_lines(arc, template, sigma_templates):
     body = [f"related_pin : {_q(arc['related_pin'])};", f"timing_sense : {_q(arc['timing_sense'])};",
             'timing_type : "combinational";']
     if arc["when"] is not None:
@@ -493,7 +505,7 @@ def _timing_lines(arc, template, sigma_template):
     for kind in NLDM_KINDS:
         body += _table_lines(kind, template, arc["tables"][kind])
     for kind in (k for k in SIGMA_KINDS if k in arc["sigma"]):
-        body += _sigma_lines(kind, sigma_template, arc["sigma"][kind])
+        body += _sigma_lines(kind, sigma_templates[_grid_of(arc["sigma"][kind])], arc["sigma"][kind])
     return ["timing () {"] + _indent(body) + ["}"]
 
 

@@ -13,7 +13,8 @@ from pathlib import Path
 from kerrow.characterise import grid
 from kerrow.kit import short_name
 from kerrow.liberty.reader import read_tables
-from kerrow.report import histogram, runs
+from kerrow import runs
+from kerrow.report import histogram
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SENSES = ("positive_unate", "negative_unate")

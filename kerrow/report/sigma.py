@@ -11,15 +11,16 @@ from scipy import stats
 from kerrow import kit
 from kerrow.variation import montecarlo
 from kerrow.variation import sigma as estimator
-from kerrow.variation import sigma_proof
-from kerrow.report import histogram, runs
+from kerrow.variation import sigma_grid, sigma_proof
+from kerrow import runs
+from kerrow.report import histogram
 from kerrow.report.accuracy import TABLES
 
 ERROR_EDGES_PCT = (-25, -10, -5, -2, 0, 2, 5, 10, 25)
 UNATE_SENSES = ("positive_unate", "negative_unate")
 CLASSES = tuple(f"{table} ({kind})" for table in TABLES for kind in ("unate", "non-unate"))
 PLAIN_SHARE = 0.25
-PARTS = {"grid": "sigma grid", "off_grid": "header grid between sigma points"}
+PARTS = {"grid": "sigma grid", "off_grid": "between sigma points"}
 
 SIGMA_KEYS = ("corner", "sample", "run", "lvf_groups", "entries", "left_out", "missing_samples", "devices",
               "spreads")
@@ -482,6 +483,72 @@ def paper_lines(agreement):
     return lines
 
 
+def read_montecarlo(path, data):
+    """The Monte Carlo run's file: its arcs' sigma axes, with each arc's rounds where it refined, and
+    the worker CPU seconds per run and cell."""
+    found = require(read_json(path, "Monte Carlo"), ("sample", "run", "arcs", "cell_cpu_s"), path)
+    if (found["sample"], found["run"]) != (data["sample"], data["run"]):
+        raise SigmaReportError(f"{path}: holds the Monte Carlo run {found['run']!r}, and the sigma file "
+                               f"{data['run']!r}")
+    for k, arc in enumerate(found["arcs"]):
+        where = f"{path}: arcs[{k}]"
+        require(arc, ("cell", "arc", "axes", "states"), where)
+        for kind, axes in arc["axes"].items():
+            if kind not in ("delay", "transition") or len(axes) != 2 or not all(axes):
+                raise SigmaReportError(f"{where}: {kind} axes {axes!r}")
+        if found["sample"] == "all":
+            require(arc, ("rounds", "log"), where)
+    return found
+
+
+def axes_lines(montecarlo_run):
+    """Points per cell and kind of sigma table: the base grid's, the refined axes', and the worst
+    midpoint miss of each arc's last round."""
+    refined = montecarlo_run["sample"] == "all"
+    lines = ["## Sigma axes", ""]
+    if refined:
+        lines += [
+            "Each arc's sigma axes start from every other point of the header's grid (4x4), per kind of "
+            "table. In each round the reference run measures the midpoints of the intervals not checked yet, "
+            "taken from the arc's own NLDM axes, and a midpoint joins the kind's axis where the library run's "
+            f"table, interpolated there, misses M6 by more than {sigma_grid.REFINE_SHARE:g} of its bound. At "
+            f"most {sigma_grid.MAX_ROUNDS} rounds add points, and one more only checks. Points are counted per "
+            "arc state (each state's table has the axes of its arc) and summed over a cell's states. The last "
+            "column is the worst midpoint miss of the last round, as a share of M6's bound.", ""]
+    else:
+        lines += ["CI measures its sample on the sigma axes of the committed library and does not refine "
+                  "them. The library run measures every point of those axes, the reference run the base "
+                  "points (every other point of the header's grid) of each state.", ""]
+    lines += ["| cell | kind | arcs | states | base points | points | added | rounds | last round's worst |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    rows = {}
+    for arc in montecarlo_run["arcs"]:
+        states = len(arc["states"])
+        for kind, (slews, loads) in arc["axes"].items():
+            row = rows.setdefault((kit.short_name(arc["cell"]), kind), [0, 0, 0, 0, 0, 0.0])
+            log = arc.get("log", {}).get(kind, [])
+            row[0] += 1
+            row[1] += states
+            row[2] += states * 16
+            row[3] += states * len(slews) * len(loads)
+            row[4] = max(row[4], len(log))
+            if log:
+                row[5] = max(row[5], log[-1]["worst_share"])
+    for (cell, kind), (arcs, states, base, points, rounds, worst) in sorted(rows.items()):
+        lines.append(f"| {cell} | {kind} | {arcs} | {states} | {base} | {points} | {points - base} "
+                     f"| {rounds if refined else '-'} | {f'{worst:.3f}' if refined else '-'} |")
+    cpu = montecarlo_run["cell_cpu_s"]
+    cells = sorted({cell for run in cpu.values() for cell in run})
+    lines += ["", "Worker CPU seconds of the sample decks measured in this run (decks taken from the cache "
+              "count nothing):", "", "| cell | " + " | ".join(cpu) + " | both |", "|---|" + "---|" * (len(cpu) + 1)]
+    for cell in cells:
+        values = [cpu[run].get(cell, 0.0) for run in cpu]
+        lines.append(f"| {cell} | " + " | ".join(f"{v:.0f}" for v in values) + f" | {sum(values):.0f} |")
+    totals = [sum(run.values()) for run in cpu.values()]
+    lines.append("| all | " + " | ".join(f"{v:.0f}" for v in totals) + f" | {sum(totals):.0f} |")
+    return lines
+
+
 def left_out_lines(data):
     lines = ["## Left out and missing samples", ""]
     if not data["left_out"] and not data["missing_samples"]:
@@ -498,9 +565,10 @@ def left_out_lines(data):
     return lines
 
 
-def report_text(sigma_path, agreement_path, command):
+def report_text(sigma_path, agreement_path, montecarlo_path, command):
     data = read_sigma(sigma_path)
     agreement = read_agreement(agreement_path)
+    montecarlo_run = read_montecarlo(montecarlo_path, data)
     if agreement["run"] != data["run"]:
         raise SigmaReportError(f"{agreement_path}: checks the Monte Carlo run {agreement['run']!r}, and "
                                f"{sigma_path} holds {data['run']!r}")
@@ -514,7 +582,7 @@ def report_text(sigma_path, agreement_path, command):
         f"{agreement_path}. The paper's figures are the paper's own.",
         "",
     ]
-    for section in (design_lines(data, agreement), agreement_lines(data, agreement),
+    for section in (design_lines(data, agreement), axes_lines(montecarlo_run), agreement_lines(data, agreement),
                     left_out_tables_lines(data, agreement), histogram_section(agreement),
                     residual_lines(data), plain_lines(data), spread_lines(data), paper_lines(agreement),
                     left_out_lines(data)):
@@ -535,7 +603,7 @@ def main(args):
     command = args.run or shlex.join(["kerrow", "report", "sigma", "--sigma", str(args.sigma),
                                       "--agreement", str(args.agreement), "--out", str(args.out)])
     try:
-        text, data, agreement = report_text(args.sigma, args.agreement, command)
+        text, data, agreement = report_text(args.sigma, args.agreement, args.montecarlo, command)
     except (SigmaReportError, runs.RunError, histogram.HistogramError) as error:
         print(f"report sigma: FAIL: {error}", file=sys.stderr)
         return 1

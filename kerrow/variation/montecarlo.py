@@ -1,9 +1,9 @@
+import math
 from pathlib import Path
 
 from kerrow import cache, corners, jobs, kit, ngspice
 from kerrow.characterise import cell as cellchar
 from kerrow.characterise import delay, grid
-from kerrow.characterise.library import header_thresholds
 from kerrow.discovery.netlist import read_subckt
 from kerrow.liberty import header as libheader
 
@@ -12,10 +12,15 @@ RUNNER = "kerrow.variation.montecarlo:sample_job"
 SAMPLES = 100
 # the library's seeds, and the independent reference run's
 SEEDS = {"library": range(1, 1 + SAMPLES), "reference": range(1001, 1001 + SAMPLES)}
-# CI's fixed sample: one arc state of every cell, and every state of these two cells
-WHOLE_IN_CI = ("a21oi_1", "nand2_1")
+# CI's fixed sample: every state of the cheap cells, and the states that the bundled-data stage
+# times (its carry through maj3_4's C with A high and B low, its sum through xnor2_1's B with A low)
+CI_SAMPLE = {"a21oi_1": None, "nand2_1": None, "inv_1": None,
+             "maj3_4": [("C", "X", "positive_unate", "A&!B")],
+             "xnor2_1": [("B", "Y", "negative_unate", "!A")]}
 # an axis value and the header grid's point it stands for may differ in their last printed digit
 SNAP_SHARE = 1e-6
+# the decks of one seed draw the same delvto, as printed
+DRAW_MATCH_SHARE = 1e-6
 
 
 class MonteCarloError(RuntimeError):
@@ -52,16 +57,9 @@ def header_grid(header, slews_ns, loads_pf):
 
 
 def sigma_grid(header, slews_ns, loads_pf):
-    """(slews, loads) of the sigma tables: every other point of the header's grid."""
+    """(slews, loads) of the base sigma tables: every other point of the header's grid."""
     slews, loads = header_grid(header, slews_ns, loads_pf)
     return every_other(slews), every_other(loads)
-
-
-def off_grid_points(header, slews_ns, loads_pf):
-    """The header grid's points that the sigma grid leaves out (33 of a 7x7)."""
-    slews, loads = header_grid(header, slews_ns, loads_pf)
-    sigma_slews, sigma_loads = every_other(slews), every_other(loads)
-    return [(s, c) for s in slews for c in loads if not (s in sigma_slews and c in sigma_loads)]
 
 
 # the plan: which entries each cell's sample deck measures
@@ -82,36 +80,64 @@ def state_tables(cell, arc, state):
 
 def nominal_at(group, slew_ns, load_pf):
     """The nominal delays and slews of a timing group at one of its grid points."""
-    i = group["index_1"].index(slew_ns)
-    j = group["index_2"].index(load_pf)
+    try:
+        i = group["index_1"].index(slew_ns)
+        j = group["index_2"].index(load_pf)
+    except ValueError as error:
+        raise MonteCarloError(f"{slew_ns:g} ns, {load_pf:g} pF is not a point of the nominal table") from error
     return {name: group[name][i][j] for name in grid.TIMING}
 
 
+def arc_key(arc):
+    return (arc["related_pin"], arc["pin"], arc["timing_sense"])
+
+
+def state_key(arc, state):
+    """(related_pin, pin, timing_sense, when) of an arc state, when None for a state without one."""
+    return arc_key(arc) + (state["when"] or None,)
+
+
+def in_ci(view, arc, state):
+    short = kit.short_name(view["cell"])
+    if short not in CI_SAMPLE:
+        return False
+    chosen = CI_SAMPLE[short]
+    return chosen is None or (arc_key(arc) + (state["when"],)) in chosen
+
+
 def ci_states(view):
-    """The arc states of a cell in CI's fixed sample: all of them for the cells of WHOLE_IN_CI, else
-    the first state of the first arc."""
-    states = list(cellchar.arc_states(view))
-    return states if kit.short_name(view["cell"]) in WHOLE_IN_CI else states[:1]
+    """The arc states of a cell in CI's fixed sample; a named state the cell lacks raises."""
+    states = [(arc, state) for arc, state in cellchar.arc_states(view) if in_ci(view, arc, state)]
+    chosen = CI_SAMPLE.get(kit.short_name(view["cell"]))
+    if chosen is not None and len(states) != len(chosen):
+        raise MonteCarloError(f"{view['cell']}: CI's sample names {len(chosen)} states, the cell has {len(states)} of them")
+    return states
 
 
-def cell_plan(view, cell, header, sample, run):
-    """One cell's entries in a sample deck: per arc state, its side inputs and the points to measure
-    with their nominal values (the run's window and step come from them).
+def cell_states(view, sample):
+    """The arc states that a run of sample "all" or "ci" measures."""
+    if sample == "all":
+        return list(cellchar.arc_states(view))
+    if sample == "ci":
+        return ci_states(view)
+    raise MonteCarloError(f"sample {sample!r} is neither 'all' nor 'ci'")
 
-    sample "all" measures every state at every sigma-grid point; "ci" the states of ci_states. The
-    reference run of sample "all" adds the off-grid points of the header grid for the states of
-    ci_states, where the interpolated sigma is checked.
-    """
-    if sample not in ("all", "ci"):
-        raise MonteCarloError(f"sample {sample!r} is neither 'all' nor 'ci'")
-    chosen = ci_states(view)
+
+def arc_axes(cell, arc, state, header):
+    """(base sigma axes, NLDM axes) of an arc, from the nominal table of one of its states."""
+    group = state_tables(cell, arc, state)
+    return sigma_grid(header, group["index_1"], group["index_2"]), (group["index_1"], group["index_2"])
+
+
+def state_plan(view, cell, wanted):
+    """One deck's plan: per arc state in wanted ({state key: [(slew, load), ...]}), its side inputs
+    and points with their nominal values (the run's window and step come from them)."""
     plan = []
-    for arc, state in (cellchar.arc_states(view) if sample == "all" else chosen):
+    for arc, state in cellchar.arc_states(view):
+        points = wanted.get(state_key(arc, state))
+        if not points:
+            continue
         group = state_tables(cell, arc, state)
-        slews, loads = sigma_grid(header, group["index_1"], group["index_2"])
-        points = [(s, c) for s in slews for c in loads]
-        if sample == "all" and run == "reference" and (arc, state) in chosen:
-            points += off_grid_points(header, group["index_1"], group["index_2"])
         plan.append({"related_pin": arc["related_pin"], "pin": arc["pin"], "timing_sense": arc["timing_sense"],
                      "when": state["when"], "side": state["side"],
                      "points": [[s, c, nominal_at(group, s, c)] for s, c in points]})
@@ -194,7 +220,7 @@ def sample_job(text, params):
                 session.alter(f"@v{pin.lower()}[pwl] = {level_pwl(corner.vdd if level else 0)}")
             arc = {k: state[k] for k in ("related_pin", "pin", "timing_sense")}
             deck = delay.ArcDeck(None, corner, arc, th, session=session, supply=None,
-                                 source=f"v{arc['related_pin']}", load=f"cload_{arc['pin']}",
+                                 source=f"v{arc['related_pin']}", load=f"cload_{arc['pin']}", edge_source="vedge",
                                  title=f"{params['title']}: {arc['related_pin']}->{arc['pin']} when {state['when']}")
             for slew, load, guess in state["points"]:
                 try:
@@ -225,52 +251,73 @@ def measuring_sources():
     return sorted(DECKS.glob("*.sp")) + [root / name for name in MEASURING_MODULES]
 
 
-class SampleRun:
-    """One run's sample decks at one corner: the plan of every cell, each deck's cache key, and the
-    cached or measured result of each."""
+def same_draw(first_v, second_v):
+    return len(first_v) == len(second_v) and all(
+        math.isclose(a, b, rel_tol=DRAW_MATCH_SHARE, abs_tol=1e-12) for a, b in zip(first_v, second_v))
 
-    def __init__(self, corner_name, cells, views, header, run, sample, version, cache_folder="build/cache"):
+
+class SampleRun:
+    """One run's sample decks at one corner: each cell's plans (one deck a plan and seed), each deck's
+    cache key, and the cached or measured results, merged over the plans."""
+
+    def __init__(self, corner_name, cells, views, run, plans, version, thresholds, cache_folder="build/cache"):
         if run not in SEEDS:
             raise MonteCarloError(f"run {run!r} is neither of {', '.join(SEEDS)}")
         self.corner = corners.corner(corner_name)
-        self.header = header
-        self.thresholds = header_thresholds(header)
-        self.run, self.sample, self.version = run, sample, version
+        self.thresholds = thresholds
+        self.run, self.version = run, version
         self.cache = cache.Cache(cache_folder)
+        self.sources = measuring_sources()
         self.cells = {}
-        sources = measuring_sources()
-        for name, cell in cells.items():
+        for name in cells:
             view = views[name]
             subckt = read_subckt(view["file"], view["cell"])
-            plan = cell_plan(view, cell, header, sample, run)
-            devs = devices(subckt)
-            decks = {}
-            for seed in SEEDS[run]:
-                text = deck_text(view, subckt.text, self.corner, seed)
-                request = {"plan": plan, "devices": devs, "thresholds": self.thresholds}
-                decks[seed] = (text, cache.key(text, request, version, sources))
-            self.cells[name] = {"view": view, "plan": plan, "devices": devs, "decks": decks}
+            self.cells[name] = {"view": view, "text": subckt.text, "devices": devices(subckt), "plans": [],
+                                "decks": {}}
+            for plan in plans.get(name, []):
+                self.add(name, plan)
+
+    def add(self, name, plan):
+        """Another plan for one cell: a deck a seed, each with its own cache key."""
+        c = self.cells[name]
+        index = len(c["plans"])
+        c["plans"].append(plan)
+        for seed in SEEDS[self.run]:
+            text = deck_text(c["view"], c["text"], self.corner, seed)
+            request = {"plan": plan, "devices": c["devices"], "thresholds": self.thresholds}
+            c["decks"][(index, seed)] = (text, cache.key(text, request, self.version, self.sources))
+
+    def names(self, cell):
+        """The entries of every plan of a cell, in order."""
+        return [entry for plan in self.cells[cell]["plans"] for entry in entry_names(plan)]
 
     def jobs(self):
         """The decks whose result is not in the cache, as jobs."""
         found = []
         for name, c in self.cells.items():
-            for seed, (text, key) in c["decks"].items():
+            for (index, seed), (text, key) in c["decks"].items():
                 if self.cache.has(key):
                     continue
                 found.append(jobs.Job(
-                    name=f"{self.run}/{kit.short_name(name)}/{seed}", deck=text, runner=RUNNER,
-                    params={"corner": self.corner.name, "header": self.thresholds, "plan": c["plan"],
+                    name=f"{self.run}/{kit.short_name(name)}/{index}/{seed}", deck=text, runner=RUNNER,
+                    params={"corner": self.corner.name, "header": self.thresholds, "plan": c["plans"][index],
                             "devices": c["devices"], "title": f"{kit.short_name(name)} seed {seed}",
                             "ngspice": self.version, "key": key,
                             "cache_folder": str(Path(self.cache.folder).resolve())}))
         return found
 
     def results(self, cell):
-        """{seed: cached result} of one cell; a deck not in the cache is missing from it."""
+        """{seed: {"delvto_v", "values"}} of one cell over every plan; a seed lacking any plan's deck
+        is missing. The decks of one seed must have drawn the same delvto."""
+        c = self.cells[cell]
         found = {}
-        for seed, (_, key) in self.cells[cell]["decks"].items():
-            data = self.cache.get(key)
-            if data is not None:
-                found[seed] = data
+        for seed in SEEDS[self.run]:
+            parts = [self.cache.get(c["decks"][(index, seed)][1]) for index in range(len(c["plans"]))]
+            if not parts or any(part is None for part in parts):
+                continue
+            for part in parts[1:]:
+                if not same_draw(part["delvto_v"], parts[0]["delvto_v"]):
+                    raise MonteCarloError(f"{cell} seed {seed}: two decks of one seed drew different delvto")
+            found[seed] = {"delvto_v": parts[0]["delvto_v"], "values": [v for part in parts for v in part["values"]],
+                           "cpu_s": sum(part.get("cpu_s", 0.0) for part in parts)}
         return found

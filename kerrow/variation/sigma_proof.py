@@ -18,7 +18,7 @@ EDGES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 OCV_KINDS = tuple(f"ocv_sigma_{edge}" for edge in EDGES)
 DELAY_OF_EDGE = {"cell_rise": "cell_rise", "rise_transition": "cell_rise",
                  "cell_fall": "cell_fall", "fall_transition": "cell_fall"}
-PARTS = {"grid": "sigma grid", "off_grid": "header grid between sigma points"}
+PARTS = {"grid": "sigma grid", "off_grid": "between sigma points"}
 
 
 class SigmaProofError(ValueError):
@@ -117,6 +117,7 @@ class Reference:
     load_pf: float
     on_grid: bool
     sigma_ns: float              # None where the reference run has no value
+    planned: bool = True         # False where the sample's reference run does not measure the point
 
 
 def read_sigma(path):
@@ -158,8 +159,12 @@ def read_sigma(path):
             if sigma_ns < 0:
                 raise SigmaProofError(f"{where}: reference sigma_ns {sigma_ns} is negative")
             reference = sigma_ns
+        planned = item.get("reference_planned", True)
+        if not isinstance(planned, bool) or (not planned and (data["sample"] != "ci" or reference is not None)):
+            raise SigmaProofError(f"{where}: reference_planned is {planned!r}; only CI's sample leaves a "
+                                  f"point to the library run alone")
         found = Reference(_finite(item.get("slew_ns"), f"{where} slew_ns"),
-                          _finite(item.get("load_pf"), f"{where} load_pf"), item["on_grid"], reference)
+                          _finite(item.get("load_pf"), f"{where} load_pf"), item["on_grid"], reference, planned)
         listed = references.setdefault((key, item["table"]), [])
         if any(same(r.slew_ns, found.slew_ns) and same(r.load_pf, found.load_pf) for r in listed):
             raise SigmaProofError(f"{where}: a second entry for {key} {item['table']} at "
@@ -169,10 +174,10 @@ def read_sigma(path):
 
 
 def reference_at(references, key, edge, slew_ns, load_pf):
-    """The reference sigma of one state, table and point, or None."""
+    """The reference of one state, table and point, or None."""
     for found in references.get((key, edge), []):
         if same(found.slew_ns, slew_ns) and same(found.load_pf, load_pf):
-            return found.sigma_ns
+            return found
     return None
 
 
@@ -245,8 +250,9 @@ def table_misses(groups, lvf_groups):
 
 
 def grid_entries(groups, lvf_groups, references):
-    """Every entry of every written ocv table of an lvf group, against its state's reference."""
-    entries = []
+    """Every entry of every written ocv table of an lvf group against its state's reference, and the
+    count of entries that the sample's reference run does not measure."""
+    entries, unplanned = [], 0
     for key in sorted(set(lvf_groups) & set(groups), key=sort_key):
         for kind in OCV_KINDS:
             table = groups[key].get(kind)
@@ -258,11 +264,15 @@ def grid_entries(groups, lvf_groups, references):
                     state, reason = slowest_state(groups, key, edge, slew_ns, load_pf)
                     entry = Entry("grid", *key, state, kind, slew_ns, load_pf, table.values[i][j], reason=reason)
                     if reason is None:
-                        entry.reference_ns = reference_at(references, key[:4] + (state,), edge, slew_ns, load_pf)
+                        found = reference_at(references, key[:4] + (state,), edge, slew_ns, load_pf)
+                        if found is not None and not found.planned:
+                            unplanned += 1
+                            continue
+                        entry.reference_ns = None if found is None else found.sigma_ns
                         if entry.reference_ns is None:
                             entry.reason = "no reference value"
                     entries.append(entry)
-    return entries
+    return entries, unplanned
 
 
 def left_out_kinds(data, path):
@@ -335,8 +345,8 @@ def prove(lib_path, sigma_path, out=print):
     groups = read_liberty(lib_path)
     left_out = left_out_kinds(data, sigma_path)
     off_grid, skipped = off_grid_entries(groups, references, left_out)
-    parts = {"grid": table_misses(groups, lvf_groups) + grid_entries(groups, lvf_groups, references),
-             "off_grid": off_grid}
+    on_grid, unplanned = grid_entries(groups, lvf_groups, references)
+    parts = {"grid": table_misses(groups, lvf_groups) + on_grid, "off_grid": off_grid}
     corner = data.get("corner", "-")
     out(f"prove sigma {corner}: {lib_path} against the reference run of {sigma_path} "
         f"(sample {data['sample']}; {data.get('run', 'run not named')}); "
@@ -354,6 +364,9 @@ def prove(lib_path, sigma_path, out=print):
         out(f"prove sigma {corner}: {cell} {kind} sigma tables left out by the sigma step (signoff/pending)")
     if skipped:
         out(f"prove sigma {corner}: {skipped} reference values between sigma points belong to tables left out")
+    if unplanned:
+        out(f"prove sigma {corner}: {unplanned} sigma-grid entries are not measured by this sample's reference "
+            f"run and are not compared")
     if not any(e.share is not None for e in parts["grid"]):
         failures.append("no sigma-grid entry to compare")
     if data["sample"] == "all" and not any(e.share is not None for e in parts["off_grid"]):
@@ -365,7 +378,7 @@ def prove(lib_path, sigma_path, out=print):
     result = {"corner": corner, "sample": data["sample"], "run": data.get("run"), "lib": str(lib_path),
               "sigma": str(sigma_path), "bound_share": BOUND_SHARE, "bound_floor_ns": BOUND_FLOOR_NS,
               "passed": passed, "failures": failures, "left_out_tables": data.get("left_out_tables", {}),
-              "between_points_of_left_out_tables": skipped,
+              "between_points_of_left_out_tables": skipped, "not_measured_by_reference": unplanned,
               "parts": {title: {"compared": sum(1 for e in entries if e.share is not None),
                                 "misses": sum(1 for e in entries if e.miss),
                                 "worst": worst(entries).record() if worst(entries) else None}
