@@ -25,20 +25,21 @@ discover: venv
 prove: discover
 	$(KERROW) prove discovery
 
-# every corner, axes refined from the header's grid; at the LVF corner every sigma entry of both
-# Monte Carlo runs, with the header grid's other points in the reference run
+# every corner, axes refined from the header's grid; at the LVF corner every arc state in both Monte
+# Carlo runs, its sigma axes refined on its NLDM axes against the reference run
 lib: prove
 	$(KERROW) build --corners $(CORNERS) --cells $(CELLS) -j $(JOBS)
 	$(MAKE) montecarlo SAMPLE=all
 	$(MAKE) sigma prove-sigma
 
-# every corner on the axes of the committed lib/, measured afresh; CI's fixed sample of sigma entries
+# every corner on the axes of the committed lib/, measured afresh; CI's fixed sample of arc states on
+# the committed sigma axes
 tables: prove
 	$(KERROW) build --corners $(CORNERS) --cells $(CELLS) --axes-from lib -j $(JOBS)
 	$(MAKE) montecarlo SAMPLE=ci
 	$(MAKE) sigma
 
-# sample decks not yet in build/cache, both runs
+# sample decks not yet in build/cache, both runs; SAMPLE=all refines the sigma axes round by round
 montecarlo:
 	$(KERROW) montecarlo --corner $(LVF_CORNER) --sample $(SAMPLE) -j $(JOBS)
 

@@ -82,6 +82,42 @@ operation, at limits, errors and mode changes, and against the budgets.
      - The supply study (Y1) runs at reference points, not as Liberty.
      - Not built: the Y1 report's reference-point table (``spec:Y1``).
 
+Review of the changed plan
+--------------------------
+
+A fresh review of the plan after the first LVF landing, of the sigma grid's refinement, the CI budget
+and the supply, pulse and stage studies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-13
+     - CI does not fit its budget: 41 min 47 s on 2 cores for the part that may take 32 minutes, and refining sigma in CI would add 1,200 to 3,200 CPU s, so that CI with the studies would take 64 to 77 minutes.
+     - high
+     - Only ``make lib`` refines the sigma axes, and they are committed in ``lib/``. CI re-measures its fixed sample on them. The sample is chosen per cell and state from the measured cost, and its reference run measures the base points only. Monte Carlo runs pace their time steps over the output edge.
+     - ``reports/runtime.md``: ``.ci/run`` on 2 cores and the Monte Carlo CPU seconds of CI's sample per cell.
+   * - DR-14
+     - Sigma refinement with free midpoints has no cap: the transition sigma's knee runs diagonally, so each axis doubles a round (16, 49, 169, 625 points a state).
+     - medium
+     - A sigma axis takes points only from the arc's own refined NLDM axes, at most three rounds and one that checks. Make lib's Monte Carlo CPU time is measured per cell. A kind that still misses is left out and listed.
+     - ``reports/sigma.md`` (points added per cell and kind, CPU seconds per cell); ``reports/runtime.md`` (``make lib``); ``tests/test_sigma_grid.py``.
+   * - DR-15
+     - Eq. 1 with the output stage's device kind cannot fit a two-stage arc: buf_8's falling arc at -55 C slows about 23x from 1.8 to 1.0 V, where Eq. 1 with the NMOS threshold gives at most 4.3x.
+     - high
+     - Each stage of an arc is timed at its own output node in the same runs and fitted with its own switching kind; the arc's prediction is the sum of the stages'.
+     - Not built: the supply study's per-stage fits on buf_8, maj3_4 and o2bb2a_2 (``spec:Y1``).
+   * - DR-16
+     - The matched chain's nodes lack the xnor2_1 input that loads each carry node, and a 2% error in D_chain moves the hold margin by 10%.
+     - high
+     - Every chain node carries the same extra input load as a carry node; the stage is sized from the measured path error, each margin's error budget at most 5% of its mean.
+     - Not built: the stage's error-budget table and Y3 gate (``spec:stage``).
+
 Second review
 -------------
 

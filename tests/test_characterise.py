@@ -196,3 +196,76 @@ def test_build_leaves_out_a_failing_cell_and_writes_the_rest(inv_view, tmp_path,
 def test_missing_view_fails(tmp_path):
     with pytest.raises(FileNotFoundError, match="kerrow discover inv_1"):
         library.load_view("inv_1", tmp_path)
+
+
+# pacing over the output edge
+
+class AlterLog:
+    """A session that keeps the alters a deck makes."""
+
+    def __init__(self):
+        self.alters = []
+
+    def alter(self, text):
+        self.alters.append(text)
+
+
+def paced_deck(edge_source="vedge"):
+    th = delay.Thresholds.from_header(HEADER)
+    arc = {"related_pin": "A", "pin": "Y", "timing_sense": "negative_unate"}
+    return delay.ArcDeck(None, TT, arc, th, session=AlterLog(), supply=None, source="va", load="cload_y",
+                         edge_source=edge_source)
+
+
+RAMP_NS, DELAY_NS, SLEW_NS = 2.5, 0.2, 0.12
+
+
+def test_paced_over_just_inside_and_just_past_each_end():
+    deck = paced_deck()
+    t = delay.ArcDeck.times(RAMP_NS, 1.0)
+    crossing = float(t["t_start_ns"]) + 0.5 * RAMP_NS + DELAY_NS
+    low, high = crossing - 0.75 * SLEW_NS, crossing + 0.75 * SLEW_NS
+    assert deck.paced_over((low - 1e-6, high + 1e-6), t, RAMP_NS, DELAY_NS, SLEW_NS)
+    assert not deck.paced_over((low + 1e-6, high + 1e-6), t, RAMP_NS, DELAY_NS, SLEW_NS)
+    assert not deck.paced_over((low - 1e-6, high - 1e-6), t, RAMP_NS, DELAY_NS, SLEW_NS)
+    assert deck.paced_over(None, t, RAMP_NS, DELAY_NS, SLEW_NS)
+
+
+def test_paced_over_an_edge_that_starts_before_the_ramp_needs_the_span_from_the_ramp_start():
+    deck = paced_deck()
+    t = delay.ArcDeck.times(RAMP_NS, 1.0)
+    start = float(t["t_start_ns"])
+    # crossing 0.05 ns after the ramp starts, three quarters of the slew reach 0.04 ns before it
+    delay_ns = 0.05 - 0.5 * RAMP_NS
+    assert deck.paced_over((start - 1e-6, start + 1.0), t, RAMP_NS, delay_ns, SLEW_NS)
+    assert not deck.paced_over((start + 1e-6, start + 1.0), t, RAMP_NS, delay_ns, SLEW_NS)
+
+
+@pytest.mark.parametrize("share, paces", [(1.0, True), (1.0 - 1e-6, False)])
+def test_pace_lays_corners_only_where_the_ramp_ceiling_reaches_the_gain(share, paces):
+    deck = paced_deck()
+    t = delay.ArcDeck.times(RAMP_NS, 1.0)
+    step_ns = RAMP_NS / delay.STEPS_PER_EDGE / delay.PACED_GAIN / share
+    span = deck.pace(t, RAMP_NS, step_ns, SLEW_NS, DELAY_NS)
+    [alter] = deck.session.alters
+    if not paces:
+        assert span is None and alter == "@vedge[pwl] = [ 0 0 1 0 ]"
+        return
+    crossing = float(t["t_start_ns"]) + 0.5 * RAMP_NS + DELAY_NS
+    reach = delay.PACED_REACH_SLEWS * SLEW_NS + delay.PACED_REACH_DELAY * DELAY_NS
+    assert span[0] == pytest.approx(crossing - reach) and crossing + reach <= span[1] < crossing + reach + step_ns
+    corners = alter.removeprefix("@vedge[pwl] = [ 0 0 ").removesuffix(" ]").split()
+    times = [float(c.removesuffix("n")) for c in corners[::2]]
+    assert corners[1::2] == ["0", "1"] * (len(times) // 2) + ["0"] * (len(times) % 2)
+    assert times[0] == pytest.approx(span[0], abs=1e-5) and times[-1] == pytest.approx(span[1], abs=1e-5)
+    assert all(b - a == pytest.approx(step_ns, abs=2e-5) for a, b in zip(times, times[1:]))
+    assert deck.paced_over(span, t, RAMP_NS, DELAY_NS, SLEW_NS)
+
+
+def test_pace_without_an_edge_source_or_a_delay_lays_no_corners():
+    t = delay.ArcDeck.times(RAMP_NS, 1.0)
+    plain = paced_deck(edge_source=None)
+    assert plain.pace(t, RAMP_NS, 0.001, SLEW_NS, DELAY_NS) is None and plain.session.alters == []
+    first = paced_deck()
+    assert first.pace(t, RAMP_NS, 0.001, SLEW_NS, None) is None
+    assert first.session.alters == ["@vedge[pwl] = [ 0 0 1 0 ]"]

@@ -29,7 +29,7 @@ def review():
 
 
 def test_every_case_has_a_severity_a_fix_and_a_cover(review):
-    assert {f"DR-{k}" for k in range(1, 13)} <= set(review)
+    assert {f"DR-{k}" for k in range(1, 17)} <= set(review)
     for case, (_, severity, _, _) in review.items():
         assert severity in SEVERITIES, case
 

@@ -217,3 +217,47 @@ def test_a_listed_table_missing_from_the_file_fails(tmp_path):
     ocv.pop(("A1", None, "ocv_sigma_rise_transition"))
     code, result = transition_left_out(tmp_path, ocv, DELAY_PAIR + ["ocv_sigma_rise_transition"])
     assert code == 1 and "missing table" in {e["reason"] for e in misses(result)}
+
+
+# points the sample's reference run does not measure
+
+def edited(tmp_path, sample, planned, reference=None, edge="cell_fall"):
+    """The hand case with A1's sigma-grid entries of one table given `reference` and reference_planned."""
+    prove(tmp_path)
+    path = tmp_path / "sigma.json"
+    data = json.loads(path.read_text())
+    data["sample"] = sample
+    for entry in data["entries"]:
+        if entry["related_pin"] == "A1" and entry["table"] == edge and entry["on_grid"]:
+            entry.update(reference=reference, reference_planned=planned)
+    path.write_text(json.dumps(data))
+    return run(tmp_path)
+
+
+def test_an_entry_ci_s_reference_run_does_not_measure_is_counted_and_not_compared(tmp_path, capsys):
+    code, result = edited(tmp_path, "ci", False)
+    assert code == 0, misses(result)
+    assert result["not_measured_by_reference"] == 4
+    assert result["parts"]["grid"]["compared"] == 60
+    assert not any(e["related_pin"] == "A1" and e["table"] == "ocv_sigma_cell_fall" for e in result["entries"]
+                   if e["part"] == "grid")
+    assert "4 sigma-grid entries are not measured by this sample's reference run" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("sample, planned, reference", [
+    ("all", False, None),
+    ("ci", False, {"sigma_ns": 0.004, "samples": 100}),
+    ("ci", "no", None),
+])
+def test_an_unplanned_entry_outside_ci_or_with_a_value_raises(tmp_path, sample, planned, reference):
+    code, result = edited(tmp_path, sample, planned, reference)
+    assert code == 1 and not result["passed"] and "reference_planned" in result["failures"][0]
+
+
+def test_a_planned_entry_without_a_reference_value_is_a_miss(tmp_path):
+    code, result = edited(tmp_path, "ci", True)
+    assert code == 1 and result["not_measured_by_reference"] == 0
+    found = misses(result)
+    assert len(found) == 4
+    assert {(e["related_pin"], e["table"], e["reason"]) for e in found} == \
+        {("A1", "ocv_sigma_cell_fall", "no reference value")}

@@ -56,12 +56,41 @@ def agreement_data(flip=False):
             "entries": entries}
 
 
-def write(tmp_path, sigma=None, agreement=None):
+INV = "sky130_fd_sc_hd__inv_1"
+
+
+def axes(slews, loads):
+    return [[0.01 * (k + 1) for k in range(slews)], [0.001 * (k + 1) for k in range(loads)]]
+
+
+def montecarlo_data(sample="ci", flip=False):
+    """Three arcs: nand2_1's delay axes 5x4 on one arc, its transition axes 4x6 on the other, inv_1's
+    delay axes 6x5; every other grid is the base 4x4."""
+    arcs = [{"cell": CELL, "arc": ["A", "Y", "negative_unate"], "states": [None, "B"],
+             "axes": {"delay": axes(5, 4), "transition": axes(4, 4)}},
+            {"cell": CELL, "arc": ["B", "Y", "negative_unate"], "states": [None, "A"],
+             "axes": {"delay": axes(4, 4), "transition": axes(4, 6)}},
+            {"cell": INV, "arc": ["A", "Y", "negative_unate"], "states": [None],
+             "axes": {"delay": axes(6, 5), "transition": axes(4, 4)}}]
+    if sample == "all":
+        shares = ([0.9, 0.3], [0.45], [0.2, 0.1, 0.05])
+        for arc, worst in zip(arcs, shares):
+            arc["rounds"] = len(worst)
+            arc["log"] = {kind: [{"round": k + 1, "worst_share": share} for k, share in enumerate(worst)]
+                          for kind in ("delay", "transition")}
+    return {"corner": "tt_025C_1v80", "sample": sample, "run": RUN, "arcs": arcs[::-1] if flip else arcs,
+            "cell_cpu_s": {"library": {"nand2_1": 10.4, "inv_1": 2.0}, "reference": {"nand2_1": 5.2}}}
+
+
+def write(tmp_path, sigma=None, agreement=None, montecarlo=None):
     (tmp_path / "sigma.json").write_text(sigma if isinstance(sigma, str) else json.dumps(sigma or sigma_data()))
     (tmp_path / "agree.json").write_text(agreement if isinstance(agreement, str)
                                          else json.dumps(agreement or agreement_data()))
+    (tmp_path / "montecarlo.json").write_text(montecarlo if isinstance(montecarlo, str)
+                                              else json.dumps(montecarlo or montecarlo_data()))
     return SimpleNamespace(sigma=tmp_path / "sigma.json", agreement=tmp_path / "agree.json",
-                           out=tmp_path / "reports" / "sigma.md", run="make sigma-report")
+                           montecarlo=tmp_path / "montecarlo.json", out=tmp_path / "reports" / "sigma.md",
+                           run="make sigma-report")
 
 
 @pytest.mark.parametrize("flip", [False, True])
@@ -113,12 +142,13 @@ def test_expected_plain_count_from_sampling_alone():
     assert 10 < report.expected_plain(entries) < 20
 
 
-@pytest.mark.parametrize("which", ["sigma", "agreement"])
-def test_missing_input_fails_and_writes_nothing(tmp_path, capsys, which):
+@pytest.mark.parametrize("which, name", [("sigma", "sigma"), ("agreement", "agreement"),
+                                         ("montecarlo", "Monte Carlo")])
+def test_missing_input_fails_and_writes_nothing(tmp_path, capsys, which, name):
     args = write(tmp_path)
     getattr(args, which).unlink()
     assert report.main(args) == 1
-    assert f"no {which} file" in capsys.readouterr().err and not args.out.exists()
+    assert f"no {name} file" in capsys.readouterr().err and not args.out.exists()
 
 
 @pytest.mark.parametrize("sigma, agreement, message", [
@@ -135,6 +165,58 @@ def test_missing_input_fails_and_writes_nothing(tmp_path, capsys, which):
 ])
 def test_garbled_input_fails_and_keeps_the_old_report(tmp_path, capsys, sigma, agreement, message):
     args = write(tmp_path, sigma, agreement)
+    args.out.parent.mkdir()
+    args.out.write_text("old report\n")
+    assert report.main(args) == 1
+    assert message in capsys.readouterr().err and args.out.read_text() == "old report\n"
+
+
+# the sigma axes
+
+CPU_ROWS = ["| inv_1 | 2 | 0 | 2 |", "| nand2_1 | 10 | 5 | 16 |", "| all | 12 | 5 | 18 |"]
+
+
+def test_ci_axes_count_base_and_added_points_per_cell_and_kind(tmp_path):
+    args = write(tmp_path)
+    assert report.main(args) == 0
+    text = args.out.read_text()
+    section = text[text.index("## Sigma axes"):text.index("## Agreement")]
+    assert "CI measures its sample on the sigma axes of the committed library" in section
+    rows = [line for line in section.split("\n") if line.startswith("| inv_1 |") or line.startswith("| nand2_1 |")]
+    # nand2_1: 2 arcs of 2 states; delay 2 x 20 + 2 x 16 points, transition 2 x 16 + 2 x 24
+    assert rows == ["| inv_1 | delay | 1 | 1 | 16 | 30 | 14 | - | - |",
+                    "| inv_1 | transition | 1 | 1 | 16 | 16 | 0 | - | - |",
+                    "| nand2_1 | delay | 2 | 4 | 64 | 72 | 8 | - | - |",
+                    "| nand2_1 | transition | 2 | 4 | 64 | 80 | 16 | - | - |"] + CPU_ROWS[:2]
+    assert CPU_ROWS[2] in section
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_refined_axes_give_the_rounds_and_the_worst_of_each_arc_s_last_round(tmp_path, flip):
+    args = write(tmp_path, sigma={**sigma_data(), "sample": "all"}, montecarlo=montecarlo_data("all", flip))
+    assert report.main(args) == 0
+    text = args.out.read_text()
+    # nand2_1's last rounds end at 0.3 and 0.45, its first at 0.9
+    assert "| nand2_1 | delay | 2 | 4 | 64 | 72 | 8 | 2 | 0.450 |" in text
+    assert "| inv_1 | transition | 1 | 1 | 16 | 16 | 0 | 3 | 0.050 |" in text
+
+
+@pytest.mark.parametrize("sample, montecarlo, message", [
+    ("ci", "{", "does not parse"),
+    ("ci", {k: v for k, v in montecarlo_data().items() if k != "arcs"}, "no arcs"),
+    ("ci", {**montecarlo_data(), "run": "another run"}, "holds the Monte Carlo run 'another run'"),
+    ("ci", montecarlo_data("all"), "holds the Monte Carlo run"),
+    ("ci", {**montecarlo_data(), "arcs": [{**montecarlo_data()["arcs"][0], "axes": {"delays": axes(4, 4)}}]},
+     "delays axes"),
+    ("ci", {**montecarlo_data(), "arcs": [{**montecarlo_data()["arcs"][0], "axes": {"delay": [[0.01], []]}}]},
+     "delay axes"),
+    ("ci", {**montecarlo_data(), "arcs": [{**montecarlo_data()["arcs"][0], "axes": [axes(4, 4)]}]}, "axes"),
+    ("all", {**montecarlo_data("all"), "arcs": [{k: v for k, v in montecarlo_data("all")["arcs"][0].items()
+                                                 if k != "log"}]}, "no log"),
+])
+def test_garbled_or_other_montecarlo_file_fails_and_keeps_the_old_report(tmp_path, capsys, sample, montecarlo,
+                                                                         message):
+    args = write(tmp_path, sigma={**sigma_data(), "sample": sample}, montecarlo=montecarlo)
     args.out.parent.mkdir()
     args.out.write_text("old report\n")
     assert report.main(args) == 1

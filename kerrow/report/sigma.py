@@ -285,8 +285,10 @@ def design_lines(data, agreement):
         "## Design",
         "",
         f"The ocv_sigma tables (LVF) come from the kit's local mismatch at {data['corner']}, in which each "
-        f"device's delvto is a normal draw with the sigma of the model expression. A Monte Carlo sample is one "
-        f"ngspice deck with its own seed, holding every arc state and sigma-grid point of one cell. An entry's "
+        f"device's delvto is a normal draw with the sigma of the model expression. A Monte Carlo sample of a "
+        f"cell is an ngspice deck with its own seed that measures arc states and sigma points by alter. Each "
+        f"round of the sigma axes' refinement adds a deck of the same seed, and the decks of one seed must "
+        f"draw the same delvto. An entry's "
         f"sigma is the regression estimate. The entry is fitted over the samples' drawn delvto by least "
         f"squares, and its variance is the sum of each slope squared times its device's model variance, plus "
         f"the residual variance. The library "
@@ -315,9 +317,9 @@ def agreement_lines(data, agreement):
         "",
         f"The check read the ocv_sigma tables of {agreement['lib']} back. On the sigma grid each entry is "
         "compared with the reference run's sigma of the arc state the group holds there. Between sigma "
-        "points, at the header grid's points, the written table is interpolated and compared with the "
-        "reference run's sigma measured at that point. The share is the difference over M6's bound, so 1 "
-        "is on the bound.",
+        "points, at every point that the reference run measured off the table's axes, the written table "
+        "is interpolated and compared with the reference run's sigma there. The share is the difference "
+        "over M6's bound, so 1 is on the bound.",
         "",
         "| points | entries compared | misses | worst entry | written | reference | share of the bound |",
         "|---|---|---|---|---|---|---|",
@@ -351,7 +353,8 @@ def left_out_tables_lines(data, agreement):
         return lines + ["Every timing group written carries all four ocv_sigma tables."]
     skipped = agreement.get("between_points_of_left_out_tables", 0)
     lines += [f"The sigma step checks each table between sigma points before it writes it, with the reference "
-              f"run's values at the header grid's other points and M6's bound, and leaves out a kind of table "
+              f"run's values at every point it measured off the table's axes and M6's bound, and leaves out a "
+              f"kind of table "
               f"(delay or transition) of a cell where any checked point misses. The kinds below are left out "
               f"of every timing group of their cell and stand in signoff/pending; the agreement check above "
               f"compares {skipped} reference values between sigma points fewer for them.", "",
@@ -488,16 +491,31 @@ def read_montecarlo(path, data):
     the worker CPU seconds per run and cell."""
     found = require(read_json(path, "Monte Carlo"), ("sample", "run", "arcs", "cell_cpu_s"), path)
     if (found["sample"], found["run"]) != (data["sample"], data["run"]):
-        raise SigmaReportError(f"{path}: holds the Monte Carlo run {found['run']!r}, and the sigma file "
-                               f"{data['run']!r}")
+        raise SigmaReportError(f"{path}: holds the Monte Carlo run {found['run']!r} ({found['sample']} sample), "
+                               f"and the sigma file {data['run']!r} ({data['sample']} sample)")
+    of_type(found["arcs"], list, f"{path}: arcs")
+    of_type(found["cell_cpu_s"], dict, f"{path}: cell_cpu_s")
+    for run, cells in found["cell_cpu_s"].items():
+        of_type(cells, dict, f"{path}: cell_cpu_s.{run}")
+        for cell, value in cells.items():
+            finite(value, f"{path}: cell_cpu_s.{run}.{cell}")
     for k, arc in enumerate(found["arcs"]):
         where = f"{path}: arcs[{k}]"
         require(arc, ("cell", "arc", "axes", "states"), where)
+        of_type(arc["axes"], dict, f"{where}.axes")
+        of_type(arc["states"], list, f"{where}.states")
         for kind, axes in arc["axes"].items():
-            if kind not in ("delay", "transition") or len(axes) != 2 or not all(axes):
+            if kind not in ("delay", "transition") or not isinstance(axes, list) or len(axes) != 2 \
+                    or not all(isinstance(axis, list) and axis for axis in axes):
                 raise SigmaReportError(f"{where}: {kind} axes {axes!r}")
         if found["sample"] == "all":
             require(arc, ("rounds", "log"), where)
+            of_type(arc["log"], dict, f"{where}.log")
+            for kind, log in arc["log"].items():
+                of_type(log, list, f"{where}.log.{kind}")
+                for n, entry in enumerate(log):
+                    finite(require(entry, ("worst_share",), f"{where}.log.{kind}[{n}]")["worst_share"],
+                           f"{where}.log.{kind}[{n}].worst_share")
     return found
 
 

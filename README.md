@@ -45,7 +45,7 @@ mux2i_1, xnor2_1, maj3_4, buf_8, inv_1 and nand2_1:
 | header | units, thresholds, slew derate, default_max_transition and operating conditions of the kit's own Liberty at that corner |
 | pin | direction, function, capacitance, rise_capacitance, fall_capacitance, max_capacitance |
 | timing | cell_rise, cell_fall, rise_transition, fall_transition per sensitising state (`when`), and a group without `when` that holds the slowest state |
-| timing, tt_025C_1v80 only | ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition, ocv_sigma_fall_transition (`sigma_type : early_and_late`) on a 4x4 template of their own, every other point of the header's 7x7 grid, less the kinds left out below; the group without `when` takes each entry's sigma from the state whose delay it holds |
+| timing, tt_025C_1v80 only | ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition, ocv_sigma_fall_transition (`sigma_type : early_and_late`), the delay pair and the transition pair each on a template of its own, refined per arc from every other point of the header's 7x7 grid; the group without `when` takes each entry's sigma from the state whose delay it holds |
 | internal_power | rise_power and fall_power per arc on the arc's own grid, half the load's C vdd^2 off each edge (`switching_power_split_model`, as the kit writes it); on input pins, the energy of toggles that switch no output |
 | leakage_power | one group per input vector with its `when`, and cell_leakage_power as their mean |
 
@@ -63,15 +63,36 @@ share its draw; it also reads every device's drawn delvto. The library takes see
 sigma is the regression estimate over the drawn delvto: sigma^2 is the sum of b_j^2 sigma_j^2, with b_j
 fitted over the samples and sigma_j from the model expression for the device's w, l and mult, plus the
 residual variance. `kerrow prove sigma` reads the tables back from the written file and holds each entry
-to the same estimate over seeds 1001 to 1100 (M6). `make lib` samples every entry and, in
-the reference run, the other 33 points of the header grid for one arc state of each cell, where the
-interpolated sigma is checked too. The sigma step makes that check before it writes, and leaves out a
-kind of table (delay or transition) of a cell where the 4x4 table misses M6 between its points; such
-tables stand in `signoff/pending` with their measured error (the transition sigma of the single-stage
-cells, whose output edge turns from following the input to following the load between sigma points).
-CI samples a fixed set: one arc state of each cell and every state of a21oi_1 and nand2_1, and leaves
-out what `lib/` leaves out; `lib/ci/kerrow__tt_025C_1v80.lib` is the committed library with that set's
-sigma tables only, which signoff compares with CI's.
+to the same estimate over seeds 1001 to 1100 (M6), on the sigma grid and at every point between sigma
+points that the reference run measured.
+
+`make lib` refines the sigma axes as it refines the NLDM grid, per arc and per kind of table (delay,
+transition). Each arc starts from every other point of the header's grid (4x4). In each round the
+reference run measures the midpoints of the intervals not checked yet, every slew midpoint at every
+load, every load midpoint at every slew and the centres of their cells, each midpoint taken from the
+arc's own refined NLDM axes. Where the library run's table, interpolated as OpenSTA does, misses the
+reference there by more than half of M6's bound on any state of the arc, or on the group without
+`when`, the midpoint joins that kind's axis and the library run measures it. At most three rounds add
+points, and one more checks the intervals they made. An interval with no NLDM point inside stays as it
+is. The first round's midpoints are the header grid's other 33 points, so every arc state is checked
+there. The sigma step then compares every reference value between sigma points with the final table and
+leaves out a kind of table of a cell where one misses M6; such tables stand in `signoff/pending` with
+their measured error. The transition sigma needs the finer axes: it drops tenfold where the output edge
+turns from following the input ramp to following the load, and that knee runs diagonally through the
+table. The delay sigma mostly keeps its 4x4. `reports/sigma.md` gives the points added per cell and kind.
+
+A Monte Carlo run forces fine time steps only over the output edge that the nominal tables predict
+(`ArcDeck.pace`, through a PWL source tied to nothing in the cell), and lets the rest of a long input
+ramp take steps of an eighth of the ramp. Nominal runs keep the edge's step over the whole transient.
+
+CI re-measures a fixed sample on the committed sigma axes and never refines them: every state of
+a21oi_1, nand2_1 and inv_1, maj3_4's C to X with A high and B low (the stage's carry) and xnor2_1's B to
+Y with A low (the stage's sum). Its library run measures every point of the committed axes, its
+reference run the 4x4 base points of each state. o2bb2a_2, mux2i_1 and buf_8 are outside CI's sample
+because a state of theirs costs two to five times as much as one of the sample's single-stage cells,
+and none of their states is timed by the stage; `make lib` measures them whole.
+`lib/ci/kerrow__tt_025C_1v80.lib` is the committed library with the sample's sigma tables only, which
+signoff compares with CI's.
 
 Raw sample results are cached as JSON in `build/cache/`, keyed by the sha256 of the deck, every file it
 includes, the alters and measurements, the ngspice version, the deck templates and the measuring
