@@ -222,7 +222,8 @@ stands in ``signoff/pending``. A gate that is not built yet is named in the row 
      - signoff's arcs check on and between grid points, at every corner, with the limit locked in
        ``signoff/kerrow.limits.toml``
    * - M6
-     - ``kerrow prove sigma``, in ``make lib`` on every sigma entry and in CI on its fixed sample
+     - ``kerrow prove sigma``, in ``make lib`` on every sigma entry and at every point between sigma
+       points that the reference run measured, and in CI on the base points of its fixed sample
    * - C5, Y3
      - the stage study's own checks, not built yet (``spec:stage``)
 

@@ -253,12 +253,13 @@ def test_pace_lays_corners_only_where_the_ramp_ceiling_reaches_the_gain(share, p
         return
     crossing = float(t["t_start_ns"]) + 0.5 * RAMP_NS + DELAY_NS
     reach = delay.PACED_REACH_SLEWS * SLEW_NS + delay.PACED_REACH_DELAY * DELAY_NS
-    assert span[0] == pytest.approx(crossing - reach) and crossing + reach <= span[1] < crossing + reach + step_ns
+    spacing = delay.PACED_CORNER_STEPS * step_ns
+    assert span[0] == pytest.approx(crossing - reach) and crossing + reach <= span[1] < crossing + reach + spacing
     corners = alter.removeprefix("@vedge[pwl] = [ 0 0 ").removesuffix(" ]").split()
     times = [float(c.removesuffix("n")) for c in corners[::2]]
     assert corners[1::2] == ["0", "1"] * (len(times) // 2) + ["0"] * (len(times) % 2)
     assert times[0] == pytest.approx(span[0], abs=1e-5) and times[-1] == pytest.approx(span[1], abs=1e-5)
-    assert all(b - a == pytest.approx(step_ns, abs=2e-5) for a, b in zip(times, times[1:]))
+    assert all(b - a == pytest.approx(spacing, abs=2e-5) for a, b in zip(times, times[1:]))
     assert deck.paced_over(span, t, RAMP_NS, DELAY_NS, SLEW_NS)
 
 

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from kerrow.liberty import reader
+from kerrow.variation import ci_sample
 
 ROOT = Path(__file__).resolve().parents[1]
 FULL = ROOT / "lib" / "kerrow__tt_025C_1v80.lib"
@@ -39,7 +40,7 @@ def test_every_timing_group_of_the_tt_sample_has_its_sigma_tables(cell):
         assert not missing, f"{cell} {group}: no {missing}"
 
 
-def test_the_ci_copy_holds_the_same_tables_and_a_sigma_table_of_each_cell():
+def test_the_ci_copy_holds_the_same_tables_and_sigma_tables_of_ci_s_sample_only():
     assert cells(CI) == cells(FULL)
     for name in cells(CI):
         full, ci = reader.read_tables(FULL, name), reader.read_tables(CI, name)
@@ -48,7 +49,8 @@ def test_the_ci_copy_holds_the_same_tables_and_a_sigma_table_of_each_cell():
             assert (table.index_1, table.index_2, table.values) == \
                 (full[key].index_1, full[key].index_2, full[key].values), f"{name} {key} differs"
         assert {k for k in full if k[4] not in OCV} <= set(ci), f"{name}: the CI copy lacks an NLDM table"
-        assert any(k[4] in OCV for k in ci), f"{name}: no sigma table in the CI copy"
+        sampled = name.split("__", 1)[1] in ci_sample.CI_SAMPLE
+        assert any(k[4] in OCV for k in ci) == sampled, f"{name}: sigma tables in the CI copy, in CI's sample {sampled}"
 
 
 def run_lines(path):

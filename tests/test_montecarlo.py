@@ -8,7 +8,7 @@ from kerrow import cache, corners, kit, ngspice
 from kerrow.characterise import cell as cellchar
 from kerrow.characterise import delay, grid
 from kerrow.characterise.library import header_thresholds
-from kerrow.variation import montecarlo
+from kerrow.variation import ci_sample, montecarlo
 from kerrow.variation.montecarlo import SNAP_SHARE, MonteCarloError
 from kerrow.variation.sigma_grid import SigmaGrid
 from kerrow.discovery.netlist import read_subckt
@@ -87,36 +87,36 @@ def test_axis_without_a_header_point_raises(header):
 
 def test_cell_states_refuses_other_sample():
     with pytest.raises(MonteCarloError, match="half"):
-        montecarlo.cell_states(view("inv_1"), "half")
+        ci_sample.cell_states(view("inv_1"), "half")
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_ci_states_are_the_states_the_sample_names(cell):
     v = view(cell)
     states = list(cellchar.arc_states(v))
-    chosen = montecarlo.ci_states(v)
+    chosen = ci_sample.ci_states(v)
     if cell in ("a21oi_1", "nand2_1", "inv_1"):
         assert chosen == states and len(chosen) == {"a21oi_1": 5, "nand2_1": 2, "inv_1": 1}[cell]
-    elif cell in montecarlo.CI_SAMPLE:
-        assert [montecarlo.arc_key(arc) + (state["when"],) for arc, state in chosen] == montecarlo.CI_SAMPLE[cell]
+    elif cell in ci_sample.CI_SAMPLE:
+        assert [montecarlo.arc_key(arc) + (state["when"],) for arc, state in chosen] == ci_sample.CI_SAMPLE[cell]
         assert len(states) > 1
     else:
         assert chosen == []
-    assert montecarlo.cell_states(v, "ci") == chosen and montecarlo.cell_states(v, "all") == states
+    assert ci_sample.cell_states(v, "ci") == chosen and ci_sample.cell_states(v, "all") == states
 
 
 @pytest.mark.parametrize("named", [[("C", "X", "positive_unate", "A&B")],
                                    [("C", "X", "positive_unate", "A&!B"), ("C", "X", "negative_unate", "A&!B")]])
 def test_a_named_state_the_cell_lacks_raises(monkeypatch, named):
-    monkeypatch.setitem(montecarlo.CI_SAMPLE, "maj3_4", named)
+    monkeypatch.setattr(ci_sample, "CI_SAMPLE", dict(ci_sample.CI_SAMPLE, maj3_4=named))
     with pytest.raises(MonteCarloError, match=f"names {len(named)} states, the cell has {len(named) - 1}"):
-        montecarlo.ci_states(view("maj3_4"))
+        ci_sample.ci_states(view("maj3_4"))
 
 
 def test_a_cell_outside_the_sample_has_no_ci_state(monkeypatch):
-    assert montecarlo.ci_states(view("inv_1"))
-    monkeypatch.delitem(montecarlo.CI_SAMPLE, "inv_1")
-    assert montecarlo.ci_states(view("inv_1")) == []
+    assert ci_sample.ci_states(view("inv_1"))
+    monkeypatch.setattr(ci_sample, "CI_SAMPLE", {k: v for k, v in ci_sample.CI_SAMPLE.items() if k != "inv_1"})
+    assert ci_sample.ci_states(view("inv_1")) == []
 
 
 # the deck

@@ -22,6 +22,10 @@ MIN_TMAX_NS = 0.001
 PACED_GAIN = 8             # pace only where the ramp's ceiling is at least this many of the edge's
 PACED_REACH_SLEWS = 1.0    # corners reach this many expected slews either side of the output's crossing
 PACED_REACH_DELAY = 0.1    # and this share of the expected delay
+# corners this many edge ceilings apart; the step after each corner restarts at a tenth of the
+# spacing, and the first states of inv_1, a21oi_1 and maj3_4 stayed within 0.13 of the M5 bound
+# of runs at forty steps an edge
+PACED_CORNER_STEPS = 2
 
 
 class MeasureError(RuntimeError):
@@ -189,8 +193,8 @@ class ArcDeck:
                            f"finely stepped run in {MAX_RERUNS + 1} tries (last error: {last_error})")
 
     def pace(self, t, ramp, step_ns, edge_ns, delay_ns):
-        """Corners of the edge source every step_ns over the expected output edge; returns the span
-        they cover, or None where the whole run keeps step_ns as its ceiling.
+        """Corners of the edge source every PACED_CORNER_STEPS step_ns over the expected output edge;
+        returns the span they cover, or None where the whole run keeps step_ns as its ceiling.
 
         ngspice cuts the step to a tenth of the corners' spacing after each corner and restarts at
         first order, so an edge takes about four steps a corner; paced runs pay only where the
@@ -204,10 +208,11 @@ class ArcDeck:
         crossing = ramp_start + 0.5 * ramp + delay_ns
         reach = PACED_REACH_SLEWS * edge_ns + PACED_REACH_DELAY * abs(delay_ns)
         first = max(ramp_start, crossing - reach)
-        count = math.ceil((crossing + reach - first) / step_ns) + 1
-        corners = " ".join(f"{first + k * step_ns:.6g}n {k % 2}" for k in range(count))
+        spacing = PACED_CORNER_STEPS * step_ns
+        count = math.ceil((crossing + reach - first) / spacing) + 1
+        corners = " ".join(f"{first + k * spacing:.6g}n {k % 2}" for k in range(count))
         self.session.alter(f"@{self.edge_source}[pwl] = [ 0 0 {corners} ]")
-        return first, first + (count - 1) * step_ns
+        return first, first + (count - 1) * spacing
 
     def paced_over(self, span, t, ramp, delay_ns, slew_ns):
         """The measured edge, its crossing within three quarters of its slew, lies inside the span;

@@ -9,7 +9,7 @@ from kerrow.characterise.library import header_thresholds, load_view
 from kerrow.liberty import header as libheader
 from kerrow.liberty import reader, writer
 from kerrow.liberty.table import Table
-from kerrow.variation import mismatch, montecarlo, sigma, sigma_proof
+from kerrow.variation import ci_sample, mismatch, montecarlo, sigma, sigma_proof
 from kerrow.variation.sigma_grid import DEFAULT, KINDS, SigmaGrid
 
 OCV = {name: f"ocv_sigma_{name}" for name in grid.TIMING}
@@ -131,12 +131,18 @@ class Measured:
                     known.setdefault(key, set()).update(points)
 
     def measure(self, workers, run_root):
-        job_list = [job for r in self.runs.values() for job in r.jobs()]
+        # the costliest decks first, so that the round's last jobs are short
+        job_list = sorted((job for r in self.runs.values() for job in r.jobs()), key=deck_cost, reverse=True)
         total = sum(len(c["decks"]) for r in self.runs.values() for c in r.cells.values())
         if job_list:
             results, failures = jobs.run(job_list, workers=workers, run_root=run_root, cached=total - len(job_list))
             self.results.update(results)
             self.failures.update(failures)
+
+
+def deck_cost(job):
+    """A deck's points times its devices, which its CPU time follows."""
+    return sum(len(state["points"]) for state in job.params["plan"]) * len(job.params["devices"])
 
 
 class RunSamples:
@@ -259,7 +265,7 @@ def ci_wanted(cells, views, header, committed):
     wanted, axes, states = {run: {} for run in montecarlo.SEEDS}, {}, {}
     for name in cells:
         written = committed_axes(committed, name)
-        for arc, state in montecarlo.ci_states(views[name]):
+        for arc, state in ci_sample.ci_states(views[name]):
             key = montecarlo.arc_key(arc)
             if key not in written:
                 raise montecarlo.MonteCarloError(f"{committed}: {kit.short_name(name)} {key[0]}->{key[1]} has no "
@@ -283,7 +289,7 @@ def montecarlo_main(args):
     header = libheader.read_header(corners.header_liberty(corner))
     cells, _ = nominal_cells(args.lib_dir, args.corner)
     if args.sample == "ci":
-        cells = {name: cell for name, cell in cells.items() if kit.short_name(name) in montecarlo.CI_SAMPLE}
+        cells = {name: cell for name, cell in cells.items() if kit.short_name(name) in ci_sample.CI_SAMPLE}
     cells = chosen_cells(cells, args.cells, args.corner)
     views = {name: load_view(name, args.discovery) for name in cells}
     measured = Measured(args.corner, cells, views, version, header_thresholds(header), args.cache)
@@ -504,12 +510,12 @@ class CellSigma:
 
 def ci_arcs(view):
     """(related_pin, pin, timing_sense, when) of the states in CI's fixed sample."""
-    return {montecarlo.state_key(arc, state) for arc, state in montecarlo.ci_states(view)}
+    return {montecarlo.state_key(arc, state) for arc, state in ci_sample.ci_states(view)}
 
 
 def ci_sample_text():
     parts = []
-    for short, chosen in montecarlo.CI_SAMPLE.items():
+    for short, chosen in ci_sample.CI_SAMPLE.items():
         if chosen is None:
             parts.append(f"every state of {short}")
         else:
@@ -586,7 +592,7 @@ def sigma_main(args):
         for kind, reason in kinds_out.items():
             tables_out[f"{c.short}/{kind}"] = reason
         full, filled = with_sigma(cells[name], available, cell_axes, kinds_out)
-        in_ci = ci_arcs(views[name]) if kit.short_name(name) in montecarlo.CI_SAMPLE else set()
+        in_ci = ci_arcs(views[name]) if kit.short_name(name) in ci_sample.CI_SAMPLE else set()
         sampled, _ = with_sigma(cells[name], {k: v for k, v in available.items() if k[:4] in in_ci}, cell_axes,
                                 kinds_out)
         written.append(full)

@@ -12,11 +12,6 @@ RUNNER = "kerrow.variation.montecarlo:sample_job"
 SAMPLES = 100
 # the library's seeds, and the independent reference run's
 SEEDS = {"library": range(1, 1 + SAMPLES), "reference": range(1001, 1001 + SAMPLES)}
-# CI's fixed sample: every state of the cheap cells, and the states that the bundled-data stage
-# times (its carry through maj3_4's C with A high and B low, its sum through xnor2_1's B with A low)
-CI_SAMPLE = {"a21oi_1": None, "nand2_1": None, "inv_1": None,
-             "maj3_4": [("C", "X", "positive_unate", "A&!B")],
-             "xnor2_1": [("B", "Y", "negative_unate", "!A")]}
 # an axis value and the header grid's point it stands for may differ in their last printed digit
 SNAP_SHARE = 1e-6
 # the decks of one seed draw the same delvto, as printed
@@ -95,32 +90,6 @@ def arc_key(arc):
 def state_key(arc, state):
     """(related_pin, pin, timing_sense, when) of an arc state, when None for a state without one."""
     return arc_key(arc) + (state["when"] or None,)
-
-
-def in_ci(view, arc, state):
-    short = kit.short_name(view["cell"])
-    if short not in CI_SAMPLE:
-        return False
-    chosen = CI_SAMPLE[short]
-    return chosen is None or (arc_key(arc) + (state["when"],)) in chosen
-
-
-def ci_states(view):
-    """The arc states of a cell in CI's fixed sample; a named state the cell lacks raises."""
-    states = [(arc, state) for arc, state in cellchar.arc_states(view) if in_ci(view, arc, state)]
-    chosen = CI_SAMPLE.get(kit.short_name(view["cell"]))
-    if chosen is not None and len(states) != len(chosen):
-        raise MonteCarloError(f"{view['cell']}: CI's sample names {len(chosen)} states, the cell has {len(states)} of them")
-    return states
-
-
-def cell_states(view, sample):
-    """The arc states that a run of sample "all" or "ci" measures."""
-    if sample == "all":
-        return list(cellchar.arc_states(view))
-    if sample == "ci":
-        return ci_states(view)
-    raise MonteCarloError(f"sample {sample!r} is neither 'all' nor 'ci'")
 
 
 def arc_axes(cell, arc, state, header):

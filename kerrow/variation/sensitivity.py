@@ -5,7 +5,7 @@ from pathlib import Path
 from kerrow import corners, jobs, kit
 from kerrow.characterise import cell as cellchar
 from kerrow.characterise import delay
-from kerrow.variation import lvf, montecarlo
+from kerrow.variation import ci_sample, lvf, montecarlo
 from kerrow.characterise.library import header_thresholds, load_view
 from kerrow.discovery.netlist import read_subckt
 from kerrow.liberty import header as libheader
@@ -68,7 +68,7 @@ def main(args):
     corner = corners.corner(args.corner)
     header = libheader.read_header(corners.header_liberty(corner))
     view = load_view(CELL, args.discovery)
-    arc, state = montecarlo.ci_states(view)[0]
+    arc, state = ci_sample.ci_states(view)[0]
     devices, candidates = library_entries(args.sigma, CELL, TABLE)
     cells, _ = lvf.nominal_cells(args.lib_dir, corner.name)
     cell = cells[view["cell"]]
