@@ -197,7 +197,7 @@ def sigma_at(samples, sigma_v, key, raw_when, table, point, memo):
     return memo[(entry, table)].sigma
 
 
-def refine(measured, grids, members, header, corner, workers, run_root, out=print):
+def refine(measured, grids, members, corner, workers, run_root, out=print):
     """Both runs over every arc's sigma grid, round by round, until each grid is final. A cell whose
     entries lack samples stops refining; the sigma step leaves it out."""
     stopped = {}
@@ -297,7 +297,7 @@ def montecarlo_main(args):
     stopped, grids = {}, {}
     if args.sample == "all":
         grids, members = arc_grids(cells, views, header)
-        stopped = refine(measured, grids, members, header, corner, args.jobs, run_root)
+        stopped = refine(measured, grids, members, corner, args.jobs, run_root)
         axes = {key: g.axes for key, g in grids.items()}
         states = {key: [state["when"] or None for _, state in listed] for key, listed in members.items()}
     elif args.sample == "ci":
