@@ -95,8 +95,8 @@ def test_ci_states_are_the_states_the_sample_names(cell):
     v = view(cell)
     states = list(cellchar.arc_states(v))
     chosen = ci_sample.ci_states(v)
-    if cell in ("a21oi_1", "nand2_1", "inv_1"):
-        assert chosen == states and len(chosen) == {"a21oi_1": 5, "nand2_1": 2, "inv_1": 1}[cell]
+    if cell == "inv_1":
+        assert chosen == states and len(chosen) == 1
     elif cell in ci_sample.CI_SAMPLE:
         assert [montecarlo.arc_key(arc) + (state["when"],) for arc, state in chosen] == ci_sample.CI_SAMPLE[cell]
         assert len(states) > 1
