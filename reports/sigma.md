@@ -1,36 +1,70 @@
 <!-- written by `kerrow report sigma` (kerrow/report/sigma.py); rerun it rather than edit -->
 # Sigma tables at tt_025C_1v80
 
-Run: this report was written by `make lib` at commit ea3be0858c72, 2026-12-20 14:37 UTC, 8 cores. Its figures come from the Monte Carlo run `kerrow montecarlo --corner tt_025C_1v80 --sample all -j 8` at commit 6a765be57263, 2026-12-20 14:33 UTC, 8 cores, all sample, as build/lib/sigma.tt_025C_1v80.json holds it, and from M6's check of that run in build/lib/sigma_agreement.tt_025C_1v80.json. The paper's figures are the paper's own.
+Run: this report was written by `make lib` at commit 937d5a09f374, 2026-12-20 21:15 UTC, 8 cores. Its figures come from the Monte Carlo run `kerrow montecarlo --corner tt_025C_1v80 --sample all -j 8` at commit ded60c0b257b, 2026-12-20 21:10 UTC, 8 cores, all sample, as build/lib/sigma.tt_025C_1v80.json holds it, and from M6's check of that run in build/lib/sigma_agreement.tt_025C_1v80.json. The paper's figures are the paper's own.
 
 ## Design
 
-The ocv_sigma tables (LVF) come from the kit's local mismatch at tt_025C_1v80, in which each device's delvto is a normal draw with the sigma of the model expression. A Monte Carlo sample is one ngspice deck with its own seed, holding every arc state and sigma-grid point of one cell. An entry's sigma is the regression estimate. The entry is fitted over the samples' drawn delvto by least squares, and its variance is the sum of each slope squared times its device's model variance, plus the residual variance. The library run takes seeds 1-100. M6 compares every written entry with the same estimator over seeds 1001-1100, and passes an entry within 25% of the reference sigma or 0.5 ps, whichever is larger.
+The ocv_sigma tables (LVF) come from the kit's local mismatch at tt_025C_1v80, in which each device's delvto is a normal draw with the sigma of the model expression. A Monte Carlo sample of a cell is an ngspice deck with its own seed that measures arc states and sigma points by alter. Each round of the sigma axes' refinement adds a deck of the same seed, and the decks of one seed must draw the same delvto. An entry's sigma is the regression estimate. The entry is fitted over the samples' drawn delvto by least squares, and its variance is the sum of each slope squared times its device's model variance, plus the residual variance. The library run takes seeds 1-100. M6 compares every written entry with the same estimator over seeds 1001-1100, and passes an entry within 25% of the reference sigma or 0.5 ps, whichever is larger.
 
 This run covers every arc state of 8 cells with 88 devices.
 
+## Sigma axes
+
+Each arc's sigma axes start from every other point of the header's grid (4x4), per kind of table. In each round the reference run measures the midpoints of the intervals not checked yet, taken from the arc's own NLDM axes, and a midpoint joins the kind's axis where the library run's table, interpolated there, misses M6 by more than 0.5 of its bound. At most 3 rounds add points, and one more only checks. Points are counted per arc state (each state's table has the axes of its arc) and summed over a cell's states. The last column is the worst midpoint miss of the last round, as a share of M6's bound.
+
+| cell | kind | arcs | states | base points | points | added | rounds | last round's worst |
+|---|---|---|---|---|---|---|---|---|
+| a21oi_1 | delay | 3 | 5 | 80 | 103 | 23 | 3 | 0.496 |
+| a21oi_1 | transition | 3 | 5 | 80 | 434 | 354 | 4 | 0.875 |
+| buf_8 | delay | 1 | 1 | 16 | 25 | 9 | 2 | 0.000 |
+| buf_8 | transition | 1 | 1 | 16 | 25 | 9 | 2 | 0.294 |
+| inv_1 | delay | 1 | 1 | 16 | 64 | 48 | 4 | 0.393 |
+| inv_1 | transition | 1 | 1 | 16 | 132 | 116 | 4 | 0.303 |
+| maj3_4 | delay | 3 | 6 | 96 | 140 | 44 | 2 | 0.000 |
+| maj3_4 | transition | 3 | 6 | 96 | 192 | 96 | 4 | 0.434 |
+| mux2i_1 | delay | 4 | 6 | 96 | 171 | 75 | 3 | 0.489 |
+| mux2i_1 | transition | 4 | 6 | 96 | 338 | 242 | 4 | 1.214 |
+| nand2_1 | delay | 2 | 2 | 32 | 46 | 14 | 3 | 0.443 |
+| nand2_1 | transition | 2 | 2 | 32 | 200 | 168 | 4 | 0.484 |
+| o2bb2a_2 | delay | 4 | 12 | 192 | 285 | 93 | 2 | 0.000 |
+| o2bb2a_2 | transition | 4 | 12 | 192 | 246 | 54 | 3 | 0.413 |
+| xnor2_1 | delay | 4 | 4 | 64 | 87 | 23 | 3 | 0.490 |
+| xnor2_1 | transition | 4 | 4 | 64 | 161 | 97 | 4 | 1.117 |
+
+Worker CPU seconds of the sample decks measured in this run (decks taken from the cache count nothing):
+
+| cell | library | reference | both |
+|---|---|---|---|
+| a21oi_1 | 1152 | 1564 | 2716 |
+| buf_8 | 272 | 575 | 846 |
+| inv_1 | 244 | 306 | 550 |
+| maj3_4 | 1857 | 3075 | 4932 |
+| mux2i_1 | 1389 | 2213 | 3602 |
+| nand2_1 | 386 | 564 | 950 |
+| o2bb2a_2 | 2178 | 3791 | 5968 |
+| xnor2_1 | 657 | 1323 | 1980 |
+| all | 8135 | 13410 | 21545 |
+
 ## Agreement with the reference run (M6)
 
-The check read the ocv_sigma tables of build/lib/kerrow__tt_025C_1v80.lib back. On the sigma grid each entry is compared with the reference run's sigma of the arc state the group holds there. Between sigma points, at the header grid's points, the written table is interpolated and compared with the reference run's sigma measured at that point. The share is the difference over M6's bound, so 1 is on the bound.
+The check read the ocv_sigma tables of build/lib/kerrow__tt_025C_1v80.lib back. On the sigma grid each entry is compared with the reference run's sigma of the arc state the group holds there. Between sigma points, at every point that the reference run measured off the table's axes, the written table is interpolated and compared with the reference run's sigma there. The share is the difference over M6's bound, so 1 is on the bound.
 
 | points | entries compared | misses | worst entry | written | reference | share of the bound |
 |---|---|---|---|---|---|---|
-| sigma grid | 2656 | 0 | o2bb2a_2 B2->X positive_unate when A1_N&!A2_N&!B1, ocv_sigma_fall_transition at 1.5 ns, 0.0342527 pF | 1.3144 ps | 1.4907 ps | 0.353 |
-| header grid between sigma points | 1056 | 0 | o2bb2a_2 A1_N->X negative_unate when A2_N&!B1&B2, ocv_sigma_cell_rise at 0.650743 ns, 0.0985431 pF | 15.9877 ps | 13.2442 ps | 0.829 |
+| sigma grid | 6478 | 0 | a21oi_1 B1->Y negative_unate when !A1&!A2, ocv_sigma_fall_transition at 0.863057 ns, 0.070409 pF | 2.6939 ps | 2.4413 ps | 0.414 |
+| between sigma points | 6412 | 0 | a21oi_1 B1->Y negative_unate when !A1&A2, ocv_sigma_cell_rise at 0.863057 ns, 0.0222011 pF | 12.7574 ps | 10.3655 ps | 0.923 |
 
 M6 passed.
 
 ## Sigma tables left out
 
-The sigma step checks each table between sigma points before it writes it, with the reference run's values at the header grid's other points and M6's bound, and leaves out a kind of table (delay or transition) of a cell where any checked point misses. The kinds below are left out of every timing group of their cell and stand in signoff/pending; the agreement check above compares 660 reference values between sigma points fewer for them.
+The sigma step checks each table between sigma points before it writes it, with the reference run's values at every point it measured off the table's axes and M6's bound, and leaves out a kind of table (delay or transition) of a cell where any checked point misses. The kinds below are left out of every timing group of their cell and stand in signoff/pending; the agreement check above compares 858 reference values between sigma points fewer for them.
 
 | cell and kind | reason, as the sigma step measured it |
 |---|---|
-| a21oi_1/transition | between sigma points the 4x4 table misses M6 at 39 of 330 header-grid points checked, worst 5.22 of the bound: B1->Y when !A1&!A2, ocv_sigma_rise_transition at 1.5 ns, 30.87 fF, interpolated 7.886 ps against the reference run's 3.422 ps |
-| inv_1/transition | between sigma points the 4x4 table misses M6 at 9 of 66 header-grid points checked, worst 8.05 of the bound: A->Y when (none), ocv_sigma_fall_transition at 0.650743 ns, 55.55 fF, interpolated 6.903 ps against the reference run's 2.291 ps |
-| mux2i_1/transition | between sigma points the 4x4 table misses M6 at 6 of 66 header-grid points checked, worst 4.01 of the bound: A0->Y when !A1&!S, ocv_sigma_fall_transition at 0.650743 ns, 30.59 fF, interpolated 5.993 ps against the reference run's 2.993 ps |
-| nand2_1/transition | between sigma points the 4x4 table misses M6 at 16 of 132 header-grid points checked, worst 3.48 of the bound: B->Y when A, ocv_sigma_rise_transition at 0.650743 ns, 21.55 fF, interpolated 4.266 ps against the reference run's 2.282 ps |
-| xnor2_1/transition | between sigma points the 4x4 table misses M6 at 8 of 66 header-grid points checked, worst 2.22 of the bound: A->Y when !B, ocv_sigma_rise_transition at 0.650743 ns, 5.928 fF, interpolated 2.767 ps against the reference run's 1.657 ps |
+| mux2i_1/transition | between sigma points the refined table misses M6 at 6 of 546 points checked, worst 1.64 of the bound: A1->Y when A0&S, ocv_sigma_rise_transition at 0.650743 ns, 9.669 fF, interpolated 2.903 ps against the reference run's 2.060 ps |
+| xnor2_1/transition | between sigma points the refined table misses M6 at 1 of 312 points checked, worst 1.12 of the bound: B->Y when !A, ocv_sigma_rise_transition at 0.466527 ns, 5.928 fF, interpolated 2.022 ps against the reference run's 1.464 ps |
 
 ## Error histograms (M7)
 
@@ -39,107 +73,107 @@ The error is the written sigma less the reference over the reference, in percent
 ### Sigma grid
 
 ```
-cell_rise (unate), 912 entries
+cell_rise (unate), 1396 entries
   (-inf, -25)    0
    [-25, -10)    0
     [-10, -5)    0
-     [-5, -2)   17  ##
-      [-2, 0)  307  ###########################
-       [0, 2)  447  ########################################
-       [2, 5)   92  ########
-      [5, 10)   49  ####
+     [-5, -2)   15  #
+      [-2, 0)  457  #########################
+       [0, 2)  736  ########################################
+       [2, 5)  131  #######
+      [5, 10)   57  ###
      [10, 25)    0
     [25, inf)    0
 
-cell_fall (unate), 912 entries
+cell_fall (unate), 1396 entries
   (-inf, -25)    0
    [-25, -10)    0
     [-10, -5)    0
-     [-5, -2)   95  #########
-      [-2, 0)  344  ###############################
-       [0, 2)  439  ########################################
-       [2, 5)   34  ###
+     [-5, -2)  123  #######
+      [-2, 0)  552  #################################
+       [0, 2)  670  ########################################
+       [2, 5)   51  ###
       [5, 10)    0
      [10, 25)    0
     [25, inf)    0
 
-rise_transition (unate), 416 entries
+rise_transition (unate), 1843 entries
   (-inf, -25)    0
    [-25, -10)    0
-    [-10, -5)    1  #
-     [-5, -2)   15  ####
-      [-2, 0)   94  ######################
-       [0, 2)  168  ########################################
-       [2, 5)   59  ##############
-      [5, 10)   65  ###############
-     [10, 25)   14  ###
+    [-10, -5)   35  ##
+     [-5, -2)  215  ###########
+      [-2, 0)  412  ######################
+       [0, 2)  760  ########################################
+       [2, 5)  331  #################
+      [5, 10)   77  ####
+     [10, 25)   13  #
     [25, inf)    0
 
-fall_transition (unate), 416 entries
+fall_transition (unate), 1843 entries
   (-inf, -25)    0
-   [-25, -10)    4  #
-    [-10, -5)   44  #######
-     [-5, -2)   44  #######
-      [-2, 0)   47  ########
-       [0, 2)  237  ########################################
-       [2, 5)   24  ####
-      [5, 10)   14  ##
-     [10, 25)    2  #
+   [-25, -10)   12  #
+    [-10, -5)   60  ###
+     [-5, -2)  164  #########
+      [-2, 0)  324  ##################
+       [0, 2)  733  ########################################
+       [2, 5)  436  ########################
+      [5, 10)   92  #####
+     [10, 25)   22  #
     [25, inf)    0
 ```
 
 No entry falls in cell_rise (non-unate), cell_fall (non-unate), rise_transition (non-unate), fall_transition (non-unate).
 
-### Header grid between sigma points
+### Between sigma points
 
 ```
-cell_rise (unate), 429 entries
+cell_rise (unate), 2221 entries
   (-inf, -25)    0
    [-25, -10)    0
-    [-10, -5)    0
-     [-5, -2)    5  #
-      [-2, 0)   59  #################
-       [0, 2)  143  ########################################
-       [2, 5)   81  #######################
-      [5, 10)   69  ###################
-     [10, 25)   72  ####################
+    [-10, -5)    3  #
+     [-5, -2)   61  ###
+      [-2, 0)  452  #######################
+       [0, 2)  777  ########################################
+       [2, 5)  425  ######################
+      [5, 10)  332  #################
+     [10, 25)  171  #########
     [25, inf)    0
 
-cell_fall (unate), 429 entries
+cell_fall (unate), 2221 entries
   (-inf, -25)    0
    [-25, -10)    0
-    [-10, -5)    8  ###
-     [-5, -2)   60  ########################
-      [-2, 0)  102  ########################################
-       [0, 2)  101  ########################################
-       [2, 5)   61  ########################
-      [5, 10)   45  ##################
-     [10, 25)   52  ####################
+    [-10, -5)    5  #
+     [-5, -2)  246  ###########
+      [-2, 0)  877  ########################################
+       [0, 2)  457  #####################
+       [2, 5)  303  ##############
+      [5, 10)  202  #########
+     [10, 25)  131  ######
     [25, inf)    0
 
-rise_transition (unate), 99 entries
-  (-inf, -25)   0
-   [-25, -10)   0
-    [-10, -5)   3  ######
-     [-5, -2)   6  ############
-      [-2, 0)  18  ####################################
-       [0, 2)  20  ########################################
-       [2, 5)  15  ##############################
-      [5, 10)  16  ################################
-     [10, 25)  12  ########################
-    [25, inf)   9  ##################
+rise_transition (unate), 985 entries
+  (-inf, -25)    0
+   [-25, -10)   12  ##
+    [-10, -5)   40  #######
+     [-5, -2)   92  ###############
+      [-2, 0)  163  ###########################
+       [0, 2)  240  ########################################
+       [2, 5)  162  ###########################
+      [5, 10)  144  ########################
+     [10, 25)   88  ###############
+    [25, inf)   44  #######
 
-fall_transition (unate), 99 entries
-  (-inf, -25)   0
-   [-25, -10)   6  ###########
-    [-10, -5)   4  #######
-     [-5, -2)   5  #########
-      [-2, 0)  21  ######################################
-       [0, 2)  22  ########################################
-       [2, 5)  10  ##################
-      [5, 10)   0
-     [10, 25)  22  ########################################
-    [25, inf)   9  ################
+fall_transition (unate), 985 entries
+  (-inf, -25)    0
+   [-25, -10)   41  ######
+    [-10, -5)   67  #########
+     [-5, -2)   86  ############
+      [-2, 0)  165  ######################
+       [0, 2)  296  ########################################
+       [2, 5)  143  ###################
+      [5, 10)   59  ########
+     [10, 25)   83  ###########
+    [25, inf)   45  ######
 ```
 
 No entry falls in cell_rise (non-unate), cell_fall (non-unate), rise_transition (non-unate), fall_transition (non-unate).
@@ -150,43 +184,43 @@ The residual share is the part of an entry's variance that the drawn delvto does
 
 | arc state | entries | median | greatest | at |
 |---|---|---|---|---|
-| a21oi_1 A1->Y negative_unate when A2&!B1 | 64 | 0.255% | 5.618% | rise_transition at 0.282311 ns, 0.0005 pF |
-| a21oi_1 A2->Y negative_unate when A1&!B1 | 64 | 0.193% | 4.418% | fall_transition at 0.282311 ns, 0.00260129 pF |
-| a21oi_1 B1->Y negative_unate when !A1&!A2 | 64 | 0.292% | 11.091% | rise_transition at 0.0531329 ns, 0.0005 pF |
-| a21oi_1 B1->Y negative_unate when !A1&A2 | 64 | 0.290% | 10.584% | fall_transition at 0.0531329 ns, 0.0005 pF |
-| a21oi_1 B1->Y negative_unate when A1&!A2 | 64 | 0.224% | 6.003% | fall_transition at 0.0531329 ns, 0.00260129 pF |
-| o2bb2a_2 A1_N->X negative_unate when A2_N&!B1&B2 | 64 | 0.289% | 6.336% | rise_transition at 1.5 ns, 0.0005 pF |
-| o2bb2a_2 A1_N->X negative_unate when A2_N&B1&!B2 | 64 | 0.261% | 4.540% | rise_transition at 1.5 ns, 0.0005 pF |
-| o2bb2a_2 A1_N->X negative_unate when A2_N&B1&B2 | 64 | 0.294% | 10.788% | rise_transition at 1.5 ns, 0.0005 pF |
-| o2bb2a_2 A2_N->X negative_unate when A1_N&!B1&B2 | 64 | 0.312% | 7.172% | rise_transition at 1.5 ns, 0.0005 pF |
-| o2bb2a_2 A2_N->X negative_unate when A1_N&B1&!B2 | 64 | 0.261% | 5.752% | rise_transition at 1.5 ns, 0.0005 pF |
-| o2bb2a_2 A2_N->X negative_unate when A1_N&B1&B2 | 64 | 0.330% | 10.343% | rise_transition at 1.5 ns, 0.0005 pF |
-| o2bb2a_2 B1->X positive_unate when !A1_N&!A2_N&!B2 | 64 | 0.251% | 12.787% | fall_transition at 1.5 ns, 0.0005 pF |
-| o2bb2a_2 B1->X positive_unate when !A1_N&A2_N&!B2 | 64 | 0.254% | 12.600% | fall_transition at 1.5 ns, 0.0005 pF |
-| o2bb2a_2 B1->X positive_unate when A1_N&!A2_N&!B2 | 64 | 0.261% | 12.600% | fall_transition at 1.5 ns, 0.0005 pF |
-| o2bb2a_2 B2->X positive_unate when !A1_N&!A2_N&!B1 | 64 | 0.251% | 11.341% | rise_transition at 0.282311 ns, 0.0005 pF |
-| o2bb2a_2 B2->X positive_unate when !A1_N&A2_N&!B1 | 64 | 0.244% | 10.964% | rise_transition at 0.282311 ns, 0.0005 pF |
-| o2bb2a_2 B2->X positive_unate when A1_N&!A2_N&!B1 | 64 | 0.247% | 11.071% | rise_transition at 0.282311 ns, 0.0005 pF |
-| mux2i_1 A0->Y negative_unate when !A1&!S | 64 | 0.270% | 2.963% | fall_transition at 0.0531329 ns, 0.0005 pF |
-| mux2i_1 A0->Y negative_unate when A1&!S | 64 | 0.274% | 2.824% | fall_transition at 1.5 ns, 0.0005 pF |
-| mux2i_1 A1->Y negative_unate when !A0&S | 64 | 0.206% | 3.361% | fall_transition at 0.0531329 ns, 0.0005 pF |
-| mux2i_1 A1->Y negative_unate when A0&S | 64 | 0.211% | 1.988% | rise_transition at 1.5 ns, 0.0134371 pF |
-| mux2i_1 S->Y negative_unate when !A0&A1 | 64 | 0.271% | 3.431% | fall_transition at 0.282311 ns, 0.00259201 pF |
-| mux2i_1 S->Y positive_unate when A0&!A1 | 64 | 0.256% | 2.821% | fall_transition at 0.282311 ns, 0.0005 pF |
-| xnor2_1 A->Y negative_unate when !B | 64 | 0.314% | 5.777% | fall_transition at 0.282311 ns, 0.00259963 pF |
-| xnor2_1 A->Y positive_unate when B | 64 | 0.247% | 13.908% | fall_transition at 0.282311 ns, 0.0005 pF |
-| xnor2_1 B->Y negative_unate when !A | 64 | 0.268% | 5.846% | fall_transition at 0.0531329 ns, 0.0005 pF |
-| xnor2_1 B->Y positive_unate when A | 64 | 0.247% | 5.143% | rise_transition at 0.282311 ns, 0.0005 pF |
-| maj3_4 A->X positive_unate when !B&C | 64 | 0.290% | 17.369% | fall_transition at 1.5 ns, 0.00521301 pF |
-| maj3_4 A->X positive_unate when B&!C | 64 | 0.289% | 15.265% | fall_transition at 1.5 ns, 0.00521301 pF |
-| maj3_4 B->X positive_unate when !A&C | 64 | 0.263% | 15.397% | fall_transition at 1.5 ns, 0.00521301 pF |
-| maj3_4 B->X positive_unate when A&!C | 64 | 0.292% | 14.180% | fall_transition at 1.5 ns, 0.00521301 pF |
-| maj3_4 C->X positive_unate when !A&B | 64 | 0.263% | 15.527% | fall_transition at 1.5 ns, 0.00521301 pF |
-| maj3_4 C->X positive_unate when A&!B | 64 | 0.279% | 19.267% | fall_transition at 1.5 ns, 0.00521301 pF |
-| buf_8 A->X positive_unate | 64 | 0.340% | 41.622% | rise_transition at 0.282311 ns, 0.0005 pF |
-| inv_1 A->Y negative_unate | 64 | 0.310% | 48.369% | rise_transition at 0.0531329 ns, 0.0005 pF |
-| nand2_1 A->Y negative_unate when B | 64 | 0.297% | 22.776% | rise_transition at 0.0531329 ns, 0.0005 pF |
-| nand2_1 B->Y negative_unate when A | 64 | 0.339% | 17.754% | fall_transition at 0.0531329 ns, 0.0005 pF |
+| a21oi_1 A1->Y negative_unate when A2&!B1 | 324 | 0.232% | 52.530% | rise_transition at 0.650743 ns, 0.00260129 pF |
+| a21oi_1 A2->Y negative_unate when A1&!B1 | 224 | 0.232% | 8.286% | rise_transition at 1.07537 ns, 0.00426732 pF |
+| a21oi_1 B1->Y negative_unate when !A1&!A2 | 396 | 0.235% | 20.789% | rise_transition at 0.122475 ns, 0.0005 pF |
+| a21oi_1 B1->Y negative_unate when !A1&A2 | 396 | 0.244% | 10.584% | fall_transition at 0.0531329 ns, 0.0005 pF |
+| a21oi_1 B1->Y negative_unate when A1&!A2 | 396 | 0.200% | 8.269% | fall_transition at 0.0878037 ns, 0.00593334 pF |
+| o2bb2a_2 A1_N->X negative_unate when A2_N&!B1&B2 | 100 | 0.223% | 6.853% | rise_transition at 1.5 ns, 0.0005 pF |
+| o2bb2a_2 A1_N->X negative_unate when A2_N&B1&!B2 | 100 | 0.207% | 4.613% | rise_transition at 1.5 ns, 0.0005 pF |
+| o2bb2a_2 A1_N->X negative_unate when A2_N&B1&B2 | 100 | 0.223% | 12.681% | rise_transition at 1.5 ns, 0.0005 pF |
+| o2bb2a_2 A2_N->X negative_unate when A1_N&!B1&B2 | 100 | 0.235% | 7.263% | rise_transition at 1.5 ns, 0.0005 pF |
+| o2bb2a_2 A2_N->X negative_unate when A1_N&B1&!B2 | 100 | 0.242% | 5.572% | rise_transition at 1.5 ns, 0.0005 pF |
+| o2bb2a_2 A2_N->X negative_unate when A1_N&B1&B2 | 100 | 0.219% | 12.401% | rise_transition at 1.5 ns, 0.0005 pF |
+| o2bb2a_2 B1->X positive_unate when !A1_N&!A2_N&!B2 | 116 | 0.243% | 13.813% | fall_transition at 1.5 ns, 0.0119059 pF |
+| o2bb2a_2 B1->X positive_unate when !A1_N&A2_N&!B2 | 116 | 0.243% | 13.526% | fall_transition at 1.5 ns, 0.0119059 pF |
+| o2bb2a_2 B1->X positive_unate when A1_N&!A2_N&!B2 | 116 | 0.247% | 13.512% | fall_transition at 1.5 ns, 0.0119059 pF |
+| o2bb2a_2 B2->X positive_unate when !A1_N&!A2_N&!B1 | 136 | 0.311% | 14.573% | fall_transition at 0.650743 ns, 0.0119059 pF |
+| o2bb2a_2 B2->X positive_unate when !A1_N&A2_N&!B1 | 136 | 0.312% | 14.125% | fall_transition at 0.650743 ns, 0.0119059 pF |
+| o2bb2a_2 B2->X positive_unate when A1_N&!A2_N&!B1 | 136 | 0.310% | 14.110% | fall_transition at 0.650743 ns, 0.0119059 pF |
+| mux2i_1 A0->Y negative_unate when !A1&!S | 280 | 0.272% | 2.978% | rise_transition at 1.28769 ns, 0.0220156 pF |
+| mux2i_1 A0->Y negative_unate when A1&!S | 280 | 0.273% | 2.951% | rise_transition at 0.863057 ns, 0.00966934 pF |
+| mux2i_1 A1->Y negative_unate when !A0&S | 252 | 0.224% | 3.361% | fall_transition at 0.0531329 ns, 0.0005 pF |
+| mux2i_1 A1->Y negative_unate when A0&S | 252 | 0.225% | 2.470% | rise_transition at 0.863057 ns, 0.0134371 pF |
+| mux2i_1 S->Y negative_unate when !A0&A1 | 224 | 0.287% | 5.161% | rise_transition at 1.07537 ns, 0.00424681 pF |
+| mux2i_1 S->Y positive_unate when A0&!A1 | 100 | 0.305% | 3.742% | fall_transition at 1.07537 ns, 0.00259201 pF |
+| xnor2_1 A->Y negative_unate when !B | 196 | 0.315% | 6.127% | rise_transition at 1.07537 ns, 0.00259963 pF |
+| xnor2_1 A->Y positive_unate when B | 80 | 0.245% | 10.631% | fall_transition at 0.282311 ns, 0.0005 pF |
+| xnor2_1 B->Y negative_unate when !A | 288 | 0.284% | 13.749% | fall_transition at 0.202393 ns, 0.00259963 pF |
+| xnor2_1 B->Y positive_unate when A | 80 | 0.249% | 6.783% | rise_transition at 0.282311 ns, 0.0005 pF |
+| maj3_4 A->X positive_unate when !B&C | 116 | 0.253% | 17.473% | fall_transition at 1.5 ns, 0.00521301 pF |
+| maj3_4 A->X positive_unate when B&!C | 116 | 0.260% | 15.342% | fall_transition at 1.5 ns, 0.00521301 pF |
+| maj3_4 B->X positive_unate when !A&C | 136 | 0.194% | 19.099% | fall_transition at 0.650743 ns, 0.0005 pF |
+| maj3_4 B->X positive_unate when A&!C | 136 | 0.217% | 21.992% | fall_transition at 0.650743 ns, 0.0005 pF |
+| maj3_4 C->X positive_unate when !A&B | 188 | 0.231% | 17.593% | fall_transition at 0.650743 ns, 0.0005 pF |
+| maj3_4 C->X positive_unate when A&!B | 188 | 0.216% | 19.920% | fall_transition at 1.5 ns, 0.00521301 pF |
+| buf_8 A->X positive_unate | 120 | 0.382% | 51.767% | rise_transition at 0.282311 ns, 0.0005 pF |
+| inv_1 A->Y negative_unate | 528 | 0.284% | 48.369% | rise_transition at 0.0531329 ns, 0.0005 pF |
+| nand2_1 A->Y negative_unate when B | 440 | 0.269% | 23.062% | rise_transition at 0.122475 ns, 0.00228183 pF |
+| nand2_1 B->Y negative_unate when A | 360 | 0.338% | 17.762% | fall_transition at 0.122475 ns, 0.00178148 pF |
 
 ## Plain and regression sigma
 
@@ -194,8 +228,8 @@ For each sigma-grid entry with estimates of both runs, the two runs' sigmas are 
 
 | sigma | entries | differ | expected from sampling alone | median difference |
 |---|---|---|---|---|
-| sample standard deviation | 2368 | 6 | 37.9 | 5.54% |
-| regression | 2368 | 0 | | 1.10% |
+| sample standard deviation | 5298 | 8 | 84.7 | 5.14% |
+| regression | 5298 | 0 | | 1.24% |
 
 ## Drawn delvto against the model
 
@@ -224,8 +258,8 @@ Ours, |written - reference| / reference over the entries M6 compared:
 
 | points | entries | median | worst | worst entry |
 |---|---|---|---|---|
-| sigma grid | 2656 | 0.91% | 14.49% | o2bb2a_2 B2->X positive_unate when A1_N&!A2_N&!B1, ocv_sigma_rise_transition at 0.282311 ns, 0.0005 pF |
-| header grid between sigma points | 1056 | 2.23% | 142.60% | maj3_4 A->X positive_unate when !B&C, ocv_sigma_rise_transition at 0.650743 ns, 0.00161447 pF |
+| sigma grid | 6478 | 1.21% | 15.73% | o2bb2a_2 B2->X positive_unate (state when !A1_N&!A2_N&!B1), ocv_sigma_fall_transition at 0.650743 ns, 0.0119059 pF |
+| between sigma points | 6412 | 1.83% | 610.27% | a21oi_1 B1->Y negative_unate when !A1&!A2, ocv_sigma_fall_transition at 0.0230506 ns, 0.0005 pF |
 
 The figures are not the same measure. The paper's error is a closed-form model against Monte Carlo over supplies, for whole pipeline delays. Ours is between two Monte Carlo runs of the same estimator on different seeds, per table entry, at one corner.
 
