@@ -65,7 +65,7 @@ sample:
 
 # the tests; tests/test_mapping.py maps onto every library in build/lib, so a library is built first
 unit: venv
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q --durations=20 tests
 
 # the project's own bound on capacitance, leakage and energy, on every library just written
 power:

@@ -308,8 +308,8 @@ Cases found while the Monte Carlo runs, the sigma step and the agreement check w
    * - 5-7
      - The 4x4 sigma grid misses M6 between its points for the transition sigma of the single-stage cells: in the reference run's 33 other header-grid points of the checked states (``make lib``, Monte Carlo at commit b910a2a), inv_1's interpolated fall-transition sigma at 0.65 ns and 55.6 fF is 6.90 ps against 2.29 ps measured (8.05 of the bound), where the output edge turns from following the input ramp to following the load. a21oi_1, inv_1, mux2i_1, nand2_1 and xnor2_1 miss at 78 of 660 transition points; the buffered cells (buf_8, maj3_4, o2bb2a_2) and every delay sigma pass (worst 0.83 of the bound).
      - high
-     - The sigma step checks each kind of table between sigma points before writing and leaves out a kind that misses, for every group of the cell; CI leaves out what ``lib/`` left out. The five cells' transition sigma tables stand in ``signoff/pending`` with their measured error. No finer grid is built: every header point triples the Monte Carlo cost, past the 2-core CI budget, and would itself need a check between points.
-     - ``make lib`` (``kerrow sigma``, ``kerrow prove sigma``); ``tests/test_lvf.py`` (a kind missing between points is left out); ``tests/test_sigma_proof.py`` (left-out tables); pending rows ``lvf:*``.
+     - ``make lib`` refines each arc's sigma axes per kind of table on the arc's NLDM axes (DR-13, DR-14), and CI measures its sample on the committed axes. The sigma step still checks each kind between sigma points before writing and leaves out a kind that misses. In ``make lib`` at commit ded60c0, a21oi_1, inv_1 and nand2_1 pass; the transition sigma of mux2i_1 and xnor2_1 still misses after three rounds (1.64 and 1.12 of the bound) and stands in ``signoff/pending``.
+     - ``make lib`` (``reports/sigma.md``); ``tests/test_sigma_grid.py``; ``tests/test_lvf.py`` (a kind missing between points is left out); ``tests/test_sigma_proof.py`` (left-out tables); pending rows ``lvf:*``.
 
 Review of the sigma plan
 ------------------------
@@ -329,8 +329,8 @@ and F1), made from the specification and that plan only.
    * - 6-1
      - CI's sample holds the first state of most cells; the stage (Y3, C5) times maj3_4 and xnor2_1 in the states its vector sets, whose groups may carry no sigma tables in CI, so OpenSTA would time them with zero sigma.
      - high
-     - Not built: when stage.py lands, CI's sample takes every state that the stage's vector and chain time, and Y3 fails on a timed group without sigma tables.
-     - Pending row ``review:6-1``.
+     - CI's sample holds the states that the planned stage times: inv_1, maj3_4's C to X with A high and B low, and xnor2_1's B to Y with A low, whose transition sigma is still left out (``lvf:xnor2_1/transition``). Not built: the sample is checked against the stage's own vector, and Y3 fails on a timed group without sigma tables, when stage.py lands.
+     - ``tests/test_montecarlo.py`` (CI's sample names states the cells have); pending row ``review:6-1``.
    * - 6-2
      - A device size used by one device would give the pooled spread a standard error near 5% over 200 draws, so a correct sigma_j could fail the 10% bound from sampling alone, frozen by the fixed seeds.
      - high

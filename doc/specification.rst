@@ -256,7 +256,7 @@ that made it.
 Open items
 ----------
 
-At commit 6a765be, ``signoff/pending`` holds rows for the following items.
+At commit 213cfb1, ``signoff/pending`` holds rows for the following items.
 
 .. list-table::
    :header-rows: 1
@@ -294,8 +294,8 @@ At commit 6a765be, ``signoff/pending`` holds rows for the following items.
      - the whole item, which is later work
    * - M2, in part
      - ``lvf:<cell>/transition``
-     - the transition sigma tables of a21oi_1, inv_1, mux2i_1, nand2_1 and xnor2_1 at tt_025C_1v80,
-       left out because their 4x4 tables miss M6 between sigma points
+     - the transition sigma tables of mux2i_1 and xnor2_1 at tt_025C_1v80, left out because after
+       three rounds of refinement their tables still miss M6 between sigma points
 
 No cell and no corner is left out of the written libraries. The rows ``review:2-1``, ``review:2-2`` and
 ``review:6-1`` are design review cases of the stage study, described in ``doc/design_review.rst``.

@@ -25,14 +25,12 @@ The main job and CI come next:
 
 | command | cores | wall | run |
 |---|---|---|---|
-| `make lib JOBS=8` | 8 | 36 min 10 s | nominal build at commit 3b2a1ac, Monte Carlo and sigma steps at b910a2a, 2026-12-20 |
-| `make lib JOBS=8` | 8 | 46 min 29 s | fresh clone of commit 6a765be, 2026-12-20, sharing the machine with a `.ci/run` for 21 minutes |
-| `bash .ci/run` (`make test`) | 8 | 14 min 39 s | fresh clone of commit f7aad96, 2026-12-20, the machine alone |
-| `bash .ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 37 min 57 s | fresh clone of commit ec6c071, 2026-12-20, at the same time as the 6-core run |
-| `bash .ci/run` (`make test`) | 6 (`taskset -c 2-7`) | 16 min 16 s | fresh clone of commit ec6c071, 2026-12-20, with no TERM (`env -i`), at the same time as the 2-core run |
+| `make lib JOBS=8` | 8 | 59 min 43 s | fresh clone of commit ded60c0, 2026-12-20, the machine alone |
+| `bash .ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 27 min 5 s | fresh clone of commit 213cfb1, 2026-12-20, CI=true, empty HOME, no TERM (`env -i`), beside the 6-core run |
+| `bash .ci/run` (`make test`) | 6 (`taskset -c 2-7`) | 14 min 6 s | fresh clone of commit 213cfb1, 2026-12-20, CI=true, empty HOME, beside the 2-core run |
 
-`make lib` has not been timed on 2 cores. Its worker CPU seconds put it near 2 h 15 min there, an
-estimate. `reports/runtime.md` gives these runs by phase.
+`make lib` has not been timed on 2 cores. Its 26,209 worker CPU seconds put it near 3 h 40 min there,
+an estimate. `reports/runtime.md` gives these runs by phase and step.
 
 ## What it writes
 
@@ -79,18 +77,21 @@ there. The sigma step then compares every reference value between sigma points w
 leaves out a kind of table of a cell where one misses M6; such tables stand in `signoff/pending` with
 their measured error. The transition sigma needs the finer axes: it drops tenfold where the output edge
 turns from following the input ramp to following the load, and that knee runs diagonally through the
-table. The delay sigma mostly keeps its 4x4. `reports/sigma.md` gives the points added per cell and kind.
+table. The delay sigma gains far fewer points. `reports/sigma.md` gives the points added per cell and kind.
 
 A Monte Carlo run forces fine time steps only over the output edge that the nominal tables predict
 (`ArcDeck.pace`, through a PWL source tied to nothing in the cell), and lets the rest of a long input
 ramp take steps of an eighth of the ramp. Nominal runs keep the edge's step over the whole transient.
 
-CI re-measures a fixed sample on the committed sigma axes and never refines them: every state of
-a21oi_1, nand2_1 and inv_1, maj3_4's C to X with A high and B low (the stage's carry) and xnor2_1's B to
-Y with A low (the stage's sum). Its library run measures every point of the committed axes, its
-reference run the 4x4 base points of each state. o2bb2a_2, mux2i_1 and buf_8 are outside CI's sample
-because a state of theirs costs two to five times as much as one of the sample's single-stage cells,
-and none of their states is timed by the stage; `make lib` measures them whole.
+CI re-measures a fixed sample on the committed sigma axes and never refines them: the states that the
+bundled-data stage times (inv_1, maj3_4's C to X with A high and B low for the carry, xnor2_1's B to Y
+with A low for the sum) and a21oi_1's A1 to Y with A2 high and B1 low, whose slope `kerrow prove
+sensitivity` holds to a second simulation. Its library run measures every point of the committed axes,
+its reference run the 4x4 base points of each state. The other states, and o2bb2a_2, mux2i_1, buf_8 and
+nand2_1 whole, are outside CI's sample for CI's 32 minutes on 2 cores: on refined axes one more state
+would add about 150 to 530 CPU seconds to CI's two Monte Carlo runs (an estimate from `make lib`'s cost
+of an entry, in `reports/runtime.md`), and none of them is timed by the stage. `make lib` measures every
+state.
 `lib/ci/kerrow__tt_025C_1v80.lib` is the committed library with the sample's sigma tables only, which
 signoff compares with CI's.
 
@@ -146,7 +147,7 @@ Other targets:
 |---|---|
 | `make tables` | the three libraries on the committed axes of `lib/`, measured afresh |
 | `make sample` | copies `build/lib/*.lib` (and the CI sample's tt library) into `lib/` and writes `reports/refinement.md`, `reports/accuracy.md` and `reports/sigma.md` |
-| `make montecarlo SAMPLE=all` | the sample decks of both runs not yet in the cache (`SAMPLE=ci`: CI's fixed sample) |
+| `make montecarlo SAMPLE=all` | the sample decks of both runs not yet in the cache, round by round as the sigma axes are refined (`SAMPLE=ci`: CI's fixed sample on the committed axes) |
 | `make sigma` | the sigma tables rewritten from the cached samples |
 | `make prove-sigma` | `kerrow prove sigma` and `kerrow prove sensitivity` |
 | `make bench` | CPU seconds by phase of the last build, discovery time, the cost and step error of an arc point per cell, the CPU seconds of one Monte Carlo sample per cell, and one timed signoff run |

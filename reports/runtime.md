@@ -1,6 +1,223 @@
 # Run time
 
-## This landing's runs
+CI (`.ci/run`, which calls `make test`) may take 60 minutes on 2 cores. Of these, the nominal tables,
+the sigma sample's two Monte Carlo runs, the tests and signoff may take 32, and the supply, pulse and
+stage studies share the rest. `make lib` may take 60 minutes on 8 cores. The worker CPU seconds below
+are those that the build (`build/lib/phases.json`) and the Monte Carlo runs
+(`build/lib/montecarlo.tt_025C_1v80.json`) record. The pool's workers are forked from a server and are
+not children that `time` can count, so a step's CPU seconds on 2 cores are read from the busy time of
+cores 0 and 1 in `/proc/stat`.
+
+## The main job
+
+`make lib JOBS=8` on a fresh clone of commit ded60c0 (2026-12-20 20:11:00 to 21:10:43 UTC, 8 cores, the
+machine alone) took 3583 s wall (59 min 43 s). It wrote the eight cells at the three corners and left
+none out. The sigma step left out the transition sigma of mux2i_1 and xnor2_1, which still miss M6
+between sigma points after three rounds of refinement (`signoff/pending`).
+
+| phase | wall | worker CPU s |
+|---|---|---|
+| venv, discovery and its proof | about 1 min | |
+| nominal build, three corners, grids refined | 12 min 20 s (to 20:24:21) | 4664 |
+| Monte Carlo, round 0: every arc state at its 4x4 base points, and the first round's 33 midpoints in the reference run | about 24 min | |
+| Monte Carlo, rounds 1 to 3 and the check round | about 22 min (to 21:10:07) | |
+| Monte Carlo, both runs, all rounds | 45 min 46 s | 21545 (library 8135, reference 13410) |
+| `kerrow sigma`, `prove sigma`, `prove sensitivity` | 36 s | |
+
+The library run measured 2900 sample decks and the reference run 2800, with no deck failed. Per cell
+(`reports/sigma.md` gives the points each cell's axes gained):
+
+| cell | library CPU s | reference CPU s | both |
+|---|---|---|---|
+| a21oi_1 | 1152 | 1564 | 2716 |
+| o2bb2a_2 | 2178 | 3791 | 5968 |
+| mux2i_1 | 1389 | 2213 | 3602 |
+| xnor2_1 | 657 | 1323 | 1980 |
+| maj3_4 | 1857 | 3075 | 4932 |
+| buf_8 | 272 | 575 | 846 |
+| inv_1 | 244 | 306 | 550 |
+| nand2_1 | 386 | 564 | 950 |
+| all | 8135 | 13410 | 21545 |
+
+The first round's check of every arc state at the header grid's other 33 points costs the most: the
+reference run's round 0 measures 49 points a state where the library run measures 16. Of the 26,209
+worker CPU seconds, 91% of the 8 cores' 3583 s, the Monte Carlo runs took 82%. `make signoff` on this
+build took 102 s wall and 200 CPU s. Its rebuilt check failed only for the tt library, since `lib/`
+still held the previous build's sigma tables; every other check passed, and its faults check caught
+F1. `make sample` then wrote `lib/` and the refinement, accuracy and sigma reports from it.
+
+## CI on 2 cores
+
+`bash .ci/run` on a fresh clone of commit 213cfb1 (2026-12-20 21:15 to 21:42 UTC, `taskset -c 0,1`, under
+`env -i` with only PATH, an empty HOME, CI=true and PDK_ROOT, so with no TERM) took 1625 s (27 min 5 s)
+for `make test`: 653 tests passed, `kerrow prove sigma` passed on CI's sample, and signoff ended with
+SIGNOFF PASS (its rebuilt check found `lib/` equal to what CI wrote, and its faults check caught F1).
+A second `.ci/run` of the same commit ran at the same time on cores 2 to 7 in the session's environment
+and took 846 s (14 min 6 s), with the same results. The steps of the 2-core run, read off its output
+and the busy time of cores 0 and 1:
+
+| step | wall s | CPU s (cores 0 and 1) |
+|---|---|---|
+| venv | 54 | 55 |
+| discover | 4 | 3 |
+| prove discovery | 4 | 4 |
+| nominal tables | 694 | 1355 |
+| montecarlo | 571 | 1136 |
+| sigma | 4 | 4 |
+| unit tests | 118 | 116 |
+| prove power | 103 | 199 |
+| prove sigma | 1 | 1 |
+| prove sensitivity | 2 | 3 |
+| signoff | 60 | 96 |
+| report accuracy | 6 | 6 |
+| report sigma | 3 | 2 |
+| all, from the first line | 1625 | 2981 |
+
+The Monte Carlo workers recorded 1127 CPU s (library run 851, reference run 276), about half of the
+2344 at commit c627353. By cell of CI's sample, both runs: inv_1 169, a21oi_1 245 (its A1 to Y state),
+maj3_4 546 (the carry state), xnor2_1 166 (the sum state, delay sigma only, since its transition
+sigma is left out). The nominal tables' workers recorded 1340 CPU s.
+
+The slowest tests, from `pytest --durations=20` run again on the same clone and cores right after
+(653 passed in 140 s):
+
+| s | test |
+|---|---|
+| 22.35s | `tests/test_unseen.py::test_unseen_point_within_m5[a21oi_1_B1_Y_cell_fall]` (call) |
+| 10.60s | `tests/test_jobs.py::test_deck_that_always_kills_its_worker_fails_alone` (call) |
+| 10.17s | `tests/test_ngspice.py::test_reduced_include_set_equals_section_lib_line` (call) |
+| 10.07s | `tests/test_mapping.py::test_long_tmpdir_left_to_yosys_stalls_after_abc` (call) |
+| 5.04s | `tests/test_lvf.py::test_make_sigma_again_starts_no_ngspice_and_writes_the_same_file` (call) |
+| 4.27s | `tests/test_ngspice.py::test_thousand_points_keep_resident_size_flat` (call) |
+| 4.25s | `tests/test_characterise.py::test_build_leaves_out_a_failing_cell_and_writes_the_rest` (call) |
+| 3.64s | `tests/test_jobs.py::test_deck_whose_worker_dies_some_times[3]` (call) |
+| 3.40s | `tests/test_jobs.py::test_worker_killed_mid_run_fails_no_deck[1]` (call) |
+| 3.16s | `tests/test_power_proof.py::test_hand_cell_gives_the_figures_of_its_elements` (call) |
+| 2.66s | `tests/test_jobs.py::test_deck_whose_worker_dies_some_times[2]` (call) |
+| 2.31s | `tests/test_fault_patches.py::test_sigma_as_variance_writes_the_square` (call) |
+| 2.14s | `tests/test_proof.py::test_eight_cells_match_the_kit` (call) |
+| 2.09s | `tests/test_proof.py::test_changed_function_is_printed` (setup) |
+| 2.03s | `tests/test_jobs.py::test_worker_killed_mid_run_fails_no_deck[4]` (call) |
+| 2.01s | `tests/test_tools.py::test_run_ending_just_inside_its_wait_is_unchanged` (call) |
+| 1.96s | `tests/test_jobs.py::test_deck_whose_worker_dies_some_times[1]` (call) |
+| 1.94s | `tests/test_discovery.py::test_eight_cells_discovered` (setup) |
+| 1.85s | `tests/test_power_proof.py::test_inv_1_misses_are_printed_with_their_ratios` (call) |
+| 1.52s | `tests/test_tools.py::test_group_that_ignores_term_is_killed` (call) |
+
+None of them rebuilds what `make tables` built. The slowest loads the kit's whole model section by
+its `.lib` line for an independent run of an unseen point, two more load the whole section or run a
+thousand points on purpose, and the pool's crash tests wait for killed workers.
+
+What one more arc state would add to CI's two Monte Carlo runs, estimated from `make lib`'s cost of an
+entry per cell at ded60c0: the library run measures every point of the state's committed axes (both
+kinds), the reference run its 16 base points.
+
+| cell | arc | states | points a state | estimated CPU s a state, both runs |
+|---|---|---|---|---|
+| a21oi_1 | A1 to Y, negative_unate | 1 | 81 | 253 |
+| a21oi_1 | A2 to Y, negative_unate | 1 | 56 | 187 |
+| a21oi_1 | B1 to Y, negative_unate | 3 | 99 | 301 |
+| buf_8 | A to X, positive_unate | 1 | 30 | 418 |
+| inv_1 | A to Y, negative_unate | 1 | 132 | 269 |
+| maj3_4 | A to X, positive_unate | 2 | 29 | 378 |
+| maj3_4 | B to X, positive_unate | 2 | 34 | 421 |
+| maj3_4 | C to X, positive_unate | 2 | 47 | 530 |
+| mux2i_1 | A0 to Y, negative_unate | 2 | 70 | 338 |
+| mux2i_1 | A1 to Y, negative_unate | 2 | 63 | 310 |
+| mux2i_1 | S to Y, negative_unate | 1 | 56 | 282 |
+| mux2i_1 | S to Y, positive_unate | 1 | 25 | 158 |
+| nand2_1 | A to Y, negative_unate | 1 | 110 | 243 |
+| nand2_1 | B to Y, negative_unate | 1 | 90 | 204 |
+| o2bb2a_2 | A1_N to X, negative_unate | 3 | 25 | 257 |
+| o2bb2a_2 | A2_N to X, negative_unate | 3 | 25 | 257 |
+| o2bb2a_2 | B1 to X, positive_unate | 3 | 29 | 283 |
+| o2bb2a_2 | B2 to X, positive_unate | 3 | 34 | 315 |
+| xnor2_1 | A to Y, negative_unate | 1 | 49 | 267 |
+| xnor2_1 | A to Y, positive_unate | 1 | 20 | 148 |
+| xnor2_1 | B to Y, negative_unate | 1 | 72 | 361 |
+| xnor2_1 | B to Y, positive_unate | 1 | 20 | 148 |
+## Paced time steps in the Monte Carlo runs
+
+A sample deck measures each point in a transient whose step ceiling was an eighth of the output edge
+from the start of the input ramp to the end of the window. At a slow ramp and a small load most of
+those steps fall where the output is quiet: at 1.5 ns and 0.5 fF a sample of maj3_4 took 1082 time
+points for its rising edge. The Monte Carlo runs now give the ramp a ceiling of an eighth of its own
+length and force fine steps only over the output edge that the nominal tables predict, through the
+corners of a PWL source tied to nothing in the cell (`ArcDeck.pace`). A run whose measured edge falls
+outside the paced span is run again with the edge it measured. Nominal runs are unchanged.
+
+One sample deck a cell (seed 1, every arc state at its 16 base sigma points, one process, one ngspice
+thread) at commit c627353 with and without the change, corners one edge ceiling apart, on cores 6 and
+7 at the same time (2026-12-20, 18:20 to 19:00 UTC):
+
+| cell | entries | CPU s unpaced | CPU s paced | largest change, share of the M5 bound |
+|---|---|---|---|---|
+| a21oi_1 | 80 | 2.31 | 2.11 | 0.105 |
+| o2bb2a_2 | 192 | 21.93 | 11.02 | 0.083 |
+| mux2i_1 | 96 | 4.27 | 3.89 | 0.107 |
+| xnor2_1 | 64 | 4.12 | 2.32 | 0.115 |
+| maj3_4 | 96 | 13.98 | 9.78 | 0.100 |
+| buf_8 | 16 | 3.08 | 2.01 | 0.052 |
+| inv_1 | 16 | 0.43 | 0.42 | 0.095 |
+| nand2_1 | 32 | 0.86 | 0.80 | 0.087 |
+| all | 592 | 50.98 | 32.35 | 0.115 |
+
+Against runs at forty steps an edge, the paced values stayed within 0.153 of the M5 bound, the same
+worst entry as the unpaced ones (an a21oi_1 entry where pacing stays off). Over seeds 1 to 20, inv_1's
+sample sigma at 1.5 ns and 0.5 fF moved by at most 0.108 ps. On the first states of inv_1, a21oi_1 and
+maj3_4 (16 points each, both edges), corners two edge ceilings apart took 11,036 time points against
+13,279 at one and 16,831 unpaced, and stayed within 0.128 of the M5 bound of the forty-step runs; the
+library takes corners two ceilings apart. `tests/test_montecarlo.py` holds one paced point to an
+unpaced run of the same sample within 0.1 of the M5 bound.
+
+## CI before this landing
+
+The steps of `make test` were run one by one on a fresh clone of commit c627353 (2026-12-20, 18:18 to
+19:02 UTC, `taskset -c 0,1`, CI=true, an empty HOME), with `pytest --durations=20` in place of `make
+unit`. Other tests ran on cores 0 and 1 for about half an hour of it, from the Monte Carlo step on, so
+those wall times are longer than the cores alone would give. The workers' CPU seconds are those the build and
+the Monte Carlo runs recorded; the pool's workers are not children that `time` can count.
+
+| step | wall s | CPU s |
+|---|---|---|
+| venv | 58 | 56 |
+| discover, prove discovery | 9 | 9 |
+| nominal tables, three corners (`kerrow build --axes-from lib`) | 750 | 1441 (workers) |
+| Monte Carlo, CI's sample, both runs | 1359 | 2344 (workers: library 1244, reference 1100) |
+| sigma | 11 | 11 |
+| unit tests (591 passed) | 166 | 110 (pytest's own process and its direct children) |
+| prove power, three corners | 149 | not recorded |
+| prove sigma and sensitivity | 7 | 5 |
+| signoff run (SIGNOFF PASS) | 117 | 165 |
+| reports | 14 | 13 |
+| all | 2638 | |
+
+The slowest tests of that run:
+
+| s | test |
+|---|---|
+| 35.48s | `tests/test_unseen.py::test_unseen_point_within_m5[a21oi_1_B1_Y_cell_fall]` (call) |
+| 12.54s | `tests/test_ngspice.py::test_reduced_include_set_equals_section_lib_line` (call) |
+| 10.35s | `tests/test_jobs.py::test_deck_that_always_kills_its_worker_fails_alone` (call) |
+| 10.06s | `tests/test_mapping.py::test_long_tmpdir_left_to_yosys_stalls_after_abc` (call) |
+| 7.91s | `tests/test_lvf.py::test_make_sigma_again_starts_no_ngspice_and_writes_the_same_file` (call) |
+| 5.41s | `tests/test_ngspice.py::test_thousand_points_keep_resident_size_flat` (call) |
+| 4.23s | `tests/test_jobs.py::test_deck_whose_worker_dies_some_times[3]` (call) |
+| 4.16s | `tests/test_characterise.py::test_build_leaves_out_a_failing_cell_and_writes_the_rest` (call) |
+| 3.60s | `tests/test_power_proof.py::test_hand_cell_gives_the_figures_of_its_elements` (call) |
+| 3.26s | `tests/test_proof.py::test_eight_cells_match_the_kit` (call) |
+| 3.24s | `tests/test_jobs.py::test_worker_killed_mid_run_fails_no_deck[1]` (call) |
+| 3.01s | `tests/test_proof.py::test_changed_function_is_printed` (setup) |
+| 2.85s | `tests/test_jobs.py::test_deck_whose_worker_dies_some_times[2]` (call) |
+| 2.50s | `tests/test_lib_sample.py::test_the_ci_copy_holds_the_same_tables_and_a_sigma_table_of_each_cell` (call) |
+| 2.48s | `tests/test_fault_patches.py::test_sigma_as_variance_writes_the_square` (call) |
+| 2.33s | `tests/test_jobs.py::test_worker_killed_mid_run_fails_no_deck[4]` (call) |
+| 2.27s | `tests/test_jobs.py::test_deck_whose_worker_dies_some_times[1]` (call) |
+| 2.20s | `tests/test_power_proof.py::test_inv_1_misses_are_printed_with_their_ratios` (call) |
+| 2.02s | `tests/test_tools.py::test_run_ending_just_inside_its_wait_is_unchanged` (call) |
+| 1.75s | `tests/test_discovery.py::test_eight_cells_discovered` (setup) |
+
+## The repairs landing
 
 `make lib JOBS=8` on a fresh clone of commit 6a765be (2026-12-20 13:47 to 14:34 UTC, 8 cores) took
 2789 s wall (46 min 29 s). A `.ci/run` on another clone shared the machine from 14:10 to 14:31, so the
