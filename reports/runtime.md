@@ -1,5 +1,8 @@
 # Run time
 
+This landing's figures come from `make lib` at commit ded60c0 and `.ci/run` at commit 213cfb1, each on
+a fresh clone, and from the steps of `make test` at commit c627353 before it.
+
 CI (`.ci/run`, which calls `make test`) may take 60 minutes on 2 cores. Of these, the nominal tables,
 the sigma sample's two Monte Carlo runs, the tests and signoff may take 32, and the supply, pulse and
 stage studies share the rest. `make lib` may take 60 minutes on 8 cores. The worker CPU seconds below
