@@ -323,6 +323,22 @@ def test_ci_wanted_measures_every_committed_point_and_the_reference_the_base_poi
         lvf.ci_wanted({INV: cell}, {INV: json.loads(view_path.read_text())}, found, tmp_path / "none.lib")
 
 
+def test_ci_wanted_fails_on_committed_axes_that_lack_a_base_point(tmp_path, header):
+    found, _, _ = header
+    view_path = DISCOVERY / "inv_1.json"
+    assert view_path.is_file(), f"{view_path} is missing: run make discover"
+    slews, loads = nldm_axes(header)
+    cell = inv_cell(slews, loads)
+    key = ("A", "Y", "negative_unate")
+    # the last base load dropped from both kinds' axes
+    short = {kind: (s, [c for c in l if c != loads[::2][-1]]) for kind, (s, l) in refined_axes(header).items()}
+    written, _ = lvf.with_sigma(cell, varied([None], slews, loads), {key: short})
+    committed = tmp_path / "kerrow__tt_025C_1v80.lib"
+    writer.write_library(committed, found, corners.corner(CORNER), [written], "test_lvf")
+    with pytest.raises(montecarlo.MonteCarloError, match="lack 4 base points"):
+        lvf.ci_wanted({INV: cell}, {INV: json.loads(view_path.read_text())}, found, committed)
+
+
 # between sigma points
 
 DELAY_AXES = ([0.1, 0.5], [0.001, 0.01])

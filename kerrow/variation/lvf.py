@@ -275,8 +275,13 @@ def ci_wanted(cells, views, header, committed):
             states.setdefault((name, key), []).append(state["when"] or None)
             points = grid_points(written[key])
             wanted["library"].setdefault(name, {})[montecarlo.state_key(arc, state)] = points
-            wanted["reference"].setdefault(name, {})[montecarlo.state_key(arc, state)] = \
-                [(s, c) for s in slews for c in loads if (s, c) in points]
+            base = [(s, c) for s in slews for c in loads]
+            off = [p for p in base if p not in points]
+            if off:
+                raise montecarlo.MonteCarloError(f"{committed}: {kit.short_name(name)} {key[0]}->{key[1]} sigma axes "
+                                                 f"lack {len(off)} base points, first {off[0][0]:g} ns, "
+                                                 f"{off[0][1] * 1e3:.4g} fF, which CI's reference run measures")
+            wanted["reference"].setdefault(name, {})[montecarlo.state_key(arc, state)] = base
     return wanted, axes, states
 
 
