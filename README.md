@@ -75,7 +75,7 @@ points, and one more checks the intervals they made. An interval with no NLDM po
 is. The first round's midpoints are the header grid's other 33 points, so every arc state is checked
 there. The sigma step then compares every reference value between sigma points with the final table and
 leaves out a kind of table of a cell where one misses M6; such tables stand in `signoff/pending` with
-their measured error. The transition sigma needs the finer axes: it drops tenfold where the output edge
+their measured error. The transition sigma needs the finer axes: it falls steeply where the output edge
 turns from following the input ramp to following the load, and that knee runs diagonally through the
 table. The delay sigma gains far fewer points. `reports/sigma.md` gives the points added per cell and kind.
 
