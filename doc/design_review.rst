@@ -80,7 +80,7 @@ operation, at limits, errors and mode changes, and against the budgets.
      - Liberty at the lowest study supply would hold no usable load: at -55 C and 1.00 V the 5 ns slew limit falls below 2 fF.
      - medium
      - The supply study (Y1) runs at reference points, not as Liberty.
-     - Not built: the Y1 report's reference-point table (``spec:Y1``).
+     - The reference-point table of ``reports/supply.md``: at 1.00 V and -55 C the FO4 points of the rising arcs take input slews of 0.9 to 7.9 ns.
 
 Review of the changed plan
 --------------------------
@@ -110,13 +110,49 @@ and the supply, pulse and stage studies.
    * - DR-15
      - Eq. 1 with the output stage's device kind cannot fit a two-stage arc: buf_8's falling arc at -55 C slows about 23x from 1.8 to 1.0 V, where Eq. 1 with the NMOS threshold gives at most 4.3x.
      - high
-     - Each stage of an arc is timed at its own output node in the same runs and fitted with its own switching kind; the arc's prediction is the sum of the stages'.
-     - Not built: the supply study's per-stage fits on buf_8, maj3_4 and o2bb2a_2 (``spec:Y1``).
+     - Each stage of an arc is timed at its own output node in the same runs and fitted with its own switching kind; the arc's prediction is the sum of the stages'. The stages are the nodes that switch in the run, so the positive arcs of xnor2_1 and the S arcs of mux2i_1 have two as well, and o2bb2a_2's A1_N and A2_N arcs three.
+     - The Stages table of ``reports/supply.md``, which sets each arc's summed stages beside one fit with its output's device alone. At the FO4 reference points, whose slew grows as the supply falls, buf_8's falling arc slows 93.8x at -55 C; its summed stages play back within 19.5% and the nfet alone misses by 98.0%.
    * - DR-16
      - The matched chain's nodes lack the xnor2_1 input that loads each carry node, and a 2% error in D_chain moves the hold margin by 10%.
      - high
      - Every chain node carries the same extra input load as a carry node; the stage is sized from the measured path error, each margin's error budget at most 5% of its mean.
      - Not built: the stage's error-budget table and Y3 gate (``spec:stage``).
+
+The supply study
+----------------
+
+Cases found while the supply study (Y1, C4) was built and run on every arc. The figures come from
+``reports/supply.md``, which names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 8-1
+     - A reference point never settled at a 0.2% share: inv_1's falling output at 1.80 V and -55 C alternates between 5.725 and 5.739 ps of slew, since one run's transition repeats only to about 0.3% at eight steps an edge.
+     - low
+     - The slew settles when one more pass moves it by at most 1%, which moves the delay by a fraction of that.
+     - ``tests/test_supply.py`` (just inside and just past 1%, the pass count).
+   * - 8-2
+     - Commands sent through libngspice do not fold case: ``dc Vg 0 1.8 0.005`` failed with "Vg is not in the circuit" although the deck names ``Vg``.
+     - low
+     - Commands name sources in lower case, as ngspice stores them.
+     - ``tests/test_devices.py`` (a sweep of the real nfet).
+   * - 8-3
+     - An output stage behind a slow inner node follows its input's slew, which Eq. 1 lacks: at -55 C the falling output stages of xnor2_1, o2bb2a_2, buf_8 and maj3_4 slow by 68 to 524 times from 1.80 to 1.00 V, and their own fits miss by 90% to 99% at 1.00 V.
+     - medium
+     - None in the formula, which is the paper's. The sum of the stages is what is played back, and the report prints every stage's residuals beside the arc's.
+     - The Fits and Stages tables of ``reports/supply.md``.
+   * - 8-4
+     - In most stage fits Esat L runs past 100 V: the three supplies show no velocity saturation, the numerator stays at VDD (1 + ln 2), and K alone carries the fit.
+     - low
+     - None: the bound is Esat L > 0 and the fit converges there. The report counts these fits and prints "> 100".
+     - The Fits table of ``reports/supply.md``; ``tests/test_supply.py`` (the label just past 100 V).
 
 Second review
 -------------

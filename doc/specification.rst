@@ -256,7 +256,7 @@ that made it.
 Open items
 ----------
 
-At commit 213cfb1, ``signoff/pending`` holds rows for the following items.
+``signoff/pending`` holds rows for the following items.
 
 .. list-table::
    :header-rows: 1
@@ -265,12 +265,6 @@ At commit 213cfb1, ``signoff/pending`` holds rows for the following items.
    * - Item
      - Row
      - What is missing
-   * - Y1
-     - ``spec:Y1``
-     - the supply study
-   * - C4
-     - ``spec:C4``
-     - the playback of the Eq. 1 fit, which comes with Y1
    * - Y2
      - ``spec:Y2``
      - the pulse chain study

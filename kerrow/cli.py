@@ -1,4 +1,4 @@
-"""kerrow discover | build | montecarlo | sigma | prove | report | bench"""
+"""kerrow discover | build | montecarlo | sigma | prove | report | study | bench"""
 import argparse
 import json
 import sys
@@ -58,6 +58,9 @@ def cmd_report(args):
     if args.what == "sigma":
         from kerrow.report import sigma
         return sigma.main(args)
+    if args.what == "supply":
+        from kerrow.report import supply
+        return supply.main(args)
     from kerrow.report import accuracy
     return accuracy.main(args)
 
@@ -88,6 +91,12 @@ def cmd_montecarlo(args):
 def cmd_sigma(args):
     from kerrow.variation import lvf
     return lvf.sigma_main(args)
+
+
+def cmd_study(args):
+    from kerrow.studies import supply
+    args.command = args.run or " ".join(["kerrow"] + sys.argv[1:])
+    return supply.main(args)
 
 
 def cmd_bench(args):
@@ -137,8 +146,9 @@ def main(argv=None):
     p.set_defaults(func=cmd_prove)
 
     p = sub.add_parser("report", help="accuracy per corner from signoff's report (M4, M5, M7); the grid "
-                                      "points refinement added; sigma agreement and the estimator's figures")
-    p.add_argument("what", choices=["accuracy", "refinement", "sigma"])
+                                      "points refinement added; sigma agreement and the estimator's figures; "
+                                      "the supply study from its files")
+    p.add_argument("what", choices=["accuracy", "refinement", "sigma", "supply"])
     p.add_argument("--signoff", default="build/signoff/kerrow", help="signoff's output folder")
     p.add_argument("--lib-dir", default="build/lib", help="refinement: the build's folder")
     p.add_argument("--corners", nargs="+", default=["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
@@ -148,6 +158,8 @@ def main(argv=None):
                    help="sigma: the file `kerrow prove sigma` wrote")
     p.add_argument("--montecarlo", default="build/lib/montecarlo.tt_025C_1v80.json",
                    help="sigma: the file `kerrow montecarlo` wrote")
+    p.add_argument("--devices", default="build/study/devices.ci.json", help="supply: the study's device table")
+    p.add_argument("--study", default="build/study/supply.ci.json", help="supply: the study's reference points and fits")
     p.add_argument("--run", help="the command that made the run the report reads, named in it")
     p.set_defaults(func=cmd_report)
 
@@ -186,6 +198,19 @@ def main(argv=None):
                                                      "tt library in this folder leaves out")
     p.add_argument("--run-root", default="build/run")
     p.set_defaults(func=cmd_sigma)
+
+    p = sub.add_parser("study", help="supply: Eq. 1 fitted per arc over three supplies at -55, 25 and 125 C, "
+                                     "played back against direct runs (Y1, C4)")
+    p.add_argument("what", choices=["supply"])
+    p.add_argument("--sample", choices=["all", "ci"], default="all", help="every arc, or CI's fixed sample")
+    p.add_argument("--lib-dir", default="build/lib", help="the build whose tt library gives each arc's state")
+    p.add_argument("--discovery", default="build/discovery")
+    p.add_argument("--out-dir", default="build/study", help="where supply.<sample>.json is written")
+    p.add_argument("--out", default="build/reports/supply.md", help="the report")
+    p.add_argument("--run", help="the command that made the run, named in the report")
+    p.add_argument("--run-root", default="build/run")
+    p.add_argument("-j", "--jobs", type=int)
+    p.set_defaults(func=cmd_study)
 
     p = sub.add_parser("bench", help="CPU seconds by phase, cost and step error of an arc point, per cell")
     p.add_argument("--cells", nargs="+", default=list(CELLS))

@@ -34,6 +34,9 @@ BUILT = {
     "M3": "`kerrow montecarlo` in make lib and CI (tests/test_montecarlo.py, tests/test_cache.py)",
     "M6": "`kerrow prove sigma` in make lib and CI (tests/test_sigma_proof.py)",
     "F1": "tests/faults/sigma_as_variance.patch, a [[fault]] in signoff/kerrow.toml (tests/test_fault_patches.py)",
+    "Y1": "`kerrow study supply` in make lib (every arc) and make test (CI's sample), reports/supply.md "
+          "(tests/test_supply.py, tests/test_devices.py)",
+    "C4": "the Eq. 1 fit played back against direct ngspice runs in `kerrow study supply` (tests/test_supply.py)",
 }
 # Accuracy gates never stand in pending; an unbuilt one is named in the row of the part it gates.
 GATES = {"M4", "M5", "M6", "C5", "Y3"}

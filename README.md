@@ -99,6 +99,33 @@ Raw sample results are cached as JSON in `build/cache/`, keyed by the sha256 of 
 includes, the alters and measurements, the ngspice version, the deck templates and the measuring
 modules. `make sigma` rewrites the sigma tables from the cache alone and starts no ngspice.
 
+## The supply study
+
+`kerrow study supply` fits Eq. 1 of the paper (Section 3.1) per arc across supply and temperature
+(item Y1) and plays the fit back against direct ngspice runs (item C4). It writes no Liberty. All runs
+use the kit's tt models at 1.80, 1.40 and 1.00 V for the fit and at 1.60, 1.20 and 0.90 V for the
+playback, each at -55, 25 and 125 C. -55 C lies below every corner the kit characterises (its
+coldest shipped Liberty is at -40 C), so the -55 C figures extrapolate the kit's models.
+
+| step | what it measures | deck |
+|---|---|---|
+| devices | Vth of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt at the size the cells use most, by constant current (100 nA times W/L at \|Vds\| = 1.80 V), ngspice's own vth at that bias, the steepest subthreshold decade in mV/decade and S = swing / ln 10 | `kerrow/decks/device_iv.sp` |
+| reference points | per arc and output edge, at the state whose delay the tt library's group without `when` holds: the load is four times the related pin's capacitance at that supply and temperature (FO4), the input slew is the output slew that the same arc gives at that load, found by fixed-point iteration | `kerrow/decks/arc.sp`, `kerrow/decks/pincap.sp` |
+| fit | K and Esat L by lmfit over the three fitted supplies, Vth and S of the device that switches each stage's output | |
+| playback | each arc's predicted delay against its direct run at the playback supplies, per arc class (rise, fall) | |
+
+An arc whose path crosses more than one channel-connected component (buf_8, maj3_4, o2bb2a_2, the
+S arcs of mux2i_1 and the positive arcs of xnor2_1) is timed at each switching stage node in the same
+transient. Each stage is fitted with the device that switches its output, and the arc's prediction
+is the sum of its stages, as the paper's Eq. 3 sums an NMOS and a PMOS term. A reference point whose
+slew has not settled within 1% after 12 passes fails the study, naming the arc, supply and
+temperature. A fit that does not converge gets no value and is listed in the report.
+
+`make lib` runs the study on every arc and `make sample` commits its report as `reports/supply.md`.
+`make test` runs CI's fixed sample, inv_1 A to Y, nand2_1 A to Y and maj3_4 C to X (the carry of the
+planned stage), both edges at all nine fit points and all nine playback points, and writes
+`build/reports/supply.md`. The playback errors are reported and not gated.
+
 Cells, arcs or corners whose model misses are left out of the written library and stand in
 `signoff/pending` by name with their measured error. Everything of the specification that is not built
 yet stands there too, one row each with its reason.
@@ -135,7 +162,8 @@ runs. `make tables` then runs both Monte Carlo runs on CI's fixed sample and wri
 tests run next (`tests/test_mapping.py` maps a 4-bit adder onto each library just written, and
 `tests/test_pocv.py` times a path under OpenSTA's POCV), then `kerrow prove power` holds capacitance,
 leakage and energy to the project's own bounds (M8), `kerrow prove sigma` holds the sigma tables to the
-reference run (M6) and `kerrow prove sensitivity` holds one fitted slope to a second simulation. Signoff
+reference run (M6) and `kerrow prove sensitivity` holds one fitted slope to a second simulation. The
+supply study runs on CI's sample of arcs and writes `build/reports/supply.md`. Signoff
 (C6) judges all three corners, compares `lib/` with what CI just built and plants fault F1 (sigma written as
 variance) in a copy. Last, `kerrow report accuracy` and `kerrow report sigma` write
 `build/reports/accuracy.md` and `build/reports/sigma.md` from that run. `.ci/run` installs what it needs and
@@ -152,6 +180,7 @@ Other targets:
 | `make prove-sigma` | `kerrow prove sigma` and `kerrow prove sensitivity` |
 | `make bench` | CPU seconds by phase of the last build, discovery time, the cost and step error of an arc point per cell, the CPU seconds of one Monte Carlo sample per cell, and one timed signoff run |
 | `make power` | `kerrow prove power` at every corner |
+| `make study` | the supply study on CI's sample of arcs (`STUDY=all`: every arc), into `build/study/` |
 
 The commands behind them:
 
@@ -164,16 +193,18 @@ The commands behind them:
     .venv/bin/python -m kerrow.cli prove sigma               # M6, exit 1 on a miss
     .venv/bin/python -m kerrow.cli report accuracy --run "make test"
     .venv/bin/python -m kerrow.cli report refinement --run "make lib"
+    .venv/bin/python -m kerrow.cli study supply --sample ci -j 8     # devices, reference points, fits, playback
+    .venv/bin/python -m kerrow.cli report supply --devices build/study/devices.ci.json --study build/study/supply.ci.json
 
 ## Layout
 
 `kerrow/` holds the code: `kit.py` is the only module that knows the kit's paths, `ngspice.py` the
 libngspice session, `jobs.py` the process pool, `runs.py` the run line that every written file names,
 then `discovery/`, `characterise/` (the nominal measurements), `variation/` (the Monte Carlo runs, the
-sigma estimator and the LVF tables), `liberty/` and `report/`. `kerrow/decks/` holds the SPICE deck templates, `designs/` the Verilog of the mapping test,
+sigma estimator and the LVF tables), `studies/` (the supply study), `liberty/` and `report/`. `kerrow/decks/` holds the SPICE deck templates, `designs/` the Verilog of the mapping test,
 `lib/` the committed Liberty sample (`lib/ci/` the tt library with CI's sample of sigma tables),
-`reports/` the short reports (each names the run that made it: accuracy, refinement, sigma, runtime and
-the second review's cases),
+`reports/` the short reports (each names the run that made it: accuracy, refinement, sigma, supply,
+runtime and the second review's cases),
 `signoff/` the sign-off configuration with the locked limits and the pending list, `doc/specification.rst`
 the specification's items and bounds, `doc/design_review.rst` the design review's findings and what
 covers each, and `tests/` the tests with `cases/` (inputs the project
