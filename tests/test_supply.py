@@ -367,6 +367,11 @@ def test_esat_l_prints_unbounded_just_past_100_v():
     assert report.esat_text(0.85) == "0.850"
 
 
+@pytest.mark.parametrize("errors", [[-0.3, 0.2], [0.2, -0.3]])
+def test_the_largest_error_keeps_its_sign_in_either_order(errors):
+    assert report.largest(errors) == -0.3
+
+
 def test_missing_report_inputs_fail_naming_the_file(tmp_path):
     device_path, study_path = tmp_path / "devices.json", tmp_path / "supply.ci.json"
     with pytest.raises(SupplyReportError, match=re.escape(f"{device_path}: no device file")):

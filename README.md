@@ -121,6 +121,12 @@ is the sum of its stages, as the paper's Eq. 3 sums an NMOS and a PMOS term. A r
 slew has not settled within 1% after 12 passes fails the study, naming the arc, supply and
 temperature. A fit that does not converge gets no value and is listed in the report.
 
+In the run that `reports/supply.md` names (`make study STUDY=all` at commit d8ad71b, every arc), the
+fit played back at 1.60 and 1.20 V has median errors of +0.9% to +5.2% on rising and +2.5% to +2.8% on
+falling arcs, worst +13.0% and -25.0%. At 0.90 V, below the fitted supplies, Eq. 1 falls short: the medians
+are -16.5% and -27.3%, worst -36.8% and -46.6%. Summing the stages matters most on falling arcs whose
+first stage rises through the hvt pfet. There, one fit with the output's nfet alone misses by up to 98.5%.
+
 `make lib` runs the study on every arc and `make sample` commits its report as `reports/supply.md`.
 `make test` runs CI's fixed sample, inv_1 A to Y, nand2_1 A to Y and maj3_4 C to X (the carry of the
 planned stage), both edges at all nine fit points and all nine playback points, and writes
