@@ -25,12 +25,12 @@ The main job and CI come next:
 
 | command | cores | wall | run |
 |---|---|---|---|
-| `make lib JOBS=8` | 8 | 59 min 43 s | fresh clone of commit ded60c0, 2026-12-20, the machine alone |
-| `bash .ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 27 min 5 s | fresh clone of commit 213cfb1, 2026-12-20, CI=true, empty HOME, no TERM (`env -i`), beside the 6-core run |
-| `bash .ci/run` (`make test`) | 6 (`taskset -c 2-7`) | 14 min 6 s | fresh clone of commit 213cfb1, 2026-12-20, CI=true, empty HOME, beside the 2-core run |
+| `make lib JOBS=8` | 8 | 56 min 12 s | fresh clone of commit 7605ccc, 2026-12-20 23:29 to 2026-12-21 00:25 UTC, the machine alone |
+| `bash .ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 27 min 49 s | fresh clone of commit d8ad71b, 2026-12-20, CI=true, empty HOME, no TERM (`env -i`), beside a supply-study run on cores 2 to 7 |
+| `bash .ci/run` (`make test`) | 6 (`taskset -c 2-7`) | 14 min 6 s | fresh clone of commit 213cfb1, 2026-12-20, CI=true, empty HOME, beside a 2-core run of the same commit |
 
-`make lib` has not been timed on 2 cores. Its 26,209 worker CPU seconds put it near 3 h 40 min there,
-an estimate. `reports/runtime.md` gives these runs by phase and step.
+`make lib` has not been timed on 2 cores. Its 24,275 worker CPU seconds at commit 7605ccc put it near
+3 h 22 min there, an estimate. `reports/runtime.md` gives these runs by phase and step.
 
 ## What it writes
 
@@ -121,7 +121,7 @@ is the sum of its stages, as the paper's Eq. 3 sums an NMOS and a PMOS term. A r
 slew has not settled within 1% after 12 passes fails the study, naming the arc, supply and
 temperature. A fit that does not converge gets no value and is listed in the report.
 
-In the run that `reports/supply.md` names (`make study STUDY=all` at commit d8ad71b, every arc), the
+In the run that `reports/supply.md` names (`make lib` at commit 7605ccc, every arc), the
 fit played back at 1.60 and 1.20 V has median errors of +0.9% to +5.2% on rising and +2.5% to +2.8% on
 falling arcs, worst +13.0% and -25.0%. At 0.90 V, below the fitted supplies, Eq. 1 falls short: the medians
 are -16.5% and -27.3%, worst -36.8% and -46.6%. Summing the stages matters most on falling arcs whose

@@ -1,7 +1,7 @@
 <!-- written by `kerrow report accuracy` (kerrow/report/accuracy.py); rerun it rather than edit -->
 # Timing accuracy per corner
 
-Run: `make lib signoff` at commit 937d5a09f374, 2026-12-20 21:15 UTC, 8 cores. Every figure below comes from that run's build/signoff/kerrow/report.json and its reference files in build/signoff/kerrow/models. Timing senses come from the Liberty files that the run judged, whose sha256 still equals the one the run recorded. The libraries it judged were written by `kerrow build --corners tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 --cells a21oi_1 o2bb2a_2 mux2i_1 xnor2_1 maj3_4 buf_8 inv_1 nand2_1 -j 8` at commit ded60c0b257b, 2026-12-20 20:11 UTC, 8 cores.
+Run: `make lib signoff` at commit 7605ccc31e84, 2026-12-21 00:29 UTC, 8 cores. Every figure below comes from that run's build/signoff/kerrow/report.json and its reference files in build/signoff/kerrow/models. Timing senses come from the Liberty files that the run judged, whose sha256 still equals the one the run recorded. The libraries it judged were written by `kerrow build --corners tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 --cells a21oi_1 o2bb2a_2 mux2i_1 xnor2_1 maj3_4 buf_8 inv_1 nand2_1 -j 8` at commit 7605ccc31e84, 2026-12-20 23:30 UTC, 8 cores.
 
 An error is the Liberty value less the reference, over the reference. Against the kit, the reference is the entry of the kit's shipped table at the same index, and M4 bounds the median of the absolute errors to 25%. Against direct runs, the reference is signoff's ngspice run of the slowest side state that the arc's when allows for a delay, and for a slew the value nearest the table's among the side states, on a grid point or between grid points. M5 bounds each such point to 5% of the reference or 2 ps, whichever is larger.
 

@@ -1,6 +1,6 @@
 # Grid refinement
 
-The figures come from the build made by `kerrow build --corners tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 --cells a21oi_1 o2bb2a_2 mux2i_1 xnor2_1 maj3_4 buf_8 inv_1 nand2_1 -j 8` at commit ded60c0b257b, 2026-12-20 20:11 UTC, 8 cores; this report was written by `make lib` at commit 937d5a09f374, 2026-12-20 21:14 UTC, 8 cores.
+The figures come from the build made by `kerrow build --corners tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 --cells a21oi_1 o2bb2a_2 mux2i_1 xnor2_1 maj3_4 buf_8 inv_1 nand2_1 -j 8` at commit 7605ccc31e84, 2026-12-20 23:30 UTC, 8 cores; this report was written by `make lib` at commit 7605ccc31e84, 2026-12-21 00:29 UTC, 8 cores.
 
 ## Method
 

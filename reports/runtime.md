@@ -1,7 +1,7 @@
 # Run time
 
-This landing's figures come from `make lib` at commit ded60c0 and `.ci/run` at commit 213cfb1, each on
-a fresh clone, and from the steps of `make test` at commit c627353 before it.
+This landing's figures come from `make lib` at commit 7605ccc and `.ci/run` at commit d8ad71b, each on a
+fresh clone. The sections after the supply study keep the figures of earlier landings, each with its run.
 
 CI (`.ci/run`, which calls `make test`) may take 60 minutes on 2 cores. Of these, the nominal tables,
 the sigma sample's two Monte Carlo runs, the tests and signoff may take 32, and the supply, pulse and
@@ -12,6 +12,28 @@ not children that `time` can count, so a step's CPU seconds on 2 cores are read 
 cores 0 and 1 in `/proc/stat`.
 
 ## The main job
+
+`make lib JOBS=8` on a fresh clone of commit 7605ccc (2026-12-20 23:29:28 to 2026-12-21 00:25:40 UTC, 8
+cores, the machine alone) took 3372 s wall (56 min 12 s), the supply study on every arc included. It
+wrote the eight cells at the three corners and left none out. As at the transition-sigma landing, the
+sigma step left out the transition sigma of mux2i_1 and xnor2_1 (1.64 and 1.12 of M6's bound between
+sigma points), and M6 passed on every written entry. The phases, from the files each step wrote:
+
+| phase | wall | worker CPU s |
+|---|---|---|
+| venv, discovery and its proof | about 1 min | |
+| nominal build, three corners, grids refined | 12 min 34 s (to 23:42:54) | 4511 |
+| Monte Carlo, both runs, all rounds | 41 min 15 s (to 00:24:09) | 19391 (library 6659, reference 12732) |
+| `kerrow sigma`, `prove sigma`, `prove sensitivity` | about 40 s | |
+| supply study, every arc | 52 s | 373 |
+
+Each run measured the same sample decks as at the transition-sigma landing (2900 and 2800, none
+failed), and the written tables are the same to the printed digit. Only the run lines differ. The
+Monte Carlo runs took 2154 worker CPU seconds fewer than there, with the same decks and the machine alone
+both times. `make signoff` on this build then took 96 s wall and passed every check, and `make sample`
+wrote `lib/` and the refinement, accuracy, sigma and supply reports from it.
+
+## The main job at the transition-sigma landing
 
 `make lib JOBS=8` on a fresh clone of commit ded60c0 (2026-12-20 20:11:00 to 21:10:43 UTC, 8 cores, the
 machine alone) took 3583 s wall (59 min 43 s). It wrote the eight cells at the three corners and left
@@ -50,6 +72,53 @@ still held the previous build's sigma tables; every other check passed, and its 
 F1. `make sample` then wrote `lib/` and the refinement, accuracy and sigma reports from it.
 
 ## CI on 2 cores
+
+`bash .ci/run` on a fresh clone of commit d8ad71b (2026-12-20 23:01 to 23:28 UTC, `taskset -c 0,1`, under
+`env -i` with only PATH, an empty HOME, CI=true and PDK_ROOT) took 1669 s (27 min 49 s) for `make test`:
+750 tests passed, `kerrow prove sigma` passed on CI's sample, the supply study fitted every arc edge of
+its sample, and signoff ended with SIGNOFF PASS. Cores 2 to 7 meanwhile ran a tt build and the supply
+study on every arc in another clone. The steps, read off the run's output and the busy time of cores 0
+and 1:
+
+| step | wall s | CPU s (cores 0 and 1) |
+|---|---|---|
+| venv | 54 | 51 |
+| discover | 4 | 4 |
+| prove discovery | 4 | 5 |
+| nominal tables | 646 | 1270 |
+| montecarlo | 626 | 1243 |
+| sigma | 4 | 3 |
+| unit tests | 108 | 105 |
+| prove power | 100 | 194 |
+| prove sigma | 3 | 2 |
+| prove sensitivity | 3 | 3 |
+| supply study | 30 | 56 |
+| signoff | 78 | 127 |
+| report accuracy | 7 | 7 |
+| report sigma | 3 | 2 |
+| all, from the first line | 1670 | 3072 |
+
+The part that section 6 of the plan gives 32 minutes (everything but the supply study) took 1640 s (27
+min 20 s), and the supply study, which may take 3, took 30 s. Its pool ran 18 jobs, each one arc state
+at one temperature over the six supplies, in 26 s.
+
+## The supply study
+
+CI's sample (inv_1 A to Y, nand2_1 A to Y and maj3_4 C to X, both edges, nine fit and nine playback
+points each, and the six device sweeps) took 30 s wall and 56 CPU s of `.ci/run` on 2 cores at commit
+d8ad71b, as above.
+
+In `make lib` at commit 7605ccc (8 cores, the machine alone) the study on every arc took 52 s wall and
+373 worker CPU s, 1.5% of that run's wall time.
+
+The study on every arc, `make study STUDY=all JOBS=6` on a fresh clone of commit d8ad71b (2026-12-20 23:02
+UTC, `taskset -c 2-7`, beside the 2-core CI run), took 82 s wall. Its pool ran 93 jobs in 77 s and its
+workers recorded 415 CPU s. The tt library it read was built first on the committed axes of `lib/`
+(78 s). Most of a job's time goes to the pin-capacitance decks and to loading the decks of each of the
+six supplies: in a scratch run of maj3_4 at -55 C on one core, an arc deck loaded in 0.21 s and one
+pin-capacitance deck, loaded and run, took 0.67 s at 1.80 V and 0.76 s at 1.00 V.
+
+## CI at the transition-sigma landing
 
 `bash .ci/run` on a fresh clone of commit 213cfb1 (2026-12-20 21:15 to 21:42 UTC, `taskset -c 0,1`, under
 `env -i` with only PATH, an empty HOME, CI=true and PDK_ROOT, so with no TERM) took 1625 s (27 min 5 s)
@@ -173,7 +242,7 @@ maj3_4 (16 points each, both edges), corners two edge ceilings apart took 11,036
 library takes corners two ceilings apart. `tests/test_montecarlo.py` holds one paced point to an
 unpaced run of the same sample within 0.1 of the M5 bound.
 
-## CI before this landing
+## CI before the transition-sigma landing
 
 The steps of `make test` were run one by one on a fresh clone of commit c627353 (2026-12-20, 18:18 to
 19:02 UTC, `taskset -c 0,1`, CI=true, an empty HOME), with `pytest --durations=20` in place of `make

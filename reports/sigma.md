@@ -1,7 +1,7 @@
 <!-- written by `kerrow report sigma` (kerrow/report/sigma.py); rerun it rather than edit -->
 # Sigma tables at tt_025C_1v80
 
-Run: this report was written by `make lib` at commit 937d5a09f374, 2026-12-20 21:15 UTC, 8 cores. Its figures come from the Monte Carlo run `kerrow montecarlo --corner tt_025C_1v80 --sample all -j 8` at commit ded60c0b257b, 2026-12-20 21:10 UTC, 8 cores, all sample, as build/lib/sigma.tt_025C_1v80.json holds it, and from M6's check of that run in build/lib/sigma_agreement.tt_025C_1v80.json. The paper's figures are the paper's own.
+Run: this report was written by `make lib` at commit 7605ccc31e84, 2026-12-21 00:29 UTC, 8 cores. Its figures come from the Monte Carlo run `kerrow montecarlo --corner tt_025C_1v80 --sample all -j 8` at commit 7605ccc31e84, 2026-12-21 00:24 UTC, 8 cores, all sample, as build/lib/sigma.tt_025C_1v80.json holds it, and from M6's check of that run in build/lib/sigma_agreement.tt_025C_1v80.json. The paper's figures are the paper's own.
 
 ## Design
 
@@ -36,15 +36,15 @@ Worker CPU seconds of the sample decks measured in this run (decks taken from th
 
 | cell | library | reference | both |
 |---|---|---|---|
-| a21oi_1 | 1152 | 1564 | 2716 |
-| buf_8 | 272 | 575 | 846 |
-| inv_1 | 244 | 306 | 550 |
-| maj3_4 | 1857 | 3075 | 4932 |
-| mux2i_1 | 1389 | 2213 | 3602 |
-| nand2_1 | 386 | 564 | 950 |
-| o2bb2a_2 | 2178 | 3791 | 5968 |
-| xnor2_1 | 657 | 1323 | 1980 |
-| all | 8135 | 13410 | 21545 |
+| a21oi_1 | 856 | 1422 | 2278 |
+| buf_8 | 282 | 548 | 830 |
+| inv_1 | 205 | 278 | 483 |
+| maj3_4 | 1699 | 3073 | 4772 |
+| mux2i_1 | 1098 | 1837 | 2934 |
+| nand2_1 | 375 | 482 | 857 |
+| o2bb2a_2 | 1590 | 4043 | 5633 |
+| xnor2_1 | 555 | 1049 | 1604 |
+| all | 6659 | 12732 | 19391 |
 
 ## Agreement with the reference run (M6)
 
