@@ -134,7 +134,7 @@ Cases found while the supply study (Y1, C4) was built and run on every arc. The 
      - Fix, or reason for none
      - Covered by
    * - 8-1
-     - A reference point never settled at a 0.2% share: inv_1's falling output at 1.80 V and -55 C alternates between 5.725 and 5.739 ps of slew, since one run's transition repeats only to about 0.3% at eight steps an edge.
+     - A reference point never settled at a 0.2% share: in a scratch run while the study was built, inv_1's falling output at 1.80 V and -55 C alternated between 5.725 and 5.739 ps of slew, since one run's transition repeats only to about 0.3% at eight steps an edge.
      - low
      - The slew settles when one more pass moves it by at most 1%, which moves the delay by a fraction of that.
      - ``tests/test_supply.py`` (just inside and just past 1%, the pass count).

@@ -299,19 +299,26 @@ def test_committed_axes_of_a_missing_cell_or_two_grids_of_one_arc_raise(tmp_path
         lvf.committed_axes(path, INV)
 
 
-def test_ci_wanted_measures_every_committed_point_and_the_reference_the_base_points(tmp_path, header):
+def committed_inv(tmp_path, header, axes):
+    """inv_1 written with sigma tables on the given axes into a committed library: (cell, views, path)."""
     found, _, _ = header
     view_path = DISCOVERY / "inv_1.json"
     assert view_path.is_file(), f"{view_path} is missing: run make discover"
     slews, loads = nldm_axes(header)
     cell = inv_cell(slews, loads)
-    key = ("A", "Y", "negative_unate")
-    axes = refined_axes(header)
-    written, _ = lvf.with_sigma(cell, varied([None], slews, loads), {key: axes})
+    written, _ = lvf.with_sigma(cell, varied([None], slews, loads), {("A", "Y", "negative_unate"): axes})
     committed = tmp_path / "kerrow__tt_025C_1v80.lib"
     writer.write_library(committed, found, corners.corner(CORNER), [written], "test_lvf")
-    wanted, got_axes, states = lvf.ci_wanted({INV: cell}, {INV: json.loads(view_path.read_text())}, found,
-                                             committed)
+    return {INV: cell}, {INV: json.loads(view_path.read_text())}, committed
+
+
+def test_ci_wanted_measures_every_committed_point_and_the_reference_the_base_points(tmp_path, header):
+    found, _, _ = header
+    slews, loads = nldm_axes(header)
+    key = ("A", "Y", "negative_unate")
+    axes = refined_axes(header)
+    cells, views, committed = committed_inv(tmp_path, header, axes)
+    wanted, got_axes, states = lvf.ci_wanted(cells, views, found, committed)
     state = key + (None,)
     library = wanted["library"][INV][state]
     # 5 slews x 4 loads and 4 slews x 5 loads share the 4x4 base
@@ -320,23 +327,17 @@ def test_ci_wanted_measures_every_committed_point_and_the_reference_the_base_poi
     assert sorted(wanted["reference"][INV][state]) == [(s, c) for s in slews[::2] for c in loads[::2]]
     assert got_axes == {(INV, key): axes} and states == {(INV, key): [None]}
     with pytest.raises(montecarlo.MonteCarloError, match="no committed library"):
-        lvf.ci_wanted({INV: cell}, {INV: json.loads(view_path.read_text())}, found, tmp_path / "none.lib")
+        lvf.ci_wanted(cells, views, found, tmp_path / "none.lib")
 
 
 def test_ci_wanted_fails_on_committed_axes_that_lack_a_base_point(tmp_path, header):
     found, _, _ = header
-    view_path = DISCOVERY / "inv_1.json"
-    assert view_path.is_file(), f"{view_path} is missing: run make discover"
-    slews, loads = nldm_axes(header)
-    cell = inv_cell(slews, loads)
-    key = ("A", "Y", "negative_unate")
+    _, loads = nldm_axes(header)
     # the last base load dropped from both kinds' axes
     short = {kind: (s, [c for c in l if c != loads[::2][-1]]) for kind, (s, l) in refined_axes(header).items()}
-    written, _ = lvf.with_sigma(cell, varied([None], slews, loads), {key: short})
-    committed = tmp_path / "kerrow__tt_025C_1v80.lib"
-    writer.write_library(committed, found, corners.corner(CORNER), [written], "test_lvf")
+    cells, views, committed = committed_inv(tmp_path, header, short)
     with pytest.raises(montecarlo.MonteCarloError, match="lack 4 base points"):
-        lvf.ci_wanted({INV: cell}, {INV: json.loads(view_path.read_text())}, found, committed)
+        lvf.ci_wanted(cells, views, found, committed)
 
 
 # between sigma points

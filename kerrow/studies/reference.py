@@ -7,6 +7,7 @@ from kerrow.characterise import capacitance, delay
 from kerrow.characterise.cell import cpu_s
 from kerrow.liberty.table import Table
 from kerrow.studies.devices import KIND_OF_EDGE
+from kerrow.variation import lvf
 
 FIT_SUPPLIES_V = (1.80, 1.40, 1.00)
 PLAYBACK_SUPPLIES_V = (1.60, 1.20, 0.90)
@@ -122,8 +123,7 @@ def tt_state(cell, arc, out_edge):
     """The `when` (None for an arc of one unconditional state) whose delay of out_edge the written tt
     library's group without `when` holds at the arc's own FO4 point there: the load four related-pin
     capacitances, the slew where the group's own transition table gives it back."""
-    groups = [g for pin in cell["pins"] if pin["name"] == arc["pin"] for g in pin.get("timing", [])
-              if (g["related_pin"], g["timing_sense"]) == (arc["related_pin"], arc["timing_sense"])]
+    groups = lvf.arc_groups(cell, (arc["related_pin"], arc["pin"], arc["timing_sense"]))
     conditional = {g["when"]: g for g in groups if g["when"] is not None}
     plain = [g for g in groups if g["when"] is None]
     if not plain:
