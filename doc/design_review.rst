@@ -45,7 +45,7 @@ operation, at limits, errors and mode changes, and against the budgets.
      - Eq. 2's absolute value drops the sign that the chain needs: a high-going pulse through maj3_4 never dies.
      - medium
      - The narrowing pulse is the one whose leading edge is the slower transition; pulse.py hands the polarity to chain.sp.
-     - Not built: the Eq. 2 hand test in both orders and the Y2 chain run (``spec:Y2``, ``fault:F2``).
+     - The Eq. 2 hand tests with tpLH and tpHL in both orders (tests/test_pulse.py); the chains of ``kerrow study pulse`` in ``make lib`` and CI, whose widening pulse lives through all 20 stages at every corner (``reports/pulse.md``).
    * - DR-6
      - CI time was priced from one small cell: about 137 minutes on 2 cores.
      - high
@@ -153,6 +153,37 @@ Cases found while the supply study (Y1, C4) was built and run on every arc. The 
      - low
      - None: the bound is Esat L > 0 and the fit converges there. The report counts these fits and prints "> 100".
      - The Fits table of ``reports/supply.md``; ``tests/test_supply.py`` (the label just past 100 V).
+
+The delay-line study
+--------------------
+
+Cases found while the delay-line study (Y2, F2) was built and run. The figures come from
+``reports/pulse.md``, which names its run, unless a case says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 9-1
+     - A pulse exactly at Eq. 2's bound lived: with tpLH 0.150 ns and tpHL 0.100 ns, PW - 20 |tpLH - tpHL| for a 1 ns pulse is 2.2e-16 ns in floating point, not zero.
+     - low
+     - A predicted width within 1e-9 ns of zero counts as zero.
+     - ``tests/test_pulse.py`` (1 ns dies at stage 20, 1.001 ns lives, both polarities and both orders).
+   * - 9-2
+     - Eq. 2 is optimistic by one stage: at all three corners the narrowing pulse dies at stage 11 where Eq. 2 gives 12. As the pulse shortens, its trailing edge passes a stage faster than the library's delay from a settled state (at tt, 116.5 ps through stage 1 and 80.9 ps through stage 10).
+     - medium
+     - None in the formula, which is the paper's. The report prints the predicted and simulated widths and each edge's delay at every stage. A delay line sized by Eq. 2 needs a margin of about one stage's |tpLH - tpHL|.
+     - The Width per stage tables of ``reports/pulse.md``.
+   * - 9-3
+     - The chains were too slow for CI's share: with the arc deck's trtol=1, the study's nine runs took 91 s wall on 2 cores in a scratch run, most of its 2 minutes.
+     - low
+     - chain.sp keeps ngspice's default trtol of 7, with four steps an edge of the faster slew. Against trtol=1 at eight steps an edge no width moved by more than 1.7 ps. The two-stage comparison cannot see such an error, since both chains use the same settings.
+     - The deck's comment; the pulse step's time in ``reports/runtime.md``.
 
 Second review
 -------------

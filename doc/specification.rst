@@ -265,12 +265,6 @@ Open items
    * - Item
      - Row
      - What is missing
-   * - Y2
-     - ``spec:Y2``
-     - the pulse chain study
-   * - F2
-     - ``fault:F2``
-     - the patch, which needs the Eq. 2 study and its hand-calculation test
    * - Y3, C5
      - ``spec:stage``
      - the bundled-data stage study, whose gates these are

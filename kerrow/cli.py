@@ -52,6 +52,11 @@ def cmd_prove(args):
 
 def cmd_report(args):
     args.out = args.out or f"reports/{args.what}.md"
+    if args.what == "pulse":
+        from kerrow.report import pulse
+        args.study = args.study or "build/study/pulse.json"
+        return pulse.main(args)
+    args.study = args.study or "build/study/supply.ci.json"
     if args.what == "refinement":
         from kerrow.report import refinement
         return refinement.main(args)
@@ -94,8 +99,12 @@ def cmd_sigma(args):
 
 
 def cmd_study(args):
-    from kerrow.studies import supply
     args.command = args.run or " ".join(["kerrow"] + sys.argv[1:])
+    args.out = args.out or f"build/reports/{args.what}.md"
+    if args.what == "pulse":
+        from kerrow.studies import pulse
+        return pulse.main(args)
+    from kerrow.studies import supply
     return supply.main(args)
 
 
@@ -147,8 +156,8 @@ def main(argv=None):
 
     p = sub.add_parser("report", help="accuracy per corner from signoff's report (M4, M5, M7); the grid "
                                       "points refinement added; sigma agreement and the estimator's figures; "
-                                      "the supply study from its files")
-    p.add_argument("what", choices=["accuracy", "refinement", "sigma", "supply"])
+                                      "the supply and pulse studies from their files")
+    p.add_argument("what", choices=["accuracy", "refinement", "sigma", "supply", "pulse"])
     p.add_argument("--signoff", default="build/signoff/kerrow", help="signoff's output folder")
     p.add_argument("--lib-dir", default="build/lib", help="refinement: the build's folder")
     p.add_argument("--corners", nargs="+", default=["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
@@ -159,7 +168,8 @@ def main(argv=None):
     p.add_argument("--montecarlo", default="build/lib/montecarlo.tt_025C_1v80.json",
                    help="sigma: the file `kerrow montecarlo` wrote")
     p.add_argument("--devices", default="build/study/devices.ci.json", help="supply: the study's device table")
-    p.add_argument("--study", default="build/study/supply.ci.json", help="supply: the study's reference points and fits")
+    p.add_argument("--study", help="supply: the study's reference points and fits (default "
+                                    "build/study/supply.ci.json); pulse: the chain study (build/study/pulse.json)")
     p.add_argument("--run", help="the command that made the run the report reads, named in it")
     p.set_defaults(func=cmd_report)
 
@@ -200,13 +210,15 @@ def main(argv=None):
     p.set_defaults(func=cmd_sigma)
 
     p = sub.add_parser("study", help="supply: Eq. 1 fitted per arc over three supplies at -55, 25 and 125 C, "
-                                     "played back against direct runs (Y1, C4)")
-    p.add_argument("what", choices=["supply"])
-    p.add_argument("--sample", choices=["all", "ci"], default="all", help="every arc, or CI's fixed sample")
-    p.add_argument("--lib-dir", default="build/lib", help="the build whose tt library gives each arc's state")
+                                     "played back against direct runs (Y1, C4); pulse: Eq. 2 against a 20-stage "
+                                     "chain of one cell at every locked corner (Y2)")
+    p.add_argument("what", choices=["supply", "pulse"])
+    p.add_argument("--sample", choices=["all", "ci"], default="all", help="supply: every arc, or CI's fixed sample")
+    p.add_argument("--lib-dir", default="build/lib", help="the build whose libraries give each arc's state (supply) "
+                                                         "or the chain's delays (pulse)")
     p.add_argument("--discovery", default="build/discovery")
-    p.add_argument("--out-dir", default="build/study", help="where supply.<sample>.json is written")
-    p.add_argument("--out", default="build/reports/supply.md", help="the report")
+    p.add_argument("--out-dir", default="build/study", help="where supply.<sample>.json or pulse.json is written")
+    p.add_argument("--out", help="the report (default build/reports/<study>.md)")
     p.add_argument("--run", help="the command that made the run, named in the report")
     p.add_argument("--run-root", default="build/run")
     p.add_argument("-j", "--jobs", type=int)

@@ -1,5 +1,3 @@
-"""signoff/pending is the one list of unmet items: every unbuilt item, cell and corner stands in it with
-its reason, nothing built does, and no accuracy gate ever does."""
 import re
 import tomllib
 from pathlib import Path
@@ -37,6 +35,10 @@ BUILT = {
     "Y1": "`kerrow study supply` in make lib (every arc) and make test (CI's sample), reports/supply.md "
           "(tests/test_supply.py, tests/test_devices.py)",
     "C4": "the Eq. 1 fit played back against direct ngspice runs in `kerrow study supply` (tests/test_supply.py)",
+    "Y2": "`kerrow study pulse` in make lib and make test at every locked corner, reports/pulse.md "
+          "(tests/test_pulse.py)",
+    "F2": "tests/faults/eq2_sum.patch, a [[fault]] in signoff/kerrow.toml whose command runs the Eq. 2 "
+          "hand-calculation tests of tests/test_pulse.py",
 }
 # Accuracy gates never stand in pending; an unbuilt one is named in the row of the part it gates.
 GATES = {"M4", "M5", "M6", "C5", "Y3"}

@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -10,6 +11,7 @@ TABLE_KINDS = (
     "cell_rise", "cell_fall", "rise_transition", "fall_transition",
     "ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition",
 )
+CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 
 class LibertyReadError(ValueError):
@@ -42,6 +44,33 @@ def read_tables(path, cell):
     return tables
 
 
+def pin_capacitances(path, cell):
+    """{pin: {capacitance, rise_capacitance, fall_capacitance}} in pF for every input pin of `cell`
+    that has all three; a pin with some but not all of them, or a value that is not a positive number,
+    raises."""
+    found = {}
+    for pin in _parse_cell(path, cell).get_groups("pin"):
+        name = text_of(pin.args[0]) if pin.args else ""
+        if text_of(pin.get_attribute("direction", "")) != "input":
+            continue
+        given = {k: pin.get_attributes(k) for k in CAPACITANCES}
+        if not any(given.values()):
+            continue
+        values = {}
+        for kind, value in given.items():
+            if len(value) != 1:
+                raise LibertyReadError(f"{path}: {cell} pin {name}: expected one {kind}, found {len(value)}")
+            try:
+                values[kind] = float(text_of(value[0]))
+            except ValueError:
+                values[kind] = math.nan
+            if not (math.isfinite(values[kind]) and values[kind] > 0):
+                raise LibertyReadError(f"{path}: {cell} pin {name}: {kind} {text_of(value[0])!r} is not a "
+                                       f"positive number")
+        found[name] = values
+    return found
+
+
 def has_cell(path, cell):
     """True if the Liberty file holds a cell group of that name."""
     text = Path(path).read_text()
@@ -58,6 +87,9 @@ def cell_text(path, cell):
     end = group_end(text, heads[0].end() - 1)
     if end is None:
         raise LibertyReadError(f"{path}: cell {cell} is not closed before the end of the file")
+    # a cell left open borrows the library's closing brace, or takes in the next cell
+    if "}" not in text[end:] or re.search(r'^[ \t]*cell[ \t]*\(', text[heads[0].end():end], re.M):
+        raise LibertyReadError(f"{path}: cell {cell} is not closed before the next cell or the library's end")
     return text[start:end]
 
 

@@ -132,6 +132,38 @@ first stage rises through the hvt pfet. There, one fit with the output's nfet al
 planned stage), both edges at all nine fit points and all nine playback points, and writes
 `build/reports/supply.md`. The playback errors are reported and not gated.
 
+## The delay-line study
+
+`kerrow study pulse` sets Eq. 2 of the paper (Section 3.1), Nb < PW / |tpLH - tpHL|, beside a
+transistor-level chain of 20 identical stages (item Y2). It reads the written libraries and writes
+none.
+
+| step | what it does | deck |
+|---|---|---|
+| chain cell | every non-inverting arc of the eight cells with its side inputs tied to one sensitising state is a candidate; the chain takes the one of largest \|tpLH - tpHL\| in the tt library | |
+| operating point | at each corner, tpLH and tpHL are the arc's cell_rise and cell_fall in that corner's library, at the next stage's pin capacitance for each edge and at the slew the stage hands on, found by fixed-point iteration on the tables | |
+| width | the narrowing pulse is the one whose leading edge is the slower transition; its width puts Eq. 2's death at stage 12 | |
+| chains | the 20-stage chain with the narrowing pulse and with the widening one, at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95; a pulse is dead at the first stage whose output lacks either 50% crossing | `kerrow/decks/chain.sp` |
+| second simulation | a two-stage chain of the same cell run alone, its stage-2 width by ngspice's `meas` against the 20-stage chain's | `kerrow/decks/chain.sp` |
+
+The study fails when a chain's run ends before every node is back at rest, when an operating point
+does not settle within 12 passes, or when the two-stage chain's width differs from the 20-stage
+chain's by more than 1 ps. The death stages and widths are reported and not gated.
+
+In the run that `reports/pulse.md` names, the chain is maj3_4 C to X with A low and B high (tpLH
+120.2 ps, tpHL 257.6 ps at tt). At all three corners the low-going pulse that Eq. 2 lets through 11
+stages dies at stage 11, one stage early, and the high-going pulse of the same width lives through all
+20. Over the first five stages the width shrinks by 138.9, 196.7 and 114.5 ps a stage at tt, ss and ff,
+against |tpLH - tpHL| of 137.4, 192.4 and 113.9 ps. As the pulse shortens, its trailing edge passes a
+stage faster than the library's settled-state delay (at tt, 116.5 ps through stage 1 and 80.9 ps through
+stage 10), and the pulse dies a stage before Eq. 2 says.
+
+`make lib` and `make test` both run the study on the libraries they wrote, and `make sample` writes
+`reports/pulse.md` from `make lib`'s run. The report committed now was written by `kerrow study pulse
+--lib-dir lib` on the committed libraries, the run it names. The planted fault F2 (`tests/faults/eq2_sum.patch`) makes
+`difference_ns` return tpLH + tpHL, and signoff's faults check requires the Eq. 2 hand-calculation tests
+of `tests/test_pulse.py` to fail on it.
+
 Cells, arcs or corners whose model misses are left out of the written library and stand in
 `signoff/pending` by name with their measured error. Everything of the specification that is not built
 yet stands there too, one row each with its reason.
@@ -169,9 +201,10 @@ tests run next (`tests/test_mapping.py` maps a 4-bit adder onto each library jus
 `tests/test_pocv.py` times a path under OpenSTA's POCV), then `kerrow prove power` holds capacitance,
 leakage and energy to the project's own bounds (M8), `kerrow prove sigma` holds the sigma tables to the
 reference run (M6) and `kerrow prove sensitivity` holds one fitted slope to a second simulation. The
-supply study runs on CI's sample of arcs and writes `build/reports/supply.md`. Signoff
-(C6) judges all three corners, compares `lib/` with what CI just built and plants fault F1 (sigma written as
-variance) in a copy. Last, `kerrow report accuracy` and `kerrow report sigma` write
+supply study runs on CI's sample of arcs and writes `build/reports/supply.md`, and the delay-line study
+runs its chains at the three corners and writes `build/reports/pulse.md`. Signoff (C6) judges all three
+corners, compares `lib/` with what CI just built and plants faults F1 (sigma written as variance) and F2
+(Eq. 2 with the sum of the delays) in copies. Last, `kerrow report accuracy` and `kerrow report sigma` write
 `build/reports/accuracy.md` and `build/reports/sigma.md` from that run. `.ci/run` installs what it needs and
 calls `make test`.
 
@@ -180,13 +213,14 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make tables` | the three libraries on the committed axes of `lib/`, measured afresh |
-| `make sample` | copies `build/lib/*.lib` (and the CI sample's tt library) into `lib/` and writes `reports/refinement.md`, `reports/accuracy.md` and `reports/sigma.md` |
+| `make sample` | copies `build/lib/*.lib` (and the CI sample's tt library) into `lib/` and writes `reports/refinement.md`, `reports/accuracy.md`, `reports/sigma.md`, `reports/supply.md` and `reports/pulse.md` |
 | `make montecarlo SAMPLE=all` | the sample decks of both runs not yet in the cache, round by round as the sigma axes are refined (`SAMPLE=ci`: CI's fixed sample on the committed axes) |
 | `make sigma` | the sigma tables rewritten from the cached samples |
 | `make prove-sigma` | `kerrow prove sigma` and `kerrow prove sensitivity` |
 | `make bench` | CPU seconds by phase of the last build, discovery time, the cost and step error of an arc point per cell, the CPU seconds of one Monte Carlo sample per cell, and one timed signoff run |
 | `make power` | `kerrow prove power` at every corner |
 | `make study` | the supply study on CI's sample of arcs (`STUDY=all`: every arc), into `build/study/` |
+| `make pulse` | the delay-line study on the libraries in `build/lib`, into `build/study/pulse.json` and `build/study/pulse.md` |
 
 The commands behind them:
 
@@ -201,16 +235,18 @@ The commands behind them:
     .venv/bin/python -m kerrow.cli report refinement --run "make lib"
     .venv/bin/python -m kerrow.cli study supply --sample ci -j 8     # devices, reference points, fits, playback
     .venv/bin/python -m kerrow.cli report supply --devices build/study/devices.ci.json --study build/study/supply.ci.json
+    .venv/bin/python -m kerrow.cli study pulse --lib-dir build/lib -j 8    # chain cell, operating points, chains
+    .venv/bin/python -m kerrow.cli report pulse --study build/study/pulse.json
 
 ## Layout
 
 `kerrow/` holds the code: `kit.py` is the only module that knows the kit's paths, `ngspice.py` the
 libngspice session, `jobs.py` the process pool, `runs.py` the run line that every written file names,
 then `discovery/`, `characterise/` (the nominal measurements), `variation/` (the Monte Carlo runs, the
-sigma estimator and the LVF tables), `studies/` (the supply study), `liberty/` and `report/`. `kerrow/decks/` holds the SPICE deck templates, `designs/` the Verilog of the mapping test,
+sigma estimator and the LVF tables), `studies/` (the supply and delay-line studies), `liberty/` and `report/`. `kerrow/decks/` holds the SPICE deck templates, `designs/` the Verilog of the mapping test,
 `lib/` the committed Liberty sample (`lib/ci/` the tt library with CI's sample of sigma tables),
 `reports/` the short reports (each names the run that made it: accuracy, refinement, sigma, supply,
-runtime and the second review's cases),
+pulse, runtime and the second review's cases),
 `signoff/` the sign-off configuration with the locked limits and the pending list, `doc/specification.rst`
 the specification's items and bounds, `doc/design_review.rst` the design review's findings and what
 covers each, and `tests/` the tests with `cases/` (inputs the project
