@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kerrow import corners
+from kerrow import corners, ngspice
 from kerrow.characterise import delay
 from kerrow.characterise.library import header_thresholds
 from kerrow.discovery import discover
@@ -370,6 +370,28 @@ def test_a_two_stage_maj3_4_chain_narrows_the_low_pulse_and_widens_the_high(maj3
     # two stages of tpHL - tpLH, about 137 ps at tt: a wrong edge or sense misses by far more
     assert 1.5 * 0.137 < 0.8 - width["low"] < 2.5 * 0.137
     assert width["high"] > 0.8
+
+
+def test_a_run_that_ends_before_the_chain_is_back_at_rest_fails(maj3_4, tt):
+    view, subckt = maj3_4
+    corner, th = tt
+    arc, state = c_to_x(view)
+    text = pulse.chain_deck_text(view, subckt, corner, arc, state, th, POINT, "low", 0.8, stages=2)
+    tran = next(line for line in text.splitlines() if line.startswith(".tran"))
+    short = text.replace(tran, " ".join(tran.split()[:2] + ["0.5n", "0"] + tran.split()[4:]))
+    with pytest.raises(PulseError, match="the run ends before n0 is back at rest"):
+        pulse.chain_job(short, pulse.chain_params(corner, "low", 2))
+
+
+def test_the_second_simulation_fails_where_its_pulse_is_dead(maj3_4, tt):
+    view, subckt = maj3_4
+    corner, th = tt
+    arc, state = c_to_x(view)
+    # 0.1 ns of low-going pulse loses about 0.137 ns a stage: nothing reaches stage 2
+    text = pulse.chain_deck_text(view, subckt, corner, arc, state, th, POINT, "low", 0.1, stages=2)
+    assert pulse.chain_job(text, pulse.chain_params(corner, "low", 2))["death"] == 1
+    with pytest.raises(ngspice.NgspiceError, match="width_2"):
+        pulse.check_job(text, pulse.chain_params(corner, "low", 2))
 
 
 # the report

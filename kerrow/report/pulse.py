@@ -1,7 +1,6 @@
-import json
 from pathlib import Path
 
-from kerrow.report.supply import PAPER
+from kerrow.report.supply import PAPER, lacks, read_json
 from kerrow.studies import pulse, reference
 
 # Section 3.1: a pulse lost after the 69th of 71 OR gates at 0.7 V, SS, 125 C
@@ -148,17 +147,7 @@ def paper_lines(study):
 
 def read_study(path):
     """The chain study's file; else it fails naming the file."""
-    path = Path(path)
-    if not path.is_file():
-        raise PulseReportError(f"{path}: no pulse study file")
-    try:
-        found = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise PulseReportError(f"{path}: garbled pulse study file ({error})") from None
-    missing = [k for k in ("run", "chain", "candidates", "corners", "stages") if not isinstance(found, dict)
-               or k not in found]
-    if missing:
-        raise PulseReportError(f"{path}: the pulse study file has no {', '.join(missing)}")
+    found = read_json(path, "pulse study", ("run", "chain", "candidates", "corners", "stages"), PulseReportError)
     if not isinstance(found["corners"], list) or not found["corners"]:
         raise PulseReportError(f"{path}: the pulse study file holds no corner")
     for record in found["corners"]:
@@ -170,11 +159,9 @@ def read_study(path):
 
 def record_fault(record, stages):
     """What a corner's record lacks that the report prints, or None."""
-    if not isinstance(record, dict):
-        return f"is {record!r}"
-    missing = [k for k in RECORD_KEYS if k not in record]
-    if missing:
-        return f"lacks {', '.join(missing)}"
+    reason = lacks(record, RECORD_KEYS)
+    if reason:
+        return reason
     try:
         for kind in ("narrowing", "widening"):
             run = record[kind]

@@ -152,17 +152,18 @@ def paper_lines():
     return lines
 
 
-def read_json(path, what, keys):
+def read_json(path, what, keys, fails=SupplyReportError):
+    """A study's JSON file holding every key; else `fails` is raised naming the file."""
     path = Path(path)
     if not path.is_file():
-        raise SupplyReportError(f"{path}: no {what} file")
+        raise fails(f"{path}: no {what} file")
     try:
         found = json.loads(path.read_text())
     except (OSError, ValueError) as error:
-        raise SupplyReportError(f"{path}: garbled {what} file ({error})") from None
+        raise fails(f"{path}: garbled {what} file ({error})") from None
     missing = [k for k in keys if not isinstance(found, dict) or k not in found]
     if missing:
-        raise SupplyReportError(f"{path}: the {what} file has no {', '.join(missing)}")
+        raise fails(f"{path}: the {what} file has no {', '.join(missing)}")
     return found
 
 
@@ -195,13 +196,19 @@ def read_study(path):
     return found
 
 
-def record_fault(record):
-    """What a study record lacks that the report prints, or None."""
+def lacks(record, keys):
+    """Why a record is not a dict holding every key, or None."""
     if not isinstance(record, dict):
         return f"is {record!r}"
-    missing = [k for k in RECORD_KEYS if k not in record]
-    if missing:
-        return f"lacks {', '.join(missing)}"
+    missing = [k for k in keys if k not in record]
+    return f"lacks {', '.join(missing)}" if missing else None
+
+
+def record_fault(record):
+    """What a study record lacks that the report prints, or None."""
+    reason = lacks(record, RECORD_KEYS)
+    if reason:
+        return reason
     try:
         at = {p["vdd"]: p for p in record["points"]}
         for vdd in FIT_SUPPLIES_V + PLAYBACK_SUPPLIES_V:
