@@ -1,7 +1,8 @@
 # Run time
 
-This landing's figures come from `make lib` at commit 7605ccc and `.ci/run` at commit d8ad71b, each on a
-fresh clone. The sections after the supply study keep the figures of earlier landings, each with its run.
+This landing's CI figures come from `.ci/run` at commit a9b0ddf, and its `make lib` figures from commit
+7605ccc, each on a fresh clone. `make lib` has not been run again since the delay-line study was added
+to it. The sections after the delay-line study keep the figures of earlier landings, each with its run.
 
 CI (`.ci/run`, which calls `make test`) may take 60 minutes on 2 cores. Of these, the nominal tables,
 the sigma sample's two Monte Carlo runs, the tests and signoff may take 32, and the supply, pulse and
@@ -72,6 +73,54 @@ still held the previous build's sigma tables; every other check passed, and its 
 F1. `make sample` then wrote `lib/` and the refinement, accuracy and sigma reports from it.
 
 ## CI on 2 cores
+
+`bash .ci/run` on a fresh clone of commit a9b0ddf (2026-12-21 01:32 to 02:03 UTC, `taskset -c 0,1`, under
+`env -i` with only PATH, an empty HOME, CI=true and PDK_ROOT) took 1869 s (31 min 9 s) for `make test`:
+821 tests passed, `kerrow prove sigma` passed on CI's sample, the supply study fitted every arc edge of
+its sample, the delay-line study ran its nine chains, and signoff ended with SIGNOFF PASS, its faults
+check catching F1 and F2. Cores 2 to 7 meanwhile ran the delay-line study twice (about 40 s each) and
+short test files in other clones. The steps, read off the run's output and the busy time of cores 0
+and 1:
+
+| step | wall s | CPU s (cores 0 and 1) |
+|---|---|---|
+| venv | 47 | 47 |
+| discover | 4 | 4 |
+| prove discovery | 3 | 3 |
+| nominal tables | 611 | 1204 |
+| montecarlo | 717 | 1424 |
+| sigma | 6 | 5 |
+| unit tests | 146 | 147 |
+| prove power | 109 | 211 |
+| prove sigma | 1 | 1 |
+| prove sensitivity | 2 | 3 |
+| supply study | 30 | 53 |
+| pulse study | 71 | 135 |
+| signoff | 110 | 190 |
+| report accuracy | 8 | 8 |
+| report sigma | 4 | 3 |
+| all, from the first line | 1869 | 3437 |
+
+The part that section 6 of the plan gives 32 minutes (everything but the two studies) took 1768 s (29
+min 28 s). The supply study, which may take 3, took 30 s, and the delay-line study, which may take 2,
+took 71 s. Against the run at commit d8ad71b below, the Monte Carlo step took 91 s more on the same
+decks, the unit tests 38 s more (tests/test_pulse.py takes about 10 s of it), and signoff 32 s more,
+of which its faults check spent 36 s on F1 and F2 together.
+
+## The delay-line study
+
+In the 2-core CI run above, `kerrow study pulse` took 71 s wall and 135 CPU s of cores 0 and 1. Its
+pool ran nine jobs in 65 s: at each of the three corners a 20-stage chain of maj3_4 with the widening
+pulse, one with the narrowing pulse, and the two-stage chain of the second simulation. The widening
+chains run first, since they are the longest. The rest of the step reads the eight cells' views and
+the three libraries and finds each candidate's operating point.
+
+On cores 2 to 7 (`-j 6`, a fresh clone of commit a9b0ddf, 2026-12-21 01:33 UTC), the run that wrote
+`reports/pulse.md` took 26 s in its pool and 36 s wall in all. In scratch runs on one core, a 20-stage
+chain took 12 to 16 s with chain.sp's settings and about twice that with trtol=1 at eight steps an
+edge (design review case 9-3).
+
+## CI at the supply study landing
 
 `bash .ci/run` on a fresh clone of commit d8ad71b (2026-12-20 23:01 to 23:28 UTC, `taskset -c 0,1`, under
 `env -i` with only PATH, an empty HOME, CI=true and PDK_ROOT) took 1669 s (27 min 49 s) for `make test`:
