@@ -234,3 +234,12 @@ class Session:
 
     def remove_circuit(self):
         self.command("remcirc")
+
+
+def quietly(free):
+    """Runs one freeing step (session.destroy, session.remove_circuit) and drops its error. Called only
+    while a failed run's error is raised, which a second error from freeing must not replace."""
+    try:
+        free()
+    except NgspiceError:
+        pass

@@ -36,12 +36,8 @@ def pin_capacitance_pf(text, corner, cell, pin, session=None):
         session.load(text, name=f"{cell} {pin} capacitance")
         values = session.run("run")
     except ngspice.NgspiceError:
-        # freeing after a failed run must not replace its error
-        for free in (session.destroy, session.remove_circuit):
-            try:
-                free()
-            except ngspice.NgspiceError:
-                pass
+        ngspice.quietly(session.destroy)
+        ngspice.quietly(session.remove_circuit)
         raise
     session.destroy()
     session.remove_circuit()

@@ -102,7 +102,7 @@ def leakage_job(text, params):
             name = when(params["inputs"], vector)
             found[name] = static_power_w(session, params, vector, name) / scale_w
     except BaseException:
-        quietly(session.remove_circuit)
+        ngspice.quietly(session.remove_circuit)
         raise
     session.remove_circuit()
     return {"leakage_power": found, "leakage_power_unit": params["unit"], "cpu_s": cpu_s() - start}
@@ -119,21 +119,13 @@ def static_power_w(session, params, vector, name):
     except ngspice.NgspiceExit:
         raise
     except ngspice.NgspiceError as error:
-        quietly(session.destroy)
+        ngspice.quietly(session.destroy)
         raise ngspice.NgspiceError(f"{params['cell']} when {name}: {error}") from None
     session.destroy()
     power_w = params["vdd"] * current_a
     if not (math.isfinite(power_w) and power_w > 0):
         raise LeakageError(f"{params['cell']} when {name}: the supplies deliver {power_w!r} W")
     return power_w
-
-
-def quietly(free):
-    # only while a failed run's error is raised: a second error from freeing must not replace it
-    try:
-        free()
-    except ngspice.NgspiceError:
-        pass
 
 
 def _result(view, results, corner):

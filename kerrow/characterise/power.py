@@ -203,8 +203,8 @@ def input_power_job(text, params):
             for name in SUPPLY_TABLES:
                 found[name].append(point[name])
     except BaseException:
-        leakage.quietly(session.destroy)
-        leakage.quietly(session.remove_circuit)
+        ngspice.quietly(session.destroy)
+        ngspice.quietly(session.remove_circuit)
         raise
     session.remove_circuit()
     return {"slews_ns": list(params["slews_ns"]), **found, "cpu_s": leakage.cpu_s() - start}

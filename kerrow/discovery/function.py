@@ -44,7 +44,7 @@ def truth_tables(subckt, pins, kit_name="sky130A"):
         session.load(deck, name=f"vectors.sp for {subckt.name}")
         solved = [_solve(session, subckt, pins, k) for k in range(2 ** n)]
     except BaseException:
-        _quietly(session.remove_circuit)
+        ngspice.quietly(session.remove_circuit)
         raise
     session.remove_circuit()
     return {out: [row[out] for row in solved] for out in pins.outputs}
@@ -59,7 +59,7 @@ def _solve(session, subckt, pins, k):
         session.command("op")
         voltages_v = {out: float(session.vector(out)[0]) for out in pins.outputs}
     except BaseException:
-        _quietly(session.destroy)
+        ngspice.quietly(session.destroy)
         raise
     session.destroy()
     found = {}
@@ -70,12 +70,3 @@ def _solve(session, subckt, pins, k):
             raise DiscoveryError(f"{subckt.file}:{subckt.line}: {subckt.name} output {output} at {at} sits at "
                                  f"{voltage_v:.4f} V, not within {RAIL_FRACTION:.0%} of a rail")
     return found
-
-
-def _quietly(free):
-    # Called only while a failed run's error is being raised: a second error from freeing plots or
-    # the circuit must not replace it.
-    try:
-        free()
-    except ngspice.NgspiceError:
-        pass

@@ -250,12 +250,8 @@ def run_deck(text, read):
         session.run("run")
         found = read(session)
     except Exception:
-        # freeing after a failed run must not replace its error
-        for free in (session.destroy, session.remove_circuit):
-            try:
-                free()
-            except ngspice.NgspiceError:
-                pass
+        ngspice.quietly(session.destroy)
+        ngspice.quietly(session.remove_circuit)
         raise
     session.destroy()
     session.remove_circuit()

@@ -31,7 +31,8 @@ The main job and CI come next:
 
 `make lib` has not been timed on 2 cores. Its 24,275 worker CPU seconds at commit 7605ccc put it near
 3 h 22 min there, an estimate. Since that run, `make lib` also runs the delay-line study, which took
-36 s wall on 6 cores on its own and has not been timed within `make lib`. `reports/runtime.md` gives
+36 s wall on 6 cores on its own (the run that wrote `reports/pulse.md`, at commit a9b0ddf) and has not been
+timed within `make lib`. `reports/runtime.md` gives
 these runs by phase and step.
 
 ## What it writes
