@@ -107,13 +107,13 @@ def test_default_group_takes_each_edge_from_its_slowest_state(order):
 
 def test_arc_point_equals_a_second_simulation(inv_view, tmp_path):
     """The session's point at 0.1225 ns and 5 fF against the same circuit in batch ngspice, written
-    here by hand; a swapped edge or a factor in the thresholds would miss by far more than 1%."""
+    out in full; a swapped edge or a factor in the thresholds would miss by far more than 1%."""
     deck, th = inv_deck(inv_view)
     ours = deck.point(0.1224745, 0.005)
     deck.close()
     ramp = th.ramp_ns(0.1224745)
     subckt = read_subckt(inv_view["file"], inv_view["cell"]).text
-    lines = ["* inv_1 by hand", *kit.model_cards("tt"), ".temp 25", subckt,
+    lines = ["* inv_1 written out in full", *kit.model_cards("tt"), ".temp 25", subckt,
              "VVPWR VPWR 0 1.8", "VVPB VPB 0 1.8", "VVGND VGND 0 0", "VVNB VNB 0 0",
              f"VA A 0 PWL(0 0 0.1n 0 {0.1 + ramp}n 1.8 3n 1.8 {3 + ramp}n 0)",
              "CL Y 0 5f", f"X1 {' '.join(inv_view['ports'])} {inv_view['cell']}",
@@ -122,8 +122,8 @@ def test_arc_point_equals_a_second_simulation(inv_view, tmp_path):
              ".meas tran tplh trig v(A) val=0.9 fall=1 targ v(Y) val=0.9 rise=1",
              ".meas tran tf trig v(Y) val=1.44 fall=1 targ v(Y) val=0.36 fall=1",
              ".meas tran tr trig v(Y) val=0.36 rise=1 targ v(Y) val=1.44 rise=1", ".end"]
-    (tmp_path / "hand.sp").write_text("\n".join(lines) + "\n")
-    out = tools.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, capture_output=True, text=True,
+    (tmp_path / "batch.sp").write_text("\n".join(lines) + "\n")
+    out = tools.run(["ngspice", "-b", "batch.sp"], cwd=tmp_path, capture_output=True, text=True,
                     env={"HOME": str(tmp_path), "PATH": "/usr/local/bin:/usr/bin:/bin"})
     got = {m[0]: float(m[1]) * 1e9 for m in re.findall(r"^(tphl|tplh|tf|tr)\s*=\s*([-+\d.eE]+)", out.stdout, re.M)}
     assert set(got) == {"tphl", "tplh", "tf", "tr"}, out.stdout[-2000:]

@@ -424,3 +424,108 @@ def test_a_missing_or_garbled_plan_file_raises(tmp_path, damage, message):
     damage(path)
     with pytest.raises(montecarlo.MonteCarloError, match=message):
         lvf.read_plan(path)
+
+
+# the state pick of the group without `when`, and the loop's last worst against the sigma step's
+
+CROSS_SLEWS = [0.01, 0.1, 0.5, 1.0, 1.5]
+CROSS_LOADS = [0.001, 0.005, 0.02, 0.05]
+
+
+def crossing(when, slews, loads):
+    """A state's tables: B's delay grows with slew, !B's stays, so they cross at 0.5 ns."""
+    made = group(when, slews, loads, 0.0)
+    for table in TABLES:
+        made[table] = [[(0.1 + 0.1 * s if when == "B" else 0.15) + 0.5 * c for c in loads] for s in slews]
+    return made
+
+
+@pytest.mark.parametrize("order", [("B", "!B"), ("!B", "B")])
+def test_the_group_without_when_takes_the_state_slowest_at_each_point_in_either_order(order):
+    groups = [crossing(None, CROSS_SLEWS, CROSS_LOADS)] + [crossing(w, CROSS_SLEWS, CROSS_LOADS) for w in order]
+    assert lvf.slowest_when(groups, "rise", 0.1, 0.005) == "!B"
+    assert lvf.slowest_when(groups, "fall", 1.5, 0.05) == "B"
+    # between grid points the tables are interpolated as a reader does: B at 0.75 ns, !B at 0.3 ns
+    assert lvf.slowest_when(groups, "rise", 0.75, 0.0125) == "B"
+    assert lvf.slowest_when(groups, "rise", 0.3, 0.0125) == "!B"
+
+
+def crossing_cell():
+    cell = inv_cell(CROSS_SLEWS, CROSS_LOADS)
+    cell["pins"][1]["timing"] = [dict(crossing(when, CROSS_SLEWS, CROSS_LOADS)) for when in (None, "B", "!B")]
+    for g in cell["pins"][1]["timing"]:
+        g.pop("pin")
+    return cell
+
+
+def library_sigma(when, table, point):
+    s, c = point
+    return 0.002 + (0.001 if when == "B" else 0.0) + 0.002 * s + 0.05 * c + 0.0001 * TABLES.index(table)
+
+
+def reference_sigma(when, table, point):
+    # a transition knee around 1 ns and 20 fF
+    s, c = point
+    knee = 0.004 if table.endswith("transition") and 0.6 < s < 1.2 and 0.01 < c < 0.03 else 0.0
+    return library_sigma(when, table, point) * (1.03 if when == "!B" else 0.98) + knee
+
+
+def test_the_loop_s_last_worst_is_the_sigma_step_s_worst_between_points():
+    from kerrow.variation.sigma_grid import DEFAULT, SigmaGrid
+    cell = crossing_cell()
+    key = ("A", "Y", "negative_unate")
+    groups = lvf.arc_groups(cell, key)
+
+    def pick(function):
+        def lookup(when, table, point):
+            if when is DEFAULT:
+                when = lvf.slowest_when(groups, lvf.EDGE_OF[table], *point)
+            return function(when, table, point)
+        return lookup
+    base = (CROSS_SLEWS[::2], CROSS_LOADS[::3])
+    g = SigmaGrid("crossing", ["B", "!B", DEFAULT], base, (CROSS_SLEWS, CROSS_LOADS), rounds=2)
+    while not g.finished:
+        g.advance(pick(library_sigma), pick(reference_sigma))
+    axes = {key: g.axes}
+    available, records = {}, []
+    for when in ("B", "!B"):
+        for point in g.measured:
+            entry = key + (when,) + point
+            for table in TABLES:
+                on_grid = lvf.on_axes(g.axes, lvf.kind_of(table), *point)
+                mine = sigma.Estimate(library_sigma(when, table, point), 0.0, 0.0, 0.1, (), (), 100)
+                theirs = sigma.Estimate(reference_sigma(when, table, point), 0.0, 0.0, 0.1, (), (), 100)
+                if point in g.grid_points():
+                    available[key + (when, table) + point] = mine
+                records.append(lvf.entry_record(INV, entry, table, on_grid, mine, theirs))
+    checked = lvf.between_points(cell, available, records, axes)
+    worst = lvf.between_worst(checked)
+    assert any("default_of" in record for record, _, _ in checked)
+    for kind in ("delay", "transition"):
+        assert worst[kind] == pytest.approx(g.last_worst(kind), rel=1e-12)
+    assert max(entry["worst_share"] for entry in g.log["transition"]) > 1
+
+
+def test_ci_s_sample_measures_a_library_whose_inv_1_axes_gained_a_centre(tmp_path, header):
+    found, _, _ = header
+    slews, loads = nldm_axes(header)
+    centre = tuple(printed([(slews[-2] + slews[-1]) / 2, (loads[-2] + loads[-1]) / 2]))
+    grown = (sorted(slews + [centre[0]]), sorted(loads + [centre[1]]))
+    key = ("A", "Y", "negative_unate")
+    view_path = DISCOVERY / "inv_1.json"
+    assert view_path.is_file(), f"{view_path} is missing: run make discover"
+    cell = inv_cell(*grown)
+    axes = {"delay": (slews[::2], loads[::2]),
+            "transition": (sorted(slews[::2] + [centre[0]]), sorted(loads[::2] + [centre[1]]))}
+    written, _ = lvf.with_sigma(cell, varied([None], *grown), {key: axes})
+    committed = tmp_path / "kerrow__tt_025C_1v80.lib"
+    writer.write_library(committed, found, corners.corner(CORNER), [written], "test_lvf")
+    cells, views = {INV: cell}, {INV: json.loads(view_path.read_text())}
+    wanted, got_axes, _ = lvf.ci_wanted(cells, views, found, committed)
+    library = wanted["library"][INV][key + (None,)]
+    assert centre in library
+    plan = montecarlo.state_plan(views[INV], cells[INV], {key + (None,): library})
+    assert [s for s, c, _ in plan[0]["points"]].count(centre[0]) == len(axes["transition"][1])
+    # a nominal build without the centre cannot plan the library run there
+    with pytest.raises(montecarlo.MonteCarloError, match="not a point of the nominal table"):
+        montecarlo.state_plan(views[INV], inv_cell(slews, loads), {key + (None,): library})

@@ -31,10 +31,10 @@ def subckt(view):
 
 
 def batch_ngspice(lines, folder, names):
-    """A deck written here by hand, run by ngspice -b; returns the values of its .meas lines `names`."""
+    """A deck written out in full, run by ngspice -b; returns the values of its .meas lines `names`."""
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "hand.sp").write_text("\n".join(lines) + "\n")
-    out = tools.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True, wait_s=120,
+    (folder / "batch.sp").write_text("\n".join(lines) + "\n")
+    out = tools.run(["ngspice", "-b", "batch.sp"], cwd=folder, capture_output=True, text=True, wait_s=120,
                     env={"HOME": str(folder), "PATH": "/usr/local/bin:/usr/bin:/bin"})
     found = {m[0]: float(m[1]) for m in re.findall(r"^(\w+)\s*=\s*([-+\d.eE]+)", out.stdout, re.M)}
     return {name: found[name] for name in names if name in found}, out.stdout
@@ -135,7 +135,7 @@ def test_inv_1_leakage_against_a_long_transient(views, tmp_path):
     view = views["inv_1"]
     job = leakage.jobs(view, subckt(view), TT, UNITS)[0]
     ours_nw = leakage.leakage_job(job.deck, dict(job.params))["leakage_power"]["A"]
-    lines = ["* inv_1 leakage by hand", *kit.model_cards("tt"), ".temp 25",
+    lines = ["* inv_1 leakage written out in full", *kit.model_cards("tt"), ".temp 25",
              ".option gmin=1e-18 reltol=1e-6 vntol=1e-12 abstol=1e-18", subckt(view),
              "VVPWR VPWR 0 1.8", "VVPB VPB 0 1.8", "VVGND VGND 0 0", "VVNB VNB 0 0",
              "VA A 0 PWL(0 0 1n 0 1.1n 1.8)", f"X1 {' '.join(view['ports'])} {view['cell']}",
@@ -143,9 +143,9 @@ def test_inv_1_leakage_against_a_long_transient(views, tmp_path):
              ".meas tran well avg i(VVPB) from=90u to=100u", ".end"]
     got, log = batch_ngspice(lines, tmp_path, ("rail", "well"))
     assert set(got) == {"rail", "well"}, log[-2000:]
-    hand_nw = -1.8 * (got["rail"] + got["well"]) * 1e9
-    assert ours_nw == pytest.approx(hand_nw, rel=0.01)
-    assert -1.8 * got["rail"] * 1e9 < 0.1 * hand_nw
+    batch_nw = -1.8 * (got["rail"] + got["well"]) * 1e9
+    assert ours_nw == pytest.approx(batch_nw, rel=0.01)
+    assert -1.8 * got["rail"] * 1e9 < 0.1 * batch_nw
 
 
 # output pins: energies from the arc tables
@@ -286,8 +286,8 @@ def test_tail_rule_just_either_side_of_its_share():
 
 def test_input_energy_against_a_second_simulation(views, tmp_path):
     """nand2_1, A toggling while B = 0 holds Y high: the runner's two energies at 0.12 ns against the same
-    windows measured by hand in batch ngspice with gear integration. The rise hands charge back and
-    the fall draws it, so a swapped edge, a lost sign or a factor 2 all miss."""
+    windows measured in a separate batch ngspice run with gear integration. The rise hands charge back
+    and the fall draws it, so a swapped edge, a lost sign or a factor 2 all miss."""
     view = views["nand2_1"]
     job = power.input_jobs(view, subckt(view), TT, HEADER, [SLEW_NS])[0]
     assert job.name.endswith("/A/!B")
@@ -295,7 +295,7 @@ def test_input_energy_against_a_second_simulation(views, tmp_path):
     ramp = delay.Thresholds.from_header(HEADER).ramp_ns(SLEW_NS)
     start, fall = power.START_NS, power.START_NS + ours["window_rise_ns"][0]
     stop = fall + ours["window_fall_ns"][0]
-    lines = ["* nand2_1 input energy by hand", *kit.model_cards("tt"), ".temp 25", subckt(view),
+    lines = ["* nand2_1 input energy written out in full", *kit.model_cards("tt"), ".temp 25", subckt(view),
              "VVPWR VPWR 0 1.8", "VVPB VPB 0 1.8", "VVGND VGND 0 0", "VVNB VNB 0 0", "VB B 0 0",
              f"VA A 0 PWL(0 0 {start}n 0 {start + ramp}n 1.8 {fall}n 1.8 {fall + ramp}n 0)",
              f"X1 {' '.join(view['ports'])} {view['cell']}", ".option method=gear", f".tran 1p {stop}n",
@@ -304,8 +304,8 @@ def test_input_energy_against_a_second_simulation(views, tmp_path):
     got, log = batch_ngspice(lines, tmp_path, ("rise", "fall"))
     assert len(got) == 2, log[-2000:]
     for edge in ("rise", "fall"):
-        hand_pj = -1.8 * got[edge] * 1e12
-        assert 1.8 * ours[f"supply_charge_{edge}_pc"][0] == pytest.approx(hand_pj, rel=0.02)
+        batch_pj = -1.8 * got[edge] * 1e12
+        assert 1.8 * ours[f"supply_charge_{edge}_pc"][0] == pytest.approx(batch_pj, rel=0.02)
     assert ours["supply_charge_rise_pc"][0] < 0 < ours["supply_charge_fall_pc"][0]
 
 

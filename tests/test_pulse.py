@@ -1,7 +1,9 @@
+import ast
 import json
 import re
 from pathlib import Path
 
+import networkx
 import numpy as np
 import pytest
 
@@ -15,8 +17,8 @@ from kerrow.liberty.header import read_header
 from kerrow.liberty.table import Table
 from kerrow.report import pulse as report
 from kerrow.report.pulse import PulseReportError
-from kerrow.studies import pulse, reference
-from kerrow.studies.pulse import CHECK_NS, PulseError
+from kerrow.studies import delay_line, pulse, reference
+from kerrow.studies.delay_line import CHECK_NS, PulseError
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAIN_LIB = Path(__file__).parent / "cases" / "pulse" / "chain.lib"
@@ -30,43 +32,43 @@ VDD = 1.8
 @pytest.mark.parametrize("tp_lh, tp_hl, narrowing", [(0.150, 0.100, "high"), (0.100, 0.150, "low")])
 def test_eq2_hand_calculation_narrowing_pulse_dies_at_stage_20(tp_lh, tp_hl, narrowing):
     # |tpLH - tpHL| is 50 ps: a 1 ns pulse loses 0.5 ns in 10 stages and all of it in 20
-    assert pulse.narrowing_polarity(tp_lh, tp_hl) == narrowing
-    widths = pulse.predicted_widths(1.0, tp_lh, tp_hl, narrowing)
+    assert delay_line.narrowing_polarity(tp_lh, tp_hl) == narrowing
+    widths = delay_line.predicted_widths(1.0, tp_lh, tp_hl, narrowing)
     assert len(widths) == 20
     assert widths[9] == pytest.approx(0.5, abs=1e-12)
     assert widths[19] == pytest.approx(0.0, abs=1e-9)
-    assert pulse.predicted_death(1.0, tp_lh, tp_hl, narrowing) == 20
+    assert delay_line.predicted_death(1.0, tp_lh, tp_hl, narrowing) == 20
 
 
 @pytest.mark.parametrize("tp_lh, tp_hl, widening", [(0.150, 0.100, "low"), (0.100, 0.150, "high")])
 def test_eq2_hand_calculation_widening_pulse_never_dies(tp_lh, tp_hl, widening):
-    assert pulse.other_polarity(pulse.narrowing_polarity(tp_lh, tp_hl)) == widening
-    widths = pulse.predicted_widths(1.0, tp_lh, tp_hl, widening)
+    assert delay_line.other_polarity(delay_line.narrowing_polarity(tp_lh, tp_hl)) == widening
+    widths = delay_line.predicted_widths(1.0, tp_lh, tp_hl, widening)
     assert widths[9] == pytest.approx(1.5, abs=1e-12) and widths[19] == pytest.approx(2.0, abs=1e-12)
-    assert pulse.predicted_death(1.0, tp_lh, tp_hl, widening) is None
+    assert delay_line.predicted_death(1.0, tp_lh, tp_hl, widening) is None
 
 
 @pytest.mark.parametrize("width_ns, death", [(0.95, 19), (0.999, 20), (1.0, 20), (1.001, None)])
 def test_eq2_hand_calculation_at_and_either_side_of_the_bound(width_ns, death):
-    assert pulse.predicted_death(width_ns, 0.150, 0.100, "high") == death
+    assert delay_line.predicted_death(width_ns, 0.150, 0.100, "high") == death
 
 
 def test_eq2_hand_calculation_of_the_bound_itself():
-    assert pulse.difference_ns(0.150, 0.100) == pytest.approx(0.05, abs=1e-12)
-    assert pulse.difference_ns(0.100, 0.150) == pytest.approx(0.05, abs=1e-12)
-    assert pulse.eq2_stages(1.0, 0.150, 0.100) == pytest.approx(20.0, abs=1e-9)
-    assert pulse.eq2_stages(1.0, 0.100, 0.150) == pytest.approx(20.0, abs=1e-9)
+    assert delay_line.difference_ns(0.150, 0.100) == pytest.approx(0.05, abs=1e-12)
+    assert delay_line.difference_ns(0.100, 0.150) == pytest.approx(0.05, abs=1e-12)
+    assert delay_line.eq2_stages(1.0, 0.150, 0.100) == pytest.approx(20.0, abs=1e-9)
+    assert delay_line.eq2_stages(1.0, 0.100, 0.150) == pytest.approx(20.0, abs=1e-9)
 
 
 def test_eq2_hand_calculation_of_the_width_that_dies_at_stage_12():
-    width = pulse.width_for_death(0.150, 0.100, 12)
+    width = delay_line.width_for_death(0.150, 0.100, 12)
     assert width == pytest.approx(0.575, abs=1e-12)
-    assert pulse.predicted_death(width, 0.150, 0.100, "high") == 12
+    assert delay_line.predicted_death(width, 0.150, 0.100, "high") == 12
 
 
 def test_equal_delays_narrow_no_pulse():
     with pytest.raises(PulseError, match="no pulse narrows"):
-        pulse.narrowing_polarity(0.12, 0.12)
+        delay_line.narrowing_polarity(0.12, 0.12)
 
 
 # the death detector
@@ -409,7 +411,7 @@ DIES_EARLY = [1.61, 1.4, 1.2, None] + [None] * 17
 
 def corner_record(name, narrowing):
     setup = {"corner": name, "point": POINT, "tp_lh_ns": 0.12, "tp_hl_ns": 0.26, "difference_ns": 0.14,
-             "polarity": "low", "width_ns": pulse.width_for_death(0.12, 0.26)}
+             "polarity": "low", "width_ns": delay_line.width_for_death(0.12, 0.26)}
     dead = next((k for k, w in enumerate(narrowing) if w is None), None)
     results = {f"pulse/{name}/narrowing": {"pulses": [node(w) for w in narrowing], "death": dead},
                f"pulse/{name}/widening": {"pulses": [node(w) for w in WIDENING], "death": None},
@@ -462,3 +464,34 @@ def test_a_missing_or_garbled_study_fails_naming_it(tmp_path, text):
         path.write_text(text)
     with pytest.raises(PulseReportError, match=re.escape(f"{path}: ")):
         report.read_study(path)
+
+
+# the package's imports
+
+def module_name(path):
+    parts = path.relative_to(ROOT).with_suffix("").parts
+    return ".".join(parts[:-1] if parts[-1] == "__init__" else parts)
+
+
+def kerrow_imports(path, modules):
+    """The modules of kerrow that a file imports, at any depth. A name taken from a package is the
+    submodule of that name where there is one, else the package itself."""
+    found = set()
+    for item in ast.walk(ast.parse(path.read_text())):
+        if isinstance(item, ast.Import):
+            found |= {alias.name for alias in item.names}
+        elif isinstance(item, ast.ImportFrom) and item.level == 0 and item.module:
+            for alias in item.names:
+                submodule = f"{item.module}.{alias.name}"
+                found.add(submodule if submodule in modules else item.module)
+    return found & modules
+
+
+def test_no_module_of_kerrow_imports_in_a_circle():
+    paths = {module_name(p): p for p in sorted((ROOT / "kerrow").rglob("*.py"))}
+    graph = networkx.DiGraph()
+    graph.add_nodes_from(paths)
+    for name, path in paths.items():
+        graph.add_edges_from((name, target) for target in kerrow_imports(path, set(paths)))
+    circles = [" -> ".join(c + c[:1]) for c in networkx.simple_cycles(graph)]
+    assert not circles, "imports in a circle: " + "; ".join(circles)

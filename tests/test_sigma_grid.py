@@ -9,6 +9,20 @@ NLDM_LOADS = [0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1]
 BASE = ([0.01, 0.05, 0.2, 1.0], [0.001, 0.005, 0.02, 0.1])
 SIGMA_NS = 0.004
 
+# mux2i_1 A1->Y at tt as lib/ holds it: the NLDM axes and the base sigma axes
+MUX_SLEWS = [0.01, 0.0230506, 0.0531329, 0.0878037, 0.1224745, 0.20239265, 0.2823108, 0.4665268, 0.6507428,
+             0.8630571, 1.0753714, 1.2876857, 1.5]
+MUX_LOADS = [0.0005, 0.000819211372, 0.001138422744, 0.00150182023, 0.001865217716, 0.002592012688,
+             0.004246812541, 0.005901612394, 0.009669335972, 0.01343705955, 0.02201558398, 0.03059410841,
+             0.06965805769]
+MUX_BASE = ([0.01, 0.0531329, 0.2823108, 1.5], [0.0005, 0.002592012688, 0.03059410841, 0.06965805769])
+# the point where mux2i_1's transition sigma missed M6 at the transition-sigma landing
+DIP = (0.6507428, 0.009669335972)
+
+
+def printed(value):
+    return float("%.10g" % value)
+
 
 def flat(state, table, point):
     return SIGMA_NS
@@ -20,6 +34,13 @@ def bumped(share, at, tables=("rise_transition",)):
 
     def reference(state, table, point):
         return SIGMA_NS + excess if point == at and table in tables else SIGMA_NS
+    return reference
+
+
+def doubled(points):
+    """A sigma doubled at some (table, point) pairs, flat elsewhere."""
+    def reference(state, table, point):
+        return 2 * SIGMA_NS if (table, point) in points else SIGMA_NS
     return reference
 
 
@@ -66,19 +87,93 @@ def test_the_group_without_when_is_checked_as_a_state():
     assert 0.5 in g.axes["delay"][0] and 0.005 in g.axes["delay"][1]
 
 
-def test_three_rounds_then_one_that_only_checks():
+def test_a_transition_miss_at_a_point_measured_for_the_delay_kind_alone_joins_the_transition_axes():
+    # the delay kind adds a slew and a load in round 1, so that its round 2 measures DIP as a centre;
+    # the transition kind's own candidates never reach DIP
+    delay = {("cell_rise", (0.8630571, 0.002592012688)), ("cell_rise", (0.0531329, 0.01343705955))}
+    transition_dip = 0.5 * SIGMA_NS
+
     def reference(state, table, point):
-        return 10 * SIGMA_NS if table == "fall_transition" else SIGMA_NS
-    g = drive(SigmaGrid("t", ["-"], BASE, (NLDM_SLEWS, NLDM_LOADS)), flat, reference)
+        if table == "rise_transition" and point == DIP:
+            return transition_dip
+        return doubled(delay)(state, table, point)
+    g = SigmaGrid("mux2i_1 A1->Y", ["-"], MUX_BASE, (MUX_SLEWS, MUX_LOADS))
+    g.advance(flat, reference)
+    assert 0.8630571 in g.axes["delay"][0] and 0.01343705955 in g.axes["delay"][1]
+    assert DIP not in [p for _, p in g.candidates("transition")]
+    assert DIP in [p for _, p in g.candidates("delay")]
+    drive(g, flat, reference)
+    assert DIP[0] in g.axes["transition"][0] and DIP[1] in g.axes["transition"][1]
+    assert g.measured[DIP] == "centre"
+
+
+def test_a_centre_whose_slew_an_edge_added_in_the_same_round_adds_its_load_too():
+    # round 1 brings 0.8630571 and 0.01343705955 to the transition axes; in round 2 the slew midpoint
+    # (0.6507428 at a load on the axis) and the centre DIP both miss
+    missing = {("rise_transition", (0.8630571, 0.002592012688)), ("rise_transition", (0.0531329, 0.01343705955)),
+               ("rise_transition", (0.6507428, 0.002592012688)), ("rise_transition", DIP)}
+    g = SigmaGrid("mux2i_1 A1->Y", ["-"], MUX_BASE, (MUX_SLEWS, MUX_LOADS))
+    g.advance(flat, doubled(missing))
+    assert ("centre", DIP) in g.candidates("transition")
+    g.advance(flat, doubled(missing))
+    second = g.log["transition"][1]
+    assert DIP[0] in second["slews_added"] and DIP[1] in second["loads_added"]
+    drive(g, flat, doubled(missing))
+    assert DIP[0] in g.axes["transition"][0] and DIP[1] in g.axes["transition"][1]
+
+
+def test_a_knee_inside_a_final_cell_is_found_at_its_centre_and_adds_an_nldm_row_and_column():
+    # NLDM axes equal to the base: every cell is final, and only its centre can show a knee
+    centre = (0.6, 0.06)
+    g = SigmaGrid("t", ["-"], BASE, BASE)
+    assert g.check_points() == sorted((printed((a + b) / 2), printed((c + d) / 2)) for a, b in zip(BASE[0], BASE[0][1:])
+                                      for c, d in zip(BASE[1], BASE[1][1:]))
+    g.advance(flat, doubled({("fall_transition", centre)}))
+    assert g.measured[centre] == "final"
+    assert centre[0] in g.axes["transition"][0] and centre[1] in g.axes["transition"][1]
+    assert g.axes["delay"] == BASE
+    assert g.nldm == (sorted(BASE[0] + [centre[0]]), sorted(BASE[1] + [centre[1]]))
+    assert g.nldm_added == [{"round": 1, "slews": [centre[0]], "loads": [centre[1]]}]
+    drive(g, flat, doubled({("fall_transition", centre)}))
+    # the new intervals hold no NLDM point either, so their cells' centres are measured next
+    assert (printed((0.2 + centre[0]) / 2), printed((0.02 + centre[1]) / 2)) in g.measured
+
+
+def test_a_centre_within_half_the_bound_adds_nothing():
+    centre = (0.6, 0.06)
+    g = drive(SigmaGrid("t", ["-"], BASE, BASE), flat, bumped(0.49, centre, ("fall_transition",)))
+    assert g.axes["transition"] == BASE and g.nldm == BASE and g.nldm_added == []
+    assert g.log["transition"][-1]["worst_share"] == pytest.approx(0.49, rel=1e-6)
+
+
+def endless(state, table, point):
+    # a knee in the first cell's lower half on both axes: each round's centre there misses again
+    inside = point[0] <= 0.0301 and point[1] <= 0.00301
+    return 10 * SIGMA_NS if table == "fall_transition" and inside else SIGMA_NS
+
+
+@pytest.mark.parametrize("rounds", [sigma_grid.MAX_ROUNDS, sigma_grid.MAX_ROUNDS + 1])
+def test_rounds_that_add_are_counted_then_one_only_judges(rounds):
+    g = drive(SigmaGrid("t", ["-"], BASE, BASE, rounds=rounds), flat, endless)
     log = g.log["transition"]
-    # the 7x7 NLDM axes run out of midpoints after one round
-    assert [entry["check"] for entry in log] == [False, False]
-    assert g.axes["transition"] == (NLDM_SLEWS, NLDM_LOADS)
-    fine_slews = sorted(set(NLDM_SLEWS) | {0.015, 0.03, 0.07, 0.15, 0.3, 0.7, 0.012, 0.017})
-    g = drive(SigmaGrid("t", ["-"], BASE, (fine_slews, NLDM_LOADS)), flat, reference)
-    log = g.log["transition"]
-    assert len(log) == 4 and [entry["check"] for entry in log] == [False, False, False, True]
-    assert log[-1]["slews_added"] == [] and log[-1]["worst_share"] > 1
+    assert [entry["check"] for entry in log] == [False] * rounds + [True]
+    assert all(entry["slews_added"] or entry["loads_added"] for entry in log[:-1])
+    assert log[-1]["slews_added"] == [] and log[-1]["loads_added"] == [] and log[-1]["worst_share"] > 1
+    assert g.record()["rounds"] == rounds + 1
+
+
+def test_six_rounds_add_by_default():
+    assert sigma_grid.MAX_ROUNDS == 6
+    assert SigmaGrid("t", ["-"], BASE, BASE).rounds == 6
+
+
+def test_the_last_round_judges_every_point_measured_off_the_kind_s_axes():
+    g = drive(SigmaGrid("t", ["-"], BASE, (NLDM_SLEWS, NLDM_LOADS)), flat,
+              bumped(2.0, (0.05, 0.002), tables=("cell_fall",)))
+    for kind in ("delay", "transition"):
+        slews, loads = g.axes[kind]
+        off = [p for p in g.measured if not (p[0] in slews and p[1] in loads)]
+        assert g.log[kind][-1]["judged"] == len(off) > 0
 
 
 def test_a_base_point_off_the_nldm_axes_raises():
@@ -102,6 +197,6 @@ def test_the_worst_state_is_kept_whichever_comes_first():
         assert g.log["delay"][0]["misses"][0]["state"] == "B"
 
 
-def test_rounds_are_counted_in_the_record():
+def test_a_grid_that_meets_the_bound_takes_one_round():
     g = drive(SigmaGrid("t", ["-"], BASE, (NLDM_SLEWS, NLDM_LOADS)), flat, flat)
-    assert g.record()["rounds"] == 1 and sigma_grid.MAX_ROUNDS == 3
+    assert g.record()["rounds"] == 1 and g.last_worst("delay") == pytest.approx(0.0, abs=1e-9)

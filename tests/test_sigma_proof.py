@@ -38,7 +38,7 @@ def delay_ns(when, slower, slew_ns, load_pf):
 def table_text(kind, slews, loads, rows):
     def listed(values):
         return '"' + ", ".join(f"{v:.10g}" for v in values) + '"'
-    lines = [f'{kind} ("hand_table") {{']
+    lines = [f'{kind} ("case_table") {{']
     if kind.startswith("ocv_sigma_"):
         lines.append('sigma_type : "early_and_late";')
     lines += [f"index_1 ({listed(slews)});", f"index_2 ({listed(loads)});",
@@ -47,7 +47,7 @@ def table_text(kind, slews, loads, rows):
 
 
 def write_liberty(path, ocv, slower):
-    lines = ['library ("hand") {', 'time_unit : "1ns";', "capacitive_load_unit (1, pf);",
+    lines = ['library ("case") {', 'time_unit : "1ns";', "capacitive_load_unit (1, pf);",
              f'cell ("{CELL}") {{', 'pin ("Y") {', 'direction : "output";', 'function : "!((A1&A2)|B1)";']
     for related, when in GROUPS:
         lines += ["timing () {", f'related_pin : "{related}";', 'timing_sense : "negative_unate";']
@@ -77,19 +77,19 @@ def write_sigma(path, references, off_share=1.1, lvf_groups=GROUPS):
                             "library": None, "reference": {"sigma_ns": sigma_ns, "samples": 100}})
     groups = [{"cell": CELL, "pin": "Y", "related_pin": r, "timing_sense": "negative_unate", "when": w}
               for r, w in lvf_groups]
-    path.write_text(json.dumps({"corner": "tt_025C_1v80", "sample": "all", "run": "hand-written case",
+    path.write_text(json.dumps({"corner": "tt_025C_1v80", "sample": "all", "run": "test case",
                                 "lvf_groups": groups, "entries": entries}))
 
 
 def prove(tmp_path, references=None, ocv=None, slower=FIRST, **sigma):
     references = references or reference_rows()
-    write_liberty(tmp_path / "hand.lib", ocv or written_rows(references, slower), slower)
+    write_liberty(tmp_path / "case.lib", ocv or written_rows(references, slower), slower)
     write_sigma(tmp_path / "sigma.json", references, **sigma)
     return run(tmp_path)
 
 
 def run(tmp_path):
-    args = SimpleNamespace(lib=tmp_path / "hand.lib", sigma=tmp_path / "sigma.json", out=tmp_path / "m6.json")
+    args = SimpleNamespace(lib=tmp_path / "case.lib", sigma=tmp_path / "sigma.json", out=tmp_path / "m6.json")
     code = sp.main(args)
     return code, json.loads(args.out.read_text())
 
@@ -159,7 +159,7 @@ def test_off_grid_miss_fails(tmp_path):
 
 def test_garbled_liberty_value_fails(tmp_path):
     prove(tmp_path)
-    path = tmp_path / "hand.lib"
+    path = tmp_path / "case.lib"
     text = path.read_text()
     assert text.count('"0.004, ') == 1
     path.write_text(text.replace('"0.004, ', '"0.0O4, '))
@@ -180,10 +180,10 @@ def test_missing_or_garbled_or_empty_sigma_file_fails(tmp_path, damage):
 
 
 def transition_left_out(tmp_path, ocv, listed):
-    """The hand case with A1's transition sigma left out of the file; the sigma file lists the group's
+    """The test case with A1's transition sigma left out of the file; the sigma file lists the group's
     tables as `listed` and names the left-out kind."""
     references = reference_rows()
-    write_liberty(tmp_path / "hand.lib", ocv, FIRST)
+    write_liberty(tmp_path / "case.lib", ocv, FIRST)
     write_sigma(tmp_path / "sigma.json", references)
     data = json.loads((tmp_path / "sigma.json").read_text())
     for group in data["lvf_groups"]:
@@ -222,7 +222,7 @@ def test_a_listed_table_missing_from_the_file_fails(tmp_path):
 # points the sample's reference run does not measure
 
 def edited(tmp_path, sample, planned, reference=None, edge="cell_fall"):
-    """The hand case with A1's sigma-grid entries of one table given `reference` and reference_planned."""
+    """The test case with A1's sigma-grid entries of one table given `reference` and reference_planned."""
     prove(tmp_path)
     path = tmp_path / "sigma.json"
     data = json.loads(path.read_text())

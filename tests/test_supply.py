@@ -312,7 +312,7 @@ def test_a_stage_with_a_negative_delay_gives_no_fit():
 def device_file():
     figures = {"vth_v": 0.598, "vth_ngspice_v": 0.766, "swing_mv_per_decade": 89.6, "s_v": 0.0389,
                "threshold_current_a": 4.33e-7, "drain_v": 1.8}
-    return {"run": "hand-made run", "sizes": {"nfet_01v8": [0.65, 0.15], "pfet_01v8_hvt": [1.0, 0.15]},
+    return {"run": "test run", "sizes": {"nfet_01v8": [0.65, 0.15], "pfet_01v8_hvt": [1.0, 0.15]},
             "devices": {kind: {f"{t:g}": dict(figures) for t in TEMPERATURES_C} for kind in KINDS}}
 
 
@@ -334,7 +334,7 @@ def study():
     failed = {**record("fall", 1.0, ()), "temp_c": -55.0, "failed": "the fit of stage Y (nfet_01v8) does not converge"}
     for name in ("stages", "arc_residuals", "playback"):
         del failed[name]
-    return {"run": "hand-made run", "sample": "ci",
+    return {"run": "test run", "sample": "ci",
             "records": [record("rise", 150.0, (0.02, -0.04, 0.3)), record("fall", 99.0, (0.01, 0.03, -0.12)), failed]}
 
 
@@ -358,7 +358,7 @@ def test_report_holds_devices_fits_and_a_histogram_a_class(tmp_path):
     assert "playback error (%), cell_rise arcs" in text and "playback error (%), cell_fall arcs" in text
     assert "- inv_1 A->Y (negative_unate) fall at -55 C: the fit of stage Y (nfet_01v8) does not converge" in text
     assert "| rise | 0.90 | all | 1 | +30.0 | +30.0 | inv_1 A->Y (negative_unate), 25 C |" in text
-    assert "Run: hand-made run; sample `ci`." in text and "Device figures:" not in text
+    assert "Run: test run; sample `ci`." in text and "Device figures:" not in text
 
 
 def test_esat_l_prints_unbounded_just_past_100_v():

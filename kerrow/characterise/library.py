@@ -245,27 +245,10 @@ def worst_miss(arc_grid):
             f"{m['direct_ns'] * 1e3:.2f} ps ({m['share']:.2f} of the bound)")
 
 
-def build(corner_names, cells, out_dir="build/lib", discovery_dir="build/discovery", workers=None,
-          run_root="build/run", command=None, log=print, axes_from=None):
-    """Characterise `cells` at every corner and write one Liberty a corner.
-
-    Axes are refined (the base grid, then up to MAX_ROUNDS rounds of midpoints), or, for the cells of
-    the Liberty files in the folder axes_from, taken from there. Every table is then measured afresh
-    on its final axes in one pass, so a library rebuilt on the axes it was refined to gives the same
-    numbers. Returns {corner: (written cells, {cell: reason}, the refinement log)}. A cell any of whose
-    jobs failed is left out of that corner's library and reported with the reason; no failed run is
-    given a value.
-    """
-    run = runs.this_run(command or " ".join(["kerrow"] + sys.argv[1:]))
-    builds = {name: CornerBuild(name, cells, discovery_dir) for name in corner_names}
-    if axes_from:
-        for name, b in builds.items():
-            path = Path(axes_from) / f"kerrow__{name}.lib"
-            if not path.exists():
-                raise FileNotFoundError(f"{path}: no Liberty to take the axes of {name} from")
-            b.take_axes(path)
-    phases = Phases()
-
+def characterise(builds, workers, run_root, phases):
+    """Every live cell of each build: axes refined (or taken as committed), then every table measured
+    afresh on its final axes in one pass, with capacitance, leakage and power. Returns each corner's
+    refined grids."""
     max_load_phase(builds, workers, run_root, phases)
     for k in range(grid.MAX_ROUNDS + 2):
         if all(b.grids[key].done for b in builds.values() for key in b.live_arcs()):
@@ -290,15 +273,61 @@ def build(corner_names, cells, out_dir="build/lib", discovery_dir="build/discove
     for b in builds.values():
         take_pincaps(b, results)
         take_power(b, results)
+    return refined
+
+
+def written_cells(b):
+    """The writer's dict of each live cell of one corner's build."""
+    written = []
+    for c, view in b.live().items():
+        grids = {cellchar.arc_key(c, arc): b.grids[cellchar.arc_key(c, arc)] for arc in view["arcs"]}
+        written.append(cellchar.liberty_cell(view, kit.macro_area_um2(c), grids, b.max_load[c], b.pin_caps[c],
+                                             b.power[c]))
+    return written
+
+
+def remeasure(corner_name, cells, axes, discovery_dir="build/discovery", workers=None, run_root="build/run"):
+    """The writer's dicts of some cells measured afresh at one corner on given axes ({arc key:
+    (slews, loads)} for every arc of those cells), and the phases' CPU seconds. A failed job raises."""
+    b = CornerBuild(corner_name, cells, discovery_dir)
+    missing = [key for c, view in b.views.items() for key in (cellchar.arc_key(c, arc) for arc in view["arcs"])
+               if key not in axes]
+    if missing:
+        raise KeyError(f"no axes given for {missing[0]}")
+    b.committed = {key: (list(axes[key][0]), list(axes[key][1])) for key in axes}
+    phases = Phases()
+    characterise({corner_name: b}, workers, run_root, phases)
+    if b.failed:
+        raise RuntimeError("; ".join(b.failed.values()))
+    return {cell["name"]: cell for cell in written_cells(b)}, dict(phases.cpu_s)
+
+
+def build(corner_names, cells, out_dir="build/lib", discovery_dir="build/discovery", workers=None,
+          run_root="build/run", command=None, log=print, axes_from=None):
+    """Characterise `cells` at every corner and write one Liberty a corner.
+
+    Axes are refined (the base grid, then up to MAX_ROUNDS rounds of midpoints), or, for the cells of
+    the Liberty files in the folder axes_from, taken from there. Every table is then measured afresh
+    on its final axes in one pass, so a library rebuilt on the axes it was refined to gives the same
+    numbers. Returns {corner: (written cells, {cell: reason}, the refinement log)}. A cell any of whose
+    jobs failed is left out of that corner's library and reported with the reason; no failed run is
+    given a value.
+    """
+    run = runs.this_run(command or " ".join(["kerrow"] + sys.argv[1:]))
+    builds = {name: CornerBuild(name, cells, discovery_dir) for name in corner_names}
+    if axes_from:
+        for name, b in builds.items():
+            path = Path(axes_from) / f"kerrow__{name}.lib"
+            if not path.exists():
+                raise FileNotFoundError(f"{path}: no Liberty to take the axes of {name} from")
+            b.take_axes(path)
+    phases = Phases()
+    refined = characterise(builds, workers, run_root, phases)
 
     Path(out_dir).mkdir(parents=True, exist_ok=True)
     outcome = {}
     for name, b in builds.items():
-        written = []
-        for c, view in b.live().items():
-            grids = {cellchar.arc_key(c, arc): b.grids[cellchar.arc_key(c, arc)] for arc in view["arcs"]}
-            written.append(cellchar.liberty_cell(view, kit.macro_area_um2(c), grids, b.max_load[c], b.pin_caps[c],
-                                                 b.power[c]))
+        written = written_cells(b)
         for short, reason in b.failed.items():
             log(f"left out {short} at {name}: {reason}")
         refinement = {key: {"slews": g.slews, "loads": g.loads, "rounds": g.log, "converged": g.converged,

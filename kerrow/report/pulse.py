@@ -1,7 +1,8 @@
 from pathlib import Path
 
 from kerrow.report.supply import PAPER, lacks, read_json
-from kerrow.studies import pulse, reference
+from kerrow.studies import reference
+from kerrow.studies.delay_line import CHECK_NS, CHECK_STAGES, EDGES
 
 # Section 3.1: a pulse lost after the 69th of 71 OR gates at 0.7 V, SS, 125 C
 PAPER_GATES = 71
@@ -171,7 +172,7 @@ def record_fault(record, stages):
                 return f"{record['corner']} {kind}: {len(run['pulses'])} nodes for {stages} stages"
             for p in run["pulses"]:
                 float(p["peak_share"]), p["width_ns"] is None or float(p["width_ns"])
-        for edge in pulse.EDGES:
+        for edge in EDGES:
             float(record["point"][edge]["slew_ns"]), float(record["point"][edge]["load_pf"])
         float(record["check"]["alone_width_ns"]), record["check"]["agrees"]
     except (KeyError, TypeError, ValueError) as error:
@@ -254,10 +255,10 @@ def render(study):
     lines += [
         "## Second simulation",
         "",
-        f"A chain of {pulse.CHECK_STAGES} stages of the same cell, with the same input pulse and load, runs alone at each",
+        f"A chain of {CHECK_STAGES} stages of the same cell, with the same input pulse and load, runs alone at each",
         "corner. Its last stage's width, taken by ngspice's own `meas`, is set beside the width the study",
         f"measured there in the {study['stages']}-stage chain. The study fails when they differ by more than "
-        f"{1e3 * pulse.CHECK_NS:g} ps.",
+        f"{1e3 * CHECK_NS:g} ps.",
         "",
         *check_lines(records),
         "",

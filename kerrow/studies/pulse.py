@@ -15,18 +15,15 @@ from kerrow.liberty import header as libheader
 from kerrow.liberty import reader
 from kerrow.report import pulse as pulse_report
 from kerrow.studies import reference
+from kerrow.studies.delay_line import (CHECK_NS, CHECK_STAGES, DEATH_STAGE, EDGES, STAGES, PulseError, difference_ns,
+                                       eq2_stages, narrowing_polarity, other_polarity, predicted_death, predicted_widths,
+                                       width_for_death)
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
-STAGES = 20
-# the input width puts Eq. 2's death at this stage, mid-way between stages 10 and 14
-DEATH_STAGE = 12
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 PICK_CORNER = "tt_025C_1v80"
-EDGES = ("rise", "fall")
 # Eq. 2 and the paper's pulse width are taken at 50% of the supply
 HALF = 0.5
-# PW - n |tpLH - tpHL| in floating point leaves about 1e-16 ns where the width is zero
-ZERO_WIDTH_NS = 1e-9
 LEAD_IN_NS = 0.1
 # the step ceiling is the faster edge's slew over this count (see chain.sp for its error)
 STEPS_PER_EDGE = 4
@@ -34,63 +31,6 @@ STEPS_PER_EDGE = 4
 REST_SHARE = 0.05
 RUNNER = "kerrow.studies.pulse:chain_job"
 CHECK_RUNNER = "kerrow.studies.pulse:check_job"
-# the second simulation: a chain of this many stages, alone, against the 20-stage chain's width
-# there. A wrong node, edge or sense moves the width by |tpLH - tpHL|, about 100 ps; the two chains
-# differ only in what loads stage 3's output
-CHECK_STAGES = 2
-CHECK_NS = 0.001
-
-
-class PulseError(RuntimeError):
-    """A chain that cannot be set up or whose run cannot be read."""
-
-
-# Eq. 2
-
-def difference_ns(tp_lh_ns, tp_hl_ns):
-    """|tpLH - tpHL|: how much a pulse's width changes at each stage."""
-    return abs(tp_lh_ns - tp_hl_ns)
-
-
-def narrowing_polarity(tp_lh_ns, tp_hl_ns):
-    """The pulse whose leading edge is the slower transition: 'high' where tpLH > tpHL, 'low' where
-    tpHL > tpLH. Equal delays narrow no pulse."""
-    if tp_lh_ns > tp_hl_ns:
-        return "high"
-    if tp_hl_ns > tp_lh_ns:
-        return "low"
-    raise PulseError(f"tpLH = tpHL = {tp_lh_ns} ns: no pulse narrows")
-
-
-def other_polarity(polarity):
-    return {"high": "low", "low": "high"}[polarity]
-
-
-def eq2_stages(width_ns, tp_lh_ns, tp_hl_ns):
-    """PW / |tpLH - tpHL|: Eq. 2 lets the pulse through Nb stages while Nb is below this."""
-    return width_ns / difference_ns(tp_lh_ns, tp_hl_ns)
-
-
-def predicted_widths(width_ns, tp_lh_ns, tp_hl_ns, polarity, stages=STAGES):
-    """Width after stages 1..stages: PW - n |tpLH - tpHL| for the narrowing polarity, PW + n |...|
-    for the other."""
-    sign = -1 if polarity == narrowing_polarity(tp_lh_ns, tp_hl_ns) else 1
-    step = difference_ns(tp_lh_ns, tp_hl_ns)
-    return [width_ns + sign * n * step for n in range(1, stages + 1)]
-
-
-def predicted_death(width_ns, tp_lh_ns, tp_hl_ns, polarity, stages=STAGES):
-    """The first stage whose predicted width is zero or less, or None when the pulse lives through
-    every stage."""
-    for n, width in enumerate(predicted_widths(width_ns, tp_lh_ns, tp_hl_ns, polarity, stages), start=1):
-        if width <= ZERO_WIDTH_NS:
-            return n
-    return None
-
-
-def width_for_death(tp_lh_ns, tp_hl_ns, stage=DEATH_STAGE):
-    """The input width that Eq. 2 lets through stage - 1 stages and not through stage."""
-    return (stage - 0.5) * difference_ns(tp_lh_ns, tp_hl_ns)
 
 
 # the operating point

@@ -5,6 +5,7 @@ from kerrow import cache, corners, jobs, kit
 from kerrow import runs as runinfo
 from kerrow.characterise import cell as cellchar
 from kerrow.characterise import grid
+from kerrow.characterise import library as nominal
 from kerrow.characterise.library import header_thresholds, load_view
 from kerrow.liberty import header as libheader
 from kerrow.liberty import reader, writer
@@ -62,11 +63,14 @@ def has_default(groups):
 
 
 def slowest_when(groups, edge, slew_ns, load_pf):
-    """The `when` whose nominal delay of one edge is greatest at a point of the arc's NLDM grid, as
-    printed, so that a reader of the file finds the same state; ties go to the first in sorted order."""
+    """The `when` whose nominal delay of one edge is greatest at a point, from the tables as printed
+    and interpolated as a reader of the file does (at a grid point, the printed value); ties go to
+    the first in sorted order."""
     conditional = {g["when"]: g for g in groups if g["when"] is not None}
-    nominal = {w: float(writer.NUMBER % montecarlo.nominal_at(g, slew_ns, load_pf)[f"cell_{edge}"])
-               for w, g in conditional.items()}
+    nominal = {}
+    for w, g in conditional.items():
+        printed = [[float(writer.NUMBER % v) for v in row] for row in g[f"cell_{edge}"]]
+        nominal[w] = Table(g["index_1"], g["index_2"], printed).lookup(slew_ns, load_pf)
     return max(sorted(nominal), key=lambda w: nominal[w])
 
 
@@ -126,7 +130,8 @@ class Measured:
                 new = {key: points for key, points in new.items() if points}
                 if not new:
                     continue
-                self.runs[run].add(name, montecarlo.state_plan(self.views[name], self.cells[name], new))
+                self.runs[run].add(name, montecarlo.state_plan(self.views[name], self.cells[name], new,
+                                                               between=run == "reference"))
                 for key, points in new.items():
                     known.setdefault(key, set()).update(points)
 
@@ -197,15 +202,18 @@ def sigma_at(samples, sigma_v, key, raw_when, table, point, memo):
     return memo[(entry, table)].sigma
 
 
-def refine(measured, grids, members, corner, workers, run_root, out=print):
+def refine(measured, grids, members, corner, workers, run_root, extend=None, out=print):
     """Both runs over every arc's sigma grid, round by round, until each grid is final. A cell whose
-    entries lack samples stops refining; the sigma step leaves it out."""
+    entries lack samples stops refining; the sigma step leaves it out. Where a round adds points to
+    an arc's NLDM axes, extend({cell: {arc key: (slews, loads)}}) measures its cells afresh on them
+    and returns their new writer dicts before the next round's decks are planned."""
     stopped = {}
     while True:
         wanted = {run: {} for run in montecarlo.SEEDS}
         for (name, key), g in grids.items():
+            open_grid = not g.finished and name not in stopped
             points = {"library": g.grid_points(),
-                      "reference": g.grid_points() + ([] if g.finished or name in stopped else g.check_points())}
+                      "reference": g.reference_points() if open_grid else g.grid_points()}
             for run, listed in points.items():
                 for arc, state in members[(name, key)]:
                     wanted[run].setdefault(name, {})[montecarlo.state_key(arc, state)] = listed
@@ -223,25 +231,52 @@ def refine(measured, grids, members, corner, workers, run_root, out=print):
                 continue
             sigma_v = device_sigmas(runs["library"].devices, corner)
             samples[name] = (runs, sigma_v)
+        grown = {}
         for name, key in open_grids:
             if name not in samples:
                 continue
             runs, sigma_v = samples[name]
-            groups = arc_groups(measured.cells[name], key)
-            raw = {state["when"] or None: state["when"] for _, state in members[(name, key)]}
-            memo = {run: {} for run in runs}
-
-            def lookup(run, when, table, point):
-                if when is DEFAULT and has_default(groups):
-                    when = slowest_when(groups, EDGE_OF[table], *point)
-                return sigma_at(runs[run], sigma_v, key, raw[when], table, point, memo[run])
+            g = grids[(name, key)]
             try:
-                grids[(name, key)].advance(lambda w, t, p: lookup("library", w, t, p),
-                                           lambda w, t, p: lookup("reference", w, t, p))
+                g.advance(*run_lookups(measured.cells[name], key, members[(name, key)], runs, sigma_v))
             except Incomplete as error:
                 stopped[name] = str(error)
+                continue
+            if g.nldm_added and g.nldm_added[-1]["round"] == g.round - 1:
+                grown.setdefault(name, {})[key] = g.nldm
         for name in sorted(set(stopped) & {name for name, _ in open_grids}):
             out(f"montecarlo: {kit.short_name(name)} stops refining: {stopped[name]}")
+        if grown:
+            if extend is None:
+                raise montecarlo.MonteCarloError(f"{', '.join(map(kit.short_name, grown))}: sigma points were "
+                                                 f"added off the NLDM axes, and nothing measures them")
+            for name, cell in extend(grown).items():
+                measured.cells[name] = cell
+
+
+def run_lookups(cell, key, states, runs, sigma_v):
+    """The library run's and the reference run's sigma (ns) of one arc, as functions of (when, table,
+    point); when DEFAULT is the group without `when`, which takes the slowest state at each point."""
+    groups = arc_groups(cell, key)
+    raw = {state["when"] or None: state["when"] for _, state in states}
+    memo = {run: {} for run in runs}
+
+    def lookup(run, when, table, point):
+        if when is DEFAULT and has_default(groups):
+            when = slowest_when(groups, EDGE_OF[table], *point)
+        return sigma_at(runs[run], sigma_v, key, raw[when], table, point, memo[run])
+    return (lambda w, t, p: lookup("library", w, t, p)), (lambda w, t, p: lookup("reference", w, t, p))
+
+
+def nldm_axes(cell, view):
+    """{cellchar arc key: (slews, loads)} of every arc of a cell's writer dict."""
+    found = {}
+    for arc in view["arcs"]:
+        groups = arc_groups(cell, montecarlo.arc_key(arc))
+        if not groups:
+            raise montecarlo.MonteCarloError(f"{cell['name']}: no timing group {arc['related_pin']} -> {arc['pin']}")
+        found[cellchar.arc_key(cell["name"], arc)] = (list(groups[0]["index_1"]), list(groups[0]["index_2"]))
+    return found
 
 
 def arc_grids(cells, views, header):
@@ -300,9 +335,27 @@ def montecarlo_main(args):
     measured = Measured(args.corner, cells, views, version, header_thresholds(header), args.cache)
     run_root = str(Path(args.run_root).resolve())
     stopped, grids = {}, {}
+    extended = {"cells": [], "cpu_s": {}}
+
+    def extend(grown):
+        """The grown cells measured afresh at this corner on their arcs' NLDM axes."""
+        axes = {}
+        for name, arcs in grown.items():
+            axes.update(nldm_axes(cells[name], views[name]))
+            for (related, pin, sense), nldm in arcs.items():
+                axes[cellchar.arc_key(name, {"related_pin": related, "pin": pin, "timing_sense": sense})] = nldm
+        names = sorted(grown)
+        print(f"montecarlo: NLDM axes grown by sigma centres, {', '.join(map(kit.short_name, names))} measured "
+              f"afresh at {args.corner}")
+        found, cpu_s = nominal.remeasure(args.corner, names, axes, args.discovery, args.jobs, run_root)
+        extended["cells"] = sorted(set(extended["cells"]) | set(names))
+        for phase, seconds in cpu_s.items():
+            extended["cpu_s"][phase] = extended["cpu_s"].get(phase, 0.0) + seconds
+        return found
+
     if args.sample == "all":
         grids, members = arc_grids(cells, views, header)
-        stopped = refine(measured, grids, members, corner, args.jobs, run_root)
+        stopped = refine(measured, grids, members, corner, args.jobs, run_root, extend)
         axes = {key: g.axes for key, g in grids.items()}
         states = {key: [state["when"] or None for _, state in listed] for key, listed in members.items()}
     elif args.sample == "ci":
@@ -326,18 +379,43 @@ def montecarlo_main(args):
         for name in failed:
             print(f"  failed {name}: {measured.failures[name]}")
     run = runinfo.this_run(args.command or "kerrow montecarlo")
+    if extended["cells"]:
+        # the nominal build's writer input, with the grown cells' new rows and columns
+        _, stored = nominal_cells(args.lib_dir, args.corner)
+        stored["cells"] = [cells.get(cell["name"], cell) for cell in stored["cells"]]
+        (Path(args.lib_dir) / f"cells.{args.corner}.json").write_text(json.dumps(stored) + "\n")
+        grow_refinement(Path(args.lib_dir) / f"refinement.{args.corner}.json", grids)
     plan_path(args.lib_dir, args.corner).write_text(json.dumps(
         {"corner": args.corner, "sample": args.sample, "runs": list(montecarlo.SEEDS), "cells": sorted(cells),
          "run": run.sentence(), "worker_cpu_s": {r: sum(v.values()) for r, v in cpu_s.items()},
          "cell_cpu_s": cpu_s, "decks_measured": len(measured.results) + len(measured.failures),
-         "failed_decks": measured.failures, "stopped": stopped,
+         "failed_decks": measured.failures, "stopped": stopped, "nldm_grown": extended,
          "plans": {r: {name: c["plans"] for name, c in sr.cells.items()} for r, sr in measured.runs.items()},
          "arcs": [{"cell": name, "arc": list(key), "states": states[(name, key)],
                    "axes": {kind: [list(a) for a in axes_of]
                                                              for kind, axes_of in axes[(name, key)].items()},
-                   **({"rounds": grids[(name, key)].round - 1, "log": grids[(name, key)].log} if grids else {})}
+                   **({"rounds": grids[(name, key)].round - 1, "log": grids[(name, key)].log,
+                       "nldm_axes": [list(a) for a in grids[(name, key)].nldm],
+                       "nldm_added": grids[(name, key)].nldm_added,
+                       "final_centres": sorted(p for p, what in grids[(name, key)].measured.items()
+                                               if what == "final")} if grids else {})}
                   for name, key in sorted(axes)]}, indent=None) + "\n")
     return 0
+
+
+def grow_refinement(path, grids):
+    """The NLDM refinement's record with the axes that sigma centres grew, and the points they added."""
+    if not path.exists():
+        raise montecarlo.MonteCarloError(f"{path}: no NLDM refinement record to add the sigma centres to")
+    refinement = json.loads(path.read_text())
+    for (name, (related, pin, sense)), g in grids.items():
+        if not g.nldm_added:
+            continue
+        key = cellchar.arc_key(name, {"related_pin": related, "pin": pin, "timing_sense": sense})
+        if key not in refinement:
+            raise montecarlo.MonteCarloError(f"{path}: no record of {key}")
+        refinement[key].update(slews=list(g.nldm[0]), loads=list(g.nldm[1]), sigma_centres=g.nldm_added)
+    path.write_text(json.dumps(refinement, indent=1) + "\n")
 
 
 # sigma tables from the cached samples
@@ -415,24 +493,48 @@ def state_group(cell, state):
 
 def between_points(cell, available, records, axes):
     """Each reference value off its kind's sigma axes against the state's own sigma table there,
-    interpolated as OpenSTA does: (record, interpolated sigma ns, share of M6's bound)."""
-    found, tables = [], {}
+    interpolated as OpenSTA does, and the group without `when` of each arc that has one against the
+    reference value of the state it takes there: (record, interpolated sigma ns, share of M6's bound)."""
+    found, tables, references = [], {}, {}
     for record in records:
         if record["on_grid"] or record["reference"] is None:
             continue
         state = (record["related_pin"], record["pin"], record["timing_sense"], record["when"])
-        key, kind = state[:3], kind_of(record["table"])
-        if (state, kind) not in tables:
-            group = state_group(cell, state)
-            tables[(state, kind)] = group_tables(group, arc_groups(cell, key), available, {kind: axes[key][kind]})
-        made = tables[(state, kind)]
-        if made is None:
-            raise montecarlo.MonteCarloError(f"{cell['name']} {state}: checked between sigma points but not sampled")
-        slews, loads = axes[key][kind]
-        written = Table(slews, loads, made[OCV[record["table"]]]).lookup(record["slew_ns"], record["load_pf"])
-        reference = record["reference"]["sigma_ns"]
-        found.append((record, written, abs(written - reference) / sigma_proof.bound_ns(reference)))
+        references[state + (record["table"], record["slew_ns"], record["load_pf"])] = record
+        found.append(judged(cell, state, record, record, available, axes, tables))
+    for state_point, record in list(references.items()):
+        key, table, point = state_point[:3], state_point[4], state_point[5:]
+        groups = arc_groups(cell, key)
+        if not has_default(groups) or state_point[3] != slowest_when(groups, EDGE_OF[table], *point):
+            continue
+        default = dict(record, when=None, default_of=record["when"])
+        found.append(judged(cell, key + (None,), default, record, available, axes, tables))
     return found
+
+
+def judged(cell, state, record, reference, available, axes, tables):
+    """(record, the written table of a group interpolated at the record's point, share of M6's bound)
+    against the reference record's sigma."""
+    key, kind = state[:3], kind_of(record["table"])
+    if (state, kind) not in tables:
+        group = state_group(cell, state)
+        tables[(state, kind)] = group_tables(group, arc_groups(cell, key), available, {kind: axes[key][kind]})
+    made = tables[(state, kind)]
+    if made is None:
+        raise montecarlo.MonteCarloError(f"{cell['name']} {state}: checked between sigma points but not sampled")
+    slews, loads = axes[key][kind]
+    written = Table(slews, loads, made[OCV[record["table"]]]).lookup(record["slew_ns"], record["load_pf"])
+    sigma_ns = reference["reference"]["sigma_ns"]
+    return record, written, abs(written - sigma_ns) / sigma_proof.bound_ns(sigma_ns)
+
+
+def between_worst(checked):
+    """{kind: the worst share of M6's bound between sigma points}, over every checked group."""
+    worst = {}
+    for record, _, share in checked:
+        kind = kind_of(record["table"])
+        worst[kind] = max(worst.get(kind, 0.0), share)
+    return worst
 
 
 def between_points_left_out(cell, checked):
@@ -447,11 +549,17 @@ def between_points_left_out(cell, checked):
         record, written, share = max(misses, key=lambda c: c[2])
         left_out[kind] = (
             f"between sigma points the refined table misses M6 at {len(misses)} of {len(mine)} points "
-            f"checked, worst {share:.2f} of the bound: {record['related_pin']}->{record['pin']} when "
-            f"{record['when'] or '(none)'}, {OCV[record['table']]} at {record['slew_ns']:g} ns, "
+            f"checked, worst {share:.2f} of the bound: {record['related_pin']}->{record['pin']} {group_words(record)}, "
+            f"{OCV[record['table']]} at {record['slew_ns']:g} ns, "
             f"{record['load_pf'] * 1e3:.4g} fF, interpolated {written * 1e3:.3f} ps against the reference run's "
             f"{record['reference']['sigma_ns'] * 1e3:.3f} ps")
     return left_out
+
+
+def group_words(record):
+    if "default_of" in record:
+        return f"without when (the state when {record['default_of']} there)"
+    return f"when {record['when'] or '(none)'}"
 
 
 def kind_of(table):
@@ -573,7 +681,7 @@ def sigma_main(args):
                                        header_thresholds(header), args.cache) for run in plans}
 
     draws, records, left_out, missing, tables_out, devices = [], [], {}, {}, {}, {}
-    written, ci_written, lvf_groups = [], [], []
+    written, ci_written, lvf_groups, between = [], [], [], {}
     for name in chosen:
         c = CellSigma(name, found, corner)
         devices[name] = [dict(d, sigma_v=v) for d, v in zip(c.devices, c.sigma_v)]
@@ -589,6 +697,7 @@ def sigma_main(args):
         if plan["sample"] == "all":
             checked = between_points(cells[name], available, cell_records, cell_axes)
             kinds_out = between_points_left_out(cells[name], checked)
+            between[c.short] = between_worst(checked)
         else:
             committed = Path(args.committed) / f"kerrow__{args.corner}.lib"
             kept = {kind for arc_axes in committed_axes(committed, name).values() for kind in arc_axes}
@@ -622,7 +731,7 @@ def sigma_main(args):
     (out / f"sigma.{args.corner}.json").write_text(json.dumps(
         {"corner": args.corner, "sample": plan["sample"], "run": plan["run"], "lvf_groups": lvf_groups,
          "entries": records, "left_out": left_out, "left_out_tables": tables_out, "missing_samples": missing,
-         "devices": devices, "stopped": plan.get("stopped", {}),
+         "devices": devices, "stopped": plan.get("stopped", {}), "between_worst": between,
          "spreads": [dict(vars(s), ratio=s.ratio) for s in spreads]}, indent=None) + "\n")
     groups = sum(len(pin.get("timing", [])) for cell in written for pin in cell["pins"])
     print(f"sigma {args.corner}: {len(written)} cells, ocv_sigma tables in {len(lvf_groups)} of {groups} timing "

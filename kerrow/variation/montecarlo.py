@@ -6,6 +6,7 @@ from kerrow.characterise import cell as cellchar
 from kerrow.characterise import delay, grid
 from kerrow.discovery.netlist import read_subckt
 from kerrow.liberty import header as libheader
+from kerrow.liberty.table import Table
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 RUNNER = "kerrow.variation.montecarlo:sample_job"
@@ -83,6 +84,16 @@ def nominal_at(group, slew_ns, load_pf):
     return {name: group[name][i][j] for name in grid.TIMING}
 
 
+def estimate_at(group, slew_ns, load_pf):
+    """A point's nominal delays and slews: its own where it lies on the group's grid, else the
+    group's tables interpolated there (a point the reference run measures between NLDM points)."""
+    try:
+        return nominal_at(group, slew_ns, load_pf)
+    except MonteCarloError:
+        return {name: Table(group["index_1"], group["index_2"], group[name]).lookup(slew_ns, load_pf)
+                for name in grid.TIMING}
+
+
 def arc_key(arc):
     return (arc["related_pin"], arc["pin"], arc["timing_sense"])
 
@@ -98,9 +109,11 @@ def arc_axes(cell, arc, state, header):
     return sigma_grid(header, group["index_1"], group["index_2"]), (group["index_1"], group["index_2"])
 
 
-def state_plan(view, cell, wanted):
+def state_plan(view, cell, wanted, between=False):
     """One deck's plan: per arc state in wanted ({state key: [(slew, load), ...]}), its side inputs
-    and points with their nominal values (the run's window and step come from them)."""
+    and points with their nominal values (the run's window and step come from them). Only with
+    between may a point lie off the NLDM grid, where the interpolated tables stand in."""
+    nominal = estimate_at if between else nominal_at
     plan = []
     for arc, state in cellchar.arc_states(view):
         points = wanted.get(state_key(arc, state))
@@ -109,7 +122,7 @@ def state_plan(view, cell, wanted):
         group = state_tables(cell, arc, state)
         plan.append({"related_pin": arc["related_pin"], "pin": arc["pin"], "timing_sense": arc["timing_sense"],
                      "when": state["when"], "side": state["side"],
-                     "points": [[s, c, nominal_at(group, s, c)] for s, c in points]})
+                     "points": [[s, c, nominal(group, s, c)] for s, c in points]})
     return plan
 
 

@@ -1,8 +1,9 @@
 from kerrow.liberty.table import Table
+from kerrow.liberty.writer import NUMBER
 from kerrow.variation.sigma_proof import bound_ns
 
-MAX_ROUNDS = 3               # rounds that may add points to a sigma axis
-REFINE_SHARE = 0.5           # a midpoint joins where the interpolated sigma misses by more than this share of M6
+MAX_ROUNDS = 6               # rounds that may add points to a sigma axis
+REFINE_SHARE = 0.5           # a point joins where the interpolated sigma misses by more than this share of M6
 KINDS = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition")}
 DEFAULT = None               # the group without `when`: each entry from the slowest state
 
@@ -20,17 +21,45 @@ def midpoint(low, high, axis):
     return min(inside, key=lambda value: (abs(value - middle), value))
 
 
+def intervals(axis):
+    return list(zip(axis, axis[1:]))
+
+
+def on_axes(point, axes):
+    return point[0] in axes[0] and point[1] in axes[1]
+
+
+def miss_share(states, tables, point, reference, names):
+    """The largest interpolation miss at one point as a share of the M6 bound, over the states and
+    the tables `names`, and where it lies. tables maps (state, table) to the library run's Table."""
+    worst, where = 0.0, {}
+    for state in states:
+        for table in names:
+            interpolated = tables[(state, table)].lookup(*point)
+            direct = reference(state, table, point)
+            share = abs(interpolated - direct) / bound_ns(direct)
+            if share > worst:
+                worst, where = share, {"state": state, "table": table, "table_ns": interpolated,
+                                       "reference_ns": direct}
+    return worst, where
+
+
 class SigmaGrid:
     """The sigma axes of one arc's states, per kind of table (delay, transition), refined on the
-    arc's own NLDM axes.
+    arc's NLDM axes against the reference run.
 
-    Every round checks the reference run's sigma at the midpoints of the intervals not checked yet
-    (every slew interval at every load, every load interval at every slew, and the centres of their
-    cells), each midpoint the NLDM axis point nearest the middle of its interval. Where the library
-    run's table, interpolated there, misses the reference by more than REFINE_SHARE of the M6 bound
-    on any state's table of that kind, or on the group without `when`, the midpoint joins the kind's
-    axis. After `rounds` rounds that add points, one more only checks the intervals they made. An
-    interval with no NLDM point inside is final.
+    The reference run measures every grid point of either kind and, each round, the midpoints of the
+    intervals not split yet (every slew interval at every load, every load interval at every slew,
+    and the centres of their cells), each the NLDM axis point nearest the middle of its interval.
+    Where an interval's NLDM axis holds no point inside, the cells it bounds are final, and the
+    reference run measures their centres, the arithmetic middle of both intervals.
+
+    Each round judges each kind's current table at every point the reference run has measured off
+    that kind's axes so far. Where the library run's table, interpolated there, misses the reference
+    by more than REFINE_SHARE of the M6 bound on any state's table of that kind, or on the group
+    without `when`, the point's coordinates that are not on the kind's axes join them, and those
+    not on the NLDM axes join these as well (nldm_added). After `rounds` rounds that add points, one
+    more only judges. The grid is final after a round that adds nothing.
     """
 
     def __init__(self, name, states, base_axes, nldm_axes, rounds=MAX_ROUNDS):
@@ -43,84 +72,105 @@ class SigmaGrid:
             raise SigmaGridError(f"{name}: the sigma axes hold {missing[0]:g}, which is not on the arc's NLDM axes")
         self.name, self.states, self.rounds = name, list(states), rounds
         self.axes = {kind: (list(slews), list(loads)) for kind in KINDS}
-        self.checked = {kind: (set(), set()) for kind in KINDS}
-        self.done = {kind: False for kind in KINDS}
+        self.split = {kind: (set(), set()) for kind in KINDS}
+        self.measured = {}           # point: what it was measured as, first time
         self.log = {kind: [] for kind in KINDS}
+        self.nldm_added = []         # per round: {"round", "slews", "loads"}
         self.round = 1
-
-    @property
-    def finished(self):
-        return all(self.done.values())
+        self.finished = False
 
     def grid_points(self):
         """Every (slew, load) of either kind's table."""
         return sorted({(s, c) for slews, loads in self.axes.values() for s in slews for c in loads})
 
     def candidates(self, kind):
-        """(what, (slew, load), (slew interval, load interval)) to check this round, in a fixed order."""
-        if self.done[kind]:
+        """(what, (slew, load)) that the reference run measures for one kind this round, in a fixed
+        order: slew and load midpoints, the centres of the cells they split, then final centres."""
+        if self.finished:
             return []
         slews, loads = self.axes[kind]
-        checked_slews, checked_loads = self.checked[kind]
-        new_slews = [gap for gap in zip(slews, slews[1:]) if gap not in checked_slews]
-        new_loads = [gap for gap in zip(loads, loads[1:]) if gap not in checked_loads]
+        split_slews, split_loads = self.split[kind]
+        new_slews = [gap for gap in intervals(slews) if gap not in split_slews]
+        new_loads = [gap for gap in intervals(loads) if gap not in split_loads]
         found = []
         for gap in new_slews:
             middle = midpoint(*gap, self.nldm[0])
             if middle is not None:
-                found += [("slew", (middle, c), (gap, None)) for c in loads]
+                found += [("slew", (middle, c)) for c in loads]
         for gap in new_loads:
             middle = midpoint(*gap, self.nldm[1])
             if middle is not None:
-                found += [("load", (s, middle), (None, gap)) for s in slews]
-        for slew_gap in zip(slews, slews[1:]):
-            for load_gap in zip(loads, loads[1:]):
+                found += [("load", (s, middle)) for s in slews]
+        for slew_gap in intervals(slews):
+            for load_gap in intervals(loads):
                 if slew_gap not in new_slews and load_gap not in new_loads:
                     continue
                 middle = (midpoint(*slew_gap, self.nldm[0]), midpoint(*load_gap, self.nldm[1]))
                 if None not in middle:
-                    found.append(("centre", middle, (slew_gap, load_gap)))
+                    found.append(("centre", middle))
+        for slew_gap in intervals(slews):
+            for load_gap in intervals(loads):
+                if midpoint(*slew_gap, self.nldm[0]) is None or midpoint(*load_gap, self.nldm[1]) is None:
+                    # as the file will print it, so that CI's nominal axes hold the same value
+                    found.append(("final", (float(NUMBER % (sum(slew_gap) / 2)), float(NUMBER % (sum(load_gap) / 2)))))
         return found
 
     def check_points(self):
-        """The points the reference run measures for this round, over both kinds."""
-        return sorted({point for kind in KINDS for _, point, _ in self.candidates(kind)})
+        """The points the reference run measures this round besides the grid, over both kinds."""
+        return sorted({point for kind in KINDS for _, point in self.candidates(kind)} - set(self.measured))
+
+    def reference_points(self):
+        return sorted(set(self.grid_points()) | set(self.check_points()))
 
     def advance(self, library, reference):
         """Decide this round. library(state, table, point) is the library run's sigma (ns) at a point
-        of the axes, reference(state, table, point) the reference run's at a midpoint; state DEFAULT
-        is the group without `when`."""
+        of the axes, reference(state, table, point) the reference run's at a point it measured;
+        state DEFAULT is the group without `when`."""
         checking = self.round > self.rounds
+        for point in self.grid_points():
+            self.measured.setdefault(point, "grid")
         for kind in KINDS:
-            if self.done[kind]:
-                continue
-            found = self.candidates(kind)
+            for what, point in self.candidates(kind):
+                self.measured.setdefault(point, what)
+        added = {}
+        for kind in KINDS:
+            slews, loads = self.axes[kind]
             tables = self.tables(kind, library)
-            add_slews, add_loads, worst, misses = set(), set(), 0.0, []
-            # centres come last, so a centre sees what its edges added
-            for what, point, (slew_gap, load_gap) in found:
-                share, where = self.miss_share(kind, point, tables, reference)
+            add_slews, add_loads, worst, misses, judged = set(), set(), 0.0, [], 0
+            for point in sorted(self.measured):
+                if on_axes(point, self.axes[kind]):
+                    continue
+                judged += 1
+                share, where = miss_share(self.states, tables, point, reference, KINDS[kind])
                 worst = max(worst, share)
                 if share <= REFINE_SHARE:
                     continue
-                misses.append({"kind": what, "slew_ns": point[0], "load_pf": point[1], "share": share, **where})
-                if checking or (what == "centre" and (point[0] in add_slews or point[1] in add_loads)):
+                misses.append({"kind": self.measured[point], "slew_ns": point[0], "load_pf": point[1],
+                               "share": share, **where})
+                if checking:
                     continue
-                if what in ("slew", "centre"):
+                if point[0] not in slews:
                     add_slews.add(point[0])
-                if what in ("load", "centre"):
+                if point[1] not in loads:
                     add_loads.add(point[1])
-            slews, loads = self.axes[kind]
-            self.checked[kind][0].update(zip(slews, slews[1:]))
-            self.checked[kind][1].update(zip(loads, loads[1:]))
-            self.log[kind].append({"round": self.round, "check": checking, "checked": len(found),
+            self.split[kind][0].update(intervals(slews))
+            self.split[kind][1].update(intervals(loads))
+            self.log[kind].append({"round": self.round, "check": checking, "judged": judged,
+                                   "final_centres": sum(1 for what in self.measured.values() if what == "final"),
                                    "worst_share": worst, "slews_added": sorted(add_slews),
                                    "loads_added": sorted(add_loads),
                                    "misses": sorted(misses, key=lambda m: -m["share"])})
             self.axes[kind] = (sorted(set(slews) | add_slews), sorted(set(loads) | add_loads))
-            if checking or not (add_slews or add_loads):
-                self.done[kind] = True
+            added[kind] = add_slews or add_loads
+        # coordinates off the NLDM axes join them too, so that every sigma point has a nominal value
+        new_slews = sorted({s for slews, _ in self.axes.values() for s in slews} - set(self.nldm[0]))
+        new_loads = sorted({c for _, loads in self.axes.values() for c in loads} - set(self.nldm[1]))
+        if new_slews or new_loads:
+            self.nldm = (sorted(self.nldm[0] + new_slews), sorted(self.nldm[1] + new_loads))
+            self.nldm_added.append({"round": self.round, "slews": new_slews, "loads": new_loads})
         self.round += 1
+        if checking or not any(added.values()):
+            self.finished = True
 
     def tables(self, kind, library):
         """{(state, table): Table} of the library run's sigma on the kind's current axes."""
@@ -128,21 +178,12 @@ class SigmaGrid:
         return {(state, table): Table(slews, loads, [[library(state, table, (s, c)) for c in loads] for s in slews])
                 for state in self.states for table in KINDS[kind]}
 
-    def miss_share(self, kind, point, tables, reference):
-        """The largest interpolation miss at one point as a share of the M6 bound, over the states
-        and the kind's two tables, and where it lies."""
-        worst, where = 0.0, {}
-        for state in self.states:
-            for table in KINDS[kind]:
-                interpolated = tables[(state, table)].lookup(*point)
-                direct = reference(state, table, point)
-                share = abs(interpolated - direct) / bound_ns(direct)
-                if share > worst:
-                    worst, where = share, {"state": state, "table": table, "table_ns": interpolated,
-                                           "reference_ns": direct}
-        return worst, where
+    def last_worst(self, kind):
+        """The last round's worst miss of one kind as a share of the M6 bound."""
+        return self.log[kind][-1]["worst_share"] if self.log[kind] else None
 
     def record(self):
         return {"arc": self.name, "states": self.states, "rounds": self.round - 1,
                 "axes": {kind: [list(slews), list(loads)] for kind, (slews, loads) in self.axes.items()},
+                "nldm_axes": [list(self.nldm[0]), list(self.nldm[1])], "nldm_added": self.nldm_added,
                 "log": self.log}

@@ -313,7 +313,42 @@ def off_grid_entries(groups, references, left_out=frozenset()):
             else:
                 entry.written_ns = table.lookup(found.slew_ns, found.load_pf)
             entries.append(entry)
+    for key in sorted(groups, key=sort_key):
+        for edge in EDGES:
+            found, more = default_off_grid(groups, references, key, edge, left_out)
+            entries += found
+            skipped += more
     return entries, skipped
+
+
+def default_off_grid(groups, references, key, edge, left_out):
+    """The group without `when` of an arc with conditional groups, at each point off the grid where
+    a state's reference was measured, against the reference of the state it holds there; and the
+    count left out with their kind of table."""
+    if key[4] is not None:
+        return [], 0
+    points = sorted({(found.slew_ns, found.load_pf) for (state, listed_edge), listed in references.items()
+                     if state[:4] == key[:4] and state[4] is not None and listed_edge == edge
+                     for found in listed if not found.on_grid and found.sigma_ns is not None})
+    kind = f"ocv_sigma_{edge}"
+    if points and (key[0].split("__", 1)[-1], kind_of(kind)) in left_out:
+        return [], len(points)
+    entries = []
+    table = groups[key].get(kind)
+    for slew_ns, load_pf in points:
+        state, reason = slowest_state(groups, key, edge, slew_ns, load_pf)
+        entry = Entry("off_grid", *key, state, kind, slew_ns, load_pf, reason=reason)
+        if reason is None:
+            found = reference_at(references, key[:4] + (state,), edge, slew_ns, load_pf)
+            if found is None or found.on_grid or found.sigma_ns is None:
+                continue
+            entry.reference_ns = found.sigma_ns
+            if table is None:
+                entry.reason = "no written table"
+            else:
+                entry.written_ns = table.lookup(slew_ns, load_pf)
+        entries.append(entry)
+    return entries, 0
 
 
 def worst(entries):
