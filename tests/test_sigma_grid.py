@@ -200,3 +200,21 @@ def test_the_worst_state_is_kept_whichever_comes_first():
 def test_a_grid_that_meets_the_bound_takes_one_round():
     g = drive(SigmaGrid("t", ["-"], BASE, (NLDM_SLEWS, NLDM_LOADS)), flat, flat)
     assert g.record()["rounds"] == 1 and g.last_worst("delay") == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_final_centre_takes_the_nldm_point_of_an_interval_that_holds_one():
+    # every slew interval is final; the load interval (0.005, 0.02) holds an NLDM point of 13 digits
+    inside = 0.01234567890123
+    g = SigmaGrid("t", ["-"], BASE, (BASE[0], sorted(BASE[1] + [inside])))
+    centre = (printed((0.2 + 1.0) / 2), inside)
+    assert ("final", centre) in g.candidates("transition")
+    g.advance(flat, doubled({("fall_transition", centre)}))
+    assert inside in g.axes["transition"][1] and g.nldm[1] == sorted(BASE[1] + [inside])
+
+
+def test_a_point_printed_beside_its_nldm_twin_fails():
+    inside = 0.01234567890123
+    g = SigmaGrid("t", ["-"], BASE, (BASE[0], sorted(BASE[1] + [inside])))
+    g.axes["transition"] = (BASE[0], sorted(BASE[1] + [printed(inside)]))
+    with pytest.raises(SigmaGridError, match="beside 0.01234567890123"):
+        g.advance(flat, flat)

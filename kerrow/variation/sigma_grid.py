@@ -6,6 +6,7 @@ MAX_ROUNDS = 6               # rounds that may add points to a sigma axis
 REFINE_SHARE = 0.5           # a point joins where the interpolated sigma misses by more than this share of M6
 KINDS = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition")}
 DEFAULT = None               # the group without `when`: each entry from the slowest state
+TWIN_SHARE = 1e-6            # a new NLDM point this near an old one is the old one printed again
 
 
 class SigmaGridError(RuntimeError):
@@ -19,6 +20,15 @@ def midpoint(low, high, axis):
         return None
     middle = (low + high) / 2
     return min(inside, key=lambda value: (abs(value - middle), value))
+
+
+def final_middle(gap, nldm_middle):
+    """A final cell's centre along one axis: the middle of an interval with no NLDM point inside, as
+    the file will print it so that CI's nominal axes hold the same value; the NLDM point nearest the
+    middle where the interval holds one, so that no axis gains a second copy of a point."""
+    if nldm_middle is not None:
+        return nldm_middle
+    return float(NUMBER % (sum(gap) / 2))
 
 
 def intervals(axis):
@@ -110,9 +120,9 @@ class SigmaGrid:
                     found.append(("centre", middle))
         for slew_gap in intervals(slews):
             for load_gap in intervals(loads):
-                if midpoint(*slew_gap, self.nldm[0]) is None or midpoint(*load_gap, self.nldm[1]) is None:
-                    # as the file will print it, so that CI's nominal axes hold the same value
-                    found.append(("final", (float(NUMBER % (sum(slew_gap) / 2)), float(NUMBER % (sum(load_gap) / 2)))))
+                middle = (midpoint(*slew_gap, self.nldm[0]), midpoint(*load_gap, self.nldm[1]))
+                if None in middle:
+                    found.append(("final", (final_middle(slew_gap, middle[0]), final_middle(load_gap, middle[1]))))
         return found
 
     def check_points(self):
@@ -165,6 +175,10 @@ class SigmaGrid:
         # coordinates off the NLDM axes join them too, so that every sigma point has a nominal value
         new_slews = sorted({s for slews, _ in self.axes.values() for s in slews} - set(self.nldm[0]))
         new_loads = sorted({c for _, loads in self.axes.values() for c in loads} - set(self.nldm[1]))
+        for new, axis in ((new_slews, self.nldm[0]), (new_loads, self.nldm[1])):
+            twin = [(v, a) for v in new for a in axis if abs(v - a) <= TWIN_SHARE * abs(a)]
+            if twin:
+                raise SigmaGridError(f"{self.name}: {twin[0][0]!r} would join the NLDM axis beside {twin[0][1]!r}")
         if new_slews or new_loads:
             self.nldm = (sorted(self.nldm[0] + new_slews), sorted(self.nldm[1] + new_loads))
             self.nldm_added.append({"round": self.round, "slews": new_slews, "loads": new_loads})
