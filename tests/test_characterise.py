@@ -270,3 +270,18 @@ def test_pace_without_an_edge_source_or_a_delay_lays_no_corners():
     first = paced_deck()
     assert first.pace(t, RAMP_NS, 0.001, SLEW_NS, None) is None
     assert first.session.alters == ["@vedge[pwl] = [ 0 0 1 0 ]"]
+
+
+def guess_point(delay_ns):
+    return {"cell_rise": delay_ns, "cell_fall": delay_ns, "rise_transition": delay_ns / 2,
+            "fall_transition": delay_ns / 2}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_guess_through_one_load_printed_twice_takes_the_nearer_alone(order):
+    known = [(0.005865585539851699, guess_point(0.100)), (0.00586558554, guess_point(0.101))][::order]
+    guess = delay.guess_at(known, 0.02)
+    assert guess["cell_rise"] in (0.100, 0.101)
+    # two loads apart extrapolate along their line
+    line = delay.guess_at([(0.01, guess_point(0.1)), (0.005, guess_point(0.08))][::order], 0.02)
+    assert line["cell_fall"] == pytest.approx(0.14)

@@ -270,15 +270,17 @@ class ArcDeck:
 
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TWIN_SHARE = 1e-6
 
 
 def guess_at(known, load_pf):
     """A point's delays and slews from points measured at the same slew: a straight line through the
-    two nearest loads, never below the nearer one's values, or that one alone."""
+    two nearest loads, never below the nearer one's values, or that one alone where the two are one
+    load printed twice (a line through them would run off to any value)."""
     if not known:
         return None
     near = sorted(known, key=lambda item: abs(item[0] - load_pf))[:2]
-    if len(near) == 1 or near[0][0] == near[1][0]:
+    if len(near) == 1 or abs(near[0][0] - near[1][0]) <= TWIN_SHARE * abs(near[0][0]):
         return {k: near[0][1][k] for k in TIMING}
     (l0, p0), (l1, p1) = near
     share = (load_pf - l0) / (l1 - l0)
