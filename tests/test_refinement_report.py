@@ -53,3 +53,11 @@ def test_missing_log_fails(tmp_path):
     (tmp_path / "phases.json").write_text(json.dumps({"run": "`make lib`"}))
     with pytest.raises(refinement.RefinementReportError, match="no refinement log"):
         refinement.text(tmp_path, ["tt_025C_1v80"], "make lib")
+
+
+def test_nldm_points_of_the_sigma_centres_are_listed_per_arc(tmp_path):
+    grown = {**ARC, "sigma_centres": [{"round": 2, "slews": [0.175], "loads": [0.0055]}]}
+    text = refinement.text(write(tmp_path, {"x/A->Y/negative_unate": grown, "y/A->Y/negative_unate": ARC}),
+                           ["tt_025C_1v80"], "make lib")
+    assert "| x/A->Y/negative_unate | 2 | 0.175 | 0.0055 |" in text
+    assert "| y/A->Y/negative_unate | 2 |" not in text

@@ -62,7 +62,7 @@ def write_liberty(path, ocv, slower):
     path.write_text("\n".join(lines + ["}", "}", "}"]) + "\n")
 
 
-def write_sigma(path, references, off_share=1.1, lvf_groups=GROUPS):
+def write_sigma(path, references, off_share=1.1, lvf_groups=GROUPS, off_related=("A1",)):
     entries = []
     for (related, when, edge), rows in references.items():
         arc = {"cell": CELL, "pin": "Y", "related_pin": related, "timing_sense": "negative_unate", "when": when,
@@ -71,8 +71,9 @@ def write_sigma(path, references, off_share=1.1, lvf_groups=GROUPS):
             for j, load_pf in enumerate(LOADS):
                 entries.append({**arc, "slew_ns": slew_ns, "load_pf": load_pf, "on_grid": True, "library": None,
                                 "reference": {"sigma_ns": rows[i][j], "samples": 100}})
-        if related == "A1":
-            sigma_ns = Table(SLEWS, LOADS, rows).lookup(*OFF_POINT) * off_share
+        if related in off_related:
+            share = off_share[when] if isinstance(off_share, dict) else off_share
+            sigma_ns = Table(SLEWS, LOADS, rows).lookup(*OFF_POINT) * share
             entries.append({**arc, "slew_ns": OFF_POINT[0], "load_pf": OFF_POINT[1], "on_grid": False,
                             "library": None, "reference": {"sigma_ns": sigma_ns, "samples": 100}})
     groups = [{"cell": CELL, "pin": "Y", "related_pin": r, "timing_sense": "negative_unate", "when": w}
@@ -261,3 +262,19 @@ def test_a_planned_entry_without_a_reference_value_is_a_miss(tmp_path):
     assert len(found) == 4
     assert {(e["related_pin"], e["table"], e["reason"]) for e in found} == \
         {("A1", "ocv_sigma_cell_fall", "no reference value")}
+
+
+@pytest.mark.parametrize("slower", [FIRST, SECOND])
+@pytest.mark.parametrize("bumped, passes", [(1.0, True), (1.5, False)])
+def test_group_without_when_is_judged_between_points_against_the_slowest_state(tmp_path, slower, bumped, passes):
+    references = reference_rows()
+    write_liberty(tmp_path / "case.lib", written_rows(references, slower), slower)
+    faster = SECOND if slower == FIRST else FIRST
+    write_sigma(tmp_path / "sigma.json", references, off_share={None: 1.0, slower: bumped, faster: 1.0},
+                off_related=("A1", "B1"))
+    code, result = run(tmp_path)
+    default = [e for e in result["entries"] if e["part"] == "off_grid" and e["related_pin"] == "B1"
+               and e["when"] is None]
+    assert len(default) == 4 and {e["state"] for e in default} == {slower}
+    assert all(e["miss"] is not passes for e in default)
+    assert code == (0 if passes else 1)

@@ -32,35 +32,96 @@ def spread(model, spread_v, sigma_v):
             "spread_v": spread_v, "sigma_v": sigma_v, "ratio": spread_v / sigma_v}
 
 
-def sigma_data():
+INV = "sky130_fd_sc_hd__inv_1"
+INV_ARC = {"cell": INV, "pin": "Y", "related_pin": "A", "timing_sense": "negative_unate", "when": None}
+# as the sigma step prints them; the first lies between sigma points, the second on them
+NAMED = ((0.5586348, 0.04707337435, False, 0.0120, 0.0131), (0.96921425, 0.07728359492, True, 0.0200, 0.0185))
+
+
+def named_records():
+    records = [{**INV_ARC, "table": "fall_transition", "slew_ns": slew_ns, "load_pf": load_pf, "on_grid": on_grid,
+                "library": estimate(written_ns) if on_grid else None, "reference": estimate(reference_ns)}
+               for slew_ns, load_pf, on_grid, reference_ns, written_ns in NAMED]
+    # 0.11% off the first point's slew, just past the match, and left when that point is taken out
+    decoy = {**records[0], "slew_ns": NAMED[0][0] * 1.0011, "reference": estimate(0.05)}
+    return [decoy] + records
+
+
+def named_compared():
+    found = []
+    for slew_ns, load_pf, on_grid, reference_ns, written_ns in NAMED:
+        bound_ns = max(0.25 * reference_ns, 0.0005)
+        share = abs(written_ns - reference_ns) / bound_ns
+        found.append({**INV_ARC, "part": "grid" if on_grid else "off_grid", "state": None,
+                      "table": "ocv_sigma_fall_transition", "slew_ns": slew_ns, "load_pf": load_pf,
+                      "written_ns": written_ns, "reference_ns": reference_ns, "reason": None, "bound_ns": bound_ns,
+                      "share": share, "miss": share > 1})
+    return found
+
+
+def sigma_data(sample="ci"):
     entries = [sigma_entry("cell_rise", 0.01, estimate(0.004, 0.0052, 0.02), estimate(0.0041, 0.004)),
                sigma_entry("cell_fall", 0.01, estimate(0.005, 0.005, 0.30), estimate(0.0052, 0.0051))]
-    return {"corner": "tt_025C_1v80", "sample": "ci", "run": RUN, "lvf_groups": [ARC], "entries": entries,
-            "left_out": {"a21oi_1": "3 entries with fewer than 100 good samples"},
-            "missing_samples": {"library/a21oi_1": [17, 42]},
-            "devices": {CELL: [{"name": "X0", "model": "sky130_fd_pr__nfet_01v8", "w_um": 0.65, "l_um": 0.15,
-                                "nf": 1, "mult": 1, "sigma_v": 0.0322}]},
-            "spreads": [spread("sky130_fd_pr__nfet_01v8", 0.0322 * 1.1005, 0.0322),
-                        spread("sky130_fd_pr__pfet_01v8_hvt", 0.0142 * 1.0995, 0.0142)]}
+    found = {"corner": "tt_025C_1v80", "sample": sample, "run": RUN, "lvf_groups": [ARC], "entries": entries,
+             "left_out": {"a21oi_1": "3 entries with fewer than 100 good samples"},
+             "missing_samples": {"library/a21oi_1": [17, 42]},
+             "devices": {CELL: [{"name": "X0", "model": "sky130_fd_pr__nfet_01v8", "w_um": 0.65, "l_um": 0.15,
+                                 "nf": 1, "mult": 1, "sigma_v": 0.0322}]},
+             "spreads": [spread("sky130_fd_pr__nfet_01v8", 0.0322 * 1.1005, 0.0322),
+                         spread("sky130_fd_pr__pfet_01v8_hvt", 0.0142 * 1.0995, 0.0142)]}
+    if sample == "all":
+        found["entries"] += named_records()
+        found["between_worst"] = {"nand2_1": {"delay": 0.4502, "transition": 0.4498},
+                                  "inv_1": {"delay": 0.05, "transition": 0.05}}
+    return found
 
 
-def agreement_data(flip=False):
+def agreement_data(flip=False, sample="ci"):
     entries = [compared_entry("cell_rise", 0.01, 0.0043, 0.0040), compared_entry("cell_fall", 0.01, 0.0061, 0.0050)]
     entries = entries[::-1] if flip else entries
     worst = entries[1] if not flip else entries[0]
-    return {"corner": "tt_025C_1v80", "sample": "ci", "run": RUN, "lib": "build/lib/kerrow__tt_025C_1v80.lib",
+    entries += named_compared() if sample == "all" else []
+    parts = {part: {"compared": sum(1 for e in entries if e["part"] == part),
+                    "misses": sum(1 for e in entries if e["part"] == part and e["miss"]), "worst": worst}
+             for part in ("grid", "off_grid")}
+    return {"corner": "tt_025C_1v80", "sample": sample, "run": RUN, "lib": "build/lib/kerrow__tt_025C_1v80.lib",
             "sigma": "build/lib/sigma.tt_025C_1v80.json", "bound_share": 0.25, "bound_floor_ns": 0.0005,
-            "passed": True, "failures": [],
-            "parts": {"grid": {"compared": 2, "misses": 0, "worst": worst},
-                      "off_grid": {"compared": 0, "misses": 0, "worst": None}},
-            "entries": entries}
-
-
-INV = "sky130_fd_sc_hd__inv_1"
+            "passed": True, "failures": [], "parts": parts, "entries": entries}
 
 
 def axes(slews, loads):
     return [[0.01 * (k + 1) for k in range(slews)], [0.001 * (k + 1) for k in range(loads)]]
+
+
+def log_round(number, share, slews=(), loads=(), check=False, misses=()):
+    return {"round": number, "check": check, "judged": 12, "final_centres": 3, "worst_share": share,
+            "slews_added": list(slews), "loads_added": list(loads), "misses": list(misses)}
+
+
+def final_miss(point, kind="final"):
+    return {"kind": kind, "slew_ns": point[0], "load_pf": point[1], "share": 0.8, "state": None,
+            "table": "fall_transition", "table_ns": 0.012, "reference_ns": 0.01}
+
+
+def refine(arcs):
+    """nand2_1's delay axes gain 1 and 2 points in round 1 on its two arcs, which stop after round 2
+    and 1, and inv_1's arc judges only in round 3. inv_1's centres lie off its transition axes, on them and added, and on them by other
+    points' slews and loads."""
+    inv_transition = arcs[2]["axes"]["transition"]
+    off, added, other = (0.015, 0.0015), (inv_transition[0][1], inv_transition[1][1]), \
+        (inv_transition[0][2], inv_transition[1][2])
+    logs = ({"delay": [log_round(1, 0.9, slews=[0.045]), log_round(2, 0.3)],
+             "transition": [log_round(1, 0.9), log_round(2, 0.3)]},
+            {"delay": [log_round(1, 0.45, loads=[0.0045, 0.0055])], "transition": [log_round(1, 0.45)]},
+            {"delay": [log_round(1, 0.2), log_round(2, 0.1), log_round(3, 0.05, check=True)],
+             "transition": [log_round(1, 0.2, [added[0]], [added[1]], misses=[final_miss(added)]),
+                            log_round(2, 0.1, misses=[final_miss(off, "centre")]),
+                            log_round(3, 0.05, check=True, misses=[final_miss(added), final_miss(off)])]})
+    for arc, log in zip(arcs, logs):
+        arc.update(rounds=len(log["delay"]), log=log, nldm_axes=axes(8, 8), nldm_added=[], final_centres=[])
+    arcs[2].update(final_centres=[list(off), list(added), list(other)],
+                   nldm_added=[{"round": 1, "slews": [0.015], "loads": [0.0015]},
+                               {"round": 2, "slews": [], "loads": [0.0025]}])
 
 
 def montecarlo_data(sample="ci", flip=False):
@@ -72,14 +133,13 @@ def montecarlo_data(sample="ci", flip=False):
              "axes": {"delay": axes(4, 4), "transition": axes(4, 6)}},
             {"cell": INV, "arc": ["A", "Y", "negative_unate"], "states": [None],
              "axes": {"delay": axes(6, 5), "transition": axes(4, 4)}}]
+    found = {"corner": "tt_025C_1v80", "sample": sample, "run": RUN, "arcs": arcs[::-1] if flip else arcs,
+             "cell_cpu_s": {"library": {"nand2_1": 10.4, "inv_1": 2.0}, "reference": {"nand2_1": 5.2}}}
     if sample == "all":
-        shares = ([0.9, 0.3], [0.45], [0.2, 0.1, 0.05])
-        for arc, worst in zip(arcs, shares):
-            arc["rounds"] = len(worst)
-            arc["log"] = {kind: [{"round": k + 1, "worst_share": share} for k, share in enumerate(worst)]
-                          for kind in ("delay", "transition")}
-    return {"corner": "tt_025C_1v80", "sample": sample, "run": RUN, "arcs": arcs[::-1] if flip else arcs,
-            "cell_cpu_s": {"library": {"nand2_1": 10.4, "inv_1": 2.0}, "reference": {"nand2_1": 5.2}}}
+        refine(arcs)
+        found["nldm_grown"] = {"cells": [INV],
+                               "cpu_s": {"base tt_025C_1v80": 30.4, "max_capacitance tt_025C_1v80": 12.0}}
+    return found
 
 
 def write(tmp_path, sigma=None, agreement=None, montecarlo=None):
@@ -155,6 +215,7 @@ def test_missing_input_fails_and_writes_nothing(tmp_path, capsys, which, name):
     ("{", None, "does not parse"),
     (None, "[]", "not a JSON object"),
     ({k: v for k, v in sigma_data().items() if k != "spreads"}, None, "no spreads"),
+    ({k: v for k, v in sigma_data("all").items() if k != "between_worst"}, None, "sigma.json: no between_worst"),
     ({**sigma_data(), "entries": [{**sigma_data()["entries"][0], "library": {"sigma_ns": 0.004}}]}, None,
      "no plain_sigma_ns"),
     (None, {k: v for k, v in agreement_data().items() if k != "parts"}, "no parts"),
@@ -184,21 +245,77 @@ def test_ci_axes_count_base_and_added_points_per_cell_and_kind(tmp_path):
     assert "CI measures its sample on the sigma axes of the committed library" in section
     rows = [line for line in section.split("\n") if line.startswith("| inv_1 |") or line.startswith("| nand2_1 |")]
     # nand2_1: 2 arcs of 2 states; delay 2 x 20 + 2 x 16 points, transition 2 x 16 + 2 x 24
-    assert rows == ["| inv_1 | delay | 1 | 1 | 16 | 30 | 14 | - | - |",
-                    "| inv_1 | transition | 1 | 1 | 16 | 16 | 0 | - | - |",
-                    "| nand2_1 | delay | 2 | 4 | 64 | 72 | 8 | - | - |",
-                    "| nand2_1 | transition | 2 | 4 | 64 | 80 | 16 | - | - |"] + CPU_ROWS[:2]
+    assert rows == ["| inv_1 | delay | 1 | 1 | 16 | 30 | 14 | - | - | - |",
+                    "| inv_1 | transition | 1 | 1 | 16 | 16 | 0 | - | - | - |",
+                    "| nand2_1 | delay | 2 | 4 | 64 | 72 | 8 | - | - | - |",
+                    "| nand2_1 | transition | 2 | 4 | 64 | 80 | 16 | - | - | - |"] + CPU_ROWS[:2]
     assert CPU_ROWS[2] in section
 
 
-@pytest.mark.parametrize("flip", [False, True])
-def test_refined_axes_give_the_rounds_and_the_worst_of_each_arc_s_last_round(tmp_path, flip):
-    args = write(tmp_path, sigma={**sigma_data(), "sample": "all"}, montecarlo=montecarlo_data("all", flip))
+def refined_report(tmp_path, flip=False, sigma=None, agreement=None, montecarlo=None):
+    args = write(tmp_path, sigma=sigma or sigma_data("all"), agreement=agreement or agreement_data(sample="all"),
+                 montecarlo=montecarlo or montecarlo_data("all", flip))
     assert report.main(args) == 0
-    text = args.out.read_text()
+    return args.out.read_text()
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_loop_s_last_worst_beside_the_sigma_step_s(tmp_path, flip):
+    text = refined_report(tmp_path, flip)
     # nand2_1's last rounds end at 0.3 and 0.45, its first at 0.9
-    assert "| nand2_1 | delay | 2 | 4 | 64 | 72 | 8 | 2 | 0.450 |" in text
-    assert "| inv_1 | transition | 1 | 1 | 16 | 16 | 0 | 3 | 0.050 |" in text
+    assert "| nand2_1 | delay | 2 | 4 | 64 | 72 | 8 | 2 | 0.450 | 0.450 |" in text
+    assert "| inv_1 | transition | 1 | 1 | 16 | 16 | 0 | 3 | 0.050 | 0.050 |" in text
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_rounds_sum_the_cell_s_arcs_and_name_the_judging_round(tmp_path, flip):
+    text = refined_report(tmp_path, flip)
+    assert "| cell | kind | round 1 | round 2 | round 3 | judging round |" in text
+    assert "| nand2_1 | delay | 3 | 0 | - | - |" in text
+    assert "| inv_1 | delay | 0 | 0 | 0 | 3 |" in text and "| inv_1 | transition | 2 | 0 | 0 | 3 |" in text
+
+
+def test_centres_of_final_cells_and_the_cells_measured_afresh(tmp_path):
+    text = refined_report(tmp_path)
+    # off the transition axes, and on them once added; the third lies on them by other points
+    assert "| inv_1 | transition | 2 | 2 |" in text and "| inv_1 | delay | 1 | 0 |" in text
+    assert "| nand2_1 | delay | 0 | 0 |" in text
+    assert "| inv_1 | 3 | yes |" in text and "| nand2_1 | 0 | no |" in text
+    assert "| base tt_025C_1v80 | 30 |" in text and "| all | 42 |" in text
+
+
+def test_named_points_found_by_tolerance_with_their_share(tmp_path):
+    text = refined_report(tmp_path)
+    assert "| 0.5586348 ns, 0.04707337435 pF | between sigma points | 13.1000 ps | 12.0000 ps | 0.367 |" in text
+    assert "| 0.96921425 ns, 0.07728359492 pF | on the sigma axes | 18.5000 ps | 20.0000 ps | 0.300 |" in text
+
+
+def test_ci_does_not_measure_the_named_points(tmp_path):
+    args = write(tmp_path)
+    assert report.main(args) == 0
+    assert "CI's sample does not measure the two points of inv_1 A->Y" in args.out.read_text()
+
+
+@pytest.mark.parametrize("which, message", [
+    ("sigma", "sigma.json: no reference sigma of inv_1 A->Y, ocv_sigma_fall_transition at 0.5586 ns, 47.07 fF"),
+    ("agreement", "agree.json: M6 compared no between sigma points entry of inv_1 A->Y, "
+                  "ocv_sigma_fall_transition at 0.5586 ns, 47.07 fF"),
+])
+def test_a_missing_named_point_fails_with_its_name(tmp_path, capsys, which, message):
+    sigma, agreement = sigma_data("all"), agreement_data(sample="all")
+    if which == "sigma":
+        sigma["entries"] = [e for e in sigma["entries"] if e["slew_ns"] != NAMED[0][0]]
+    else:
+        agreement["entries"] = [e for e in agreement["entries"] if e["part"] == "grid"]
+        agreement["parts"]["off_grid"]["compared"] = 0
+    args = write(tmp_path, sigma=sigma, agreement=agreement, montecarlo=montecarlo_data("all"))
+    assert report.main(args) == 1
+    assert message in capsys.readouterr().err and not args.out.exists()
+
+
+def without(found, key, k=0):
+    found["arcs"][k] = {name: value for name, value in found["arcs"][k].items() if name != key}
+    return found
 
 
 @pytest.mark.parametrize("sample, montecarlo, message", [
@@ -211,12 +328,14 @@ def test_refined_axes_give_the_rounds_and_the_worst_of_each_arc_s_last_round(tmp
     ("ci", {**montecarlo_data(), "arcs": [{**montecarlo_data()["arcs"][0], "axes": {"delay": [[0.01], []]}}]},
      "delay axes"),
     ("ci", {**montecarlo_data(), "arcs": [{**montecarlo_data()["arcs"][0], "axes": [axes(4, 4)]}]}, "axes"),
-    ("all", {**montecarlo_data("all"), "arcs": [{k: v for k, v in montecarlo_data("all")["arcs"][0].items()
-                                                 if k != "log"}]}, "no log"),
+    ("all", without(montecarlo_data("all"), "log"), "montecarlo.json: arcs[0]: no log"),
+    ("all", without(montecarlo_data("all"), "nldm_added", 2), "montecarlo.json: arcs[2]: no nldm_added"),
+    ("all", {k: v for k, v in montecarlo_data("all").items() if k != "nldm_grown"},
+     "montecarlo.json: no nldm_grown"),
 ])
 def test_garbled_or_other_montecarlo_file_fails_and_keeps_the_old_report(tmp_path, capsys, sample, montecarlo,
                                                                          message):
-    args = write(tmp_path, sigma={**sigma_data(), "sample": sample}, montecarlo=montecarlo)
+    args = write(tmp_path, sigma=sigma_data(sample), agreement=agreement_data(sample=sample), montecarlo=montecarlo)
     args.out.parent.mkdir()
     args.out.write_text("old report\n")
     assert report.main(args) == 1

@@ -20,7 +20,9 @@ that add points; each checks only the intervals the round before it made, and on
 last checks the intervals that round made and adds nothing. Its worst miss is the figure in the last
 column below. The last slew interval is treated as every other: its midpoint is run at every load of
 the arc, so a bend of the delay at slow ramps splits it wherever the bend reaches the threshold. Every
-table is then measured afresh on its final axes, in one pass."""
+table is then measured afresh on its final axes, in one pass. At the corner with sigma tables, the
+sigma refinement adds the coordinates of a final cell's centre to the arc's NLDM axes where its sigma
+missed there (`reports/sigma.md`); the final grids below include them, and each such arc is listed."""
 
 
 class RefinementReportError(ValueError):
@@ -92,6 +94,14 @@ def text(lib_dir, corner_names, command):
         for key, size, more, rounds, worst, converged, committed, left_out in table:
             worst_text = "axes from lib/" if committed else "not refined" if worst is None else f"{worst:.2f}"
             lines.append(f"| {key} | {size} | {more} | {rounds} | {worst_text} | {'yes' if converged else 'no'} |")
+        grown = sorted(key for key, arc in log.items() if arc.get("sigma_centres"))
+        if grown:
+            lines += ["", "NLDM points added by the sigma refinement's centres:", "",
+                      "| arc | round | slews added (ns) | loads added (pF) |", "|---|---|---|---|"]
+            for key in grown:
+                for added in log[key]["sigma_centres"]:
+                    lines.append(f"| {key} | {added['round']} | {', '.join(f'{v:.6g}' for v in added['slews']) or '-'} "
+                                 f"| {', '.join(f'{v:.6g}' for v in added['loads']) or '-'} |")
         gone = sorted({(key.split("/")[0], left_out) for key, *_, left_out in table if left_out})
         if gone:
             lines += ["", "Left out of this corner's library:", ""]

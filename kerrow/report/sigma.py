@@ -33,6 +33,12 @@ PART_KEYS = ("compared", "misses", "worst")
 COMPARED_KEYS = ("part", "cell", "pin", "related_pin", "timing_sense", "when", "state", "table", "slew_ns",
                  "load_pf", "written_ns", "reference_ns", "bound_ns", "share", "miss")
 MISSES_LISTED = 20
+REFINED_KEYS = ("rounds", "log", "nldm_axes", "nldm_added", "final_centres")
+LOG_KEYS = ("round", "check", "judged", "final_centres", "worst_share", "slews_added", "loads_added", "misses")
+MISS_KEYS = ("kind", "slew_ns", "load_pf", "share")
+NAMED_ARC = ("sky130_fd_sc_hd__inv_1", "A", "Y", "fall_transition")
+NAMED_POINTS = ((0.5586, 0.04707), (0.969, 0.07728))
+NAMED_MATCH = 0.001
 
 # relative error of sigma, |PM - MC| / MC in percent, at 1.1 V down to 0.7 V
 PAPER_VOLTAGES = (1.1, 1.0, 0.9, 0.8, 0.7)
@@ -133,6 +139,13 @@ def read_sigma(path):
         of_type(seeds, list, f"{path}: missing_samples.{name}")
     if not data["spreads"]:
         raise SigmaReportError(f"{path}: no delvto spread")
+    if data["sample"] == "all" and "between_worst" not in data:
+        raise SigmaReportError(f"{path}: no between_worst")
+    of_type(data.setdefault("between_worst", {}), dict, f"{path}: between_worst")
+    for cell, kinds in data["between_worst"].items():
+        of_type(kinds, dict, f"{path}: between_worst.{cell}")
+        for kind, share in kinds.items():
+            finite(share, f"{path}: between_worst.{cell}.{kind}")
     return data
 
 
@@ -486,6 +499,65 @@ def paper_lines(agreement):
     return lines
 
 
+def read_points(values, where):
+    of_type(values, list, where)
+    return [finite(value, f"{where}[{n}]") for n, value in enumerate(values)]
+
+
+def read_round(entry, where):
+    require(entry, LOG_KEYS, where)
+    for key in ("round", "judged", "final_centres"):
+        of_type(entry[key], int, f"{where}.{key}")
+    of_type(entry["check"], bool, f"{where}.check")
+    finite(entry["worst_share"], f"{where}.worst_share")
+    read_points(entry["slews_added"], f"{where}.slews_added")
+    read_points(entry["loads_added"], f"{where}.loads_added")
+    of_type(entry["misses"], list, f"{where}.misses")
+    for m, miss in enumerate(entry["misses"]):
+        require(miss, MISS_KEYS, f"{where}.misses[{m}]")
+        of_type(miss["kind"], str, f"{where}.misses[{m}].kind")
+        for key in MISS_KEYS[1:]:
+            finite(miss[key], f"{where}.misses[{m}].{key}")
+
+
+def read_refinement(arc, where):
+    """The rounds of one arc of sample "all": its log per kind, its grown NLDM axes and its final centres."""
+    require(arc, REFINED_KEYS, where)
+    of_type(arc["rounds"], int, f"{where}.rounds")
+    of_type(arc["log"], dict, f"{where}.log")
+    for kind, log in arc["log"].items():
+        if kind not in sigma_grid.KINDS:
+            raise SigmaReportError(f"{where}.log: kind {kind!r} is neither delay nor transition")
+        of_type(log, list, f"{where}.log.{kind}")
+        for n, entry in enumerate(log):
+            read_round(entry, f"{where}.log.{kind}[{n}]")
+    if not isinstance(arc["nldm_axes"], list) or len(arc["nldm_axes"]) != 2:
+        raise SigmaReportError(f"{where}.nldm_axes: {arc['nldm_axes']!r} is not a slew and a load axis")
+    for n, axis in enumerate(arc["nldm_axes"]):
+        read_points(axis, f"{where}.nldm_axes[{n}]")
+    of_type(arc["nldm_added"], list, f"{where}.nldm_added")
+    for n, added in enumerate(arc["nldm_added"]):
+        require(added, ("round", "slews", "loads"), f"{where}.nldm_added[{n}]")
+        of_type(added["round"], int, f"{where}.nldm_added[{n}].round")
+        read_points(added["slews"], f"{where}.nldm_added[{n}].slews")
+        read_points(added["loads"], f"{where}.nldm_added[{n}].loads")
+    of_type(arc["final_centres"], list, f"{where}.final_centres")
+    for n, centre in enumerate(arc["final_centres"]):
+        if len(read_points(centre, f"{where}.final_centres[{n}]")) != 2:
+            raise SigmaReportError(f"{where}.final_centres[{n}]: {centre!r} is not a slew and a load")
+
+
+def read_grown(found, where):
+    grown = require(found, ("cells", "cpu_s"), where)
+    of_type(grown["cells"], list, f"{where}.cells")
+    for n, name in enumerate(grown["cells"]):
+        if not isinstance(name, str) or not name:
+            raise SigmaReportError(f"{where}.cells[{n}]: {name!r} is not a cell name")
+    of_type(grown["cpu_s"], dict, f"{where}.cpu_s")
+    for phase, seconds in grown["cpu_s"].items():
+        finite(seconds, f"{where}.cpu_s.{phase}")
+
+
 def read_montecarlo(path, data):
     """The Monte Carlo run's file: its arcs' sigma axes, with each arc's rounds where it refined, and
     the worker CPU seconds per run and cell."""
@@ -509,62 +581,215 @@ def read_montecarlo(path, data):
                     or not all(isinstance(axis, list) and axis for axis in axes):
                 raise SigmaReportError(f"{where}: {kind} axes {axes!r}")
         if found["sample"] == "all":
-            require(arc, ("rounds", "log"), where)
-            of_type(arc["log"], dict, f"{where}.log")
-            for kind, log in arc["log"].items():
-                of_type(log, list, f"{where}.log.{kind}")
-                for n, entry in enumerate(log):
-                    finite(require(entry, ("worst_share",), f"{where}.log.{kind}[{n}]")["worst_share"],
-                           f"{where}.log.{kind}[{n}].worst_share")
+            read_refinement(arc, where)
+    if found["sample"] == "all":
+        read_grown(require(found, ("nldm_grown",), path)["nldm_grown"], f"{path}: nldm_grown")
     return found
 
 
-def axes_lines(montecarlo_run):
-    """Points per cell and kind of sigma table: the base grid's, the refined axes', and the worst
-    midpoint miss of each arc's last round."""
-    refined = montecarlo_run["sample"] == "all"
-    lines = ["## Sigma axes", ""]
-    if refined:
-        lines += [
-            "Each arc's sigma axes start from every other point of the header's grid (4x4), per kind of "
-            "table. In each round the reference run measures the midpoints of the intervals not checked yet, "
-            "taken from the arc's own NLDM axes, and a midpoint joins the kind's axis where the library run's "
-            f"table, interpolated there, misses M6 by more than {sigma_grid.REFINE_SHARE:g} of its bound. At "
-            f"most {sigma_grid.MAX_ROUNDS} rounds add points, and one more only checks. Points are counted per "
-            "arc state (each state's table has the axes of its arc) and summed over a cell's states. The last "
-            "column is the worst midpoint miss of the last round, as a share of M6's bound.", ""]
-    else:
-        lines += ["CI measures its sample on the sigma axes of the committed library and does not refine "
-                  "them. The library run measures every point of those axes, the reference run the base "
-                  "points (every other point of the header's grid) of each state.", ""]
-    lines += ["| cell | kind | arcs | states | base points | points | added | rounds | last round's worst |",
-              "|---|---|---|---|---|---|---|---|---|"]
-    rows = {}
+def cell_arcs(montecarlo_run):
+    """{(cell's short name, kind): [arc]} over every arc and kind of sigma table, in order."""
+    found = {}
     for arc in montecarlo_run["arcs"]:
-        states = len(arc["states"])
-        for kind, (slews, loads) in arc["axes"].items():
-            row = rows.setdefault((kit.short_name(arc["cell"]), kind), [0, 0, 0, 0, 0, 0.0])
-            log = arc.get("log", {}).get(kind, [])
-            row[0] += 1
-            row[1] += states
-            row[2] += states * 16
-            row[3] += states * len(slews) * len(loads)
-            row[4] = max(row[4], len(log))
-            if log:
-                row[5] = max(row[5], log[-1]["worst_share"])
-    for (cell, kind), (arcs, states, base, points, rounds, worst) in sorted(rows.items()):
-        lines.append(f"| {cell} | {kind} | {arcs} | {states} | {base} | {points} | {points - base} "
-                     f"| {rounds if refined else '-'} | {f'{worst:.3f}' if refined else '-'} |")
+        for kind in arc["axes"]:
+            found.setdefault((kit.short_name(arc["cell"]), kind), []).append(arc)
+    return dict(sorted(found.items()))
+
+
+def share_text(value):
+    return "-" if value is None else f"{value:.3f}"
+
+
+def between_worst(data, cell, kind, sigma_path):
+    """The sigma step's worst share of M6's bound between sigma points; None for a cell left out."""
+    if cell in data["left_out"]:
+        return None
+    found = data["between_worst"].get(cell, {}).get(kind)
+    if found is None:
+        raise SigmaReportError(f"{sigma_path}: between_worst has no {kind} worst for {cell}")
+    return found
+
+
+def points_table_lines(montecarlo_run, data, sigma_path):
+    refined = montecarlo_run["sample"] == "all"
+    lines = ["| cell | kind | arcs | states | base points | points | added | rounds | loop's last worst "
+             "| sigma step's worst between points |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for (cell, kind), arcs in cell_arcs(montecarlo_run).items():
+        states = [len(arc["states"]) for arc in arcs]
+        points = sum(n * len(arc["axes"][kind][0]) * len(arc["axes"][kind][1]) for n, arc in zip(states, arcs))
+        base = 16 * sum(states)
+        if refined:
+            logs = [arc["log"].get(kind, []) for arc in arcs]
+            rounds = max(map(len, logs))
+            worst = max((log[-1]["worst_share"] for log in logs if log), default=None)
+            between = between_worst(data, cell, kind, sigma_path)
+        else:
+            rounds, worst, between = "-", None, None
+        lines.append(f"| {cell} | {kind} | {len(arcs)} | {sum(states)} | {base} | {points} | {points - base} "
+                     f"| {rounds} | {share_text(worst)} | {share_text(between)} |")
+    return lines
+
+
+def rounds_lines(montecarlo_run):
+    rows = cell_arcs(montecarlo_run)
+    last = max((entry["round"] for arcs in rows.values() for arc in arcs for log in arc["log"].values()
+                for entry in log), default=0)
+    columns = ["cell", "kind"] + [f"round {r}" for r in range(1, last + 1)] + ["judging round"]
+    lines = ["### Rounds", "",
+             "Points added to the sigma axes in each round, new slews and new loads together, summed over the "
+             "cell's arcs. A round that ran for none of the cell's arcs is shown as '-'.", "",
+             "| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
+    for (cell, kind), arcs in rows.items():
+        added, judging = {}, set()
+        for arc in arcs:
+            for entry in arc["log"].get(kind, []):
+                added[entry["round"]] = added.get(entry["round"], 0) + len(entry["slews_added"]) \
+                    + len(entry["loads_added"])
+                if entry["check"]:
+                    judging.add(entry["round"])
+        counts = [str(added.get(r, "-")) for r in range(1, last + 1)]
+        lines.append("| " + " | ".join([cell, kind] + counts + [", ".join(map(str, sorted(judging))) or "-"]) + " |")
+    return lines
+
+
+def final_misses(log, adding_only=False):
+    """The distinct final centres (slew, load) that missed in the rounds of one kind's log."""
+    return {(miss["slew_ns"], miss["load_pf"]) for entry in log if not (adding_only and entry["check"])
+            for miss in entry["misses"] if miss["kind"] == "final"}
+
+
+def centre_counts(arc, kind):
+    """(centres measured that count for the kind, centres that missed) of one arc."""
+    slews, loads = arc["axes"][kind]
+    log = arc["log"].get(kind, [])
+    added = final_misses(log, adding_only=True)
+    centres = [tuple(centre) for centre in arc["final_centres"]]
+    measured = sum(1 for s, c in centres if s not in slews or c not in loads or (s, c) in added)
+    return measured, len(final_misses(log))
+
+
+def centres_lines(montecarlo_run):
+    lines = ["### Centres of final cells", "",
+             "The reference run measures the centre of every final cell of either kind, and each kind's "
+             "table is judged there. A centre counts for a kind while it lies off the kind's axes, and still "
+             "counts once it has joined them. The misses are the distinct centres that missed in any round, the "
+             "judging round included.", "",
+             "| cell | kind | centres measured | centres missed |", "|---|---|---|---|"]
+    for (cell, kind), arcs in cell_arcs(montecarlo_run).items():
+        counts = [centre_counts(arc, kind) for arc in arcs]
+        lines.append(f"| {cell} | {kind} | {sum(c[0] for c in counts)} | {sum(c[1] for c in counts)} |")
+    grown = montecarlo_run["nldm_grown"]
+    afresh = {kit.short_name(name) for name in grown["cells"]}
+    added = {}
+    for arc in montecarlo_run["arcs"]:
+        points = sum(len(entry["slews"]) + len(entry["loads"]) for entry in arc["nldm_added"])
+        added[kit.short_name(arc["cell"])] = added.get(kit.short_name(arc["cell"]), 0) + points
+    lines += ["", "The NLDM axes are the arc's, shared by both kinds, so their new slews and loads are counted "
+              "per cell:", "", "| cell | NLDM points added | measured afresh |", "|---|---|---|"]
+    lines += [f"| {cell} | {points} | {'yes' if cell in afresh else 'no'} |"
+              for cell, points in sorted(added.items())]
+    if not grown["cells"]:
+        return lines + ["", "No NLDM axis grew, and no cell was measured afresh."]
+    lines += ["", "The cells marked yes were measured afresh on their grown NLDM axes, in these worker CPU "
+              "seconds:", "", "| phase | worker CPU s |", "|---|---|"]
+    lines += [f"| {phase} | {seconds:.0f} |" for phase, seconds in grown["cpu_s"].items()]
+    return lines + [f"| all | {sum(grown['cpu_s'].values()):.0f} |"]
+
+
+def near(value, named):
+    return abs(value - named) <= NAMED_MATCH * abs(named)
+
+
+def named_reference(data, slew_ns, load_pf, where, sigma_path):
+    """The sigma file's record of the named point, nearest of those within NAMED_MATCH."""
+    found = [e for e in data["entries"] if (e["cell"], e["related_pin"], e["pin"], e["table"]) == NAMED_ARC
+             and e["reference"] is not None and near(e["slew_ns"], slew_ns) and near(e["load_pf"], load_pf)]
+    if not found:
+        raise SigmaReportError(f"{sigma_path}: no reference sigma of {where}")
+    return min(found, key=lambda e: abs(e["slew_ns"] / slew_ns - 1) + abs(e["load_pf"] / load_pf - 1))
+
+
+def named_compared(agreement, record, where, agreement_path):
+    """M6's entry of the named point in the part the record's place gives (sigma grid or between)."""
+    part = "grid" if record["on_grid"] else "off_grid"
+    cell, related, pin, table = NAMED_ARC
+    for entry in agreement["entries"]:
+        if (entry["part"], entry["cell"], entry["related_pin"], entry["pin"], entry["table"]) == \
+                (part, cell, related, pin, f"ocv_sigma_{table}") and entry["share"] is not None \
+                and sigma_proof.same(entry["slew_ns"], record["slew_ns"]) \
+                and sigma_proof.same(entry["load_pf"], record["load_pf"]):
+            return entry
+    raise SigmaReportError(f"{agreement_path}: M6 compared no {PARTS[part]} entry of {where}")
+
+
+def named_point_lines(data, agreement, sigma_path, agreement_path):
+    cell, related, pin, table = NAMED_ARC
+    arc = f"{kit.short_name(cell)} {related}->{pin}, ocv_sigma_{table}"
+    lines = ["### Points named by the review", ""]
+    if data["sample"] == "ci":
+        return lines + [f"CI's sample does not measure the two points of {arc} listed in sample all."]
+    lines += [f"Two points of {arc} are listed on their own. Each is found in the reference run by its slew "
+              f"and load within {NAMED_MATCH:.1%}, and the written table is read there as M6 reads it.", "",
+              "| point | place | written | reference | share of the bound |", "|---|---|---|---|---|"]
+    for slew_ns, load_pf in NAMED_POINTS:
+        where = f"{arc} at {slew_ns:g} ns, {load_pf * 1e3:g} fF"
+        record = named_reference(data, slew_ns, load_pf, where, sigma_path)
+        entry = named_compared(agreement, record, where, agreement_path)
+        if not sigma_proof.same(entry["reference_ns"], record["reference"]["sigma_ns"]):
+            raise SigmaReportError(f"{agreement_path}: the reference sigma of {where} is "
+                                   f"{ps(entry['reference_ns'])}, and {sigma_path} holds "
+                                   f"{ps(record['reference']['sigma_ns'])}")
+        place = "on the sigma axes" if record["on_grid"] else "between sigma points"
+        lines.append(f"| {record['slew_ns']:.10g} ns, {record['load_pf']:.10g} pF | {place} "
+                     f"| {ps(entry['written_ns'])} | {ps(entry['reference_ns'])} | {entry['share']:.3f} |")
+    return lines
+
+
+def cpu_lines(montecarlo_run):
     cpu = montecarlo_run["cell_cpu_s"]
     cells = sorted({cell for run in cpu.values() for cell in run})
-    lines += ["", "Worker CPU seconds of the sample decks measured in this run (decks taken from the cache "
-              "count nothing):", "", "| cell | " + " | ".join(cpu) + " | both |", "|---|" + "---|" * (len(cpu) + 1)]
+    lines = ["Worker CPU seconds of the sample decks measured in this run (decks taken from the cache count "
+             "nothing):", "", "| cell | " + " | ".join(cpu) + " | both |", "|---|" + "---|" * (len(cpu) + 1)]
     for cell in cells:
         values = [cpu[run].get(cell, 0.0) for run in cpu]
         lines.append(f"| {cell} | " + " | ".join(f"{v:.0f}" for v in values) + f" | {sum(values):.0f} |")
     totals = [sum(run.values()) for run in cpu.values()]
-    lines.append("| all | " + " | ".join(f"{v:.0f}" for v in totals) + f" | {sum(totals):.0f} |")
-    return lines
+    return lines + ["| all | " + " | ".join(f"{v:.0f}" for v in totals) + f" | {sum(totals):.0f} |"]
+
+
+def axes_lines(montecarlo_run, data, agreement, sigma_path, agreement_path):
+    """Points per cell and kind of sigma table, the rounds that added them, the centres of final
+    cells, and two named points of inv_1."""
+    lines = ["## Sigma axes", ""]
+    if montecarlo_run["sample"] == "all":
+        lines += [
+            "Each arc's sigma axes start from every other point of the header's grid (4x4) and are refined "
+            "per kind of table, delay for ocv_sigma_cell_rise and ocv_sigma_cell_fall and transition for the "
+            "two transition tables. In each round the reference run measures the midpoints of the intervals "
+            "not split yet, taken from the arc's own NLDM axes. Each round then judges each kind's table at "
+            "every point the reference run has measured off that kind's axes so far, which includes both "
+            "kinds' midpoints and the grid points of the other kind. Where the library run's table, "
+            f"interpolated there, misses M6 by more than {sigma_grid.REFINE_SHARE:g} of its bound, the point's "
+            f"coordinates that are not on the kind's axes join them. At most {sigma_grid.MAX_ROUNDS} rounds "
+            "add points, and one more only judges.",
+            "",
+            "A cell of a table is final when one of its intervals holds no point of the NLDM axis inside. The "
+            "reference run measures the centre of each final cell, the arithmetic middle of both intervals, "
+            "and a centre that misses adds its slew and load to the kind's axes and as new rows and columns "
+            "to the arc's NLDM axes. The cell is then measured afresh on the grown NLDM axes.",
+            "",
+            "Points are counted per arc state (each state's table has the axes of its arc) and summed over a "
+            "cell's states. The last two columns are the worst miss of the loop's last round over the cell's "
+            "arcs and the worst the sigma step found between sigma points in the tables it wrote, both as a "
+            "share of M6's bound. Both judge the final tables at the same points.", ""]
+    else:
+        lines += ["CI measures its sample on the sigma axes of the committed library and does not refine "
+                  "them. The library run measures every point of those axes, the reference run the base "
+                  "points (every other point of the header's grid) of each state.", ""]
+    lines += points_table_lines(montecarlo_run, data, sigma_path) + [""] + cpu_lines(montecarlo_run) + [""]
+    if montecarlo_run["sample"] == "all":
+        lines += rounds_lines(montecarlo_run) + [""] + centres_lines(montecarlo_run) + [""]
+    return lines + named_point_lines(data, agreement, sigma_path, agreement_path)
 
 
 def left_out_lines(data):
@@ -600,7 +825,9 @@ def report_text(sigma_path, agreement_path, montecarlo_path, command):
         f"{agreement_path}. The paper's figures are the paper's own.",
         "",
     ]
-    for section in (design_lines(data, agreement), axes_lines(montecarlo_run), agreement_lines(data, agreement),
+    for section in (design_lines(data, agreement),
+                    axes_lines(montecarlo_run, data, agreement, sigma_path, agreement_path),
+                    agreement_lines(data, agreement),
                     left_out_tables_lines(data, agreement), histogram_section(agreement),
                     residual_lines(data), plain_lines(data), spread_lines(data), paper_lines(agreement),
                     left_out_lines(data)):
