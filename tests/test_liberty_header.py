@@ -9,7 +9,7 @@ from kerrow.corners import CORNERS
 from kerrow.liberty.header import (THRESHOLDS, HeaderError, header_text, load_index, read_header,
                                    slew_index)
 
-HAND = Path(__file__).parent / "cases" / "liberty" / "header_hand.lib"
+CASE = Path(__file__).parent / "cases" / "liberty" / "header_case.lib"
 
 
 @pytest.fixture(scope="module")
@@ -128,7 +128,7 @@ def test_load_index_limits():
 
 
 def test_hand_header_reads_only_before_the_first_cell():
-    header = read_header(HAND)  # its cell group is garbled and must never be parsed
+    header = read_header(CASE)  # its cell group is garbled and must never be parsed
     assert header["library"] == "hand_lib_tt"
     assert header["slew_lower_threshold_pct_rise"] == 10.0 and header["slew_upper_threshold_pct_fall"] == 70.0
     assert header["input_threshold_pct_rise"] == 55.0 and header["input_threshold_pct_fall"] == 45.0
@@ -148,7 +148,7 @@ REQUIRED_LINES = ["time_unit", "voltage_unit", "current_unit", "leakage_power_un
 
 @pytest.mark.parametrize("attribute", REQUIRED_LINES)
 def test_missing_attribute_names_file_and_attribute(tmp_path, attribute):
-    text = HAND.read_text()
+    text = CASE.read_text()
     cut = re.sub(rf"^\s*{attribute}\s*[:(].*\n", "", text, flags=re.M)
     assert cut != text
     path = tmp_path / "cut.lib"
@@ -166,7 +166,7 @@ def test_missing_attribute_names_file_and_attribute(tmp_path, attribute):
     ("temperature : 30.000000000;\n        tree", "temperature : warm;\n        tree", "not a number"),
 ])
 def test_garbled_header_raises(tmp_path, old, new, message):
-    text = HAND.read_text()
+    text = CASE.read_text()
     assert old in text
     path = tmp_path / "garbled.lib"
     path.write_text(text.replace(old, new, 1))

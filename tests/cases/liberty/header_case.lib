@@ -1,4 +1,4 @@
-/* A hand-written Liberty header for test_liberty_header.py; its numbers are made up. */
+/* A Liberty header written out in full for test_liberty_header.py; its numbers are made up. */
 library ("hand_lib_tt") {
     define(simulator,library,string);
     technology("cmos");

@@ -1,4 +1,4 @@
-/* Hand-written for test_mapping.py: three cells with an inverter but no buffer, with their pins, functions and flat tables of made-up round numbers. */
+/* A test case for test_mapping.py: three cells with an inverter but no buffer, with their pins, functions and flat tables of made-up round numbers. */
 library ("no_buffer") {
     delay_model : "table_lookup";
     time_unit : "1ns";

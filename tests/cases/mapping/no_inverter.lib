@@ -1,4 +1,4 @@
-/* Hand-written for test_mapping.py: three cells with a buffer but no inverter, with their pins, functions and flat tables of made-up round numbers. */
+/* A test case for test_mapping.py: three cells with a buffer but no inverter, with their pins, functions and flat tables of made-up round numbers. */
 library ("no_inverter") {
     delay_model : "table_lookup";
     time_unit : "1ns";

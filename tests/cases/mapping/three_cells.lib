@@ -1,4 +1,4 @@
-/* Hand-written for test_mapping.py: inv_1, nand2_1 and buf_8, the fewest cells that ABC maps any logic onto, with flat tables of made-up round numbers. */
+/* A test case for test_mapping.py: inv_1, nand2_1 and buf_8, the fewest cells that ABC maps any logic onto, with flat tables of made-up round numbers. */
 library ("three_cells") {
     delay_model : "table_lookup";
     time_unit : "1ns";

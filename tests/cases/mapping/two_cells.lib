@@ -1,4 +1,4 @@
-/* Hand-written for test_mapping.py: a21oi_1 and buf_8 with their pins, functions and flat tables of made-up round numbers. ABC maps onto no fewer than three cells. */
+/* A test case for test_mapping.py: a21oi_1 and buf_8 with their pins, functions and flat tables of made-up round numbers. ABC maps onto no fewer than three cells. */
 library ("two_cells") {
     delay_model : "table_lookup";
     time_unit : "1ns";
