@@ -118,6 +118,85 @@ and the supply, pulse and stage studies.
      - Every chain node carries the same extra input load as a carry node; the stage is sized from the measured path error, each margin's error budget at most 5% of its mean.
      - Not built: the stage's error-budget table and Y3 gate (``spec:stage``).
 
+Review of the sigma loop and the final cells
+--------------------------------------------
+
+Two reviews of the plan after the transition-sigma landing, made from the specification and the plan
+alone: one of the refinement loop and CI's budget (DR-27, DR-28), and one of the check of final
+intervals (DR-29 to DR-32). The figures of the failing cases are the reviews' own runs; the make lib
+figures in the last column are from the run that ``reports/sigma.md`` names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-27
+     - The loop judges a kind only at the midpoints of its own new intervals, while the sigma step judges the final table at every point the reference run measured. mux2i_1's miss at 1.64 of M6's bound lies at (0.650743 ns, 9.669 fF), a centre that the delay kind's round measured and that no transition round looks at again, so more rounds alone would not add it.
+     - high
+     - Each round judges each kind's current table at every point the reference run has measured off that kind's axes, from either kind and any round, and a miss adds the coordinates that are not on the axes (both of a centre's). Six rounds may add, and one more only judges, so the loop's last worst per kind is the sigma step's worst between points on the same samples.
+     - ``tests/test_sigma_grid.py``: a transition miss at a point measured for the delay kind alone, and a centre whose slew an edge added in the same round, each ending with (0.650743 ns, 9.669 fF) on the transition axes; the round cap at six and one past it. ``tests/test_lvf.py``: the loop's last worst equal to the sigma step's. The make lib that would print both worsts per cell and kind in ``reports/sigma.md`` did not finish (case 10-1).
+   * - DR-28
+     - CI's sample grows with the committed axes. xnor2_1 B->Y when !A is in the sample and is one of the two states whose transition sigma missed, so its transition axes add 100 to 170 s to CI on 2 cores against 152 s spare at commit a9b0ddf.
+     - medium
+     - Each make lib that commits new axes prices CI's sample from them in ``reports/runtime.md``, and a first row past 32 minutes is bought back by a measured lever before it lands.
+     - Not reached: no make lib has committed new axes (case 10-1), so CI's sample is unchanged.
+   * - DR-29
+     - A table cell bounded by an interval with no NLDM point inside is never measured, so a sigma knee there goes unseen. On 200 fresh seeds the written inv_1 ocv_sigma_fall_transition missed by 1.50 of the bound at (0.5586 ns, 47.07 fF) and by 2.78 at (0.969 ns, 77.28 fF).
+     - high
+     - The reference run measures the centre of every such cell and judges it like every measured point. A centre that misses adds both of its coordinates to the kind's sigma axes and to the arc's NLDM axes, whose cells are then measured afresh.
+     - ``tests/test_sigma_grid.py``: a knee inside a final cell found at its centre, with the NLDM row and column it adds. The make lib that would name both points against the reference run did not finish (case 10-1); its report section is tested in ``tests/test_sigma_report.py``.
+   * - DR-30
+     - The linear sigma of Eq. 5 as a screen of those centres is off by as much as its own flag margin: at the product's step inv_1's rise_transition at (1.0754 ns, 21.65 fF) gives 1.437 ps against 1.942 ps by Monte Carlo.
+     - medium
+     - No screen. The reference run measures the centres (DR-29).
+     - As DR-29.
+   * - DR-31
+     - make lib's budget did not close once the centres and what they add were priced.
+     - medium
+     - make lib may take 100 minutes on 8 cores. The centres and the rows and columns they add are priced in ``reports/runtime.md`` before the make lib that runs them.
+     - ``reports/runtime.md``: the price before the run, and the phases of the make lib that was stopped past the budget (case 10-1).
+   * - DR-32
+     - A sigma point off the NLDM axes has no nominal value: ``montecarlo.nominal_at`` raises there, and the group without ``when`` cannot pick its state, so the next CI fails with "not a point of the nominal table".
+     - high
+     - An added centre joins the NLDM axes too, so every sigma point has a directly measured nominal value. The group without ``when`` takes the state whose printed delay table, interpolated as a reader does, is greatest at the point, in the loop, the sigma step and M6 alike.
+     - ``tests/test_lvf.py``: CI's sample on a library whose inv_1 axes gained a centre, and the state pick with crossing delays in both orders.
+
+The sigma loop with final centres
+---------------------------------
+
+Cases found while the loop of DR-27 and DR-29 was built and run. The figures come from the stopped
+``make lib`` that ``reports/runtime.md`` describes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10-1
+     - make lib does not fit its 100 minutes. Judged at every measured point, 22 of 22 arcs added sigma points in round 1 and 18 in round 2, where 70 final centres missed and added 84 points to the NLDM axes of 15 arcs. Three rounds' sample decks took 32,857 worker CPU seconds, 1.7 times the whole three-round loop, and the job had run 113 minutes at its third NLDM growth, with three adding rounds and the judging round still to come.
+     - high
+     - None in this landing. The loop follows the plan, and its budget is the plan's to change; ``lib/`` keeps the tables of the three-round loop, and the two transition kinds stay in ``signoff/pending``.
+     - The stopped run in ``reports/runtime.md``; ``lvf:mux2i_1/transition`` and ``lvf:xnor2_1/transition`` in ``signoff/pending``.
+   * - 10-2
+     - A final cell bounded by a final slew interval and a load interval that held an NLDM point took the printed arithmetic middle of the load interval, 1.5e-13 pF from the NLDM point there. Added, it stood on the NLDM axis beside its twin, and the nominal tables jobs of inv_1, nand2_1 and a21oi_1 stalled.
+     - high
+     - A final centre takes the NLDM point nearest the middle of an interval that holds one. A point that would join an NLDM axis within a millionth of one already there fails the round.
+     - ``tests/test_sigma_grid.py``: the centre of such a cell on the NLDM point, and a twin that fails.
+   * - 10-3
+     - The nominal run's guess for the next load is a line through the two nearest loads, so two loads a printed digit apart made a guess of about 1e8 ns and a window that never ended.
+     - medium
+     - Two loads within a millionth of each other count as one, and the nearer alone gives the guess.
+     - ``tests/test_characterise.py``: the guess through one load printed twice, in both orders, beside a line through two loads apart.
+
 The supply study
 ----------------
 

@@ -283,7 +283,8 @@ Open items
    * - M2, in part
      - ``lvf:<cell>/transition``
      - the transition sigma tables of mux2i_1 and xnor2_1 at tt_025C_1v80, left out because after
-       three rounds of refinement their tables still miss M6 between sigma points
+       three rounds of refinement their tables still miss M6 between sigma points; the loop of six
+       rounds with final centres that should mend them did not finish within make lib's 100 minutes
 
 No cell and no corner is left out of the written libraries. The rows ``review:2-1``, ``review:2-2`` and
 ``review:6-1`` are design review cases of the stage study, described in ``doc/design_review.rst``.

@@ -69,18 +69,27 @@ points that the reference run measured.
 
 `make lib` refines the sigma axes as it refines the NLDM grid, per arc and per kind of table (delay,
 transition). Each arc starts from every other point of the header's grid (4x4). In each round the
-reference run measures the midpoints of the intervals not checked yet, every slew midpoint at every
-load, every load midpoint at every slew and the centres of their cells, each midpoint taken from the
-arc's own refined NLDM axes. Where the library run's table, interpolated as OpenSTA does, misses the
-reference there by more than half of M6's bound on any state of the arc, or on the group without
-`when`, the midpoint joins that kind's axis and the library run measures it. At most three rounds add
-points, and one more checks the intervals they made. An interval with no NLDM point inside stays as it
-is. The first round's midpoints are the header grid's other 33 points, so every arc state is checked
-there. The sigma step then compares every reference value between sigma points with the final table and
-leaves out a kind of table of a cell where one misses M6; such tables stand in `signoff/pending` with
-their measured error. The transition sigma needs the finer axes: it falls steeply where the output edge
-turns from following the input ramp to following the load, and that knee runs diagonally through the
-table. The delay sigma gains far fewer points. `reports/sigma.md` gives the points added per cell and kind.
+reference run measures the midpoints of the intervals not split yet, every slew midpoint at every load,
+every load midpoint at every slew and the centres of their cells, each midpoint taken from the arc's
+own refined NLDM axes. A cell bounded by an interval whose NLDM axis holds no point inside is final,
+and the reference run measures its centre, the middle of both intervals. Each round then judges each
+kind's current table, interpolated as OpenSTA does, at every point that the reference run has measured
+off that kind's axes so far, for either kind and in any round. Where it misses the reference by more
+than half of M6's bound on any state of the arc, or on the group without `when`, the point's coordinates
+that are not yet on the kind's axes join them, and the library run measures the new points. A final
+centre's coordinates also join the arc's NLDM axes, and the cell is measured afresh on them at tt, so
+that every sigma point keeps a directly measured nominal value. At most six rounds add points, and one
+more only judges, so the loop's last worst is the sigma step's worst between points. The group without
+`when` takes, at each point, the state whose printed delay table is greatest there, as a reader of the
+file finds it. The sigma step then compares every reference value between sigma points with the final
+table and leaves out a kind of table of a cell where one misses M6; such tables stand in
+`signoff/pending` with their measured error. The transition sigma needs the finer axes: it falls
+steeply where the output edge turns from following the input ramp to following the load, and that
+knee runs diagonally through the table. `reports/sigma.md` gives the rounds, the points added per cell
+and kind, and the final cells' centres measured, missed and added. The committed `lib/` and
+`reports/sigma.md` still come from the earlier loop of three rounds without final centres (`make lib` at
+commit 7605ccc): the first `make lib` of this loop was stopped after 113 minutes, past its 100, in its
+third round (`reports/runtime.md`).
 
 A Monte Carlo run forces fine time steps only over the output edge that the nominal tables predict
 (`ArcDeck.pace`, through a PWL source tied to nothing in the cell), and lets the rest of a long input

@@ -1,12 +1,13 @@
 # Run time
 
-This landing's CI figures come from `.ci/run` at commit a9b0ddf, and its `make lib` figures from commit
-7605ccc, each on a fresh clone. `make lib` has not been run again since the delay-line study was added
-to it. The sections after the delay-line study keep the figures of earlier landings, each with its run.
+The committed library's `make lib` figures come from commit 7605ccc and the last 2-core CI figures from
+`.ci/run` at commit a9b0ddf, each on a fresh clone. The loop of six rounds with final centres has been
+priced and run once, at commit 96b02e8, and that run was stopped past its budget. The later sections keep
+the figures of earlier landings, each with its run.
 
 CI (`.ci/run`, which calls `make test`) may take 60 minutes on 2 cores. Of these, the nominal tables,
 the sigma sample's two Monte Carlo runs, the tests and signoff may take 32, and the supply, pulse and
-stage studies share the rest. `make lib` may take 60 minutes on 8 cores. The worker CPU seconds below
+stage studies share the rest. `make lib` may take 100 minutes on 8 cores. The worker CPU seconds below
 are those that the build (`build/lib/phases.json`) and the Monte Carlo runs
 (`build/lib/montecarlo.tt_025C_1v80.json`) record. The pool's workers are forked from a server and are
 not children that `time` can count, so a step's CPU seconds on 2 cores are read from the busy time of
@@ -33,6 +34,68 @@ failed), and the written tables are the same to the printed digit. Only the run 
 Monte Carlo runs took 2154 worker CPU seconds fewer than there, with the same decks and the machine alone
 both times. `make signoff` on this build then took 96 s wall and passed every check, and `make sample`
 wrote `lib/` and the refinement, accuracy, sigma and supply reports from it.
+
+## The price of the final cells, before the main job
+
+Before the `make lib` of commit 96b02e8, the reference run's new measurements were priced from the
+sigma axes of the committed `lib/kerrow__tt_025C_1v80.lib` (commit 3c0a30b) and each cell's library-run
+CPU seconds an entry at `make lib` of commit 7605ccc (its library CPU seconds over the entries its
+axes hold). A final cell is one bounded by an interval whose NLDM axis holds no point inside, and its
+centre is measured once for every state of the arc.
+
+| cell | CPU s an entry | final-cell centres, times states | CPU s |
+|---|---|---|---|
+| a21oi_1 | 1.97 | 334 | 659 |
+| o2bb2a_2 | 4.69 | 186 | 872 |
+| mux2i_1 | 6.42 | 50 | 321 |
+| xnor2_1 | 6.38 | 20 | 128 |
+| maj3_4 | 7.72 | 154 | 1189 |
+| buf_8 | 9.40 | 18 | 169 |
+| inv_1 | 1.55 | 117 | 182 |
+| nand2_1 | 1.88 | 158 | 296 |
+| all | | 1037 | 3816 |
+
+The committed file holds no transition sigma for mux2i_1 and xnor2_1, so their rows count the delay
+axes alone. Their transition axes held 338 and 161 points in `make lib` at 7605ccc, which bounds their
+centres at about 2,200 and 1,000 CPU seconds more. The centres thus cost the reference run about 4,000
+to 7,000 worker CPU seconds, 8 to 15 minutes on 8 cores. A centre that misses adds a row and a column
+at every state of its arc to both runs, about 70 CPU seconds on inv_1 (23 entries) and about 540 on
+maj3_4's carry transition. With the rounds that reopen a kind that still misses (at most the cost of
+its first three rounds again), the whole job was expected to take 75 to 95 minutes of its 100.
+
+## The main job with final centres, stopped
+
+`make lib JOBS=8` on a fresh clone of commit 96b02e8 (2026-12-21 05:43:35 UTC, 8 cores, the machine
+alone but for short test runs on one core, and from 07:29 the replay below on three) was stopped at 07:36:57, after 113 minutes, in its third
+growth of the NLDM axes. It had not reached the sigma step, so it wrote no library. Its phases, from
+the times and CPU seconds of the sample decks it left in the cache:
+
+| phase | wall | worker CPU s |
+|---|---|---|
+| venv, discovery, its proof and the nominal build of three corners | to 05:52:02 | |
+| Monte Carlo decks of round 1: every arc state at its 4x4 base points, and the reference run at the first round's 33 midpoints | 05:52:02 to 06:08:25 | 8053 (1600 decks) |
+| decks of round 2 | 06:08:45 to 06:26:39 | 8656 (1600 decks) |
+| judging round 2, and seven cells measured afresh on their grown NLDM axes | to 06:28:15 | |
+| decks of round 3 | 06:28:15 to 07:01:28 | 16148 (1400 decks) |
+| judging round 3, and six cells measured afresh on their grown NLDM axes | 07:01:28, stopped at 07:36:57 | |
+
+The rounds, replayed from the cached decks with the same code: in round 1, 22 of the 22 arcs added
+121 points to their sigma axes. In round 2, 18 arcs added 212 points, 70 centres of final cells
+missed by more than half of M6's bound (counted per kind), and their coordinates added 84 points to
+the NLDM axes of 15 arcs. By then the reference run had measured 464 centres of final cells. The three
+rounds' decks took 32,857 worker CPU seconds, 1.7 times what all rounds of the three-round loop took
+at commit 7605ccc (19,391), with three of the six adding rounds and the judging round still to come.
+
+The last growth stalled on a fault, since mended in commit 46626f5. A final cell bounded by a final
+slew interval and a load interval that held an NLDM point took the printed arithmetic middle of that
+load interval, which sat 1.5e-13 pF from the NLDM point already there (inv_1: 0.00586558554 beside
+0.005865585539851699). The nominal run at the next load guessed its window by a line through the two
+nearest loads, 1.5e-13 pF apart, and the tables jobs of inv_1, nand2_1 and three states of a21oi_1
+ran for 35 minutes before the job was stopped. A final cell's centre now takes the NLDM point nearest
+the middle of an interval that holds one, and a point that would join an NLDM axis within a millionth
+of one already there fails the round. Six such twins stood on the axes after the round-3 growth; none
+after round 2. The rounds and CPU seconds above stand as measured: the twins joined the axes only with round 3's
+judging, and before it the fault moved some centres by about 1e-13 pF.
 
 ## The main job at the transition-sigma landing
 
