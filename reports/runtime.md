@@ -135,6 +135,36 @@ build took 102 s wall and 200 CPU s. Its rebuilt check failed only for the tt li
 still held the previous build's sigma tables; every other check passed, and its faults check caught
 F1. `make sample` then wrote `lib/` and the refinement, accuracy and sigma reports from it.
 
+## CI at the sigma loop's repairs
+
+`bash .ci/run` on a fresh clone of commit b0ac002 (2026-12-21 07:42:18 to 08:01:40 UTC, `taskset -c 0,1`,
+under `env -i` with only PATH, an empty HOME, CI=true and PDK_ROOT) took 1162 s (19 min 22 s) for `make
+test`, with 855 tests passed and SIGNOFF PASS. Cores 2 to 7 meanwhile ran the resumed Monte Carlo of the
+six-round loop, eight workers on six cores. Cores 0 and 1 were busy for 1053 and 1065 s. This host ran the
+same decks much faster than the one of commit a9b0ddf below (3437 CPU s there), so the two runs are not
+compared step by step. The steps, read off the run's timestamped output:
+
+| step | wall s |
+|---|---|
+| venv | 31 |
+| discover and its proof | 6 |
+| nominal tables | 405 |
+| montecarlo | 409 |
+| sigma | 3 |
+| unit tests | 110 |
+| prove power | 79 |
+| prove sigma, prove sensitivity | 3 |
+| supply study | 18 |
+| pulse study | 32 |
+| signoff | 58 |
+| reports | 8 |
+| all | 1162 |
+
+Everything but the two studies took 1112 s of its 32 minutes. The four test files of the sigma loop and
+its report (`tests/test_sigma_grid.py`, `tests/test_lvf.py`, `tests/test_sigma_proof.py`,
+`tests/test_sigma_report.py`) take 3.8 s together on cores 0 and 1, the slowest test 0.39 s. CI's sample
+is unchanged, since `lib/` is.
+
 ## CI on 2 cores
 
 `bash .ci/run` on a fresh clone of commit a9b0ddf (2026-12-21 01:32 to 02:03 UTC, `taskset -c 0,1`, under
