@@ -182,7 +182,7 @@ Cases found while the loop of DR-27 and DR-29 was built and run. The figures com
      - Fix, or reason for none
      - Covered by
    * - 10-1
-     - make lib does not fit its 100 minutes. Judged at every measured point, 22 of 22 arcs added sigma points in round 1 and 18 in round 2, where 70 final centres missed and added 84 points to the NLDM axes of 15 arcs. Three rounds' sample decks took 32,857 worker CPU seconds, 1.7 times the whole three-round loop, and the job had run 113 minutes at its third NLDM growth, with three adding rounds and the judging round still to come.
+     - make lib does not fit its 100 minutes. Judged at every measured point, 22 of 22 arcs added sigma points in round 1 and 18 in round 2, where 70 final centres missed and added 84 points to the NLDM axes of 15 arcs. Three rounds' sample decks took 32,857 worker CPU seconds, 1.7 times the whole three-round loop, and the job had run 113 minutes at its third NLDM growth, with three adding rounds and the judging round still to come. Resumed with case 10-2 mended, round 3 still added points to 12 arcs, and the transition sigma still missed by up to 3.39 of the bound; the whole job is estimated at 130 to 140 minutes.
      - high
      - None in this landing. The loop follows the plan, and its budget is the plan's to change; ``lib/`` keeps the tables of the three-round loop, and the two transition kinds stay in ``signoff/pending``.
      - The stopped run in ``reports/runtime.md``; ``lvf:mux2i_1/transition`` and ``lvf:xnor2_1/transition`` in ``signoff/pending``.
@@ -190,7 +190,7 @@ Cases found while the loop of DR-27 and DR-29 was built and run. The figures com
      - A final cell bounded by a final slew interval and a load interval that held an NLDM point took the printed arithmetic middle of the load interval, 1.5e-13 pF from the NLDM point there. Added, it stood on the NLDM axis beside its twin, and the nominal tables jobs of inv_1, nand2_1 and a21oi_1 stalled.
      - high
      - A final centre takes the NLDM point nearest the middle of an interval that holds one. A point that would join an NLDM axis within a millionth of one already there fails the round.
-     - ``tests/test_sigma_grid.py``: the centre of such a cell on the NLDM point, and a twin that fails.
+     - ``tests/test_sigma_grid.py``: the centre of such a cell on the NLDM point, and a twin that fails. The resumed run measured its round-3 growth in about 1.5 minutes (``reports/runtime.md``).
    * - 10-3
      - The nominal run's guess for the next load is a line through the two nearest loads, so two loads a printed digit apart made a guess of about 1e8 ns and a window that never ended.
      - medium

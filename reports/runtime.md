@@ -97,6 +97,25 @@ of one already there fails the round. Six such twins stood on the axes after the
 after round 2. The rounds and CPU seconds above stand as measured: the twins joined the axes only with round 3's
 judging, and before it the fault moved some centres by about 1e-13 pF.
 
+With that fault mended, the same clone resumed `make montecarlo SAMPLE=all` from its cache at commit
+46626f5 (07:37:31 UTC, eight workers, on cores 2 to 7 from 07:42), and was stopped at 08:49 in its
+round-4 decks. Its round-3 growth measured seven cells afresh in about 1.5 minutes (08:25:03 to 08:26:29),
+where the faulty run had stalled. Replayed from its cache, the rounds went:
+
+| round | arcs that added sigma points | points added | final centres that missed | NLDM points added (arcs) | worst transition miss, share of the bound |
+|---|---|---|---|---|---|
+| 1 | 22 of 22 | 121 | 0 | 0 | 8.33 |
+| 2 | 18 | 156 | 65 | 43 (15) | 6.46 |
+| 3 | 12 | 112 | 68 | 66 (12) | 3.39 |
+
+By round 3 the reference run had measured 1574 centres of final cells. Its round-3 decks took 11,625
+worker CPU seconds (1400 decks, 07:53:09 to 08:25:03 on six cores). Round 3 still added points to 12
+arcs, and the transition sigma still missed by up to 3.39 of the bound, with three adding rounds and
+the judging round to come. An estimate from these rounds puts a whole `make lib` of this loop at about
+130 to 140 minutes on 8 cores: about 70 minutes to the end of round 3 (the nominal build, rounds 1 and 2
+as the first run took them, and round 3's CPU seconds over eight workers), and 60 to 70 more for three
+rounds that shrink and the judging round.
+
 ## The main job at the transition-sigma landing
 
 `make lib JOBS=8` on a fresh clone of commit ded60c0 (2026-12-20 20:11:00 to 21:10:43 UTC, 8 cores, the
