@@ -196,6 +196,11 @@ Cases found while the loop of DR-27 and DR-29 was built and run. The figures com
      - medium
      - Two loads within a millionth of each other count as one, and the nearer alone gives the guess.
      - ``tests/test_characterise.py``: the guess through one load printed twice, in both orders, beside a line through two loads apart.
+   * - 10-4
+     - Found by reading the change again. Where inv_1's transition sigma is left out of the file, the sigma report found no M6 entry at the two named points and failed, though the issue allows that outcome. The sigma step and M6 skipped, without a word, a point where the state that the group without ``when`` holds had no reference value.
+     - medium
+     - The report reads the table that the sigma step judged, the library run's sigma on the final axes, for a kind left out. The sigma step fails on such a point, and M6 counts it as a miss.
+     - ``tests/test_sigma_report.py``, ``tests/test_lvf.py`` and ``tests/test_sigma_proof.py``: one case each.
 
 The supply study
 ----------------

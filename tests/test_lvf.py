@@ -529,3 +529,16 @@ def test_ci_s_sample_measures_a_library_whose_inv_1_axes_gained_a_centre(tmp_pat
     # a nominal build without the centre cannot plan the library run there
     with pytest.raises(montecarlo.MonteCarloError, match="not a point of the nominal table"):
         montecarlo.state_plan(views[INV], inv_cell(slews, loads), {key + (None,): library})
+
+
+def test_the_sigma_step_fails_where_the_state_of_the_group_without_when_has_no_reference():
+    cell = crossing_cell()
+    key = ("A", "Y", "negative_unate")
+    axes = {key: {"delay": (CROSS_SLEWS[::2], CROSS_LOADS[::3]), "transition": (CROSS_SLEWS[::2], CROSS_LOADS[::3])}}
+    available = {key + (when, table, s, c): sigma.Estimate(0.004, 0.0, 0.0, 0.1, (), (), 100)
+                 for when in ("B", "!B") for table in TABLES for s in CROSS_SLEWS[::2] for c in CROSS_LOADS[::3]}
+    # at 0.1 ns !B is slower; only B was measured there
+    theirs = sigma.Estimate(0.004, 0.0, 0.0, 0.1, (), (), 100)
+    records = [lvf.entry_record(INV, key + ("B", 0.1, 0.005), table, False, None, theirs) for table in TABLES]
+    with pytest.raises(montecarlo.MonteCarloError, match="no reference cell_fall of the state when !B at 0.1 ns"):
+        lvf.between_points(cell, available, records, axes)

@@ -278,3 +278,17 @@ def test_group_without_when_is_judged_between_points_against_the_slowest_state(t
     assert len(default) == 4 and {e["state"] for e in default} == {slower}
     assert all(e["miss"] is not passes for e in default)
     assert code == (0 if passes else 1)
+
+
+@pytest.mark.parametrize("slower", [FIRST, SECOND])
+def test_group_without_when_fails_where_its_state_has_no_reference_between_points(tmp_path, slower):
+    references = reference_rows()
+    write_liberty(tmp_path / "case.lib", written_rows(references, slower), slower)
+    write_sigma(tmp_path / "sigma.json", references, off_share=1.0, off_related=("A1", "B1"))
+    data = json.loads((tmp_path / "sigma.json").read_text())
+    data["entries"] = [e for e in data["entries"] if e["on_grid"] or e["when"] != slower]
+    (tmp_path / "sigma.json").write_text(json.dumps(data))
+    code, result = run(tmp_path)
+    [default] = [e for e in misses(result) if e["related_pin"] == "B1" and e["when"] is None
+                 and e["table"] == "ocv_sigma_cell_rise"]
+    assert code == 1 and default["state"] == slower and "no reference value" in default["reason"]

@@ -340,3 +340,25 @@ def test_garbled_or_other_montecarlo_file_fails_and_keeps_the_old_report(tmp_pat
     args.out.write_text("old report\n")
     assert report.main(args) == 1
     assert message in capsys.readouterr().err and args.out.read_text() == "old report\n"
+
+
+def test_named_points_of_a_left_out_kind_read_the_table_the_sigma_step_judged(tmp_path):
+    # inv_1's transition axes are the base 4x4 of axes(4, 4), with library sigma 10 ps + 100 ps/ns slew
+    # + 1000 ps/pF load, so the first point, off the axes, reads 10 + 55.86348 + 47.07337 ps
+    sigma, agreement = sigma_data("all"), agreement_data(sample="all")
+    sigma["left_out_tables"] = {"inv_1/transition": "between sigma points the refined table misses M6"}
+    slews, loads = axes(4, 4)
+    sigma["entries"] += [{**INV_ARC, "table": "fall_transition", "slew_ns": s, "load_pf": c, "on_grid": True,
+                          "library": estimate(0.010 + 0.1 * s + 1.0 * c), "reference": estimate(0.01)}
+                         for s in slews for c in loads]
+    agreement["entries"] = [e for e in agreement["entries"] if e["cell"] != INV]
+    for part in ("grid", "off_grid"):
+        agreement["parts"][part]["compared"] = sum(1 for e in agreement["entries"] if e["part"] == part)
+    args = write(tmp_path, sigma=sigma, agreement=agreement, montecarlo=montecarlo_data("all"))
+    assert report.main(args) == 0
+    text = args.out.read_text()
+    written_ps = 10 + 100 * 0.5586348 + 1000 * 0.04707337435
+    share = abs(written_ps - 12.0) / 3.0
+    assert (f"| 0.5586348 ns, 0.04707337435 pF | between sigma points, left out of the file | {written_ps:.4f} ps "
+            f"| 12.0000 ps | {share:.3f} |") in text
+    assert "the table read is the one it judged" in text

@@ -15,6 +15,7 @@ from kerrow.variation import sigma_grid, sigma_proof
 from kerrow import runs
 from kerrow.report import histogram
 from kerrow.report.accuracy import TABLES
+from kerrow.liberty.table import Table
 
 ERROR_EDGES_PCT = (-25, -10, -5, -2, 0, 2, 5, 10, 25)
 UNATE_SENSES = ("positive_unate", "negative_unate")
@@ -722,26 +723,56 @@ def named_compared(agreement, record, where, agreement_path):
     raise SigmaReportError(f"{agreement_path}: M6 compared no {PARTS[part]} entry of {where}")
 
 
-def named_point_lines(data, agreement, sigma_path, agreement_path):
+def left_out_table(data, montecarlo_run, sigma_path, montecarlo_path):
+    """The named arc's table of a kind the sigma step left out of the file, as the step judged it: the
+    library run's sigma on the arc's final axes of that kind."""
+    cell, related, pin, table = NAMED_ARC
+    arc = next((a for a in montecarlo_run["arcs"] if a["cell"] == cell and a["arc"][:2] == [related, pin]), None)
+    if arc is None or "transition" not in arc["axes"]:
+        raise SigmaReportError(f"{montecarlo_path}: no transition sigma axes of {kit.short_name(cell)} {related}->{pin}")
+    slews, loads = arc["axes"]["transition"]
+    library = {(e["slew_ns"], e["load_pf"]): e["library"]["sigma_ns"] for e in data["entries"]
+               if (e["cell"], e["related_pin"], e["pin"], e["table"]) == NAMED_ARC and e["on_grid"]
+               and e["library"] is not None}
+    missing = [(s, c) for s in slews for c in loads if (s, c) not in library]
+    if missing:
+        raise SigmaReportError(f"{sigma_path}: no library sigma of {kit.short_name(cell)} {related}->{pin} {table} "
+                               f"at {missing[0][0]:g} ns, {missing[0][1]:g} pF on its transition axes")
+    return Table(slews, loads, [[library[(s, c)] for c in loads] for s in slews])
+
+
+def named_point_lines(data, agreement, montecarlo_run, paths):
+    sigma_path, agreement_path, montecarlo_path = paths
     cell, related, pin, table = NAMED_ARC
     arc = f"{kit.short_name(cell)} {related}->{pin}, ocv_sigma_{table}"
     lines = ["### Points named by the review", ""]
     if data["sample"] == "ci":
         return lines + [f"CI's sample does not measure the two points of {arc} listed in sample all."]
+    left_out = f"{kit.short_name(cell)}/transition" in (data.get("left_out_tables") or {})
     lines += [f"Two points of {arc} are listed on their own. Each is found in the reference run by its slew "
-              f"and load within {NAMED_MATCH:.1%}, and the written table is read there as M6 reads it.", "",
-              "| point | place | written | reference | share of the bound |", "|---|---|---|---|---|"]
+              f"and load within {NAMED_MATCH:.1%}, and the written table is read there as M6 reads it."]
+    if left_out:
+        lines[-1] += (f" The sigma step left {kit.short_name(cell)}'s transition sigma out of the file, so the "
+                      f"table read is the one it judged, the library run's sigma on the final axes.")
+    lines += ["", "| point | place | written | reference | share of the bound |", "|---|---|---|---|---|"]
     for slew_ns, load_pf in NAMED_POINTS:
         where = f"{arc} at {slew_ns:g} ns, {load_pf * 1e3:g} fF"
         record = named_reference(data, slew_ns, load_pf, where, sigma_path)
-        entry = named_compared(agreement, record, where, agreement_path)
-        if not sigma_proof.same(entry["reference_ns"], record["reference"]["sigma_ns"]):
-            raise SigmaReportError(f"{agreement_path}: the reference sigma of {where} is "
-                                   f"{ps(entry['reference_ns'])}, and {sigma_path} holds "
-                                   f"{ps(record['reference']['sigma_ns'])}")
+        reference_ns = record["reference"]["sigma_ns"]
         place = "on the sigma axes" if record["on_grid"] else "between sigma points"
+        if left_out:
+            written_ns = left_out_table(data, montecarlo_run, sigma_path, montecarlo_path).lookup(
+                record["slew_ns"], record["load_pf"])
+            share = abs(written_ns - reference_ns) / sigma_proof.bound_ns(reference_ns)
+            place += ", left out of the file"
+        else:
+            entry = named_compared(agreement, record, where, agreement_path)
+            if not sigma_proof.same(entry["reference_ns"], reference_ns):
+                raise SigmaReportError(f"{agreement_path}: the reference sigma of {where} is "
+                                       f"{ps(entry['reference_ns'])}, and {sigma_path} holds {ps(reference_ns)}")
+            written_ns, share = entry["written_ns"], entry["share"]
         lines.append(f"| {record['slew_ns']:.10g} ns, {record['load_pf']:.10g} pF | {place} "
-                     f"| {ps(entry['written_ns'])} | {ps(entry['reference_ns'])} | {entry['share']:.3f} |")
+                     f"| {ps(written_ns)} | {ps(reference_ns)} | {share:.3f} |")
     return lines
 
 
@@ -757,7 +788,7 @@ def cpu_lines(montecarlo_run):
     return lines + ["| all | " + " | ".join(f"{v:.0f}" for v in totals) + f" | {sum(totals):.0f} |"]
 
 
-def axes_lines(montecarlo_run, data, agreement, sigma_path, agreement_path):
+def axes_lines(montecarlo_run, data, agreement, paths):
     """Points per cell and kind of sigma table, the rounds that added them, the centres of final
     cells, and two named points of inv_1."""
     lines = ["## Sigma axes", ""]
@@ -786,10 +817,10 @@ def axes_lines(montecarlo_run, data, agreement, sigma_path, agreement_path):
         lines += ["CI measures its sample on the sigma axes of the committed library and does not refine "
                   "them. The library run measures every point of those axes, the reference run the base "
                   "points (every other point of the header's grid) of each state.", ""]
-    lines += points_table_lines(montecarlo_run, data, sigma_path) + [""] + cpu_lines(montecarlo_run) + [""]
+    lines += points_table_lines(montecarlo_run, data, paths[0]) + [""] + cpu_lines(montecarlo_run) + [""]
     if montecarlo_run["sample"] == "all":
         lines += rounds_lines(montecarlo_run) + [""] + centres_lines(montecarlo_run) + [""]
-    return lines + named_point_lines(data, agreement, sigma_path, agreement_path)
+    return lines + named_point_lines(data, agreement, montecarlo_run, paths)
 
 
 def left_out_lines(data):
@@ -826,7 +857,7 @@ def report_text(sigma_path, agreement_path, montecarlo_path, command):
         "",
     ]
     for section in (design_lines(data, agreement),
-                    axes_lines(montecarlo_run, data, agreement, sigma_path, agreement_path),
+                    axes_lines(montecarlo_run, data, agreement, (sigma_path, agreement_path, montecarlo_path)),
                     agreement_lines(data, agreement),
                     left_out_tables_lines(data, agreement), histogram_section(agreement),
                     residual_lines(data), plain_lines(data), spread_lines(data), paper_lines(agreement),

@@ -502,12 +502,17 @@ def between_points(cell, available, records, axes):
         state = (record["related_pin"], record["pin"], record["timing_sense"], record["when"])
         references[state + (record["table"], record["slew_ns"], record["load_pf"])] = record
         found.append(judged(cell, state, record, record, available, axes, tables))
-    for state_point, record in list(references.items()):
-        key, table, point = state_point[:3], state_point[4], state_point[5:]
+    for key, table, point in sorted({(sp[:3], sp[4], sp[5:]) for sp in references}):
         groups = arc_groups(cell, key)
-        if not has_default(groups) or state_point[3] != slowest_when(groups, EDGE_OF[table], *point):
+        if not has_default(groups):
             continue
-        default = dict(record, when=None, default_of=record["when"])
+        when = slowest_when(groups, EDGE_OF[table], *point)
+        record = references.get(key + (when, table) + point)
+        if record is None:
+            raise montecarlo.MonteCarloError(f"{cell['name']} {key[0]}->{key[1]}: no reference {table} of the state "
+                                             f"when {when} at {point[0]:g} ns, {point[1]:g} pF, which the group "
+                                             f"without when holds there")
+        default = dict(record, when=None, default_of=when)
         found.append(judged(cell, key + (None,), default, record, available, axes, tables))
     return found
 

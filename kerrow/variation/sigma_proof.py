@@ -341,11 +341,12 @@ def default_off_grid(groups, references, key, edge, left_out):
         if reason is None:
             found = reference_at(references, key[:4] + (state,), edge, slew_ns, load_pf)
             if found is None or found.on_grid or found.sigma_ns is None:
-                continue
-            entry.reference_ns = found.sigma_ns
-            if table is None:
+                entry.reason = f"no reference value between sigma points of the state when {state}"
+            elif table is None:
+                entry.reference_ns = found.sigma_ns
                 entry.reason = "no written table"
             else:
+                entry.reference_ns = found.sigma_ns
                 entry.written_ns = table.lookup(slew_ns, load_pf)
         entries.append(entry)
     return entries, 0
