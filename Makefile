@@ -10,7 +10,7 @@ CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LVF_CORNER := tt_025C_1v80
 TIMEFORMAT := %U user %S sys %R wall seconds
 
-.PHONY: venv discover prove lib tables montecarlo sigma prove-sigma study pulse sample unit power test bench signoff clean
+.PHONY: venv discover prove lib tables montecarlo sigma prove-sigma study pulse stage sample unit power test bench signoff clean
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -33,6 +33,7 @@ lib: prove
 	$(MAKE) sigma prove-sigma
 	$(MAKE) study STUDY=all RUN="make lib"
 	$(MAKE) pulse RUN="make lib"
+	$(MAKE) stage RUN="make lib"
 
 # every corner on the axes of the committed lib/, measured afresh; CI's fixed sample of arc states on
 # the committed sigma axes
@@ -68,6 +69,12 @@ PULSE_OUT ?= build/study/pulse.md
 pulse: venv
 	$(KERROW) study pulse --run "$(RUN)" --out $(PULSE_OUT) -j $(JOBS)
 
+# the bundled-data stage at the committed N and T_c: its paths by the walk and by OpenSTA against the
+# transistor-level stage at every locked corner (C5), and the error budget, from the libraries in build/lib
+STAGE_OUT ?= build/study/stage.md
+stage: venv
+	$(KERROW) study stage --run "$(RUN)" --out $(STAGE_OUT) -j $(JOBS)
+
 # the committed sample and its reports, from the last `make lib` and `make signoff`; every report is
 # written before any tracked file changes, so that each names the same clean commit
 sample:
@@ -76,11 +83,12 @@ sample:
 	$(KERROW) report sigma --run "make lib" --out build/sample/sigma.md
 	$(KERROW) report supply --devices build/study/devices.all.json --study build/study/supply.all.json --out build/sample/supply.md
 	$(KERROW) report pulse --study build/study/pulse.json --out build/sample/pulse.md
+	$(KERROW) report stage --study build/study/stage.json --sizing designs/stage_sizing.json --out build/sample/stage.md
 	mkdir -p lib/ci
 	cp build/lib/kerrow__*.lib lib/
 	cp build/lib/ci/kerrow__$(LVF_CORNER).lib lib/ci/
 	cp build/sample/refinement.md build/sample/accuracy.md build/sample/sigma.md build/sample/supply.md \
-	  build/sample/pulse.md reports/
+	  build/sample/pulse.md build/sample/stage.md reports/
 
 # the tests; tests/test_mapping.py maps onto every library in build/lib, so a library is built first
 unit: venv
@@ -94,12 +102,13 @@ signoff:
 	time signoff run signoff/kerrow.toml
 
 # CI: the libraries written afresh on the committed axes with CI's sample of sigma tables, the
-# tests, the own power and sigma checks, the supply study on CI's sample, the delay-line study,
-# signoff whole, then the reports of that run
+# tests, the own power and sigma checks, the supply study on CI's sample, the delay-line study, the
+# stage, signoff whole, then the reports of that run
 test: tables
 	$(MAKE) unit power prove-sigma
 	$(MAKE) study STUDY=ci RUN="make test" STUDY_OUT=build/reports/supply.md
 	$(MAKE) pulse RUN="make test" PULSE_OUT=build/reports/pulse.md
+	$(MAKE) stage RUN="make test" STAGE_OUT=build/reports/stage.md
 	time signoff run signoff/kerrow.toml
 	$(KERROW) report accuracy --out build/reports/accuracy.md --run "make test"
 	$(KERROW) report sigma --out build/reports/sigma.md --run "make test"

@@ -35,7 +35,7 @@ operation, at limits, errors and mode changes, and against the budgets.
      - The stage margin mean (Y3, 10%) needs 1-2% path accuracy at the first sizing.
      - high
      - The matched chain is the long path's own cell and state; STA holds the transistor run's vector; the margin's error budget is written before the Monte Carlo.
-     - Not built: the stage study and its Y3 gate (pending row ``spec:stage``).
+     - The error budget of ``kerrow study stage`` at the committed N and T_c, gated at 5% in make test (``reports/stage.md``). Not built: the Y3 gate (pending row ``spec:stage``).
    * - DR-4
      - Two honest 100-sample sigmas differ by more than 25% on 1.4-1.5% of entries, so the sigma check (M6) would fail from sampling alone.
      - high
@@ -60,7 +60,7 @@ operation, at limits, errors and mode changes, and against the budgets.
      - The margin sigma (Y3) misses from correlated table error and from root-sum-square alone.
      - high
      - The control-variate sigma; the path walk adds slew variation to first order; OpenSTA's POCV sum printed beside it.
-     - Not built: the Y3 sigma gate (``spec:stage``).
+     - The walk's path sigma beside its root-sum-square and OpenSTA's POCV sigma in ``reports/stage.md`` (tests/test_stage_walk.py: the sigma against a hand calculation). Not built: the Y3 sigma gate (``spec:stage``).
    * - DR-9
      - CI built only tt, so signoff could never pass.
      - high
@@ -116,7 +116,48 @@ and the supply, pulse and stage studies.
      - The matched chain's nodes lack the xnor2_1 input that loads each carry node, and a 2% error in D_chain moves the hold margin by 10%.
      - high
      - Every chain node carries the same extra input load as a carry node; the stage is sized from the measured path error, each margin's error budget at most 5% of its mean.
-     - Not built: the stage's error-budget table and Y3 gate (``spec:stage``).
+     - The error-budget table of ``reports/stage.md`` and its 5% gate in make test; tests/test_stage_study.py (every chain and carry node carries one maj3_4 C and one xnor2_1 B). Not built: the Y3 gate (``spec:stage``).
+
+Review of the stage plan
+------------------------
+
+A review of the stage's plan and its two work orders, made from the specification, the plan and a
+measured trial of the stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-17
+     - The matched chain carried the rising edge while setup is judged on the falling carry, so their table and waveform errors did not cancel: with rising arcs 2% high and falling ones 2% low, MS moved 13.9%.
+     - high
+     - An inv_1 at the chain's head and tail, so that the chain's maj3_4 carry the falling edge and read cell_fall at the carry's points; the inverters are timed like every other arc.
+     - The error budget and C5 of ``kerrow study stage`` in make test (``reports/stage.md``). Not built: Y3 (``spec:stage``).
+   * - DR-18
+     - The stage's Monte Carlo as first drafted loaded the kit's deck once a sample, 33.5 CPU s a sample.
+     - high
+     - One load per worker, each draw applied by alter of every delvto, logic and chain as two decks, with a test holding one sample equal to the kit's own draw.
+     - Not built: the stage's Monte Carlo (``spec:stage``).
+   * - DR-19
+     - The Y3 sigma gate is decided by the reference's sampling error: 300 plain samples carry 4.1%.
+     - high
+     - The reference's sigma is the regression estimate over the delvto it applied, fixed before any comparison; the plain sigma and the resolving power are printed beside the verdict.
+     - Not built: the stage's Monte Carlo and Y3 (``spec:stage``).
+   * - DR-20
+     - 1 - Y underflows to zero at the stage's own hold margin (mu/sigma of 30 to 43).
+     - high
+     - log_ndtr, Eq. 28 and the joint figure combined in log space, 1 - Y printed as a power of ten.
+     - Not built: the yield (``spec:stage``, ``fault:F3``).
+   * - DR-21
+     - The reference draws from the same sigma_j as the library's estimator, so Y3 cannot see an error in sigma_j.
+     - high
+     - The sampler's sigma_j for each device kind and size in the stage is held to the kit's own draws within three sampling errors.
+     - Not built: the stage's Monte Carlo (``spec:stage``).
 
 Review of the sigma loop and the final cells
 --------------------------------------------
@@ -288,12 +329,12 @@ simulations in ``reports/review-cases.md``, which names its run.
      - Stage margins too small for the error budget, and hold errors do not cancel: N = 5 leaves 0.56% error per path; 2.5% on D_chain moves MH by 12.5%.
      - high
      - Budget setup and hold separately with signed errors; raise N and T_c until each is at most 5%.
-     - Not built (``review:2-1``); the figures are from ``reports/review-cases.md``.
+     - ``kerrow study stage --size`` (the sizing table in ``reports/stage.md``) and the budget at the committed N and T_c, gated at 5% in make test; tests/test_stage_study.py (a budget at exactly 5% accepted, one just past refused, a search that never fits failing at its count).
    * - 2-2
      - Setup yield judged for one data edge: a chain sized on the rising edge leaves MS = -400 ps against a falling carry.
      - high
      - Run both data edges in STA and in each transistor-level sample; gate setup on the slower long-path edge, hold on the faster short-path edge.
-     - Not built (``review:2-2``); ``reports/review-cases.md``.
+     - Both c0 edges in sta/stage.tcl and in each run of the stage deck (two copies launched together); tests/test_stage_walk.py (the setup and hold picks with unequal values in both orders). The per-sample runs come with the stage's Monte Carlo (``spec:stage``).
    * - 2-3
      - Input toggles that switch no output draw supply energy that no arc's internal_power holds: 6.9 fJ a cycle of o2bb2a_2 A1_N.
      - medium
@@ -480,8 +521,8 @@ and F1), made from the specification and that plan only.
    * - 6-1
      - CI's sample holds the first state of most cells; the stage (Y3, C5) times maj3_4 and xnor2_1 in the states its vector sets, whose groups may carry no sigma tables in CI, so OpenSTA would time them with zero sigma.
      - high
-     - CI's sample holds the states that the planned stage times: inv_1, maj3_4's C to X with A high and B low, and xnor2_1's B to Y with A low, whose transition sigma is still left out (``lvf:xnor2_1/transition``). Not built: the sample is checked against the stage's own vector, and Y3 fails on a timed group without sigma tables, when stage.py lands.
-     - ``tests/test_montecarlo.py`` (CI's sample names states the cells have); pending row ``review:6-1``.
+     - CI's sample holds the states that the stage times: inv_1, maj3_4's C to X with A high and B low, and xnor2_1's B to Y with A low, whose transition sigma is left out (``lvf:xnor2_1/transition``); xnor2_1's output is only captured, so no timed arc needs it. The walk fails on a timed group without the sigma tables it needs, naming cell, pin and ``when``.
+     - ``kerrow study stage`` in make test walks every timed arc on CI's library; tests/test_stage_walk.py (a timed group without ocv_sigma tables fails); ``tests/test_montecarlo.py``.
    * - 6-2
      - A device size used by one device would give the pooled spread a standard error near 5% over 200 draws, so a correct sigma_j could fail the 10% bound from sampling alone, frozen by the fixed seeds.
      - high
@@ -558,3 +599,35 @@ the sigma tables.
      - low
      - ``reports/accuracy.md`` explains the negative delays and how M4's median counts them, and prints the counts and the median without near-zero kit values for comparison. M4 is judged unchanged.
      - ``tests/test_report.py`` (counts and the least delay in both orders, the 10 ps edge).
+
+The stage, part 1
+-----------------
+
+Cases found while the stage, its OpenSTA script and its walk were built and run. The study's figures
+are from the run that ``reports/stage.md`` names; the others are from scratch runs of the stage deck,
+named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11-1
+     - With c0 falling first and rising one window later in one copy of the stage, the rising edge's short path ran after a toggle while the chain ran from the DC state. In a scratch run at ss (the stage deck with one copy, commit 06e9482 with this landing's files), c0 rise to s0 took 57.4 ps against OpenSTA's 63.7 ps, 11.0% and past C5; launched from the DC state it took 59.4 ps.
+     - high
+     - The deck holds two copies of the stage, launched at the same instant: c0 falls in one and rises in the other, and the request rises in both. Every timed edge starts from the DC state, as the library is characterised, and both sides of each margin share that history.
+     - ``kerrow study stage`` at every corner (``reports/stage.md``); tests/test_stage_study.py (the rise copy times c0's rising paths).
+   * - 11-2
+     - The short path c0 rise to s0, one xnor2_1 into the capture inv_1, is 7.4% to 7.8% slow in the library at every corner, where every other path is within 2.2%. In a scratch run at tt with the capture inv_1 replaced by a capacitor of its fall_capacitance (2.057 fF), the stage gave 43.0 ps like the direct run; with the inv_1 it gives 39.9 ps. The inv_1 input draws less charge up to the 50% point than its full-swing pin capacitance says.
+     - medium
+     - None in this landing. Liberty's rise_capacitance and fall_capacitance are full-swing figures, as the kit's are, and signoff compares them with the kit's. A receiver model that splits the charge at the delay threshold (CCS receiver_capacitance1 and receiver_capacitance2) is the field's answer and is not built. C5 holds with 2.2 points to spare.
+     - C5 on ``c0_rise_s0`` at every corner, and the ramp term of D_short in the error budget (``reports/stage.md``).
+   * - 11-3
+     - OpenSTA 3.1 sets an output pin's slew to the greatest over every timing group of the arc, including the groups whose ``when`` the case analysis makes false (``report_edges`` marks them "Disabled by constant"). At carry0 the rising slew is maj3_4 C to X when !A&B's 41.7 ps against the held state's 38.6 ps, so OpenSTA's rising carry paths run up to 0.6% (tt) and 0.8% (ss) slower than the walk with the state's own slews, past the 0.5% agreement.
+     - medium
+     - The walk hands on the sensitised state's own slew, the figure C5 judges. A second walk takes each slew as OpenSTA does, the greatest over the arc's groups, and that walk is held to OpenSTA within 0.5% in the mean and 1% in the root-sum-square sigma.
+     - tests/test_stage_study.py (the greatest transition over the arc's groups, in both orders); the walk, OpenSTA and stage columns of ``reports/stage.md``.

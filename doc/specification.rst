@@ -224,8 +224,11 @@ stands in ``signoff/pending``. A gate that is not built yet is named in the row 
    * - M6
      - ``kerrow prove sigma``, in ``make lib`` on every sigma entry and at every point between sigma
        points that the reference run measured, and in CI on the base points of its fixed sample
-   * - C5, Y3
-     - the stage study's own checks, not built yet (``spec:stage``)
+   * - C5
+     - ``kerrow study stage``, in ``make lib`` and CI, on every timed path of the stage at every locked
+       corner, from the walk and from OpenSTA
+   * - Y3
+     - the stage study's own check, not built yet (``spec:stage``)
 
 A cell, arc or corner whose model misses its bound is left out of the written library. It stands in
 ``signoff/pending`` by name with its measured error. A kind of sigma table that misses M6 between
@@ -265,9 +268,10 @@ Open items
    * - Item
      - Row
      - What is missing
-   * - Y3, C5
+   * - Y3
      - ``spec:stage``
-     - the bundled-data stage study, whose gates these are
+     - the stage's Monte Carlo, the in-path sigma of its timed arcs and the timing yield, whose gate
+       this is
    * - Y4
      - ``spec:Y4``
      - the printed comparison, which needs the stage study
@@ -286,6 +290,4 @@ Open items
        three rounds of refinement their tables still miss M6 between sigma points; the loop of six
        rounds with final centres that should mend them did not finish within make lib's 100 minutes
 
-No cell and no corner is left out of the written libraries. The rows ``review:2-1``, ``review:2-2`` and
-``review:6-1`` are design review cases of the stage study, described in ``doc/design_review.rst``.
-Every other item is built.
+No cell and no corner is left out of the written libraries. Every other item is built.

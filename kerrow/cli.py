@@ -56,6 +56,10 @@ def cmd_report(args):
         from kerrow.report import pulse
         args.study = args.study or "build/study/pulse.json"
         return pulse.main(args)
+    if args.what == "stage":
+        from kerrow.report import stage
+        args.study = args.study or "build/study/stage.json"
+        return stage.main(args)
     args.study = args.study or "build/study/supply.ci.json"
     if args.what == "refinement":
         from kerrow.report import refinement
@@ -104,6 +108,9 @@ def cmd_study(args):
     if args.what == "pulse":
         from kerrow.studies import pulse
         return pulse.main(args)
+    if args.what == "stage":
+        from kerrow.studies import stage_run
+        return stage_run.main(args)
     from kerrow.studies import supply
     return supply.main(args)
 
@@ -157,7 +164,7 @@ def main(argv=None):
     p = sub.add_parser("report", help="accuracy per corner from signoff's report (M4, M5, M7); the grid "
                                       "points refinement added; sigma agreement and the estimator's figures; "
                                       "the supply and pulse studies from their files")
-    p.add_argument("what", choices=["accuracy", "refinement", "sigma", "supply", "pulse"])
+    p.add_argument("what", choices=["accuracy", "refinement", "sigma", "supply", "pulse", "stage"])
     p.add_argument("--signoff", default="build/signoff/kerrow", help="signoff's output folder")
     p.add_argument("--lib-dir", default="build/lib", help="refinement: the build's folder")
     p.add_argument("--corners", nargs="+", default=["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
@@ -169,7 +176,9 @@ def main(argv=None):
                    help="sigma: the file `kerrow montecarlo` wrote")
     p.add_argument("--devices", default="build/study/devices.ci.json", help="supply: the study's device table")
     p.add_argument("--study", help="supply: the study's reference points and fits (default "
-                                    "build/study/supply.ci.json); pulse: the chain study (build/study/pulse.json)")
+                                    "build/study/supply.ci.json); pulse: the chain study (build/study/pulse.json); "
+                                    "stage: the stage study (build/study/stage.json)")
+    p.add_argument("--sizing", help="stage: the sizing search's file, whose table the report prints")
     p.add_argument("--run", help="the command that made the run the report reads, named in it")
     p.set_defaults(func=cmd_report)
 
@@ -211,13 +220,20 @@ def main(argv=None):
 
     p = sub.add_parser("study", help="supply: Eq. 1 fitted per arc over three supplies at -55, 25 and 125 C, "
                                      "played back against direct runs (Y1, C4); pulse: Eq. 2 against a 20-stage "
-                                     "chain of one cell at every locked corner (Y2)")
-    p.add_argument("what", choices=["supply", "pulse"])
+                                     "chain of one cell at every locked corner (Y2); stage: the bundled-data stage's "
+                                     "paths from the libraries against the transistor-level stage (C5) and its "
+                                     "error budget")
+    p.add_argument("what", choices=["supply", "pulse", "stage"])
     p.add_argument("--sample", choices=["all", "ci"], default="all", help="supply: every arc, or CI's fixed sample")
     p.add_argument("--lib-dir", default="build/lib", help="the build whose libraries give each arc's state (supply) "
                                                          "or the chain's delays (pulse)")
     p.add_argument("--discovery", default="build/discovery")
-    p.add_argument("--out-dir", default="build/study", help="where supply.<sample>.json or pulse.json is written")
+    p.add_argument("--out-dir", default="build/study", help="where supply.<sample>.json, pulse.json or stage.json is "
+                                                            "written")
+    p.add_argument("--design", default="designs/stage.toml", help="stage: the stage's N, T_c and launch slew")
+    p.add_argument("--size", action="store_true", help="stage: search the smallest N and T_c within the budget")
+    p.add_argument("--write-design", action="store_true", help="stage: write stage.v and stage.sp beside the design")
+    p.add_argument("--sizing", help="stage: the sizing search's file, printed in the report")
     p.add_argument("--out", help="the report (default build/reports/<study>.md)")
     p.add_argument("--run", help="the command that made the run, named in the report")
     p.add_argument("--run-root", default="build/run")

@@ -39,10 +39,12 @@ BUILT = {
           "(tests/test_pulse.py)",
     "F2": "tests/faults/eq2_sum.patch, a [[fault]] in signoff/kerrow.toml whose command runs the Eq. 2 "
           "hand-calculation tests of tests/test_pulse.py",
+    "C5": "`kerrow study stage` in make lib and make test at every locked corner, reports/stage.md "
+          "(tests/test_stage_walk.py, tests/test_sta_report.py, tests/test_stage_study.py)",
 }
 # Accuracy gates never stand in pending; an unbuilt one is named in the row of the part it gates.
 GATES = {"M4", "M5", "M6", "C5", "Y3"}
-GATED_WITH = {"C5": "spec:stage", "Y3": "spec:stage"}
+GATED_WITH = {"Y3": "spec:stage"}
 
 
 def rows(text):

@@ -156,3 +156,48 @@ def test_lookups_agree_with_opensta(tmp_path):
             ours = Table(SLEWS_NS, LOADS_PF, tables[kind]).lookup(x, y)
             # OpenSTA holds axes and values in single precision.
             assert found[4 * p + k] == pytest.approx(ours, rel=2e-6, abs=1e-9), (x, y, kind)
+
+
+def _slope(v, xs, ys, y):
+    """d/dx of _cell's bilinear form at load y."""
+    u = (y - ys[0]) / (ys[1] - ys[0])
+    return ((1 - u) * (v[1][0] - v[0][0]) + u * (v[1][1] - v[0][1])) / (xs[1] - xs[0])
+
+
+@pytest.mark.parametrize("x, y, i, j", [
+    (0.1, 0.005, 1, 1),          # off the grid in both axes
+    (0.5, 0.03, 2, 2),           # the last interval of both
+    (0.04, 0.0013, 1, 0),        # on a grid slew: the interval above it
+    (1.7, 0.15, 2, 2),           # above both axes
+    (0.003, 0.0002, 0, 0),       # below both
+    (0.003, 0.15, 0, 2),         # below one, above the other
+])
+def test_slope_is_the_derivative_of_the_interval_lookup_uses(curved, x, y, i, j):
+    expected = _slope(_corner(i, j), SLEWS_NS[i:i + 2], LOADS_PF[j:j + 2], y)
+    assert curved.slope(x, y) == pytest.approx(expected, rel=1e-12)
+    if x not in SLEWS_NS:
+        h = 1e-6
+        assert curved.slope(x, y) == pytest.approx((curved.lookup(x + h, y) - curved.lookup(x - h, y)) / (2 * h),
+                                                   rel=1e-6)
+
+
+def test_slope_of_the_bilinear_function_anywhere(flat):
+    for x, y in [(0.1, 0.005), (0.5, 0.03), (1.7, 0.15), (0.003, 0.0002)]:
+        assert flat.slope(x, y) == pytest.approx(0.37 + 2.9 * y, rel=1e-12)
+
+
+def test_slope_of_one_axis_and_one_point_tables():
+    table = Table([0.01, 0.1, 0.5], None, [0.02, 0.05, 0.2])
+    assert table.slope(0.3) == pytest.approx(0.15 / 0.4)
+    assert table.slope(0.001) == pytest.approx(0.03 / 0.09)
+    assert table.slope(0.7) == pytest.approx(0.15 / 0.4)
+    assert Table([0.1], LOADS_PF, [CURVED[0]]).slope(0.3, 0.011) == 0.0
+    one_load = Table(SLEWS_NS, [0.01], [[row[0]] for row in CURVED])
+    assert one_load.slope(2.0, 0.5) == pytest.approx((CURVED[3][0] - CURVED[2][0]) / (SLEWS_NS[3] - SLEWS_NS[2]))
+
+
+def test_slope_at_nan_raises(curved):
+    with pytest.raises(TableError, match="index_1"):
+        curved.slope(math.nan, 0.01)
+    with pytest.raises(TableError, match="index_2"):
+        curved.slope(0.1)

@@ -52,6 +52,33 @@ class Table:
         return ((1 - dx1) * (1 - dx2) * v[i][j] + dx1 * (1 - dx2) * v[i + 1][j]
                 + dx1 * dx2 * v[i + 1][j + 1] + (1 - dx1) * dx2 * v[i][j + 1])
 
+    def slope(self, x1, x2=None):
+        """d value / d index_1 at (x1, x2), on the interval lookup uses: on a grid point the interval
+        above it, outside the grid the edge interval that lookup extrapolates. A one-point index_1
+        gives 0."""
+        if not _real(x1):
+            raise TableError(f"slope at index_1 = {x1!r}")
+        if self.index_2 is None:
+            return _slope_along(self.index_1, self.values[0], x1)
+        if not _real(x2):
+            raise TableError(f"slope at index_2 = {x2!r}")
+        if len(self.index_2) == 1:
+            return _slope_along(self.index_1, [row[0] for row in self.values], x1)
+        if len(self.index_1) == 1:
+            return 0.0
+        i, _ = _position(self.index_1, x1)
+        j, dx2 = _position(self.index_2, x2)
+        v = self.values
+        rise = (1 - dx2) * (v[i + 1][j] - v[i][j]) + dx2 * (v[i + 1][j + 1] - v[i][j + 1])
+        return rise / (self.index_1[i + 1] - self.index_1[i])
+
+
+def _slope_along(axis, values, x):
+    if len(axis) == 1:
+        return 0.0
+    i, _ = _position(axis, x)
+    return (values[i + 1] - values[i]) / (axis[i + 1] - axis[i])
+
 
 def _position(axis, x):
     """Lower index of the interval used and the fraction of it to x (below 0 or above 1 outside)."""

@@ -180,6 +180,39 @@ Cells, arcs or corners whose model misses are left out of the written library an
 `signoff/pending` by name with their measured error. Everything of the specification that is not built
 yet stands there too, one row each with its reason.
 
+## The bundled-data stage
+
+`kerrow study stage` times one bundled-data stage in the SRBDHF form of the paper's Figure 4 from the
+written libraries and sets each timed path beside the transistor-level stage (item C5). A 4-bit
+ripple-carry adder of xnor2_1 and maj3_4 is launched from c0, and a matched chain of N maj3_4 between
+two inv_1 from the request. Every captured net drives one inv_1 input. `designs/stage.toml` holds N,
+the launch cycle T_c and the launch slew, and `kerrow study stage --write-design` writes
+`designs/stage.v` (for OpenSTA) and `designs/stage.sp` (for the decks) from it.
+
+| step | what it does | file |
+|---|---|---|
+| vector | every a_i and the chain's tie_hi high, every b_i and tie_lo low, so the carry ripples through all four bits; set_case_analysis in STA, DC sources in SPICE | `designs/stage.toml` |
+| walk | each arc of each path at its own point in the written library: the slew handed on from the arc before, the load the sum of the pin capacitances on the net; the path sigma adds each arc's output slew variation to the root-sum-square of its ocv_sigma_cell | `kerrow/studies/stage.py` |
+| OpenSTA | the same Verilog, library, case analysis and launch slew with POCV; each path's mean at quantile 0 and its sigma from quantile 3 | `sta/stage.tcl` |
+| stage | one ngspice run a corner holding two copies of the stage, so that both c0 edges start from the DC state, with the corner's own model section | `kerrow/decks/stage.sp` |
+| error budget | at tt, each timed path's table, ramp and time-step terms, signed; each margin's budget as a share of the margin | `kerrow/studies/sizing.py` |
+| sizing | `--size` tries N from 1 upward, then T_c in 10 ps steps, and writes `designs/stage_sizing.json` | |
+
+The study fails when any path's mean from the walk or from OpenSTA differs from the stage's by more
+than 10% at any locked corner (C5), when the walk with OpenSTA's slews and OpenSTA differ by more than
+0.5% in a mean or 1% in a root-sum-square sigma, when MS falls under 25% of D_long, or when the setup or
+hold budget passes 5% of its margin. It also fails on a timed group without the sigma tables the walk
+needs, on a stage net that does not switch exactly once, and on a design file that differs from what
+the generator writes.
+
+OpenSTA 3.1 sets a pin's slew to the greatest over every timing group of the arc, including groups whose
+`when` the case analysis makes false. Their delays are disabled and their slews are not. The walk hands
+on the sensitised state's own slew, and compares itself with OpenSTA by a second walk that takes the
+slews as OpenSTA does.
+
+`make lib` and `make test` run the study on the libraries they wrote, and `make sample` writes
+`reports/stage.md` with the sizing table. The report committed now names its run.
+
 ## Tools it needs
 
 | tool | what for | where it comes from |
