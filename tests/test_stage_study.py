@@ -19,6 +19,7 @@ from kerrow.studies.stage import WalkError
 from kerrow.studies.stage_design import Arc, DesignError
 from kerrow.studies.stage_run import StageError
 from kerrow.studies.stage_sim import StageRunError
+from kerrow.variation import ci_sample
 
 ROOT = Path(__file__).resolve().parents[1]
 DISCOVERY = ROOT / "build" / "discovery"
@@ -53,10 +54,27 @@ def committed():
 
 # the design file
 
+def test_ci_sample_holds_every_state_the_stage_times(views, committed):
+    design, netlist = committed
+    for path in stage_design.timed_paths(netlist, views, design):
+        for arc in path.arcs:
+            found, state = stage_sim.view_state(views[arc.cell], arc)
+            assert ci_sample.in_ci(views[arc.cell], found, state), f"{path.name}: {arc.instance} {arc.when}"
+
 def test_committed_design_is_read():
     design = stage_design.read_design()
     assert (design.chain_stages, design.cycle_ns, design.launch_slew_ns, design.a, design.b) == (5, 1.59, 0.05, 1, 0)
 
+
+
+def test_committed_design_holds_the_sizing_search_result():
+    design = stage_design.read_design()
+    found = json.loads((ROOT / "designs" / "stage_sizing.json").read_text())
+    assert (design.chain_stages, design.cycle_ns) == (found["chain_stages"], found["cycle_ns"])
+    assert found["generator"].startswith("`kerrow study stage --size`")
+    assert sizing.within(found["hold_budget"])
+    chosen = [t for t in found["trials"] if t["fits"]]
+    assert [t["chain_stages"] for t in chosen] == [design.chain_stages] == [found["trials"][-1]["chain_stages"]]
 
 def test_chain_of_one_is_read(tmp_path):
     path = tmp_path / "stage.toml"

@@ -247,7 +247,9 @@ tests run next (`tests/test_mapping.py` maps a 4-bit adder onto each library jus
 leakage and energy to the project's own bounds (M8), `kerrow prove sigma` holds the sigma tables to the
 reference run (M6) and `kerrow prove sensitivity` holds one fitted slope to a second simulation. The
 supply study runs on CI's sample of arcs and writes `build/reports/supply.md`, and the delay-line study
-runs its chains at the three corners and writes `build/reports/pulse.md`. Signoff (C6) judges all three
+runs its chains at the three corners and writes `build/reports/pulse.md`. The stage study times the
+bundled-data stage at the committed N and T_c on the three libraries (C5) and writes
+`build/reports/stage.md`. Signoff (C6) judges all three
 corners, compares `lib/` with what CI just built and plants faults F1 (sigma written as variance) and F2
 (Eq. 2 with the sum of the delays) in copies. Last, `kerrow report accuracy` and `kerrow report sigma` write
 `build/reports/accuracy.md` and `build/reports/sigma.md` from that run. `.ci/run` installs what it needs and
@@ -258,7 +260,7 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make tables` | the three libraries on the committed axes of `lib/`, measured afresh |
-| `make sample` | copies `build/lib/*.lib` (and the CI sample's tt library) into `lib/` and writes `reports/refinement.md`, `reports/accuracy.md`, `reports/sigma.md`, `reports/supply.md` and `reports/pulse.md` |
+| `make sample` | copies `build/lib/*.lib` (and the CI sample's tt library) into `lib/` and writes `reports/refinement.md`, `reports/accuracy.md`, `reports/sigma.md`, `reports/supply.md`, `reports/pulse.md` and `reports/stage.md` |
 | `make montecarlo SAMPLE=all` | the sample decks of both runs not yet in the cache, round by round as the sigma axes are refined (`SAMPLE=ci`: CI's fixed sample on the committed axes) |
 | `make sigma` | the sigma tables rewritten from the cached samples |
 | `make prove-sigma` | `kerrow prove sigma` and `kerrow prove sensitivity` |
@@ -266,6 +268,7 @@ Other targets:
 | `make power` | `kerrow prove power` at every corner |
 | `make study` | the supply study on CI's sample of arcs (`STUDY=all`: every arc), into `build/study/` |
 | `make pulse` | the delay-line study on the libraries in `build/lib`, into `build/study/pulse.json` and `build/study/pulse.md` |
+| `make stage` | the stage study on the libraries in `build/lib` at the committed N and T_c, into `build/study/stage.json` and `build/study/stage.md` |
 
 The commands behind them:
 
@@ -282,16 +285,21 @@ The commands behind them:
     .venv/bin/python -m kerrow.cli report supply --devices build/study/devices.ci.json --study build/study/supply.ci.json
     .venv/bin/python -m kerrow.cli study pulse --lib-dir build/lib -j 8    # chain cell, operating points, chains
     .venv/bin/python -m kerrow.cli report pulse --study build/study/pulse.json
+    .venv/bin/python -m kerrow.cli study stage -j 8                        # walk, OpenSTA, the stage at three corners, budget
+    .venv/bin/python -m kerrow.cli study stage --size -j 8                 # the smallest N and T_c, into designs/stage_sizing.json
+    .venv/bin/python -m kerrow.cli study stage --write-design              # designs/stage.v and stage.sp from stage.toml
 
 ## Layout
 
 `kerrow/` holds the code: `kit.py` is the only module that knows the kit's paths, `ngspice.py` the
 libngspice session, `jobs.py` the process pool, `runs.py` the run line that every written file names,
 then `discovery/`, `characterise/` (the nominal measurements), `variation/` (the Monte Carlo runs, the
-sigma estimator and the LVF tables), `studies/` (the supply and delay-line studies), `liberty/` and `report/`. `kerrow/decks/` holds the SPICE deck templates, `designs/` the Verilog of the mapping test,
+sigma estimator and the LVF tables), `studies/` (the supply, delay-line and stage studies), `liberty/` and `report/`. `kerrow/decks/` holds the SPICE deck templates, `designs/` the Verilog of the mapping test and the
+bundled-data stage (its source `stage.toml`, the generated `stage.v` and `stage.sp`, and the sizing
+table), `sta/` the OpenSTA script of the stage,
 `lib/` the committed Liberty sample (`lib/ci/` the tt library with CI's sample of sigma tables),
 `reports/` the short reports (each names the run that made it: accuracy, refinement, sigma, supply,
-pulse, runtime and the second review's cases),
+pulse, stage, runtime and the second review's cases),
 `signoff/` the sign-off configuration with the locked limits and the pending list, `doc/specification.rst`
 the specification's items and bounds, `doc/design_review.rst` the design review's findings and what
 covers each, and `tests/` the tests with `cases/` (inputs the project

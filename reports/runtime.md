@@ -219,6 +219,18 @@ took 71 s. Against the run at commit d8ad71b below, the Monte Carlo step took 91
 decks, the unit tests 38 s more (tests/test_pulse.py takes about 10 s of it), and signoff 32 s more,
 of which its faults check spent 36 s on F1 and F2 together.
 
+## The stage study
+
+`taskset -c 0,1 .venv/bin/python -m kerrow.cli study stage -j 2` on commit e5855d0 (2026-12-21 09:40 UTC,
+the libraries of a CI build, cores 2 to 7 meanwhile running the sizing search) took 81 s wall, of
+which the study counted 78 s. Its pool ran 27 jobs for 125 worker CPU seconds: the stage at each corner
+(21, 19 and 25 CPU s at tt, ss and ff, two copies of the stage a run), the stage at a quarter of the
+step at tt, and 23 direct single-cell runs of the timed arcs. OpenSTA ran three times, about a second
+each. Section 6 of the plan gives this part 3 minutes on 2 cores.
+
+`kerrow study stage --size -j 4` on cores 4 to 7 (same commit and libraries) tried N = 1 to 5, one
+stage study at tt each, and took about 8 minutes. It runs only when the design is sized again.
+
 ## The delay-line study
 
 In the 2-core CI run above, `kerrow study pulse` took 71 s wall and 135 CPU s of cores 0 and 1. Its
