@@ -243,3 +243,21 @@ def quietly(free):
         free()
     except NgspiceError:
         pass
+
+
+
+def run_deck(text, read):
+    """Loads and runs one deck in this process's session and returns read(session) on its plot; the
+    plot and the circuit are freed either way."""
+    live = session()
+    live.load(text, name=text.split("\n", 1)[0].lstrip("* "))
+    try:
+        live.run("run")
+        found = read(live)
+    except Exception:
+        quietly(live.destroy)
+        quietly(live.remove_circuit)
+        raise
+    live.destroy()
+    live.remove_circuit()
+    return found

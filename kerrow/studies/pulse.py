@@ -181,27 +181,10 @@ def back_at_rest(volts, vdd, polarity):
     return last <= REST_SHARE if polarity == "high" else last >= 1 - REST_SHARE
 
 
-def run_deck(text, read):
-    """Loads and runs one chain deck and returns read(session) on its plot; the plot and the circuit
-    are freed either way."""
-    session = ngspice.session()
-    session.load(text, name=text.split("\n", 1)[0].lstrip("* "))
-    try:
-        session.run("run")
-        found = read(session)
-    except Exception:
-        ngspice.quietly(session.destroy)
-        ngspice.quietly(session.remove_circuit)
-        raise
-    session.destroy()
-    session.remove_circuit()
-    return found
-
-
 def chain_job(text, params):
     """Runner: one chain run; every node's pulse and the stage where it dies."""
     began = cpu_s()
-    time_s, waves = run_deck(text, lambda session: (
+    time_s, waves = ngspice.run_deck(text, lambda session: (
         session.vector("time"), [session.vector(f"v(n{k})") for k in range(params["stages"] + 1)]))
     vdd, polarity = params["vdd"], params["polarity"]
     late = [k for k, volts in enumerate(waves) if not back_at_rest(volts, vdd, polarity)]
@@ -229,7 +212,7 @@ def check_job(text, params):
     began = cpu_s()
     vdd, polarity, last = params["vdd"], params["polarity"], params["stages"]
     leading, trailing = edges_of(polarity)
-    width_s = run_deck(text, lambda session: session.measure(
+    width_s = ngspice.run_deck(text, lambda session: session.measure(
         f"meas tran width_{last} trig v(n{last}) val={HALF * vdd:.6g} {leading}=1 "
         f"targ v(n{last}) val={HALF * vdd:.6g} {trailing}=1"))
     return {"stage": last, "width_ns": width_s * 1e9, "cpu_s": cpu_s() - began}

@@ -101,19 +101,10 @@ def crossings(time_s, volts, level_v):
 def stage_job(text, params):
     """Runner: one stage run; every saved node's 50% crossings."""
     began = cpu_s()
-    session = ngspice.session()
-    session.load(text, name=text.split("\n", 1)[0].lstrip("* "))
-    try:
-        session.run("run")
-        time_s = session.vector("time")
-        found = {n: crossings(time_s, session.vector(f"v({n})"), HALF * params["vdd"]) for n in params["nodes"]}
-        steps = len(time_s)
-    except Exception:
-        ngspice.quietly(session.destroy)
-        ngspice.quietly(session.remove_circuit)
-        raise
-    session.destroy()
-    session.remove_circuit()
+    level_v = HALF * params["vdd"]
+    found, steps = ngspice.run_deck(text, lambda live: (
+        {n: crossings(live.vector("time"), live.vector(f"v({n})"), level_v) for n in params["nodes"]},
+        len(live.vector("time"))))
     return {"crossings": found, "steps": steps, "cpu_s": cpu_s() - began}
 
 
