@@ -600,6 +600,65 @@ the sigma tables.
      - ``reports/accuracy.md`` explains the negative delays and how M4's median counts them, and prints the counts and the median without near-zero kit values for comparison. M4 is judged unchanged.
      - ``tests/test_report.py`` (counts and the least delay in both orders, the 10 ps edge).
 
+Review of the stage's first part
+--------------------------------
+
+One fresh reader, who saw only the specification, the plan and a description of how this landing
+departs from it (both edges from the DC state in one run, the walk's sigma through every later arc,
+the second walk with OpenSTA's slews, the budget and its search), worked cases through them. Eight
+findings. No requirement was eased. The figures in the last column are from the run that
+``reports/stage.md`` names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-33
+     - Timing every edge from the DC state hides the stage's operating history. In a running four-phase pipeline each chain edge follows the opposite edge of the last handshake, and a toggled maj3_4 is faster (230.1 against 225.5 ps in the plan's trial), so the budget's in-path term, zero by construction here, misses what the stage does in operation.
+     - high
+     - A run at tt in which c0 and the request each make three edges one T_c apart times every path one cycle after its start's opposite edge, and the report prints that term per path and both budgets with it. They are not gated: the plan times both sides of each margin from one history and this landing's budget has three terms. Which history the sizing and Y3 take is settled with the stage's Monte Carlo (``spec:stage``).
+     - The Operating history section of ``reports/stage.md``: after the toggle the chain is 28.8 ps and the falling carry out 22.9 ps faster, the budgets become +5.18% (setup) and -11.09% (hold), and the short path c0 rise to s0 takes 38.8 ps, 10.7% under the library's 42.9 ps.
+   * - DR-34
+     - T_c is the smallest 10 ps step with a hold budget of at most 5%, so the committed budget (-4.94%) leaves 0.24 ps of E_chain before CI fails; a new ``lib/`` or ngspice could move it that far.
+     - medium
+     - None. The rule is the issue's. CI writes its libraries on the committed axes with the same decks, so the figure repeats to the printed digit from run to run, and a change that moves it past 5% fails CI by name, after which ``kerrow study stage --size`` sizes the design again.
+     - The budget in make test; the two CI runs of ``reports/runtime.md`` give the same hold budget.
+   * - DR-35
+     - Two whole copies of the stage, chain included, would give the later Monte Carlo two independent chain draws a sample, so the setup and hold margins of one sample would not share a chain, and cost two chains' time.
+     - medium
+     - The netlist is written as stage_logic, stage_chain and stage, which holds one of each. The deck holds the chain once and the logic twice, so both c0 edges read one chain.
+     - ``designs/stage.sp``; tests/test_stage_study.py (node names of each copy and of the chain). The stage run at tt took 9.6 CPU s against 21.3 with two chains.
+   * - DR-36
+     - T_c is sized at tt only; at ss the chain outlasts the short path by 1826.6 ps, so MH is negative there at the committed T_c.
+     - medium
+     - None in this landing. The sizing runs at the corner that carries LVF, and the report prints D_chain - D_short at every corner, the least cycle with a positive hold margin there. A cycle per corner comes with LVF at other corners and Y3 there.
+     - The Margins table of ``reports/stage.md``.
+   * - DR-37
+     - rho comes from the sigma step's regression slopes (``sigma.<corner>.json``), not from Liberty, so the walk cannot be repeated from ``lib/`` alone.
+     - medium
+     - Liberty holds no delay-slew correlation. The walk with rho = 1 needs the tables alone and is printed beside the walk; on the chain it gives 10.77 ps against 10.74 ps.
+     - The Path sigma section of ``reports/stage.md``.
+   * - DR-38
+     - With an adaptive step, a quarter of the step ceiling alone may leave the edges unchanged, so the time-step term could read zero without measuring the step's error.
+     - low
+     - The reference run takes a quarter of the ceiling and a tenth of the product's reltol.
+     - The time-step column of the budget in ``reports/stage.md`` (under 0.1 ps on all three paths).
+   * - DR-39
+     - The second walk copies a rule of OpenSTA 3.1; if OpenSTA changes it, the check would compare against another rule.
+     - low
+     - The check's 0.5% would then fail on the rising carry paths (0.6% to 0.8% apart). A test holds OpenSTA's slew at carry0's rising output to the greatest over the arc's groups, 1 ps or more above the held state's own.
+     - tests/test_stage_study.py (OpenSTA hands on the greatest slew of the arc).
+   * - DR-40
+     - The short path's +7.4% to +7.8%, from the capture inv_1's charge up to the 50% point, is a systematic NLDM error named in one scratch run only.
+     - low
+     - Case 11-2 names it with its figures. In the budget it is the ramp term of D_short (+3.13 ps at tt). A receiver term of its own, or a CCS receiver model, is not built.
+     - Case 11-2; the budget in ``reports/stage.md``.
+
 The stage, part 1
 -----------------
 
@@ -619,7 +678,7 @@ named in each row.
    * - 11-1
      - With c0 falling first and rising one window later in one copy of the stage, the rising edge's short path ran after a toggle while the chain ran from the DC state. In a scratch run at ss (the stage deck with one copy, commit 06e9482 with this landing's files), c0 rise to s0 took 57.4 ps against OpenSTA's 63.7 ps, 11.0% and past C5; launched from the DC state it took 59.4 ps.
      - high
-     - The deck holds two copies of the stage, launched at the same instant: c0 falls in one and rises in the other, and the request rises in both. Every timed edge starts from the DC state, as the library is characterised, and both sides of each margin share that history.
+     - The deck holds the chain once and the logic twice, launched at the same instant: c0 falls in one copy and rises in the other as the request rises. Every timed edge starts from the DC state, as the library is characterised, and both sides of each margin share that history (DR-33 prints the other history).
      - ``kerrow study stage`` at every corner (``reports/stage.md``); tests/test_stage_study.py (the rise copy times c0's rising paths).
    * - 11-2
      - The short path c0 rise to s0, one xnor2_1 into the capture inv_1, is 7.4% to 7.8% slow in the library at every corner, where every other path is within 2.2%. In a scratch run at tt with the capture inv_1 replaced by a capacitor of its fall_capacitance (2.057 fF), the stage gave 43.0 ps like the direct run; with the inv_1 it gives 39.9 ps. The inv_1 input draws less charge up to the 50% point than its full-swing pin capacitance says.

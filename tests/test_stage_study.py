@@ -13,7 +13,7 @@ from kerrow.discovery.netlist import read_subckt
 from kerrow.liberty.table import Table
 from kerrow.report import stage as stage_report
 from kerrow.report.stage import StageReportError
-from kerrow.studies import sizing, stage, stage_design, stage_run, stage_sim
+from kerrow.studies import sizing, sta_report, stage, stage_design, stage_run, stage_sim
 from kerrow.studies.sizing import PathError, SizingError
 from kerrow.studies.stage import WalkError
 from kerrow.studies.stage_design import Arc, DesignError
@@ -217,10 +217,29 @@ RISE_NS = {"c0": 0.100, "c1": 0.245, "c2": 0.392, "c3": 0.538, "c4": 0.673, "s0"
 def crossings_of(netlist, paths):
     found = {}
     for p in paths:
-        copy = stage_sim.copy_of(p)
+        copy = stage_sim.timed_launch(stage_sim.LAUNCH, p)[0]
         times = RISE_NS if copy == "rise" else FALL_NS
         for net, edge in [(p.start, p.start_edge)] + [(a.out_net, a.out_edge) for a in p.arcs]:
             found[stage_sim.node(netlist, copy, net)] = [(times[net], edge)]
+    return found
+
+
+def history_crossings_of(netlist, paths, cycle_ns=2.0):
+    """Three edges on every node, a cycle apart: the fall times, the rise times a cycle on, the fall
+    times two cycles on less 5 ps a node of the path (the toggled edge is faster)."""
+    found = {}
+    for p in paths:
+        copy = stage_sim.timed_launch(stage_sim.HISTORY, p)[0]
+        nets = [(p.start, p.start_edge)] + [(a.out_net, a.out_edge) for a in p.arcs]
+        for k, (net, edge) in enumerate(nets):
+            if p.start == "req":
+                first, second, third = FALL_NS[net], FALL_NS[net] + cycle_ns, FALL_NS[net] + 2 * cycle_ns - 0.005 * k
+                other = stage_design.flip(edge)
+                found[stage_sim.node(netlist, copy, net)] = [(first, edge), (second, other), (third, edge)]
+            elif p.start_edge == "fall":
+                found[stage_sim.node(netlist, copy, net)] = [
+                    (FALL_NS[net], edge), (RISE_NS[net] + cycle_ns, stage_design.flip(edge)),
+                    (FALL_NS[net] + 2 * cycle_ns - 0.005 * k, edge)]
     return found
 
 
@@ -234,7 +253,8 @@ def test_node_names_of_each_copy(timed):
     netlist, _ = timed
     assert [stage_sim.node(netlist, "rise", n) for n in ("c0", "c1", "s2", "req")] == \
         ["rise_c0", "xrise.c1", "rise_s2", "req"]
-    assert [stage_sim.node(netlist, "fall", n) for n in ("r3", "done")] == ["xfall.r3", "fall_done"]
+    assert [stage_sim.node(netlist, "fall", n) for n in ("r3", "done")] == ["xchain.r3", "done"]
+    assert [stage_sim.node(netlist, None, n) for n in ("r0", "req")] == ["xchain.r0", "req"]
 
 
 def test_path_delay_is_the_sum_of_its_arcs(timed):
@@ -252,7 +272,7 @@ def test_path_delay_is_the_sum_of_its_arcs(timed):
 @pytest.mark.parametrize("node, seen, message", [
     ("xfall.c2", [], "never"),
     ("fall_s1", [(0.424, "rise"), (0.441, "fall")], r"\['rise', 'fall'\]"),
-    ("xrise.c3", [(0.538, "fall")], r"\['fall'\], expected one rise"),
+    ("xrise.c3", [(0.538, "fall")], r"\['fall'\], expected \['rise'\]"),
 ])
 def test_node_that_does_not_switch_once_fails(timed, node, seen, message):
     netlist, paths = timed
@@ -261,6 +281,79 @@ def test_node_that_does_not_switch_once_fails(timed, node, seen, message):
     with pytest.raises(StageRunError, match=f"synthetic: node {re.escape(node)} crosses 50% as {message}"):
         stage_sim.stage_delays(found, netlist, paths, "synthetic")
 
+
+
+def test_history_run_times_each_path_on_its_last_launch(timed):
+    netlist, paths = timed
+    path_ns, arc_ns = stage_sim.stage_delays(history_crossings_of(netlist, paths), netlist, paths, "synthetic",
+                                             stage_sim.HISTORY)
+    # the third edge of c0 and of the request, 5 ps faster an arc than the first
+    assert path_ns["c0_fall_c4"] == pytest.approx(0.806 - 4 * 0.005)
+    assert path_ns["req_rise_done"] == pytest.approx(1.229 - 7 * 0.005)
+    assert path_ns["c0_rise_c4"] == pytest.approx(0.573)
+    assert arc_ns[("c0_fall_s1", 1)] == pytest.approx(0.424 - 0.331 - 0.005)
+
+
+def test_history_run_node_with_two_edges_fails(timed):
+    netlist, paths = timed
+    found = history_crossings_of(netlist, paths)
+    found["xlogic.c2"] = found["xlogic.c2"][:2]
+    with pytest.raises(StageRunError, match=r"node xlogic.c2 crosses 50% as \['fall', 'rise'\], expected "
+                                            r"\['fall', 'rise', 'fall'\]"):
+        stage_sim.stage_delays(found, netlist, paths, "synthetic", stage_sim.HISTORY)
+
+
+def test_timed_launch_picks_the_last_edge_of_the_start():
+    rise = stage_design.TimedPath("c0_rise_c4", "c0", "rise", "c4", "rise", ())
+    fall = stage_design.TimedPath("c0_fall_c4", "c0", "fall", "c4", "fall", ())
+    chain = stage_design.TimedPath("req_rise_done", "req", "rise", "done", "rise", ())
+    assert stage_sim.timed_launch(stage_sim.HISTORY, rise)[:2] == ("logic", 1)
+    assert stage_sim.timed_launch(stage_sim.HISTORY, fall)[:2] == ("logic", 2)
+    assert stage_sim.timed_launch(stage_sim.HISTORY, chain)[:2] == (None, 2)
+    assert stage_sim.timed_launch(stage_sim.LAUNCH, rise)[:2] == ("rise", 0)
+    assert stage_sim.timed_launch(stage_sim.LAUNCH, fall)[:2] == ("fall", 0)
+    never = stage_sim.Sequence("odd", {"logic": ("fall",)}, ("fall",))
+    with pytest.raises(StageRunError, match="never makes a rise edge"):
+        stage_sim.timed_launch(never, chain)
+
+
+def test_source_makes_its_edges_a_cycle_apart():
+    assert stage_sim.pwl(("fall", "rise"), 0.1, 1.5, 0.1, 1.8) == \
+        "PWL(0n 1.8 0.1n 1.8 0.2n 0 1.6n 0 1.7n 1.8)"
+    assert stage_sim.pwl(("rise",), 0.1, 1.5, 0.1, 1.8) == "PWL(0n 0 0.1n 0 0.2n 1.8)"
+
+
+def test_history_budgets_against_a_hand_calculation():
+    errors = {"long": PathError(0.001, 0.010, 0.0), "short": PathError(0.0, 0.003, 0.0),
+              "chain": PathError(-0.002, 0.020, 0.0)}
+    found = {"paths": {"long": "c0_fall_c4", "short": "c0_rise_s0", "chain": "req_rise_done"}, "_errors": errors}
+    dc = {"c0_fall_c4": 0.900, "c0_rise_s0": 0.040, "req_rise_done": 1.230}
+    toggled = {"c0_fall_c4": 0.880, "c0_rise_s0": 0.039, "req_rise_done": 1.200}
+    record = stage_run.history_record(found, dc, toggled, 1.6)
+    # long 11 + 20, short 3 + 1, chain 18 + 30 ps; MS 320 ps, MH 39 + 1600 - 1200 = 439 ps
+    assert record["totals_ns"] == pytest.approx({"long": 0.031, "short": 0.004, "chain": 0.048})
+    assert record["setup_margin_ns"] == pytest.approx(0.320)
+    assert record["setup_budget"] == pytest.approx(0.017 / 0.320)
+    assert record["hold_margin_ns"] == pytest.approx(0.439)
+    assert record["hold_budget"] == pytest.approx(-0.044 / 0.439)
+
+
+def test_opensta_hands_on_the_greatest_slew_of_the_arc(tmp_path, views, committed):
+    # OpenSTA 3.1 merges the slews of groups whose `when` the constants make false; the second walk
+    # repeats that rule, and this test fails when OpenSTA changes it
+    design, netlist = committed
+    lib = ROOT / "lib" / "kerrow__tt_025C_1v80.lib"
+    verilog = tmp_path / "stage.v"
+    verilog.write_text(stage_design.verilog(netlist, "test"))
+    paths = [p for p in stage_design.timed_paths(netlist, views, design) if p.name == "c0_rise_c4"]
+    found = sta_report.run_sta(lib, verilog, design, paths, tmp_path / "sta.log")
+    library = stage.read_library(lib)
+    arc = paths[0].arcs[0]
+    load = stage.load_pf(library, netlist, arc.out_net, arc.out_edge)
+    own = stage.arc_table(library, arc, "rise_transition").lookup(design.launch_slew_ns, load)
+    merged = stage.merged_transition(library, arc, design.launch_slew_ns, load)
+    assert found["c0_rise_c4"]["arcs"][0]["slew_ns"] == pytest.approx(merged, abs=1e-6)
+    assert merged - own > 0.001
 
 # the error budget
 
@@ -460,6 +553,9 @@ def garbled_study(path, change):
     (lambda p: garbled_study(p, lambda d: d.pop("budget")), "the stage study file has no budget"),
     (lambda p: garbled_study(p, lambda d: d["corners"]["ss_100C_1v60"]["paths"]["c0_rise_s2"].pop("stage_ns")),
      "ss_100C_1v60 path c0_rise_s2 lacks stage_ns"),
+    (lambda p: garbled_study(p, lambda d: d["history"].pop("hold_budget")), "the history run lacks hold_budget"),
+    (lambda p: garbled_study(p, lambda d: d["corners"]["tt_025C_1v80"]["paths"]["c0_fall_s1"].pop("walk_sigma_rho1_ns")),
+     "tt_025C_1v80 path c0_fall_s1 lacks walk_sigma_rho1_ns"),
 ])
 def test_bad_study_file_fails_naming_it(tmp_path, write, message):
     path = tmp_path / "stage.json"

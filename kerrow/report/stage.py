@@ -2,11 +2,12 @@ from pathlib import Path
 
 from kerrow.report.supply import PAPER, lacks, read_json
 
-STUDY_KEYS = ("run", "design", "corners", "budget", "arcs", "walk_sigma", "missed", "cpu_s", "wall_s")
+STUDY_KEYS = ("run", "design", "corners", "budget", "arcs", "walk_sigma", "missed", "cpu_s", "wall_s", "history")
 PATH_KEYS = ("stage_ns", "walk_ns", "sta_ns", "walk_error", "sta_error", "walk_sta", "arcs")
 BUDGET_KEYS = ("setup_edge", "hold_edge", "paths", "errors", "setup_margin_ns", "long_ns", "setup_budget",
                "cycle_ns", "hold_margin_ns", "hold_budget")
-SIGMA_KEYS = ("walk_sigma_ns", "walk_plain_sigma_ns", "sta_sigma_ns", "sigma_agreement")
+SIGMA_KEYS = ("walk_sigma_ns", "walk_plain_sigma_ns", "sta_sigma_ns", "sigma_agreement", "walk_sigma_rho1_ns")
+HISTORY_KEYS = ("paths", "totals_ns", "setup_margin_ns", "hold_margin_ns", "setup_budget", "hold_budget")
 ARC_KEYS = ("path", "instance", "cell", "related_pin", "pin", "when", "out_edge", "slew_in_ns", "load_pf",
             "library_ns", "direct_ns", "stage_ns")
 WALK_KEYS = ("path", "instance", "out_edge", "sigma_delay_ns", "sigma_slew_ns", "downstream", "rho")
@@ -54,6 +55,9 @@ def read_study(path):
     reason = lacks(found["budget"], BUDGET_KEYS)
     if reason:
         raise StageReportError(f"{path}: the budget {reason}")
+    reason = lacks(found["history"], HISTORY_KEYS)
+    if reason:
+        raise StageReportError(f"{path}: the history run {reason}")
     return found
 
 
@@ -136,13 +140,29 @@ def arc_lines(study):
 
 
 def sigma_lines(study, corner):
-    lines = ["| path | walk sigma (ps) | root-sum-square (ps) | OpenSTA POCV (ps) | RSS vs OpenSTA |", "|---|---|---|---|---|"]
+    lines = ["| path | walk sigma (ps) | with rho = 1 (ps) | root-sum-square (ps) | OpenSTA POCV (ps) | "
+             "RSS vs OpenSTA |", "|---|---|---|---|---|---|"]
     for name, e in study["corners"][corner]["paths"].items():
         if e.get("walk_sigma_ns") is None:
             continue
-        lines.append(f"| {name} | {ps(e['walk_sigma_ns'], 2)} | {ps(e['walk_plain_sigma_ns'], 2)} | "
-                     f"{ps(e['sta_sigma_ns'], 2)} | {pct(e['sigma_agreement'], 3)} |")
+        lines.append(f"| {name} | {ps(e['walk_sigma_ns'], 2)} | {ps(e['walk_sigma_rho1_ns'], 2)} | "
+                     f"{ps(e['walk_plain_sigma_ns'], 2)} | {ps(e['sta_sigma_ns'], 2)} | {pct(e['sigma_agreement'], 3)} |")
     return lines
+
+
+def history_lines(study):
+    lines = ["| path | from DC (ps) | one cycle after the opposite edge (ps) | term (ps) |", "|---|---|---|---|"]
+    for name, e in study["history"]["paths"].items():
+        lines.append(f"| {name} | {ps(e['dc_ns'], 2)} | {ps(e['toggled_ns'], 2)} | {signed_ps(e['term_ns'])} |")
+    return lines
+
+
+def history_sentences(study):
+    h, b = study["history"], study["budget"]
+    return [f"With each path's error taking this term as a fourth, and the margins from the same run, MS is "
+            f"{ps(h['setup_margin_ns'])} ps and the setup budget {pct(h['setup_budget'])}; MH is "
+            f"{ps(h['hold_margin_ns'])} ps at T_c = {b['cycle_ns']:g} ns and the hold budget {pct(h['hold_budget'])}. "
+            "These figures are printed and not gated."]
 
 
 def rho_lines(study):
@@ -218,10 +238,15 @@ def render(study, sizing=None):
         "library at the arc's own point, with the input slew handed on from the previous arc and the load the sum",
         "of the pin capacitances on the net. OpenSTA times the same Verilog with the same library, case analysis",
         "and launch slew (sta/stage.tcl). The transistor-level stage is one ngspice run a corner with the",
-        "corner's own model section. It holds two copies of the stage so that both c0 edges start from the DC",
-        "state, as the library is characterised, and the request rises in both at the same instant. Delays run",
-        "between 50% crossings. C5 requires every path within 10% of the stage, from the walk and from OpenSTA, at",
-        "every corner. The walk and OpenSTA must agree within 0.5% a path.",
+        "corner's own model section. It holds the chain once and the logic twice, so that both c0 edges start",
+        "from the DC state, as the library is characterised: c0 falls in one copy and rises in the other as the",
+        "request rises. Delays run between 50% crossings. C5 requires every path within 10% of the stage, from",
+        "the walk and from OpenSTA, at every corner.",
+        "",
+        "OpenSTA 3.1 sets an output pin's slew to the greatest over every timing group of the arc, including",
+        "the groups whose `when` the case analysis makes false, while the walk hands on the held state's own",
+        "slew. A second walk takes the slews as OpenSTA does, and it must agree with OpenSTA within 0.5% a path",
+        "(the last column).",
         "",
         worst_line(study),
         "",
@@ -243,8 +268,8 @@ def render(study, sizing=None):
         "terms. The table term is the library at each arc's operating point less a direct single-cell run at the",
         "same slew and load. The ramp term is that run, behind a straight ramp into a lumped load, less the same",
         "arc's delay in the stage, behind its real driver into real pins. The time-step term is the stage at the",
-        "product's step less the stage at a quarter of it. Each margin's budget is its two paths' difference as",
-        "a share of the margin, at most 5%.",
+        "product's step less the stage at a quarter of it, with reltol a tenth of the product's. Each margin's",
+        "budget is its two paths' difference as a share of the margin, at most 5%.",
         "",
         *budget_lines(study),
         "",
@@ -254,13 +279,26 @@ def render(study, sizing=None):
         "",
         *arc_lines(study),
         "",
+        "## Operating history",
+        "",
+        "Liberty is characterised from the DC state, and both sides of each margin above are timed from it.",
+        "In a running pipeline each launch follows the opposite edge of the previous handshake. A second run",
+        f"at {tt} holds one copy of the logic, and c0 and the request each make three edges one T_c apart, so",
+        "each path is timed one cycle after its start's opposite edge: c0's rising paths on its second edge,",
+        "c0's falling paths and the chain on the third. The term is the stage from DC less the stage after",
+        "the toggle, the library's error against the toggled stage beyond the budget's three terms.",
+        "",
+        *history_lines(study),
+        "",
+        *history_sentences(study),
+        "",
         f"## Path sigma at {tt}",
         "",
         "OpenSTA's POCV sums the arcs' ocv_sigma_cell_rise or ocv_sigma_cell_fall as a root-sum-square. The walk",
         "prints that sum and adds the slew variation each arc hands on, linearised. G is the rest of the path's",
         "delay per unit of the arc's output slew, and rho the correlation between the arc's delay and its output",
-        "transition over the same Monte Carlo samples, from the sigma step's regression slopes. The root-sum-square",
-        "must agree with OpenSTA within 1% a path.",
+        "transition over the same Monte Carlo samples, from the sigma step's regression slopes. The walk with",
+        "rho = 1 needs the Liberty tables alone. The root-sum-square must agree with OpenSTA within 1% a path.",
         "",
         *sigma_lines(study, tt),
         "",

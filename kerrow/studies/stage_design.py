@@ -33,6 +33,7 @@ class Instance:
     name: str
     cell: str           # short name
     pins: dict          # pin -> net
+    part: str           # "logic" (the adder and its captures) or "chain" (the request's path)
 
 
 @dataclass(frozen=True)
@@ -68,8 +69,16 @@ class Netlist:
     outputs: list
     instances: list = field(default_factory=list)
 
-    def add(self, name, cell, **pins):
-        self.instances.append(Instance(name, cell, dict(pins)))
+    def add(self, name, cell, part, **pins):
+        self.instances.append(Instance(name, cell, dict(pins), part))
+
+    def part_nets(self, part):
+        return {n for i in self.instances if i.part == part for n in i.pins.values()}
+
+    def part_ports(self, part):
+        """The netlist's ports that the part's instances touch, in the netlist's order."""
+        nets = self.part_nets(part)
+        return [p for p in self.inputs + self.outputs if p in nets]
 
     def loads(self, net):
         """(instance, cell, pin) of every input pin on the net."""
@@ -122,21 +131,21 @@ def stage_netlist(chain_stages):
 
     # the adder, carry on maj3_4's C and sum on xnor2_1's B
     for i in range(BITS):
-        n.add(f"half{i}", "xnor2_1", A=f"a{i}", B=f"b{i}", Y=f"t{i}")
-        n.add(f"sum{i}", "xnor2_1", A=f"t{i}", B=f"c{i}", Y=f"s{i}")
-        n.add(f"carry{i}", "maj3_4", A=f"a{i}", B=f"b{i}", C=f"c{i}", X=f"c{i + 1}")
+        n.add(f"half{i}", "xnor2_1", "logic", A=f"a{i}", B=f"b{i}", Y=f"t{i}")
+        n.add(f"sum{i}", "xnor2_1", "logic", A=f"t{i}", B=f"c{i}", Y=f"s{i}")
+        n.add(f"carry{i}", "maj3_4", "logic", A=f"a{i}", B=f"b{i}", C=f"c{i}", X=f"c{i + 1}")
 
     # the matched chain
-    n.add("head", "inv_1", A="req", Y="r0")
+    n.add("head", "inv_1", "chain", A="req", Y="r0")
     for j in range(1, chain_stages + 1):
-        n.add(f"chain{j}", "maj3_4", A="tie_hi", B="tie_lo", C=f"r{j - 1}", X=f"r{j}")
-    n.add("tail", "inv_1", A=f"r{chain_stages}", Y="done")
+        n.add(f"chain{j}", "maj3_4", "chain", A="tie_hi", B="tie_lo", C=f"r{j - 1}", X=f"r{j}")
+    n.add("tail", "inv_1", "chain", A=f"r{chain_stages}", Y="done")
     for j in range(chain_stages + 1):
-        n.add(f"load{j}", "xnor2_1", A="tie_lo", B=f"r{j}", Y=f"load{j}_y")
+        n.add(f"load{j}", "xnor2_1", "chain", A="tie_lo", B=f"r{j}", Y=f"load{j}_y")
 
     # capture points
     for net in outputs:
-        n.add(f"capture_{net}", "inv_1", A=net, Y=f"capture_{net}_y")
+        n.add(f"capture_{net}", "inv_1", "chain" if net == "done" else "logic", A=net, Y=f"capture_{net}_y")
     return n
 
 
@@ -233,27 +242,42 @@ def verilog(netlist, note):
     return "\n".join(lines) + "\n"
 
 
-def subckt_ports(netlist):
-    return netlist.inputs + netlist.outputs + ["VPWR", "VGND"]
+PARTS = ("logic", "chain")
+
+
+def subckt_ports(netlist, part=None):
+    ports = netlist.inputs + netlist.outputs if part is None else netlist.part_ports(part)
+    return ports + ["VPWR", "VGND"]
 
 
 def spice(netlist, views, note):
-    """The same stage as a subcircuit `stage`, nets named as in the Verilog, rails VPWR and VGND; the
-    decks include it after the cells' subcircuits."""
-    lines = [f"* {note}", f".subckt stage {' '.join(subckt_ports(netlist))}"]
-    for i in netlist.instances:
-        view = views[i.cell]
-        nets = []
-        for port in view["ports"]:
-            if port in view["pg_pins"]:
-                nets.append(RAIL[view["pg_pins"][port]])
-            elif port in i.pins:
-                nets.append(i.pins[port])
-            else:
-                raise DesignError(f"{i.name}: {i.cell} port {port} is not connected")
-        lines.append(f"X{i.name} {' '.join(nets)} {view['cell']}")
+    """The stage as SPICE subcircuits, nets named as in the Verilog, rails VPWR and VGND: stage_logic
+    (the adder and its captures), stage_chain (the request's path) and stage, which holds one of each.
+    The decks include it after the cells' subcircuits."""
+    lines = [f"* {note}"]
+    for part in PARTS:
+        lines.append(f".subckt stage_{part} {' '.join(subckt_ports(netlist, part))}")
+        for i in netlist.instances:
+            if i.part == part:
+                lines.append(instance_line(i, views[i.cell]))
+        lines += [f".ends stage_{part}", ""]
+    lines.append(f".subckt stage {' '.join(subckt_ports(netlist))}")
+    for part in PARTS:
+        lines.append(f"X{part} {' '.join(subckt_ports(netlist, part))} stage_{part}")
     lines.append(".ends stage")
     return "\n".join(lines) + "\n"
+
+
+def instance_line(instance, view):
+    nets = []
+    for port in view["ports"]:
+        if port in view["pg_pins"]:
+            nets.append(RAIL[view["pg_pins"][port]])
+        elif port in instance.pins:
+            nets.append(instance.pins[port])
+        else:
+            raise DesignError(f"{instance.name}: {instance.cell} port {port} is not connected")
+    return f"X{instance.name} {' '.join(nets)} {view['cell']}"
 
 
 def design_note(design_path, chain_stages):

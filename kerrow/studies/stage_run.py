@@ -67,6 +67,12 @@ def check_design_files(netlist, views, design_path):
 
 # the library side
 
+def full_correlation(arc, slew_ns, load_pf):
+    """rho = 1 for every arc: the path sigma from the Liberty tables alone, an upper bound where the
+    delay and the output slew of a cell vary together."""
+    return 1.0
+
+
 def library_path(lib_dir, corner_name):
     return Path(lib_dir) / f"kerrow__{corner_name}.lib"
 
@@ -81,6 +87,12 @@ def model_side(design, netlist, paths, lib_dir, corner_name, verilog_path, log_d
     walks = {p.name: stage.walk(p, netlist, library, design.launch_slew_ns, sigma=lvf, rho=rho) for p in paths}
     merged = {p.name: stage.walk(p, netlist, library, design.launch_slew_ns, sigma=lvf, merged_slews=True)
               for p in paths}
+    if lvf:
+        bound = {p.name: stage.walk(p, netlist, library, design.launch_slew_ns, rho=full_correlation)
+                 for p in paths}
+        walks = {name: (w, bound[name].sigma_ns) for name, w in walks.items()}
+    else:
+        walks = {name: (w, None) for name, w in walks.items()}
     Path(log_dir).mkdir(parents=True, exist_ok=True)
     found = sta_report.run_sta(lib, verilog_path, design, paths, Path(log_dir) / f"sta.{corner_name}.log")
     return walks, merged, found
@@ -88,15 +100,22 @@ def model_side(design, netlist, paths, lib_dir, corner_name, verilog_path, log_d
 
 # the transistor-level side
 
-def stage_job(cells, design, netlist, netlist_path, paths, corner_name, walks, fine=False):
+def stage_job(cells, design, netlist, netlist_path, paths, corner_name, walks, fine=False,
+              sequence=stage_sim.LAUNCH):
     corner = corners.corner(corner_name)
     slowest = max(w.mean_ns for w in walks.values())
     fastest = min([design.launch_slew_ns] + [a.slew_out_ns for w in walks.values() for a in w.arcs])
-    nodes = list(stage_sim.path_nodes(netlist, paths).values())
+    nodes = stage_sim.path_nodes(netlist, paths, sequence)
     text = stage_sim.stage_deck_text(design, netlist, netlist_path, cells.subckts, corner,
-                                     cells.thresholds(corner_name), nodes, slowest, fastest, fine)
-    name = f"stage/N{netlist.chain_stages}/{corner_name}" + ("/quarter" if fine else "")
-    return stage_sim.stage_job_of(name, text, corner.vdd, nodes)
+                                     cells.thresholds(corner_name), nodes, slowest, fastest, fine, sequence)
+    return stage_sim.stage_job_of(job_name(netlist, corner_name, fine, sequence), text, corner.vdd, nodes)
+
+
+def job_name(netlist, corner_name, fine=False, sequence=stage_sim.LAUNCH):
+    name = f"stage/N{netlist.chain_stages}/{corner_name}"
+    if sequence is not stage_sim.LAUNCH:
+        name += f"/{sequence.name}"
+    return name + ("/quarter" if fine else "")
 
 
 def point_jobs(cells, paths, walks, corner_name, prefix):
@@ -131,12 +150,13 @@ def corner_record(corner_name, paths, walks, merged, found, stage_ns):
     slews against OpenSTA."""
     record = {}
     for p in paths:
-        w, m, s = walks[p.name], merged[p.name], found[p.name]
+        (w, sigma_bound_ns), m, s = walks[p.name], merged[p.name], found[p.name]
         entry = {"stage_ns": stage_ns[p.name], "walk_ns": w.mean_ns, "sta_ns": s["mean_ns"], "merged_ns": m.mean_ns,
                  "walk_error": share(w.mean_ns, stage_ns[p.name]), "sta_error": share(s["mean_ns"], stage_ns[p.name]),
                  "walk_sta": share(m.mean_ns, s["mean_ns"]), "arcs": len(p.arcs)}
         if corner_name == LVF_CORNER:
             entry.update(walk_sigma_ns=w.sigma_ns, walk_plain_sigma_ns=w.plain_sigma_ns, sta_sigma_ns=s["sigma_ns"],
+                         walk_sigma_rho1_ns=sigma_bound_ns,
                          merged_plain_sigma_ns=m.plain_sigma_ns, sigma_agreement=share(m.plain_sigma_ns, s["sigma_ns"]))
         record[p.name] = entry
     return record
@@ -205,39 +225,63 @@ def budget_failures(found):
 # one measurement of a design
 
 def measure(cells, design, netlist, verilog_path, netlist_path, lib_dir, log_dir, workers, run_root,
-            corner_names=CORNERS, cycle_ns=None):
-    """Walk, OpenSTA, the stage at each corner, and at the LVF corner the quarter-step stage and the
-    direct runs of every timed arc."""
+            corner_names=CORNERS, cycle_ns=None, history=False):
+    """Walk, OpenSTA, the stage at each corner, and at the LVF corner the quarter-step stage, the
+    direct runs of every timed arc and, with history, the stage with every edge one cycle after the
+    opposite one."""
     paths = stage_design.timed_paths(netlist, cells.views, design)
     sides = {c: model_side(design, netlist, paths, lib_dir, c, verilog_path, log_dir) for c in corner_names}
-    job_list = [stage_job(cells, design, netlist, netlist_path, paths, c, sides[c][0]) for c in corner_names]
-    job_list.append(stage_job(cells, design, netlist, netlist_path, paths, LVF_CORNER, sides[LVF_CORNER][0], fine=True))
-    points, point_names = point_jobs(cells, paths, sides[LVF_CORNER][0], LVF_CORNER, f"stage/N{netlist.chain_stages}")
+    means = {c: {name: w for name, (w, _) in sides[c][0].items()} for c in corner_names}
+    tt = means[LVF_CORNER]
+    job_list = [stage_job(cells, design, netlist, netlist_path, paths, c, means[c]) for c in corner_names]
+    job_list.append(stage_job(cells, design, netlist, netlist_path, paths, LVF_CORNER, tt, fine=True))
+    if history:
+        job_list.append(stage_job(cells, design, netlist, netlist_path, paths, LVF_CORNER, tt,
+                                  sequence=stage_sim.HISTORY))
+    points, point_names = point_jobs(cells, paths, tt, LVF_CORNER, f"stage/N{netlist.chain_stages}")
     results = run_jobs(job_list + points, workers, run_root)
 
     record = {"corners": {}, "cpu_s": sum(r.get("cpu_s", 0.0) for r in results.values())}
     timed = {}
     for c in corner_names:
-        job = f"stage/N{netlist.chain_stages}/{c}"
+        job = job_name(netlist, c)
         stage_ns, arcs_ns = stage_sim.stage_delays(results[job]["crossings"], netlist, paths, job)
         timed[c] = (stage_ns, arcs_ns)
         walks, merged, found = sides[c]
         record["corners"][c] = {"paths": corner_record(c, paths, walks, merged, found, stage_ns),
                                 "stage_cpu_s": results[job]["cpu_s"], "stage_steps": results[job]["steps"]}
-    fine_job = f"stage/N{netlist.chain_stages}/{LVF_CORNER}/quarter"
+    fine_job = job_name(netlist, LVF_CORNER, fine=True)
     fine_ns, _ = stage_sim.stage_delays(results[fine_job]["crossings"], netlist, paths, fine_job)
     direct_ns = {}
     for (name, k), job in point_names.items():
         edge = next(p for p in paths if p.name == name).arcs[k].out_edge
         direct_ns[(name, k)] = results[job]["points"][0][f"cell_{edge}"]
     stage_ns, arcs_ns = timed[LVF_CORNER]
-    walks = sides[LVF_CORNER][0]
-    found = budget(design, paths, walks, stage_ns, arcs_ns, fine_ns, direct_ns, cycle_ns)
+    found = budget(design, paths, tt, stage_ns, arcs_ns, fine_ns, direct_ns, cycle_ns)
     record["budget"] = {k: v for k, v in found.items() if not k.startswith("_")}
-    record["arcs"] = arc_rows(paths, walks, direct_ns, arcs_ns, set(found["paths"].values()))
+    record["arcs"] = arc_rows(paths, tt, direct_ns, arcs_ns, set(found["paths"].values()))
     record["fine_ns"] = fine_ns
-    record["walk_sigma"] = sigma_rows(paths, walks)
+    record["walk_sigma"] = sigma_rows(paths, tt)
+    if history:
+        job = job_name(netlist, LVF_CORNER, sequence=stage_sim.HISTORY)
+        history_ns, _ = stage_sim.stage_delays(results[job]["crossings"], netlist, paths, job, stage_sim.HISTORY)
+        record["history"] = history_record(found, stage_ns, history_ns, cycle_ns)
     return record
+
+
+def history_record(found, stage_ns, history_ns, cycle_ns):
+    """Each path after one toggle at the cycle against from DC, and the two budgets with that term
+    added to each path's error (stage from DC less stage after the toggle); printed, not gated."""
+    paths, errors = found["paths"], found["_errors"]
+    term = {name: stage_ns[name] - history_ns[name] for name in stage_ns}
+    total = {role: errors[role].total_ns + term[name] for role, name in paths.items()}
+    setup_ns = history_ns[paths["chain"]] - history_ns[paths["long"]]
+    hold_ns = history_ns[paths["short"]] + cycle_ns - history_ns[paths["chain"]] if cycle_ns is not None else None
+    return {"paths": {name: {"dc_ns": stage_ns[name], "toggled_ns": history_ns[name], "term_ns": term[name]}
+                      for name in stage_ns},
+            "totals_ns": total, "setup_margin_ns": setup_ns, "hold_margin_ns": hold_ns,
+            "setup_budget": (total["chain"] - total["long"]) / setup_ns if setup_ns > 0 else None,
+            "hold_budget": (total["short"] - total["chain"]) / hold_ns if hold_ns and hold_ns > 0 else None}
 
 
 def arc_rows(paths, walks, direct_ns, arcs_ns, names):
@@ -321,7 +365,7 @@ def main(args):
 
     verilog_path, netlist_path = check_design_files(netlist, cells.views, args.design)
     record = measure(cells, design, netlist, verilog_path, netlist_path, args.lib_dir, out / "stage", args.jobs,
-                     args.run_root, cycle_ns=design.cycle_ns)
+                     args.run_root, cycle_ns=design.cycle_ns, history=True)
     spent = os.times()
     missed = [line for c, r in record["corners"].items() for line in gate_failures(c, r["paths"])]
     missed += budget_failures(record["budget"])

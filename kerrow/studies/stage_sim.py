@@ -1,3 +1,4 @@
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,9 @@ LEAD_IN_NS = 0.1
 # the product's step ceiling is the fastest expected edge over delay.STEPS_PER_EDGE; the time-step
 # term of the budget compares it with a run at a quarter of it
 FINE_DIVISOR = 4
+# the deck's reltol, and the factor the quarter-step run tightens it by
+RELTOL = 1e-5
+FINE_RELTOL = 10
 STAGE_RUNNER = "kerrow.studies.stage_sim:stage_job"
 POINT_RUNNER = "kerrow.characterise.cell:points_job"
 
@@ -23,67 +27,119 @@ class StageRunError(RuntimeError):
 
 # the transistor-level stage
 
+@dataclass(frozen=True)
+class Sequence:
+    """What the sources of one stage run do: each logic copy's c0 edges and the request's edges, in
+    order, one stage cycle apart."""
+    name: str
+    copies: dict            # logic copy -> c0's edges
+    request: tuple          # the request's edges
+
+
+# both c0 edges and the request at one instant, each from the DC state
+LAUNCH = Sequence("launch", {"fall": ("fall",), "rise": ("rise",)}, ("rise",))
+# every timed edge one cycle after the opposite edge
+HISTORY = Sequence("history", {"logic": ("fall", "rise", "fall")}, ("rise", "fall", "rise"))
+
+
 def window_ns(slowest_path_ns, ramp_ns):
-    """How long the launch is given: twice the slowest path the library predicts and ten ramps."""
+    """How long the last launch is given: twice the slowest path the library predicts and ten ramps."""
     return 2 * slowest_path_ns + 10 * ramp_ns
 
 
-def copy_of(path):
-    """The stage copy that times a path: xrise for c0's rising launch, xfall for the rest."""
-    return "rise" if path.start == "c0" and path.start_edge == "rise" else "fall"
+def timed_launch(sequence, path):
+    """The copy that times a path and the index of its launch among its start's edges: the last edge
+    of the path's start edge."""
+    if path.start == "req":
+        edges, copy = sequence.request, None
+    else:
+        found = [(c, e) for c, e in sequence.copies.items() if path.start_edge in e]
+        if len(found) != 1:
+            raise StageRunError(f"{sequence.name} run: {len(found)} copies launch c0 {path.start_edge}")
+        copy, edges = found[0]
+    if path.start_edge not in edges:
+        raise StageRunError(f"{sequence.name} run: the request never makes a {path.start_edge} edge")
+    return copy, len(edges) - 1 - edges[::-1].index(path.start_edge), edges
 
 
 def node(netlist, copy, net):
-    """The deck's node of a stage net in one copy: ports are top-level nodes, inner nets are read
-    through the instance."""
-    if net == "req":
-        return "req"
+    """The deck's node of a stage net: the chain's ports are top-level nodes and its inner nets are read
+    through xchain; a logic copy's ports are prefixed with the copy and its inner nets read through it."""
+    if net in netlist.part_nets("chain"):
+        return net if net in netlist.inputs + netlist.outputs else f"xchain.{net}"
     if net in netlist.inputs or net in netlist.outputs:
         return f"{copy}_{net}"
     return f"x{copy}.{net}"
 
 
-def path_nodes(netlist, paths):
-    """{(copy, net): node} of every net a timed path passes."""
-    found = {}
+def path_nodes(netlist, paths, sequence):
+    """Every node a timed path passes in a run of the sequence."""
+    found = []
     for p in paths:
-        copy = copy_of(p)
+        copy = timed_launch(sequence, p)[0]
         for net in [p.start] + [a.out_net for a in p.arcs]:
-            found[(copy, net)] = node(netlist, copy, net)
+            if node(netlist, copy, net) not in found:
+                found.append(node(netlist, copy, net))
     return found
 
 
-def copy_ports(netlist, copy, levels):
+def part_ports(netlist, part, copy, levels):
     nets = []
-    for port in stage_design.subckt_ports(netlist):
-        if port in ("VPWR", "VGND") or port in levels:
-            nets.append(port)
-        else:
-            nets.append(node(netlist, copy, port))
+    for port in stage_design.subckt_ports(netlist, part):
+        nets.append(port if port in ("VPWR", "VGND") or port in levels else node(netlist, copy, port))
     return " ".join(nets)
 
 
+def pwl(edges, start_ns, spacing_ns, ramp_ns, vdd):
+    """A source making the edges in order, spacing_ns apart, each a straight ramp; it rests at the
+    level before its first edge."""
+    level = vdd if edges[0] == "fall" else 0.0
+    points = [(0.0, level)]
+    for k, edge in enumerate(edges):
+        t = start_ns + k * spacing_ns
+        new = vdd if edge == "rise" else 0.0
+        points += [(t, level), (t + ramp_ns, new)]
+        level = new
+    return "PWL(" + " ".join(f"{t:.9g}n {v:g}" for t, v in points) + ")"
+
+
+def sequence_text(sequence, design):
+    if sequence is LAUNCH:
+        return ("In copy xfall c0 falls and in copy xrise it rises, while the request rises, all at one "
+                "instant and each from the DC state.")
+    return (f"c0 and the request each make {len(sequence.request)} edges {design.cycle_ns:g}n apart, so "
+            "every edge but the first follows the opposite edge by one stage cycle.")
+
+
 def stage_deck_text(design, netlist, netlist_path, subckts, corner, thresholds, nodes, slowest_path_ns,
-                    fastest_slew_ns, fine=False):
-    """stage.sp for one corner. fastest_slew_ns sets the step ceiling (a quarter of it with fine);
-    slowest_path_ns the window after the launch."""
+                    fastest_slew_ns, fine=False, sequence=LAUNCH):
+    """stage.sp for one corner and one sequence of launches. fastest_slew_ns sets the step ceiling
+    (with fine, a quarter of it and reltol a tenth); slowest_path_ns the window after the last launch."""
     vdd = corner.vdd
     ramp = thresholds.ramp_ns(design.launch_slew_ns)
     start = LEAD_IN_NS
+    spacing = design.cycle_ns
     tmax = fastest_slew_ns / delay.STEPS_PER_EDGE / (FINE_DIVISOR if fine else 1)
     levels = {port: level for port, level in stage_design.held_levels(design).items() if port in netlist.inputs}
+    sources = [f"V{copy}_c0 {copy}_c0 0 {pwl(edges, start, spacing, ramp, vdd)}"
+               for copy, edges in sequence.copies.items()]
+    sources.append(f"Vreq req 0 {pwl(sequence.request, start, spacing, ramp, vdd)}")
+    instances = [f"Xchain {part_ports(netlist, 'chain', None, levels)} stage_chain"]
+    instances += [f"X{copy} {part_ports(netlist, 'logic', copy, levels)} stage_logic" for copy in sequence.copies]
+    last = max(len(e) for e in list(sequence.copies.values()) + [sequence.request]) - 1
     fields = dict(
-        title=f"bundled-data stage, N = {design.chain_stages}, at {corner.name}" + (", quarter step" if fine else ""),
+        title=f"bundled-data stage, N = {design.chain_stages}, {sequence.name} run at {corner.name}"
+              + (", quarter step" if fine else ""),
         chain_stages=design.chain_stages, corner=corner.name, netlist_name=Path(netlist_path).name,
         netlist=str(Path(netlist_path).resolve()), vdd=vdd, half_v=f"{HALF * vdd:.6g}",
-        launch_slew_ns=f"{design.launch_slew_ns:g}", ramp_ns=f"{ramp:.6g}",
-        start_ns=f"{start:.6g}", end_ns=f"{start + ramp:.6g}",
+        launch_slew_ns=f"{design.launch_slew_ns:g}", ramp_ns=f"{ramp:.6g}", start_ns=f"{start:.6g}",
+        sequence=sequence_text(sequence, design), reltol=f"{RELTOL / (FINE_RELTOL if fine else 1):g}",
         models="\n".join(kit.model_cards(corner.process)), temp_c=corner.temp,
         subckts="\n".join(subckts[c].strip() for c in stage_design.CELLS),
         held="\n".join(f"V{port} {port} 0 {vdd if level else 0}" for port, level in levels.items()),
-        fall_ports=copy_ports(netlist, "fall", levels), rise_ports=copy_ports(netlist, "rise", levels),
-        saves=" ".join(f"v({n})" for n in sorted(set(nodes))),
-        tmax_ns=f"{tmax:.6g}", tstop_ns=f"{start + ramp + window_ns(slowest_path_ns, ramp):.6g}")
+        sources="\n".join(sources), instances="\n".join(instances),
+        saves=" ".join(f"v({n})" for n in nodes), tmax_ns=f"{tmax:.6g}",
+        tstop_ns=f"{start + last * spacing + ramp + window_ns(slowest_path_ns, ramp):.6g}")
     return (DECKS / "stage.sp").read_text().format(**fields)
 
 
@@ -108,29 +164,24 @@ def stage_job(text, params):
     return {"crossings": found, "steps": steps, "cpu_s": cpu_s() - began}
 
 
-def stage_delays(found, netlist, paths, where):
-    """Each path's delay and each arc's in-stage delay, ns, from the nodes' crossings. Every node
-    crosses 50% once, in its path's direction: a missing crossing (a run cut short) or an extra one
-    (a glitch on a timed net) fails."""
-    times = {}
-    for p in paths:
-        copy = copy_of(p)
-        for net, edge in [(p.start, p.start_edge)] + [(a.out_net, a.out_edge) for a in p.arcs]:
-            n = node(netlist, copy, net)
-            seen = found.get(n, [])
-            if [e for _, e in seen] != [edge]:
-                raise StageRunError(f"{where}: node {n} crosses 50% as {[e for _, e in seen] or 'never'}, "
-                                    f"expected one {edge}")
-            times[n] = seen[0][0]
+def stage_delays(found, netlist, paths, where, sequence=LAUNCH):
+    """Each path's delay and each arc's in-stage delay, ns, at the path's timed launch, from the nodes'
+    crossings. Every node must cross 50% once an edge of its start, in the directions its path sets:
+    a missing crossing (a run cut short) or an extra one (a glitch on a timed net) fails."""
     path_ns, arc_ns = {}, {}
     for p in paths:
-        copy = copy_of(p)
-        previous = start = times[node(netlist, copy, p.start)]
-        for k, a in enumerate(p.arcs):
-            arrival = times[node(netlist, copy, a.out_net)]
-            arc_ns[(p.name, k)] = arrival - previous
-            previous = arrival
-        path_ns[p.name] = previous - start
+        copy, index, edges = timed_launch(sequence, p)
+        times = []
+        for net, edge in [(p.start, p.start_edge)] + [(a.out_net, a.out_edge) for a in p.arcs]:
+            n = node(netlist, copy, net)
+            wanted = [edge if e == p.start_edge else stage_design.flip(edge) for e in edges]
+            seen = [e for _, e in found.get(n, [])]
+            if seen != wanted:
+                raise StageRunError(f"{where}: node {n} crosses 50% as {seen or 'never'}, expected {wanted}")
+            times.append(found[n][index][0])
+        for k in range(len(p.arcs)):
+            arc_ns[(p.name, k)] = times[k + 1] - times[k]
+        path_ns[p.name] = times[-1] - times[0]
     return path_ns, arc_ns
 
 

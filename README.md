@@ -194,7 +194,8 @@ the launch cycle T_c and the launch slew, and `kerrow study stage --write-design
 | vector | every a_i and the chain's tie_hi high, every b_i and tie_lo low, so the carry ripples through all four bits; set_case_analysis in STA, DC sources in SPICE | `designs/stage.toml` |
 | walk | each arc of each path at its own point in the written library: the slew handed on from the arc before, the load the sum of the pin capacitances on the net; the path sigma adds each arc's output slew variation to the root-sum-square of its ocv_sigma_cell | `kerrow/studies/stage.py` |
 | OpenSTA | the same Verilog, library, case analysis and launch slew with POCV; each path's mean at quantile 0 and its sigma from quantile 3 | `sta/stage.tcl` |
-| stage | one ngspice run a corner holding two copies of the stage, so that both c0 edges start from the DC state, with the corner's own model section | `kerrow/decks/stage.sp` |
+| stage | one ngspice run a corner with the corner's own model section, holding the chain once and the logic twice, so that both c0 edges start from the DC state | `kerrow/decks/stage.sp` |
+| history | at tt, one more run in which c0 and the request each make three edges one T_c apart; each path's delay one cycle after the opposite edge is printed beside its delay from DC, and not gated | `kerrow/decks/stage.sp` |
 | error budget | at tt, each timed path's table, ramp and time-step terms, signed; each margin's budget as a share of the margin | `kerrow/studies/sizing.py` |
 | sizing | `--size` tries N from 1 upward, then T_c in 10 ps steps, and writes `designs/stage_sizing.json` | |
 
