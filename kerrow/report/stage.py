@@ -2,7 +2,8 @@ from pathlib import Path
 
 from kerrow.report.supply import PAPER, lacks, read_json
 
-STUDY_KEYS = ("run", "design", "corners", "budget", "arcs", "walk_sigma", "missed", "cpu_s", "wall_s", "history")
+STUDY_KEYS = ("run", "design", "corners", "budget", "arcs", "walk_sigma", "missed", "cpu_s", "wall_s", "history",
+              "loads_pf")
 PATH_KEYS = ("stage_ns", "walk_ns", "sta_ns", "walk_error", "sta_error", "walk_sta", "arcs")
 BUDGET_KEYS = ("setup_edge", "hold_edge", "paths", "errors", "setup_margin_ns", "long_ns", "setup_budget",
                "cycle_ns", "hold_margin_ns", "hold_budget")
@@ -68,6 +69,15 @@ def design_lines(study):
             f"| launch cycle T_c | {d['cycle_ns']:g} ns |",
             f"| launch slew (c0 and req, 20-80%) | {d['launch_slew_ns']:g} ns |",
             f"| held inputs | a0..a3 and tie_hi = {d['a']}, b0..b3 and tie_lo = {d['b']} |"]
+
+
+def load_lines(study):
+    lines = ["| net | input pins on it | rise load (fF) | fall load (fF) |", "|---|---|---|---|"]
+    for net, loads in study["loads_pf"].items():
+        rise = "-" if "rise" not in loads else f"{1e3 * loads['rise']:.3f}"
+        fall = "-" if "fall" not in loads else f"{1e3 * loads['fall']:.3f}"
+        lines.append(f"| {net} | {', '.join(loads['pins'])} | {rise} | {fall} |")
+    return lines
 
 
 def path_lines(study, corner):
@@ -225,6 +235,12 @@ def render(study, sizing=None):
         "designs/stage.v and designs/stage.sp are generated from it.",
         "",
         *design_lines(study),
+        "",
+        "The load of each timed net is the sum of the Liberty pin capacitances on it at tt, rise_capacitance",
+        "for a rising net and fall_capacitance for a falling one, as OpenSTA sums them. A dash marks an edge no",
+        "timed path carries on that net.",
+        "",
+        *load_lines(study),
         "",
         "With every a_i high and every b_i low the carry ripples through all four bits. The request rises, and",
         "c0 is launched both ways. D_long is the latest captured output of one c0 edge, D_short the earliest,",

@@ -262,6 +262,7 @@ def measure(cells, design, netlist, verilog_path, netlist_path, lib_dir, log_dir
     record["arcs"] = arc_rows(paths, tt, direct_ns, arcs_ns, set(found["paths"].values()))
     record["fine_ns"] = fine_ns
     record["walk_sigma"] = sigma_rows(paths, tt)
+    record["loads_pf"] = net_loads(netlist, paths, tt)
     if history:
         job = job_name(netlist, LVF_CORNER, sequence=stage_sim.HISTORY)
         history_ns, _ = stage_sim.stage_delays(results[job]["crossings"], netlist, paths, job, stage_sim.HISTORY)
@@ -296,6 +297,18 @@ def arc_rows(paths, walks, direct_ns, arcs_ns, names):
                          "load_pf": timing.load_pf, "library_ns": timing.delay_ns, "direct_ns": direct_ns[(p.name, k)],
                          "stage_ns": arcs_ns[(p.name, k)]})
     return rows
+
+
+def net_loads(netlist, paths, walks):
+    """{net: {edge: load_pf, pins}} of every timed net that an arc drives, from the walk at the LVF
+    corner; pins names the input pins on the net."""
+    found = {}
+    for p in paths:
+        for arc, timing in zip(p.arcs, walks[p.name].arcs):
+            entry = found.setdefault(arc.out_net, {"pins": [f"{i}/{pin} ({cell})" for i, cell, pin in
+                                                            netlist.loads(arc.out_net)]})
+            entry[arc.out_edge] = timing.load_pf
+    return found
 
 
 def sigma_rows(paths, walks):
