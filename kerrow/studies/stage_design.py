@@ -69,7 +69,7 @@ class Netlist:
     outputs: list
     instances: list = field(default_factory=list)
 
-    def add(self, name, cell, part, **pins):
+    def add(self, name, cell, part="logic", **pins):
         self.instances.append(Instance(name, cell, dict(pins), part))
 
     def part_nets(self, part):
