@@ -681,7 +681,7 @@ named in each row.
      - The deck holds the chain once and the logic twice, launched at the same instant: c0 falls in one copy and rises in the other as the request rises. Every timed edge starts from the DC state, as the library is characterised, and both sides of each margin share that history (DR-33 prints the other history).
      - ``kerrow study stage`` at every corner (``reports/stage.md``); tests/test_stage_study.py (the rise copy times c0's rising paths).
    * - 11-2
-     - The short path c0 rise to s0, one xnor2_1 into the capture inv_1, is 7.4% to 7.8% slow in the library at every corner, where every other path is within 2.2%. In a scratch run at tt with the capture inv_1 replaced by a capacitor of its fall_capacitance (2.057 fF), the stage gave 43.0 ps like the direct run; with the inv_1 it gives 39.9 ps. The inv_1 input draws less charge up to the 50% point than its full-swing pin capacitance says.
+     - The short path c0 rise to s0, one xnor2_1 into the capture inv_1, is 7.4% to 7.8% slow in the library at every corner, where every other path is within 3.9%. In a scratch run at tt with the capture inv_1 replaced by a capacitor of its fall_capacitance (2.057 fF), the stage gave 43.0 ps like the direct run; with the inv_1 it gives 39.9 ps. The inv_1 input draws less charge up to the 50% point than its full-swing pin capacitance says.
      - medium
      - None in this landing. Liberty's rise_capacitance and fall_capacitance are full-swing figures, as the kit's are, and signoff compares them with the kit's. A receiver model that splits the charge at the delay threshold (CCS receiver_capacitance1 and receiver_capacitance2) is the field's answer and is not built. C5 holds with 2.2 points to spare.
      - C5 on ``c0_rise_s0`` at every corner, and the ramp term of D_short in the error budget (``reports/stage.md``).

@@ -211,8 +211,17 @@ OpenSTA 3.1 sets a pin's slew to the greatest over every timing group of the arc
 on the sensitised state's own slew, and compares itself with OpenSTA by a second walk that takes the
 slews as OpenSTA does.
 
+In the run that `reports/stage.md` names, N = 5 and T_c = 1.59 ns, the smallest pair within the budget
+(N = 4 leaves MS at 10.4% of D_long). At tt the setup budget is +3.25% of MS (324.0 ps) and the hold
+budget -4.94% of MH (400.8 ps). Every path is within 3.9% of the stage at every corner but the one-arc
+short path from c0's rising edge to s0, which the library puts 7.4% to 7.8% slow: the capture inv_1
+draws less charge up to the 50% point than its full-swing pin capacitance (design review case 11-2).
+The walk with OpenSTA's slews agrees with OpenSTA within 0.05% a path. One cycle after the opposite
+edge, the chain runs 28.8 ps and the falling carry out 22.9 ps faster than from DC. That history is
+printed beside the budget and not gated (design review DR-33).
+
 `make lib` and `make test` run the study on the libraries they wrote, and `make sample` writes
-`reports/stage.md` with the sizing table. The report committed now names its run.
+`reports/stage.md` with the sizing table.
 
 ## Tools it needs
 

@@ -1,7 +1,7 @@
 # Run time
 
 The committed library's `make lib` figures come from commit 7605ccc and the last 2-core CI figures from
-`.ci/run` at commit a9b0ddf, each on a fresh clone. The loop of six rounds with final centres has been
+`.ci/run` at commit 21bd442, each on a fresh clone. The loop of six rounds with final centres has been
 priced and run once, at commit 96b02e8, and that run was stopped past its budget. The later sections keep
 the figures of earlier landings, each with its run.
 
@@ -219,21 +219,51 @@ took 71 s. Against the run at commit d8ad71b below, the Monte Carlo step took 91
 decks, the unit tests 38 s more (tests/test_pulse.py takes about 10 s of it), and signoff 32 s more,
 of which its faults check spent 36 s on F1 and F2 together.
 
+## CI at the stage landing
+
+`bash .ci/run` on a fresh clone of commit 21bd442 (2026-12-21 10:11:57 to 10:33:33 UTC, `taskset -c 0,1`,
+under `env -i` with only PATH, an empty HOME, CI=true and PDK_ROOT) took 1296 s (21 min 36 s) for `make
+test`, with 1008 tests passed and SIGNOFF PASS. Cores 2 to 7 meanwhile ran the same commit's CI on a
+second clone (641 s on 6 cores, also SIGNOFF PASS). Cores 0 and 1 were busy for 1190 and 1195 s. The steps,
+read off the run's timestamped output:
+
+| step | wall s |
+|---|---|
+| venv | 33 |
+| discover and its proof | 5 |
+| nominal tables | 429 |
+| montecarlo | 472 |
+| sigma | 2 |
+| unit tests | 91 |
+| prove power | 72 |
+| prove sigma, prove sensitivity | 3 |
+| supply study | 17 |
+| pulse study | 46 |
+| stage study | 58 |
+| signoff | 62 |
+| reports | 6 |
+| all | 1296 |
+
+Everything but the three studies took 1175 s of its 32 minutes. Both runs gave the same error budget to
+the printed digit (setup +3.25%, hold -4.94%).
+
 ## The stage study
 
-`taskset -c 0,1 .venv/bin/python -m kerrow.cli study stage -j 2` on commit e5855d0 (2026-12-21 09:40 UTC,
-the libraries of a CI build, cores 2 to 7 meanwhile running the sizing search) took 81 s wall, of
-which the study counted 78 s. Its pool ran 27 jobs for 125 worker CPU seconds: the stage at each corner
-(21, 19 and 25 CPU s at tt, ss and ff, two copies of the stage a run), the stage at a quarter of the
-step at tt, and 23 direct single-cell runs of the timed arcs. OpenSTA ran three times, about a second
-each. Section 6 of the plan gives this part 3 minutes on 2 cores.
+In the 2-core CI run above, `kerrow study stage` took 58 s wall, of which the study counted 54 s, against
+the 3 minutes that section 6 of the plan gives this part. In the 6-core run its pool ran 28 jobs for 89
+worker CPU seconds: the stage at each corner (11.5, 12.1 and 15.0 CPU s at tt, ss and ff, with the chain
+once and the logic twice), at tt the stage at a quarter of the step and a tenth of reltol, and the run
+with every edge one cycle after the opposite one, and 23 direct single-cell runs of the timed arcs.
+OpenSTA ran three times, about a second each. The unit tests of the stage (`tests/test_stage_walk.py`,
+`tests/test_sta_report.py`, `tests/test_stage_study.py`) take about 8 s together.
 
-`kerrow study stage --size -j 4` on cores 4 to 7 (same commit and libraries) tried N = 1 to 5, one
-stage study at tt each, and took about 8 minutes. It runs only when the design is sized again.
+`kerrow study stage --size -j 6` on cores 2 to 7 (commit 9c96f3a, the libraries of a CI build) tried N =
+1 to 5, one stage study at tt each, and took about 4 minutes. It runs only when the design is sized
+again.
 
 ## The delay-line study
 
-In the 2-core CI run above, `kerrow study pulse` took 71 s wall and 135 CPU s of cores 0 and 1. Its
+In the 2-core CI run of commit a9b0ddf below, `kerrow study pulse` took 71 s wall and 135 CPU s of cores 0 and 1. Its
 pool ran nine jobs in 65 s: at each of the three corners a 20-stage chain of maj3_4 with the widening
 pulse, one with the narrowing pulse, and the two-stage chain of the second simulation. The widening
 chains run first, since they are the longest. The rest of the step reads the eight cells' views and
