@@ -48,8 +48,8 @@ def window_ns(slowest_path_ns, ramp_ns):
 
 
 def timed_launch(sequence, path):
-    """The copy that times a path and the index of its launch among its start's edges: the last edge
-    of the path's start edge."""
+    """The copy that times a path and which of its start's edges launches it: the last one in the
+    path's direction."""
     if path.start == "req":
         edges, copy = sequence.request, None
     else:
