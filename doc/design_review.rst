@@ -632,7 +632,7 @@ findings. No requirement was eased. The figures in the last column are from the 
      - Two whole copies of the stage, chain included, would give the later Monte Carlo two independent chain draws a sample, so the setup and hold margins of one sample would not share a chain, and cost two chains' time.
      - medium
      - The netlist is written as stage_logic, stage_chain and stage, which holds one of each. The deck holds the chain once and the logic twice, so both c0 edges read one chain.
-     - ``designs/stage.sp``; tests/test_stage_study.py (node names of each copy and of the chain). The stage run at tt took 9.6 CPU s against 21.3 with two chains.
+     - ``designs/stage.sp``; tests/test_stage_study.py (node names of each copy and of the chain). The stage run at tt took 11.5 CPU s in the run that ``reports/stage.md`` names, against 21.3 with two chains in ``taskset -c 0,1 kerrow study stage -j 2`` at commit e5855d0.
    * - DR-36
      - T_c is sized at tt only; at ss the chain outlasts the short path by 1826.6 ps, so MH is negative there at the committed T_c.
      - medium

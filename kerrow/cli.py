@@ -163,7 +163,7 @@ def main(argv=None):
 
     p = sub.add_parser("report", help="accuracy per corner from signoff's report (M4, M5, M7); the grid "
                                       "points refinement added; sigma agreement and the estimator's figures; "
-                                      "the supply and pulse studies from their files")
+                                      "the supply, pulse and stage studies from their files")
     p.add_argument("what", choices=["accuracy", "refinement", "sigma", "supply", "pulse", "stage"])
     p.add_argument("--signoff", default="build/signoff/kerrow", help="signoff's output folder")
     p.add_argument("--lib-dir", default="build/lib", help="refinement: the build's folder")
@@ -225,8 +225,8 @@ def main(argv=None):
                                      "error budget")
     p.add_argument("what", choices=["supply", "pulse", "stage"])
     p.add_argument("--sample", choices=["all", "ci"], default="all", help="supply: every arc, or CI's fixed sample")
-    p.add_argument("--lib-dir", default="build/lib", help="the build whose libraries give each arc's state (supply) "
-                                                         "or the chain's delays (pulse)")
+    p.add_argument("--lib-dir", default="build/lib", help="the build whose libraries give each arc's state (supply), "
+                                                         "the chain's delays (pulse) or the stage's paths (stage)")
     p.add_argument("--discovery", default="build/discovery")
     p.add_argument("--out-dir", default="build/study", help="where supply.<sample>.json, pulse.json or stage.json is "
                                                             "written")

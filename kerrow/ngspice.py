@@ -245,7 +245,6 @@ def quietly(free):
         pass
 
 
-
 def run_deck(text, read):
     """Loads and runs one deck in this process's session and returns read(session) on its plot; the
     plot and the circuit are freed either way."""

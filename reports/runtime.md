@@ -254,12 +254,13 @@ the 3 minutes that section 6 of the plan gives this part. In the 6-core run its 
 worker CPU seconds: the stage at each corner (11.5, 12.1 and 15.0 CPU s at tt, ss and ff, with the chain
 once and the logic twice), at tt the stage at a quarter of the step and a tenth of reltol, and the run
 with every edge one cycle after the opposite one, and 23 direct single-cell runs of the timed arcs.
-OpenSTA ran three times, about a second each. The unit tests of the stage (`tests/test_stage_walk.py`,
-`tests/test_sta_report.py`, `tests/test_stage_study.py`) take about 8 s together.
+OpenSTA ran once a corner. The unit tests of the stage (`tests/test_stage_walk.py`,
+`tests/test_sta_report.py`, `tests/test_stage_study.py`, 140 tests) took 3.7 s together on cores 0 and 1
+at commit 022d3c1.
 
 `kerrow study stage --size -j 6` on cores 2 to 7 (commit 9c96f3a, the libraries of a CI build) tried N =
-1 to 5, one stage study at tt each, and took about 4 minutes. It runs only when the design is sized
-again.
+1 to 5, one stage study at tt each, and took 2 min 10 s (09:53:15 to 09:55:25 UTC, when it wrote
+`designs/stage_sizing.json`). It runs only when the design is sized again.
 
 ## The delay-line study
 
