@@ -274,7 +274,7 @@ Open items
        this is
    * - Y4
      - ``spec:Y4``
-     - the printed comparison, which needs the stage study
+     - the printed comparison, which needs the stage's Monte Carlo
    * - F3
      - ``fault:F3``
      - the patch, which needs the timing-yield study and its hand-calculation test
