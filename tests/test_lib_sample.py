@@ -1,8 +1,11 @@
+import json
 import re
 from pathlib import Path
 
 import pytest
 
+from kerrow import kit
+from kerrow.characterise import power_proof
 from kerrow.liberty import reader
 from kerrow.variation import ci_sample
 
@@ -71,3 +74,17 @@ def test_the_ci_copy_says_it_holds_ci_sample_only():
     comment = CI.read_text().splitlines()[0]
     assert "CI's fixed sample of arc states only" in comment
     assert "every arc state" in FULL.read_text().splitlines()[0]
+
+
+def test_maj3_4_fall_power_at_its_first_grid_point(tmp_path):
+    """The tt sample's maj3_4 B fall_power at 0.01 ns and 0.5 fF, where the output falls fastest and
+    a node of the first stage goes on charging for about a nanosecond after it, against the power
+    proof's second simulation."""
+    views = tmp_path / "views"
+    views.mkdir()
+    (views / "maj3_4.json").write_text(json.dumps({"cell": kit.full_name("maj3_4"), "file": str(kit.spice_file())}))
+    checks = [c for c in power_proof.plan(FULL, "tt_025C_1v80", ["maj3_4"], views)
+              if c.group == "internal_power B" and c.figure == "fall_power at 0.01 ns, 0.0005 pF"]
+    assert len(checks) == 1, "no first-point check of maj3_4 B fall_power"
+    verdicts, _ = power_proof.judge(checks, 2, tmp_path)
+    assert verdicts == ["ok"], power_proof.line(checks[0], verdicts[0])

@@ -85,6 +85,11 @@ def test_lookup_point_lies_inside_the_last_interval_of_both_axes():
     assert (slew_at, load_at) == (1, 0)
     with pytest.raises(pp.ProofError, match="one point"):
         pp.last_midpoint([0.2], "index_1")
+    # the first point takes each index's own first entry, load first on the fall table
+    assert (pp.first_point(fall.index_1, "index_1"), pp.first_point(fall.index_2, "index_2")) == (0.002, 0.05)
+    assert fall.lookup(0.002, 0.05) == pytest.approx(-0.00263)
+    with pytest.raises(pp.ProofError, match="empty index"):
+        pp.first_point([], "index_1")
 
 
 def test_missing_liberty_file_fails(views, tmp_path, capsys):
@@ -182,7 +187,7 @@ def test_hand_cell_gives_the_figures_of_its_elements(views, tmp_path, capsys):
     """handbuf.sp: Cin 2 fF on A, 1 Gohm across the supply, Cint 5 fF on X behind switches that never
     conduct together; a factor of 2 or a swapped edge misses each of these by far."""
     assert pp.main(arguments(HAND, views, tmp_path)) == 0
-    assert "8 checks, 8 within bounds" in capsys.readouterr().out
+    assert "10 checks, 10 within bounds" in capsys.readouterr().out
     checks = pp.plan(HAND, TT.name, None, views)
     verdicts, results = pp.judge(checks, 2, tmp_path)
     assert verdicts == ["ok"] * len(checks)
@@ -191,8 +196,11 @@ def test_hand_cell_gives_the_figures_of_its_elements(views, tmp_path, capsys):
     assert found(checks, "fall_capacitance").second == pytest.approx(0.002, rel=0.002)
     assert found(checks, "leakage_power when A").second == pytest.approx(vdd ** 2, rel=1e-3)   # vdd^2 / 1 Gohm, nW
     # Cint vdd^2 and half the 0.02 pF load's C vdd^2 on the rise, less that half on the fall (pJ)
-    assert found(checks, "rise_power").second == pytest.approx((0.005 + 0.01) * vdd ** 2, rel=0.002)
-    assert found(checks, "fall_power").second == pytest.approx(-0.01 * vdd ** 2, rel=0.002)
+    assert found(checks, "rise_power at 0.4 ns").second == pytest.approx((0.005 + 0.01) * vdd ** 2, rel=0.002)
+    assert found(checks, "fall_power at 0.4 ns").second == pytest.approx(-0.01 * vdd ** 2, rel=0.002)
+    # the first grid point, 0.2 ns into 0.01 pF
+    assert found(checks, "rise_power at 0.2 ns").second == pytest.approx((0.005 + 0.005) * vdd ** 2, rel=0.002)
+    assert found(checks, "fall_power at 0.2 ns").second == pytest.approx(-0.005 * vdd ** 2, rel=0.002)
     assert all(r["cpu_s"] > 0 for r in results.values())
 
 
@@ -201,9 +209,10 @@ def test_inv_1_misses_are_printed_with_their_ratios(views, tmp_path, capsys):
     assert pp.main(arguments(INV, views, tmp_path)) == 1
     out = capsys.readouterr().out
     expected = [("rise_capacitance", 2), ("fall_capacitance", 0.5), (" capacitance ", 2), ("when A ", 2),
-                ("when !A ", 0.5), ("rise_power at 0.4 ns, 0.02 pF", 2), ("fall_power at 0.4 ns, 0.02 pF", 0.5)]
+                ("when !A ", 0.5), ("rise_power at 0.4 ns, 0.02 pF", 2), ("fall_power at 0.4 ns, 0.02 pF", 0.5),
+                ("rise_power at 0.05 ns, 0.002 pF", 2), ("fall_power at 0.05 ns, 0.002 pF", 0.5)]
     for key, factor in expected:
         words = next(ln for ln in out.splitlines() if ln.startswith("inv_1 ") and key in ln).split()
         assert words[-1] == "MISS" and float(words[-2]) == pytest.approx(factor, rel=0.05), key
     assert re.search(r"cell_leakage_power .* 1\.0000  ok$", out, re.M)
-    assert "8 checks, 1 within bounds, 7 missed, 0 failed" in out
+    assert "10 checks, 1 within bounds, 9 missed, 0 failed" in out

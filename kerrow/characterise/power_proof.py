@@ -52,6 +52,10 @@ LEAK_QUANTUM_A = 5e-18
 EDGE_START_NS = 0.5
 SETTLE_SLEWS = 20          # wait after each ramp, in default_max_transition
 RAMP_STEPS = 200
+# at a 200th of the fastest ramps a run of 20 default_max_transition takes over a minute; a 1 ps
+# ceiling moved maj3_4 B's first-point energies by under 0.1% at tt, and those of inv_1, maj3_4 and
+# buf_8 by at most 1.5% at ff (inv_1's fall, 0.00005 pJ)
+ENERGY_STEP_FLOOR_NS = 0.005
 ENERGY_OPTIONS = "reltol=1e-4"
 # An output this close to its rail, as a share of vdd, has finished its edge: the charge still to come
 # is then worth under a fifth of the energy floor on buf_8's largest load.
@@ -235,6 +239,14 @@ def last_midpoint(axis, where):
     return (axis[-2] + axis[-1]) / 2.0
 
 
+def first_point(axis, where):
+    """The first point of an index: the fastest input and least load, where an edge's energy window
+    is shortest."""
+    if not axis:
+        raise ProofError(f"{where}: an empty index")
+    return axis[0]
+
+
 # states, from the file's own functions
 
 def vectors(names):
@@ -403,8 +415,8 @@ def energy_run(bench, facts, pin, side, slew_ns, load_pf, output):
     stimulus = (f"{pin} rises and falls over {ramp:.6g} ns (slew {slew_ns:.6g} ns); "
                 f"{load_pf:.6g} pF on {output or 'no output'}.")
     # the run stops half a start time after the last window, so that `find ... at=` there has a point
-    text = deck_text(bench, title, stimulus, {**held(bench, side), pin: wave}, measures, ramp / RAMP_STEPS,
-                     end + EDGE_START_NS, options=ENERGY_OPTIONS, loads={output: load_pf} if output else {},
+    text = deck_text(bench, title, stimulus, {**held(bench, side), pin: wave}, measures,
+                     max(ramp / RAMP_STEPS, ENERGY_STEP_FLOOR_NS), end + EDGE_START_NS, options=ENERGY_OPTIONS, loads={output: load_pf} if output else {},
                      saved=[f"v({out})" for out in bench.functions])
     name = f"{bench.short}/energy/{pin}/{state_text(side)}/{slew_ns:.6g}ns/{output or '-'}/{load_pf:.6g}pF"
     return Run(name, text)
@@ -502,7 +514,8 @@ def _cell_leakage_check(bench, group, values):
 
 
 def power_checks(bench, facts, name, pin_group, output):
-    """rise_power and fall_power of every internal_power group of one pin; an output must have one."""
+    """rise_power and fall_power of every internal_power group of one pin, each at the middle of its last
+    intervals and at its first grid point; an output must have one group."""
     groups = pin_group.get_groups("internal_power")
     if output and not groups:
         return [Check(bench.short, name, "internal_power", "-", "pJ", ENERGY_BOUND, ENERGY_FLOOR_PJ).fail(
@@ -518,9 +531,10 @@ def power_checks(bench, facts, name, pin_group, output):
             continue
         label = f"internal_power {related}" + (f" when {when}" if when else "")
         for figure in ("rise_power", "fall_power"):
-            check = Check(bench.short, name, label, figure, "pJ", ENERGY_BOUND, ENERGY_FLOOR_PJ)
-            checks.append(_figure_check(check, bench, facts, group, f"{where} {figure}", related, sides,
-                                        name if output else None))
+            for pick in (last_midpoint, first_point):
+                check = Check(bench.short, name, label, figure, "pJ", ENERGY_BOUND, ENERGY_FLOOR_PJ)
+                checks.append(_figure_check(check, bench, facts, group, f"{where} {figure}", related, sides,
+                                            name if output else None, pick))
     return checks
 
 
@@ -550,16 +564,17 @@ def group_states(bench, name, group, where, output):
     return related, when, sides
 
 
-def _figure_check(check, bench, facts, group, where, pin, sides, output):
-    """One table's value between its last grid points, and the runs that give the second value there."""
+def _figure_check(check, bench, facts, group, where, pin, sides, output, pick=last_midpoint):
+    """One table's value at the point that pick takes on each index, and the runs that give the
+    second value there."""
     found = group.get_groups(check.figure)
     if len(found) != 1:
         return check.fail(f"{where}: {len(found)} tables, expected one")
     try:
         values, slew_at, load_at = table(found[0], facts, where)
-        point = [last_midpoint(values.index_1, f"{where} index_1")]
+        point = [pick(values.index_1, f"{where} index_1")]
         if values.index_2 is not None:
-            point.append(last_midpoint(values.index_2, f"{where} index_2"))
+            point.append(pick(values.index_2, f"{where} index_2"))
         check.liberty = values.lookup(*point)
     except (ProofError, TableError) as error:
         return check.fail(str(error))

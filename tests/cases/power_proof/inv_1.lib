@@ -69,14 +69,14 @@ library ("power_proof_case") {
                 rise_power ("power_3x3") {
                     index_1 ("0.05, 0.2, 0.6");
                     index_2 ("0.002, 0.01, 0.03");
-                    values ("0.01048, 0.0394, 0.1052", \
+                    values ("0.01597, 0.0394, 0.1052", \
                             "0.01148, 0.0414, 0.1076", \
                             "0.01248, 0.0425, 0.1069");
                 }
                 fall_power ("load_first_3x3") {
                     index_1 ("0.002, 0.01, 0.03");
                     index_2 ("0.05, 0.2, 0.6");
-                    values ("-0.00192, -0.00202, -0.00212", \
+                    values ("-0.00263, -0.00202, -0.00212", \
                             "-0.0087, -0.0091, -0.0092", \
                             "-0.025, -0.0251, -0.02516");
                 }
