@@ -416,8 +416,8 @@ def energy_run(bench, facts, pin, side, slew_ns, load_pf, output):
                 f"{load_pf:.6g} pF on {output or 'no output'}.")
     # the run stops half a start time after the last window, so that `find ... at=` there has a point
     text = deck_text(bench, title, stimulus, {**held(bench, side), pin: wave}, measures,
-                     max(ramp / RAMP_STEPS, ENERGY_STEP_FLOOR_NS), end + EDGE_START_NS, options=ENERGY_OPTIONS, loads={output: load_pf} if output else {},
-                     saved=[f"v({out})" for out in bench.functions])
+                     max(ramp / RAMP_STEPS, ENERGY_STEP_FLOOR_NS), end + EDGE_START_NS, options=ENERGY_OPTIONS,
+                     loads={output: load_pf} if output else {}, saved=[f"v({out})" for out in bench.functions])
     name = f"{bench.short}/energy/{pin}/{state_text(side)}/{slew_ns:.6g}ns/{output or '-'}/{load_pf:.6g}pF"
     return Run(name, text)
 
