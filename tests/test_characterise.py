@@ -2,6 +2,7 @@ import json
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from kerrow import corners, kit, tools
@@ -285,3 +286,104 @@ def test_a_guess_through_one_load_printed_twice_takes_the_nearer_alone(order):
     # two loads apart extrapolate along their line
     line = delay.guess_at([(0.01, guess_point(0.1)), (0.005, guess_point(0.08))][::order], 0.02)
     assert line["cell_fall"] == pytest.approx(0.14)
+
+
+# the supply window
+
+class Vectors:
+    """A session whose last run left these vectors: time, the supply's current and the output."""
+
+    def __init__(self, time_s, current_a, out_v):
+        self.found = {"time": np.asarray(time_s, float), "i(vvpwr)": -np.asarray(current_a, float),
+                      "v(y)": np.asarray(out_v, float)}
+
+    def vector(self, name):
+        return self.found[name.lower()]
+
+
+def window_deck(time_s, current_a, out_v):
+    th = delay.Thresholds.from_header(HEADER)
+    arc = {"related_pin": "A", "pin": "Y", "timing_sense": "negative_unate"}
+    return delay.ArcDeck(None, TT, arc, th, session=Vectors(time_s, current_a, out_v), supply="VPWR")
+
+
+def tail_case(tail_share, sign):
+    """1 mA over the first 2.9 ns, nothing to 3 ns, then a last quarter (3 to 4 ns) whose charge, of
+    either sign, is tail_share of all the charge moved."""
+    time_s = np.linspace(0.0, 4e-9, 401)
+    current_a = np.where(time_s <= 2.9e-9, 1e-3, 0.0)
+    early = np.trapezoid(current_a, time_s)
+    tail = time_s > 3e-9
+    # the first step into the quarter ramps from nothing, so the quarter holds 0.995 ns of the current
+    current_a[tail] = sign * tail_share / (1 - tail_share) * early / 0.995e-9
+    return time_s, current_a
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_supply_settles_just_inside_its_tail_share_either_way(sign):
+    for share, settled in ((0.0099, True), (0.0101, False)):
+        time_s, current_a = tail_case(share, sign)
+        found = window_deck(time_s, current_a, np.zeros_like(time_s)).supply_figures(0.0, "fall", 0.0)
+        assert found["supply_settled"] is settled, share
+        assert found["window_fall_ns"] == pytest.approx(4.0)
+
+
+def test_a_rising_load_s_own_last_charge_is_no_tail_of_the_cell():
+    """The load takes 10 fC in the last quarter, from 1.79 V to the rail: its charge is not the cell's,
+    and the charge the run left owed to the load is added."""
+    time_s = np.linspace(0.0, 4e-9, 401)
+    out_v = np.where(time_s <= 3e-9, 0.0, 1.79 + 0.01 * (time_s - 3e-9) / 1e-9)
+    out_v[-1] = 1.795
+    load_pf = 1.0
+    current_a = np.where(time_s <= 3e-9, 1e-6, 0.0)
+    current_a[time_s > 3e-9] = load_pf * 1e-12 * (1.795 - 1.79) / 1e-9
+    found = window_deck(time_s, current_a, out_v).supply_figures(0.0, "rise", load_pf)
+    assert found["supply_settled"]
+    owed_pc = load_pf * (1.8 - 1.795)
+    assert found["supply_charge_rise_pc"] == pytest.approx(np.trapezoid(current_a, time_s) * 1e12 + owed_pc)
+
+
+def test_a_window_of_too_few_points_fails():
+    with pytest.raises(delay.MeasureError, match="fewer than 3 time points"):
+        window_deck([0.0, 1e-9], [1e-6, 1e-6], [0.0, 0.0]).supply_figures(0.0, "fall", 0.0)
+
+
+@pytest.fixture(scope="module")
+def maj_view(tmp_path_factory):
+    return discover("maj3_4", out_dir=tmp_path_factory.mktemp("discovery"))
+
+
+def test_fall_energy_window_waits_for_the_supply_not_the_output(maj_view, tmp_path, monkeypatch):
+    """maj3_4 B falling at 0.01 ns into 0.5 fF, A low and C high: a node of the first stage charges
+    for about a nanosecond after X has fallen. The session's supply charge against the same edge
+    written out in full with a 5 ns wait; the window the output alone sets (0.33 ns) holds 70% of it."""
+    th = delay.Thresholds.from_header(HEADER)
+    arc = next(a for a in maj_view["arcs"] if a["related_pin"] == "B")
+    state = next(s for s in arc["states"] if s["side"] == {"A": 0, "C": 1})
+    subckt = read_subckt(maj_view["file"], maj_view["cell"]).text
+    deck = delay.ArcDeck(delay.arc_deck_text(maj_view, subckt, TT, arc, state, th), TT, arc, th)
+    ours = deck.point(0.01, 0.0005)
+    deck.close()
+    assert ours["window_fall_ns"] > 3 * ours["window_rise_ns"]
+    ramp = th.ramp_ns(0.01)
+    start = float(delay.ArcDeck.times(ramp, 1.0)["t_start_ns"])
+    lines = ["* maj3_4 fall energy written out in full", *kit.model_cards("tt"), ".temp 25", subckt,
+             "VVPWR VPWR 0 1.8", "VVPB VPB 0 1.8", "VVGND VGND 0 0", "VVNB VNB 0 0", "VA A 0 0", "VC C 0 1.8",
+             f"VB B 0 PWL(0 1.8 {start}n 1.8 {start + ramp}n 0)", "CL X 0 0.5f",
+             f"X1 {' '.join(maj_view['ports'])} {maj_view['cell']}", ".options reltol=1e-5", ".tran 1p 5n",
+             f".meas tran charge integ i(VVPWR) from={start}n to=5n", ".end"]
+    (tmp_path / "batch.sp").write_text("\n".join(lines) + "\n")
+    out = tools.run(["ngspice", "-b", "batch.sp"], cwd=tmp_path, capture_output=True, text=True,
+                    env={"HOME": str(tmp_path), "PATH": "/usr/local/bin:/usr/bin:/bin"})
+    found = re.findall(r"^charge\s*=\s*([-+\d.eE]+)", out.stdout, re.M)
+    assert found, out.stdout[-2000:]
+    assert ours["supply_charge_fall_pc"] == pytest.approx(-float(found[0]) * 1e12, rel=0.01)
+
+
+def test_a_supply_that_never_settles_fails_after_its_longer_runs(inv_view, monkeypatch):
+    deck, _ = inv_deck(inv_view)
+    monkeypatch.setattr(delay, "SUPPLY_TAIL_SHARE", -1.0)
+    monkeypatch.setattr(delay, "MAX_RERUNS", 1)
+    with pytest.raises(delay.MeasureError, match=r"still draws after a window of [\d.]+ ns \(1 longer runs\)"):
+        deck.point(0.0531329, 0.03)
+    deck.close()

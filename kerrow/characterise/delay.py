@@ -17,6 +17,12 @@ SETTLED_SHARE = 0.01       # within 1% of the swing from its rail, an output has
 STEPS_PER_EDGE = 8
 COARSE_SLACK = 1.5         # a run stands if its step was within this factor of the ceiling its edges need
 MIN_TMAX_NS = 0.001
+# an edge's energy is over when the last quarter of its window carries at most this share of the
+# charge the window moved; inner nodes of a stack may still charge for a nanosecond after the output
+# has settled, so the energy window is lengthened apart from the delay's
+SUPPLY_TAIL_SHARE = 0.01
+SUPPLY_TAIL_PART = 0.25
+SUPPLY_FLOOR_C = 1e-18
 # where the ramp is long beside the output edge, a deck with an edge source takes the ramp's ceiling
 # and forces the edge's own only over the expected edge: that source's PWL corners are breakpoints
 PACED_GAIN = 8             # pace only where the ramp's ceiling is at least this many of the edge's
@@ -188,6 +194,8 @@ class ArcDeck:
                     not self.paced_over(span, t, ramp, values[f"cell_{out_edge}"], needed):
                 edge_ns, delay_ns = needed, values[f"cell_{out_edge}"]
                 continue
+            if self.supply is not None and not values.pop("supply_settled"):
+                values.update(self.longer_supply_run(out_edge, ramp, window_ns, tmax, ceiling, load_pf))
             return values
         raise MeasureError(f"{self.title}: {in_edge} at slew {slew_ns} ns, load {load_pf} pF: no complete, "
                            f"finely stepped run in {MAX_RERUNS + 1} tries (last error: {last_error})")
@@ -243,30 +251,60 @@ class ArcDeck:
                                       f"{out_edge}=1 targ v({self.pin}) val={last:.6g} {out_edge}=1")
         found = {f"cell_{out_edge}": delay_s * 1e9, f"{out_edge}_transition": slew_s * 1e9 / th.slew_derate}
         if self.supply is not None:
-            charge_c, window_s = self.supply_charge(float(t["t_start_ns"]) * 1e-9, out_edge, load_pf)
-            found.update({f"supply_charge_{out_edge}_pc": charge_c * 1e12, f"window_{out_edge}_ns": window_s * 1e9})
+            found.update(self.supply_figures(float(t["t_start_ns"]) * 1e-9, out_edge, load_pf))
         return found
 
-    def supply_charge(self, start_s, out_edge, load_pf):
-        """Charge drawn from the power pin from the ramp's start to the end of the run, and that
-        window's length.
+    def supply_figures(self, start_s, out_edge, load_pf):
+        """Supply charge (pC) from the ramp's start to the end of the run, the window (ns), and whether
+        the supply has settled by then.
 
-        The run ends once the output is within 1% of its rail, so a rising output's load still lacks
+        The output ends the run within 1% of its rail, so a rising output's load still lacks
         C (vdd - v) of its charge. It is added: at a large load it is more than half of the internal
         energy. i(V) of a source flows into its + node, so a supply that delivers charge reads negative.
         """
         time = self.session.vector("time")
         current = -self.session.vector(f"i(v{self.supply.lower()})")
-        inside = time >= start_s
-        if inside.sum() < 3:
-            raise MeasureError(f"{self.title}: fewer than 3 time points in the supply window")
-        charge = float(np.trapezoid(current[inside], time[inside]))
+        charge, gross, tail = tail_charges(time, current, start_s, self.title)
         if out_edge == "rise":
-            charge += load_pf * 1e-12 * (self.vdd - float(self.session.vector(f"v({self.pin})")[-1]))
-        return charge, float(time[-1] - start_s)
+            # the load's own last charge is not a tail of the cell's
+            out_v = self.session.vector(f"v({self.pin})")
+            tail_start = time[-1] - SUPPLY_TAIL_PART * (time[-1] - start_s)
+            tail -= load_pf * 1e-12 * (out_v[-1] - float(np.interp(tail_start, time, out_v)))
+            charge += load_pf * 1e-12 * (self.vdd - float(out_v[-1]))
+        return {f"supply_charge_{out_edge}_pc": charge * 1e12,
+                f"window_{out_edge}_ns": float(time[-1] - start_s) * 1e9,
+                "supply_settled": abs(tail) <= SUPPLY_TAIL_SHARE * gross + SUPPLY_FLOOR_C}
+
+    def longer_supply_run(self, out_edge, ramp, window_ns, tmax, ceiling, load_pf):
+        """The edge run again over a window doubled until the supply has settled; its charge and
+        window only, since the delay and slew stand from the run the output settled in."""
+        for _ in range(MAX_RERUNS):
+            window_ns *= 2
+            t = self.times(ramp, window_ns)
+            try:
+                self.session.command(f"tran {tmax:.6g}n {t['tstop_ns']:.6g}n 0 {ceiling:.6g}n")
+                found = self.supply_figures(float(t["t_start_ns"]) * 1e-9, out_edge, load_pf)
+            finally:
+                self.session.destroy()
+            if found.pop("supply_settled"):
+                return found
+        raise MeasureError(f"{self.title}: {out_edge} output edge: the supply still draws after a window of "
+                           f"{window_ns:.4g} ns ({MAX_RERUNS} longer runs)")
 
     def close(self):
         self.session.remove_circuit()
+
+
+def tail_charges(time_s, current_a, start_s, title):
+    """Net charge from start_s to the run's end, the charge moved either way, and the net charge of
+    the window's last SUPPLY_TAIL_PART (C)."""
+    inside = time_s >= start_s
+    tail = time_s >= time_s[-1] - SUPPLY_TAIL_PART * (time_s[-1] - start_s)
+    if tail.sum() < 3:
+        raise MeasureError(f"{title}: fewer than 3 time points in the last part of the supply window")
+    return (float(np.trapezoid(current_a[inside], time_s[inside])),
+            float(np.trapezoid(np.abs(current_a[inside]), time_s[inside])),
+            float(np.trapezoid(current_a[tail], time_s[tail])))
 
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
