@@ -36,10 +36,11 @@ lib: prove
 	$(MAKE) stage RUN="make lib"
 
 # every corner on the axes of the committed lib/, measured afresh; CI's fixed sample of arc states on
-# the committed sigma axes
+# the committed sigma axes (TABLES_SAMPLE=committed: every arc state on them)
+TABLES_SAMPLE ?= ci
 tables: prove
 	$(KERROW) build --corners $(CORNERS) --cells $(CELLS) --axes-from lib -j $(JOBS)
-	$(MAKE) montecarlo SAMPLE=ci
+	$(MAKE) montecarlo SAMPLE=$(TABLES_SAMPLE)
 	$(MAKE) sigma
 
 # sample decks not yet in build/cache, both runs; SAMPLE=all refines the sigma axes round by round

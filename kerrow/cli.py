@@ -196,9 +196,11 @@ def main(argv=None):
     p = sub.add_parser("montecarlo", help="sample decks of the kit's local mismatch at the LVF corner, into "
                                           "the cache (M3)")
     p.add_argument("--corner", default="tt_025C_1v80")
-    p.add_argument("--sample", choices=["all", "ci"], default="all",
-                   help="every arc state with its sigma axes refined, or CI's fixed sample on the committed axes")
-    p.add_argument("--committed", default="lib", help="ci: the folder whose tt library gives the sigma axes")
+    p.add_argument("--sample", choices=["all", "ci", "committed"], default="all",
+                   help="every arc state with its sigma axes refined, CI's fixed sample on the committed axes, or "
+                        "every arc state on the committed axes")
+    p.add_argument("--committed", default="lib", help="ci and committed: the folder whose tt library gives the "
+                                                      "sigma axes")
     p.add_argument("--cells", nargs="+", help="default: every cell of the nominal build")
     p.add_argument("--lib-dir", default="build/lib", help="the nominal build (cells.<corner>.json)")
     p.add_argument("--discovery", default="build/discovery")

@@ -103,6 +103,7 @@ def test_ci_states_are_the_states_the_sample_names(cell):
     else:
         assert chosen == []
     assert ci_sample.cell_states(v, "ci") == chosen and ci_sample.cell_states(v, "all") == states
+    assert ci_sample.cell_states(v, "committed") == states
 
 
 @pytest.mark.parametrize("named", [[("C", "X", "positive_unate", "A&B")],

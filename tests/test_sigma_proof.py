@@ -235,8 +235,9 @@ def edited(tmp_path, sample, planned, reference=None, edge="cell_fall"):
     return run(tmp_path)
 
 
-def test_an_entry_ci_s_reference_run_does_not_measure_is_counted_and_not_compared(tmp_path, capsys):
-    code, result = edited(tmp_path, "ci", False)
+@pytest.mark.parametrize("sample", ["ci", "committed"])
+def test_an_entry_ci_s_reference_run_does_not_measure_is_counted_and_not_compared(tmp_path, capsys, sample):
+    code, result = edited(tmp_path, sample, False)
     assert code == 0, misses(result)
     assert result["not_measured_by_reference"] == 4
     assert result["parts"]["grid"]["compared"] == 60
@@ -249,10 +250,13 @@ def test_an_entry_ci_s_reference_run_does_not_measure_is_counted_and_not_compare
     ("all", False, None),
     ("ci", False, {"sigma_ns": 0.004, "samples": 100}),
     ("ci", "no", None),
+    ("committed", False, {"sigma_ns": 0.004, "samples": 100}),
+    ("some", True, None),
 ])
 def test_an_unplanned_entry_outside_ci_or_with_a_value_raises(tmp_path, sample, planned, reference):
     code, result = edited(tmp_path, sample, planned, reference)
-    assert code == 1 and not result["passed"] and "reference_planned" in result["failures"][0]
+    want = "none of 'all', 'ci' and 'committed'" if sample == "some" else "reference_planned"
+    assert code == 1 and not result["passed"] and want in result["failures"][0]
 
 
 def test_a_planned_entry_without_a_reference_value_is_a_miss(tmp_path):

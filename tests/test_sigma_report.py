@@ -293,7 +293,7 @@ def test_named_points_found_by_tolerance_with_their_share(tmp_path):
 def test_ci_does_not_measure_the_named_points(tmp_path):
     args = write(tmp_path)
     assert report.main(args) == 0
-    assert "CI's sample does not measure the two points of inv_1 A->Y" in args.out.read_text()
+    assert "A sample on the committed axes does not measure the two points of inv_1 A->Y" in args.out.read_text()
 
 
 @pytest.mark.parametrize("which, message", [

@@ -114,8 +114,8 @@ def read_estimate(found, where):
 
 def read_sigma(path):
     data = require(read_json(path, "sigma"), SIGMA_KEYS, path)
-    if data["sample"] not in ("all", "ci"):
-        raise SigmaReportError(f"{path}: sample {data['sample']!r} is neither 'all' nor 'ci'")
+    if data["sample"] not in ("all", "ci", "committed"):
+        raise SigmaReportError(f"{path}: sample {data['sample']!r} is none of 'all', 'ci' and 'committed'")
     of_type(data["run"], str, f"{path}: run")
     for key, kind in (("lvf_groups", list), ("entries", list), ("left_out", dict), ("missing_samples", dict),
                       ("devices", dict), ("spreads", list)):
@@ -294,7 +294,8 @@ def design_lines(data, agreement):
     library, reference = montecarlo.SEEDS["library"], montecarlo.SEEDS["reference"]
     cells = len(data["devices"])
     devices = sum(len(listed) for listed in data["devices"].values())
-    sample = "CI's fixed sample of arc states" if data["sample"] == "ci" else "every arc state"
+    sample = {"ci": "CI's fixed sample of arc states", "committed": "every arc state on the committed axes"}.get(
+        data["sample"], "every arc state")
     return [
         "## Design",
         "",
@@ -342,6 +343,9 @@ def agreement_lines(data, agreement):
     if not compared(entries, "off_grid"):
         if data["sample"] == "ci":
             lines += ["", "CI's sample measures no reference point between sigma points, so the second row is empty."]
+        elif data["sample"] == "committed":
+            lines += ["", "A sample on the committed axes measures no reference point between sigma points, so "
+                          "the second row is empty."]
         else:
             lines += ["", "The reference run holds no point between sigma points, so the second row is empty."]
     misses = sorted((e for e in entries if e["miss"]), key=lambda e: -math.inf if e["share"] is None else -e["share"])
@@ -746,8 +750,9 @@ def named_point_lines(data, agreement, montecarlo_run, paths):
     cell, related, pin, table = NAMED_ARC
     arc = f"{kit.short_name(cell)} {related}->{pin}, ocv_sigma_{table}"
     lines = ["### Points named by the review", ""]
-    if data["sample"] == "ci":
-        return lines + [f"CI's sample does not measure the two points of {arc} listed in sample all."]
+    if data["sample"] in ("ci", "committed"):
+        return lines + [f"A sample on the committed axes does not measure the two points of {arc} listed in "
+                        f"sample all."]
     left_out = f"{kit.short_name(cell)}/transition" in (data.get("left_out_tables") or {})
     lines += [f"Two points of {arc} are listed on their own. Each is found in the reference run by its slew "
               f"and load within {NAMED_MATCH:.1%}, and the written table is read there as M6 reads it."]

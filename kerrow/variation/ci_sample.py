@@ -29,9 +29,9 @@ def ci_states(view):
 
 
 def cell_states(view, sample):
-    """The arc states that a run of sample "all" or "ci" measures."""
-    if sample == "all":
+    """The arc states that a run of sample "all", "ci" or "committed" measures."""
+    if sample in ("all", "committed"):
         return list(cellchar.arc_states(view))
     if sample == "ci":
         return ci_states(view)
-    raise MonteCarloError(f"sample {sample!r} is neither 'all' nor 'ci'")
+    raise MonteCarloError(f"sample {sample!r} is none of 'all', 'ci' and 'committed'")

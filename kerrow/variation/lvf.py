@@ -292,15 +292,15 @@ def arc_grids(cells, views, header):
     return grids, members
 
 
-def ci_wanted(cells, views, header, committed):
-    """{run: {cell: {state key: points}}} of CI's sample, the committed sigma axes and the states of
-    each arc (when None for a state without one). The library run
-    measures every point of the committed axes, the reference run the base points (every other point
-    of the header's grid) that every refinement starts from."""
+def ci_wanted(cells, views, header, committed, sample="ci"):
+    """{run: {cell: {state key: points}}} of CI's sample (or of every state, sample "committed"), the
+    committed sigma axes and the states of each arc (when None for a state without one). The library
+    run measures every point of the committed axes, the reference run the base points (every other
+    point of the header's grid) that every refinement starts from."""
     wanted, axes, states = {run: {} for run in montecarlo.SEEDS}, {}, {}
     for name in cells:
         written = committed_axes(committed, name)
-        for arc, state in ci_sample.ci_states(views[name]):
+        for arc, state in ci_sample.cell_states(views[name], sample):
             key = montecarlo.arc_key(arc)
             if key not in written:
                 raise montecarlo.MonteCarloError(f"{committed}: {kit.short_name(name)} {key[0]}->{key[1]} has no "
@@ -323,7 +323,8 @@ def ci_wanted(cells, views, header, committed):
 def montecarlo_main(args):
     """kerrow montecarlo: the sample decks of both runs, measured or taken from the cache. Sample
     "all" refines each arc's sigma axes round by round; sample "ci" measures CI's states on the
-    committed axes. The plans and axes are kept beside the nominal build for `kerrow sigma`."""
+    committed axes, and sample "committed" every state on them. The plans and axes are kept beside the
+    nominal build for `kerrow sigma`."""
     version = cache.ngspice_version(args.cache, run_root=args.run_root)
     corner = corners.corner(args.corner)
     header = libheader.read_header(corners.header_liberty(corner))
@@ -358,12 +359,13 @@ def montecarlo_main(args):
         stopped = refine(measured, grids, members, corner, args.jobs, run_root, extend)
         axes = {key: g.axes for key, g in grids.items()}
         states = {key: [state["when"] or None for _, state in listed] for key, listed in members.items()}
-    elif args.sample == "ci":
-        wanted, axes, states = ci_wanted(cells, views, header, Path(args.committed) / f"kerrow__{args.corner}.lib")
+    elif args.sample in ("ci", "committed"):
+        wanted, axes, states = ci_wanted(cells, views, header, Path(args.committed) / f"kerrow__{args.corner}.lib",
+                                         args.sample)
         measured.want(wanted)
         measured.measure(args.jobs, run_root)
     else:
-        raise montecarlo.MonteCarloError(f"sample {args.sample!r} is neither 'all' nor 'ci'")
+        raise montecarlo.MonteCarloError(f"sample {args.sample!r} is none of 'all', 'ci' and 'committed'")
 
     cpu_s = {run: {kit.short_name(name): sum(v.get("cpu_s", 0.0) for k, v in measured.results.items()
                                              if k.startswith(f"{run}/{kit.short_name(name)}/"))
@@ -646,10 +648,12 @@ def sigma_line(generator_line, tables, run):
     Monte Carlo run they come from."""
     if tables == "all":
         held = "every arc state, on sigma axes refined by the reference run"
+    elif tables == "committed":
+        held = "every arc state, on the sigma axes of the committed library"
     elif tables == "ci":
         held = f"CI's fixed sample of arc states only ({ci_sample_text()})"
     else:
-        raise montecarlo.MonteCarloError(f"sample {tables!r} is neither 'all' nor 'ci'")
+        raise montecarlo.MonteCarloError(f"sample {tables!r} is none of 'all', 'ci' and 'committed'")
     return f"{generator_line} Sigma tables: `kerrow sigma`, {held}, from {run}."
 
 

@@ -132,8 +132,8 @@ def read_sigma(path):
     if not isinstance(data, dict) or not isinstance(data.get("lvf_groups"), list) \
             or not isinstance(data.get("entries"), list):
         raise SigmaProofError(f"{path}: no lvf_groups and entries lists")
-    if data.get("sample") not in ("all", "ci"):
-        raise SigmaProofError(f"{path}: sample {data.get('sample')!r} is neither 'all' nor 'ci'")
+    if data.get("sample") not in ("all", "ci", "committed"):
+        raise SigmaProofError(f"{path}: sample {data.get('sample')!r} is none of 'all', 'ci' and 'committed'")
     groups = {}
     for k, item in enumerate(data["lvf_groups"]):
         key = state_key(item, f"{path} lvf_groups[{k}]")
@@ -160,9 +160,9 @@ def read_sigma(path):
                 raise SigmaProofError(f"{where}: reference sigma_ns {sigma_ns} is negative")
             reference = sigma_ns
         planned = item.get("reference_planned", True)
-        if not isinstance(planned, bool) or (not planned and (data["sample"] != "ci" or reference is not None)):
-            raise SigmaProofError(f"{where}: reference_planned is {planned!r}; only CI's sample leaves a "
-                                  f"point to the library run alone")
+        if not isinstance(planned, bool) or (not planned and (data["sample"] == "all" or reference is not None)):
+            raise SigmaProofError(f"{where}: reference_planned is {planned!r}; only a sample on the committed "
+                                  f"axes leaves a point to the library run alone")
         found = Reference(_finite(item.get("slew_ns"), f"{where} slew_ns"),
                           _finite(item.get("load_pf"), f"{where} load_pf"), item["on_grid"], reference, planned)
         listed = references.setdefault((key, item["table"]), [])
