@@ -277,9 +277,9 @@ def test_tail_rule_just_either_side_of_its_share():
     floor = power.TAIL_FLOOR_C
     assert power.edge_over(1.0, 0.0099) and power.edge_over(1.0, -0.0099)
     assert not power.edge_over(1.0, 0.0101) and not power.edge_over(1.0, -0.0101)
-    # a steady current's share (twice the last eighth) does not count against the edge, in either sign
-    assert power.edge_over(1.0, 0.5099, 0.25) and not power.edge_over(1.0, 0.5101, 0.25)
-    assert power.edge_over(1.0, -0.5099, -0.25) and not power.edge_over(1.0, -0.4899, -0.25)
+    # the resting current's share of the quarter does not count against the edge, in either sign
+    assert power.edge_over(1.0, 0.5099, 0.5) and not power.edge_over(1.0, 0.5101, 0.5)
+    assert power.edge_over(1.0, -0.5099, -0.5) and not power.edge_over(1.0, -0.4899, -0.5)
     # a quiet toggle whose charge is at the solver's noise: the floor decides
     assert power.edge_over(1e-20, 0.99 * floor, 0.0) and not power.edge_over(1e-20, 1.01 * floor, 0.0)
 
@@ -307,6 +307,28 @@ def test_input_energy_against_a_second_simulation(views, tmp_path):
         batch_pj = -1.8 * got[edge] * 1e12
         assert 1.8 * ours[f"supply_charge_{edge}_pc"][0] == pytest.approx(batch_pj, rel=0.02)
     assert ours["supply_charge_rise_pc"][0] < 0 < ours["supply_charge_fall_pc"][0]
+
+
+def test_a_floating_node_at_a_hot_corner_holds_the_window_open(tmp_path):
+    """a21oi_1 A1 at 0.01 ns, ss_100C_1v60, A2 and B1 high so that Y stays low: once A1 has risen, the
+    node between the A pfets and B1's floats and drifts for tens of nanoseconds, which a window judged
+    against its own last eighth took for leakage (it closed at 1 ns). The fall's energy against the same
+    toggle written out in full with 30 ns after each edge, as the power proof waits."""
+    ss = corners.corner("ss_100C_1v60")
+    view = discover("a21oi_1", out_dir=tmp_path)
+    job = next(j for j in power.input_jobs(view, subckt(view), ss, HEADER, [0.01]) if j.name.endswith("/A1/A2&B1"))
+    ours = power.input_power_job(job.deck, dict(job.params))
+    assert ours["window_rise_ns"][0] > 2.0
+    ramp = delay.Thresholds.from_header(HEADER).ramp_ns(0.01)
+    start, fall, stop = power.START_NS, power.START_NS + ramp + 30.0, power.START_NS + 2 * ramp + 60.0
+    lines = ["* a21oi_1 quiet toggle written out in full", *kit.model_cards("ss"), ".temp 100", subckt(view),
+             "VVPWR VPWR 0 1.6", "VVPB VPB 0 1.6", "VVGND VGND 0 0", "VVNB VNB 0 0", "VA2 A2 0 1.6", "VB1 B1 0 1.6",
+             f"VA1 A1 0 PWL(0 0 {start}n 0 {start + ramp}n 1.6 {fall}n 1.6 {fall + ramp}n 0)",
+             f"X1 {' '.join(view['ports'])} {view['cell']}", ".options reltol=1e-4", f".tran 5p {stop}n 0 5p",
+             f".meas tran fall integ i(VVPWR) from={fall}n to={stop}n", ".end"]
+    got, log = batch_ngspice(lines, tmp_path, ("fall",))
+    assert "fall" in got, log[-2000:]
+    assert ours["supply_charge_fall_pc"][0] == pytest.approx(-got["fall"] * 1e12, rel=0.15)
 
 
 def test_a_state_that_switches_the_output_is_refused(views):

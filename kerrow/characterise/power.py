@@ -17,8 +17,9 @@ PJ_PER_W_NS = 1e3
 START_NS = 0.05
 WAIT_NS = 1.0              # first wait after each input edge, doubled while the edge still draws
 # An edge is over when the last quarter of its window carries at most this share of the charge it
-# moved. The test is on charge, not on the current at the end: trapezoidal integration leaves the
-# supply current ringing by about a microampere after an edge, which integrates to nothing.
+# moved, beyond what the input's new level draws at DC. The test is on charge, not on the current at
+# the end: trapezoidal integration leaves the supply current ringing by about a microampere after an
+# edge, which integrates to nothing.
 TAIL_SHARE = 0.01
 TAIL_PART = 0.25
 # the solver's current noise carries about this much over a long wait; as energy it is some 1e-6 pJ
@@ -198,8 +199,9 @@ def input_power_job(text, params):
     session.load(text, name=f"{params['cell']} {params['pin']} input power")
     found = {name: [] for name in SUPPLY_TABLES}
     try:
+        resting = resting_currents(session, params)
         for slew in params["slews_ns"]:
-            point = edge_charges(session, th.ramp_ns(slew), params)
+            point = edge_charges(session, th.ramp_ns(slew), params, resting)
             for name in SUPPLY_TABLES:
                 found[name].append(point[name])
     except BaseException:
@@ -210,9 +212,21 @@ def input_power_job(text, params):
     return {"slews_ns": list(params["slews_ns"]), **found, "cpu_s": leakage.cpu_s() - start}
 
 
-def edge_charges(session, ramp_ns, params):
+def resting_currents(session, params):
+    """The current (A) the supply delivers at DC with the pin low and with it high."""
+    found = {}
+    for edge, volts in (("fall", 0.0), ("rise", params["vdd"])):
+        session.alter(f"@vin[pwl] = [ 0 {volts} 1 {volts} ]")
+        session.command("op")
+        found[edge] = -float(session.vector(f"i({params['supply'].lower()})")[0])
+        session.destroy()
+    return found
+
+
+def edge_charges(session, ramp_ns, params, resting):
     """Supply charge (pC) and window (ns) of each edge at one ramp; the wait is doubled, a counted
-    number of times, while an edge's tail still carries charge."""
+    number of times, while an edge's tail still carries charge beyond the resting current of the
+    input's new level (resting_currents)."""
     wait_ns = WAIT_NS
     for _ in range(MAX_RERUNS + 1):
         t = edge_times(ramp_ns, wait_ns)
@@ -232,8 +246,9 @@ def edge_charges(session, ramp_ns, params):
         bounds = {"rise": (t["t_rise_ns"], t["t_fall_ns"]), "fall": (t["t_fall_ns"], time_s[-1] * 1e9)}
         point, settled = {}, True
         for edge, (first_ns, last_ns) in bounds.items():
-            charge_c, gross_c, tail_c, late_c = window_charges(time_s, current_a, first_ns * 1e-9, last_ns * 1e-9)
-            settled = settled and edge_over(gross_c, tail_c, late_c)
+            charge_c, gross_c, tail_c = window_charges(time_s, current_a, first_ns * 1e-9, last_ns * 1e-9)
+            steady_c = resting[edge] * TAIL_PART * (last_ns - first_ns) * 1e-9
+            settled = settled and edge_over(gross_c, tail_c, steady_c)
             point[f"supply_charge_{edge}_pc"] = charge_c * 1e12
             point[f"window_{edge}_ns"] = last_ns - first_ns
         if settled:
@@ -243,27 +258,24 @@ def edge_charges(session, ramp_ns, params):
                      f"after {MAX_RERUNS + 1} runs (last wait {wait_ns / 2:.4g} ns)")
 
 
-def edge_over(gross_c, tail_c, late_c=None):
+def edge_over(gross_c, tail_c, steady_c=0.0):
     """The edge is over when its window's last quarter carries no more than TAIL_SHARE of the charge
-    moved (and TAIL_FLOOR_C) beyond a steady current's share. The steady share is twice what the last
-    eighth carries: leakage, which at hot corners outgrows a quiet toggle's charge as the wait doubles.
-    An average, not the current at the end, because the supply current rings after an edge."""
-    steady_c = 0.0 if late_c is None else 2.0 * late_c
+    moved (and TAIL_FLOOR_C) beyond steady_c, what the resting current gives over that quarter. A node
+    of a stack that floats after the edge drifts for tens of nanoseconds at hot corners, and its
+    current is not the resting one. An average, not the current at the end, because the supply current
+    rings after an edge."""
     return abs(tail_c - steady_c) <= TAIL_SHARE * gross_c + TAIL_FLOOR_C
 
 
 def window_charges(time_s, current_a, first_s, last_s):
-    """Net charge, charge moved either way, and the net charge of the window's last quarter and of
-    its last eighth (C)."""
+    """Net charge, charge moved either way, and the net charge of the window's last quarter (C)."""
     inside = (time_s >= first_s) & (time_s <= last_s)
     tail = inside & (time_s >= last_s - TAIL_PART * (last_s - first_s))
-    late = inside & (time_s >= last_s - TAIL_PART / 2 * (last_s - first_s))
-    if late.sum() < 3:
+    if tail.sum() < 3:
         raise PowerError(f"fewer than 3 time points in the last part of a window ({first_s:.4g} to {last_s:.4g} s)")
     charge = float(np.trapezoid(current_a[inside], time_s[inside]))
     gross = float(np.trapezoid(np.abs(current_a[inside]), time_s[inside]))
-    return (charge, gross, float(np.trapezoid(current_a[tail], time_s[tail])),
-            float(np.trapezoid(current_a[late], time_s[late])))
+    return charge, gross, float(np.trapezoid(current_a[tail], time_s[tail]))
 
 
 def input_groups(view, results, corner, leakage_w):
