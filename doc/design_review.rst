@@ -384,7 +384,7 @@ off-grid points on the first tt library.
    * - 3-5
      - Input-pin power at ss never settled: a quiet toggle moves attocoulombs, and leakage over a doubling wait outgrew the 1% tail rule (a21oi_1 B1 and o2bb2a_2 B2 were left out of a build).
      - high
-     - The tail rule subtracts a steady share (twice the last eighth of the window) and has a floor of 1e-18 C.
+     - The tail rule subtracts what the resting current of the input's new level gives over the window's last quarter, and has a floor of 1e-18 C.
      - ``tests/test_power.py::test_tail_rule_just_either_side_of_its_share``; the ss library in ``make test``.
    * - 3-6
      - Leakage counted from VPWR alone reads hundreds of times low where the output is low: the nwell carries nearly all of a cell's few pA there.
@@ -690,3 +690,21 @@ named in each row.
      - medium
      - The walk hands on the sensitised state's own slew, the figure C5 judges. A second walk takes each slew as OpenSTA does, the greatest over the arc's groups, and that walk is held to OpenSTA within 0.5% in the mean and 1% in the root-sum-square sigma.
      - tests/test_stage_study.py (the greatest transition over the arc's groups, in both orders); the walk, OpenSTA and stage columns of ``reports/stage.md``.
+
+Energy windows
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 12-1
+     - Energy windows closed with the output: maj3_4 fall_power at 0.01 ns and 0.5 fF read 1.31 to 1.45 times short.
+     - high
+     - Windows close once the supply settles; ``kerrow prove power`` also judges first grid points.
+     - ``make power``; tests/test_lib_sample.py.

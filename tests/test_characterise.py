@@ -1,4 +1,5 @@
 import json
+import math
 import re
 from pathlib import Path
 
@@ -307,40 +308,49 @@ def window_deck(time_s, current_a, out_v):
     return delay.ArcDeck(None, TT, arc, th, session=Vectors(time_s, current_a, out_v), supply="VPWR")
 
 
-def tail_case(tail_share, sign):
-    """1 mA over the first 2.9 ns, nothing to 3 ns, then a last quarter (3 to 4 ns) whose charge, of
-    either sign, is tail_share of all the charge moved."""
-    time_s = np.linspace(0.0, 4e-9, 401)
-    current_a = np.where(time_s <= 2.9e-9, 1e-3, 0.0)
-    early = np.trapezoid(current_a, time_s)
-    tail = time_s > 3e-9
-    # the first step into the quarter ramps from nothing, so the quarter holds 0.995 ns of the current
-    current_a[tail] = sign * tail_share / (1 - tail_share) * early / 0.995e-9
-    return time_s, current_a
+def test_charge_to_come_carries_the_last_two_quarters_on():
+    assert delay.charge_to_come(2e-17, 1e-17) == pytest.approx(1e-17)
+    assert delay.charge_to_come(-4e-17, -1e-17) == pytest.approx(1e-17 / 3)
+    assert delay.charge_to_come(3e-17, 0.0) == 0.0
+    # a tail that does not decay, or turns sign, has no end in sight
+    for third, last in ((1e-17, 1e-17), (1e-17, 2e-17), (1e-17, -0.5e-17), (0.0, 1e-17)):
+        assert delay.charge_to_come(third, last) == math.inf
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
-def test_supply_settles_just_inside_its_tail_share_either_way(sign):
-    for share, settled in ((0.0099, True), (0.0101, False)):
-        time_s, current_a = tail_case(share, sign)
-        found = window_deck(time_s, current_a, np.zeros_like(time_s)).supply_figures(0.0, "fall", 0.0)
-        assert found["supply_settled"] is settled, share
-        assert found["window_fall_ns"] == pytest.approx(4.0)
+def test_supply_settles_just_inside_its_share_either_way(sign):
+    """A fall figure of 1 fC: 1% of it and the floor allow 2e-17 C to come. The last two quarters halve,
+    so what is to come equals the last quarter beyond the resting current's 1e-18 C."""
+    deck = window_deck([0.0], [0.0], [0.0])
+    deck.resting[0] = 1e-9
+    found = {"supply_charge_fall_pc": sign * 1e-3}
+    bound = delay.SUPPLY_TAIL_SHARE * 1e-15 + delay.SUPPLY_FLOOR_C
+    for share, settled in ((0.995, True), (1.005, False)):
+        last = sign * share * bound
+        quarters = [2 * last + 1e-18, last + 1e-18]
+        assert deck.supply_settled((quarters, 1e-9), found, "fall", 0, 0.0) is settled, share
+    # half the load's C vdd comes off the rising figure first: 1.5 fC less 0.5 fF at 1.8 V leaves 1.05 fC
+    rise = {"supply_charge_rise_pc": 1.5e-3}
+    deck.resting[1.8] = 0.0
+    last = delay.SUPPLY_TAIL_SHARE * 1.05e-15 + delay.SUPPLY_FLOOR_C
+    assert deck.supply_settled(([2 * 0.995 * last, 0.995 * last], 1e-9), rise, "rise", 1.8, 0.0005)
+    assert not deck.supply_settled(([2 * 1.005 * last, 1.005 * last], 1e-9), rise, "rise", 1.8, 0.0005)
 
 
 def test_a_rising_load_s_own_last_charge_is_no_tail_of_the_cell():
-    """The load takes 10 fC in the last quarter, from 1.79 V to the rail: its charge is not the cell's,
-    and the charge the run left owed to the load is added."""
+    """The load of 1 pF takes 10 fC over the last half of the window, from 1.78 V to 1.79 V at an even
+    pace: its charge is not the cell's, and what the run left owed to the load is added."""
     time_s = np.linspace(0.0, 4e-9, 401)
-    out_v = np.where(time_s <= 3e-9, 0.0, 1.79 + 0.01 * (time_s - 3e-9) / 1e-9)
-    out_v[-1] = 1.795
-    load_pf = 1.0
-    current_a = np.where(time_s <= 3e-9, 1e-6, 0.0)
-    current_a[time_s > 3e-9] = load_pf * 1e-12 * (1.795 - 1.79) / 1e-9
-    found = window_deck(time_s, current_a, out_v).supply_figures(0.0, "rise", load_pf)
-    assert found["supply_settled"]
-    owed_pc = load_pf * (1.8 - 1.795)
+    late = np.arange(401) >= 200
+    out_v = np.where(late, 1.78 + 0.01 * (time_s - time_s[200]) / (time_s[400] - time_s[200]), 1.78)
+    current_a = np.where(late, 1e-12 * 0.01 / (time_s[400] - time_s[200]), 0.0)
+    current_a[:100] = 1e-3
+    found = window_deck(time_s, current_a, out_v).supply_figures(0.0, "rise", 1.0)
+    quarters, quarter_s = found["supply_tail"]
+    assert quarters == pytest.approx([0.0, 0.0], abs=1e-20) and quarter_s == pytest.approx(1e-9)
+    owed_pc = 1.0 * (1.8 - 1.79)
     assert found["supply_charge_rise_pc"] == pytest.approx(np.trapezoid(current_a, time_s) * 1e12 + owed_pc)
+    assert found["window_rise_ns"] == pytest.approx(4.0)
 
 
 def test_a_window_of_too_few_points_fails():
@@ -383,7 +393,8 @@ def test_fall_energy_window_waits_for_the_supply_not_the_output(maj_view, tmp_pa
 def test_a_supply_that_never_settles_fails_after_its_longer_runs(inv_view, monkeypatch):
     deck, _ = inv_deck(inv_view)
     monkeypatch.setattr(delay, "SUPPLY_TAIL_SHARE", -1.0)
-    monkeypatch.setattr(delay, "MAX_RERUNS", 1)
+    monkeypatch.setattr(delay, "SUPPLY_FLOOR_C", -1.0)
+    monkeypatch.setattr(delay, "SUPPLY_RERUNS", 1)
     with pytest.raises(delay.MeasureError, match=r"still draws after a window of [\d.]+ ns \(1 longer runs\)"):
         deck.point(0.0531329, 0.03)
     deck.close()

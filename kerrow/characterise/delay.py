@@ -17,12 +17,16 @@ SETTLED_SHARE = 0.01       # within 1% of the swing from its rail, an output has
 STEPS_PER_EDGE = 8
 COARSE_SLACK = 1.5         # a run stands if its step was within this factor of the ceiling its edges need
 MIN_TMAX_NS = 0.001
-# an edge's energy is over when the last quarter of its window carries at most this share of the
-# charge the window moved; inner nodes of a stack may still charge for a nanosecond after the output
-# has settled, so the energy window is lengthened apart from the delay's
+# Inner nodes of a stack may go on charging, or hand charge back, for nanoseconds after the output
+# has settled, so an edge's energy window is lengthened apart from the delay's. The edge is over when
+# the window's last quarter carries at most the floor beyond the resting current of the input's new
+# level (a tenth of the power proof's energy floor at 1.8 V), or when that quarter carried on as a
+# geometric series at the ratio of the last two quarters is at most this share of the charge the
+# edge's internal_power figure stands for, plus the floor.
 SUPPLY_TAIL_SHARE = 0.01
 SUPPLY_TAIL_PART = 0.25
-SUPPLY_FLOOR_C = 1e-18
+SUPPLY_FLOOR_C = 1e-17
+SUPPLY_RERUNS = 7          # doublings of the window beyond the output's
 # where the ramp is long beside the output edge, a deck with an edge source takes the ramp's ceiling
 # and forces the edge's own only over the expected edge: that source's PWL corners are breakpoints
 PACED_GAIN = 8             # pace only where the ramp's ceiling is at least this many of the edge's
@@ -139,6 +143,7 @@ class ArcDeck:
         self.related, self.pin = arc["related_pin"], arc["pin"]
         self.supply, self.source, self.load = supply, source.lower(), load.lower()
         self.edge_source = edge_source and edge_source.lower()
+        self.resting = {}
         if text is None:
             self.title = title or f"{arc['related_pin']}->{arc['pin']}"
         else:
@@ -194,8 +199,10 @@ class ArcDeck:
                     not self.paced_over(span, t, ramp, values[f"cell_{out_edge}"], needed):
                 edge_ns, delay_ns = needed, values[f"cell_{out_edge}"]
                 continue
-            if self.supply is not None and not values.pop("supply_settled"):
-                values.update(self.longer_supply_run(out_edge, ramp, window_ns, tmax, ceiling, load_pf))
+            if self.supply is not None and not self.supply_settled(values.pop("supply_tail"), values, out_edge,
+                                                                   end, load_pf):
+                values.update(self.longer_supply_run(out_edge, ramp, (start, end), window_ns, tmax, ceiling,
+                                                     load_pf))
             return values
         raise MeasureError(f"{self.title}: {in_edge} at slew {slew_ns} ns, load {load_pf} pF: no complete, "
                            f"finely stepped run in {MAX_RERUNS + 1} tries (last error: {last_error})")
@@ -255,8 +262,8 @@ class ArcDeck:
         return found
 
     def supply_figures(self, start_s, out_edge, load_pf):
-        """Supply charge (pC) from the ramp's start to the end of the run, the window (ns), and whether
-        the supply has settled by then.
+        """Supply charge (pC) from the ramp's start to the end of the run, the window (ns), and the
+        charge of the window's last quarter with that quarter's length (C, s) as supply_tail.
 
         The output ends the run within 1% of its rail, so a rising output's load still lacks
         C (vdd - v) of its charge. It is added: at a large load it is more than half of the internal
@@ -264,47 +271,84 @@ class ArcDeck:
         """
         time = self.session.vector("time")
         current = -self.session.vector(f"i(v{self.supply.lower()})")
-        charge, gross, tail = tail_charges(time, current, start_s, self.title)
+        charge, quarters, bounds = tail_charges(time, current, start_s, self.title)
         if out_edge == "rise":
             # the load's own last charge is not a tail of the cell's
-            out_v = self.session.vector(f"v({self.pin})")
-            tail_start = time[-1] - SUPPLY_TAIL_PART * (time[-1] - start_s)
-            tail -= load_pf * 1e-12 * (out_v[-1] - float(np.interp(tail_start, time, out_v)))
+            out_v = np.interp(bounds, time, self.session.vector(f"v({self.pin})"))
+            quarters = [q - load_pf * 1e-12 * (b - a) for q, a, b in zip(quarters, out_v, out_v[1:])]
             charge += load_pf * 1e-12 * (self.vdd - float(out_v[-1]))
         return {f"supply_charge_{out_edge}_pc": charge * 1e12,
                 f"window_{out_edge}_ns": float(time[-1] - start_s) * 1e9,
-                "supply_settled": abs(tail) <= SUPPLY_TAIL_SHARE * gross + SUPPLY_FLOOR_C}
+                "supply_tail": (quarters, float(bounds[-1] - bounds[-2]))}
 
-    def longer_supply_run(self, out_edge, ramp, window_ns, tmax, ceiling, load_pf):
+    def supply_settled(self, tail, found, out_edge, end_v, load_pf):
+        """The last quarter's charge beyond the resting current of the input's end level is within
+        SUPPLY_TAIL_SHARE of the charge the edge's internal_power stands for (less half the load's
+        C vdd, as the split model takes it), or within SUPPLY_FLOOR_C."""
+        quarters, quarter_s = tail
+        figure_c = found[f"supply_charge_{out_edge}_pc"] * 1e-12 - 0.5 * load_pf * 1e-12 * self.vdd
+        steady_c = self.resting_current(end_v) * quarter_s
+        third_c, last_c = (q - steady_c for q in quarters)
+        return abs(last_c) <= SUPPLY_FLOOR_C or \
+            charge_to_come(third_c, last_c) <= SUPPLY_TAIL_SHARE * abs(figure_c) + SUPPLY_FLOOR_C
+
+    def resting_current(self, input_v):
+        """The current (A) the supply delivers at DC with the related input at input_v."""
+        if input_v not in self.resting:
+            self.session.alter(f"@{self.source}[pwl] = [ 0 {input_v} 1 {input_v} ]")
+            try:
+                self.session.command("op")
+                self.resting[input_v] = -float(self.session.vector(f"i(v{self.supply.lower()})")[0])
+            finally:
+                self.session.destroy()
+        return self.resting[input_v]
+
+    def longer_supply_run(self, out_edge, ramp, levels, window_ns, tmax, ceiling, load_pf):
         """The edge run again over a window doubled until the supply has settled; its charge and
         window only, since the delay and slew stand from the run the output settled in."""
-        for _ in range(MAX_RERUNS):
+        start, end = levels
+        for _ in range(SUPPLY_RERUNS):
             window_ns *= 2
             t = self.times(ramp, window_ns)
+            self.session.alter(f"@{self.source}[pwl] = [ 0 {start} {t['t_start_ns']}n {start} {t['t_end_ns']}n {end} ]")
             try:
                 self.session.command(f"tran {tmax:.6g}n {t['tstop_ns']:.6g}n 0 {ceiling:.6g}n")
                 found = self.supply_figures(float(t["t_start_ns"]) * 1e-9, out_edge, load_pf)
             finally:
                 self.session.destroy()
-            if found.pop("supply_settled"):
+            if self.supply_settled(found.pop("supply_tail"), found, out_edge, end, load_pf):
                 return found
         raise MeasureError(f"{self.title}: {out_edge} output edge: the supply still draws after a window of "
-                           f"{window_ns:.4g} ns ({MAX_RERUNS} longer runs)")
+                           f"{window_ns:.4g} ns ({SUPPLY_RERUNS} longer runs)")
 
     def close(self):
         self.session.remove_circuit()
 
 
 def tail_charges(time_s, current_a, start_s, title):
-    """Net charge from start_s to the run's end, the charge moved either way, and the net charge of
-    the window's last SUPPLY_TAIL_PART (C)."""
+    """Net charge from start_s to the run's end (C), and the charges of the window's last two
+    quarters with their three bounds (s)."""
     inside = time_s >= start_s
-    tail = time_s >= time_s[-1] - SUPPLY_TAIL_PART * (time_s[-1] - start_s)
-    if tail.sum() < 3:
-        raise MeasureError(f"{title}: fewer than 3 time points in the last part of the supply window")
-    return (float(np.trapezoid(current_a[inside], time_s[inside])),
-            float(np.trapezoid(np.abs(current_a[inside]), time_s[inside])),
-            float(np.trapezoid(current_a[tail], time_s[tail])))
+    span = time_s[-1] - start_s
+    bounds = np.array([time_s[-1] - 2 * SUPPLY_TAIL_PART * span, time_s[-1] - SUPPLY_TAIL_PART * span, time_s[-1]])
+    quarters = []
+    for first, last in zip(bounds, bounds[1:]):
+        part = (time_s >= first) & (time_s <= last)
+        if part.sum() < 3:
+            raise MeasureError(f"{title}: fewer than 3 time points in a quarter of the supply window")
+        quarters.append(float(np.trapezoid(current_a[part], time_s[part])))
+    return float(np.trapezoid(current_a[inside], time_s[inside])), quarters, bounds
+
+
+def charge_to_come(third_c, last_c):
+    """The charge after a window whose last two quarters carried third_c and last_c: last_c r / (1 - r)
+    at r = last_c / third_c, a tail that decays as it did over them; infinite where it does not decay."""
+    if last_c == 0.0:
+        return 0.0
+    ratio = last_c / third_c if third_c != 0.0 else math.inf
+    if not 0.0 < ratio < 1.0:
+        return math.inf
+    return abs(last_c) * ratio / (1.0 - ratio)
 
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
