@@ -295,12 +295,7 @@ class ArcDeck:
     def resting_current(self, input_v):
         """The current (A) the supply delivers at DC with the related input at input_v."""
         if input_v not in self.resting:
-            self.session.alter(f"@{self.source}[pwl] = [ 0 {input_v} 1 {input_v} ]")
-            try:
-                self.session.command("op")
-                self.resting[input_v] = -float(self.session.vector(f"i(v{self.supply.lower()})")[0])
-            finally:
-                self.session.destroy()
+            self.resting[input_v] = resting_current(self.session, self.source, f"v{self.supply}", input_v)
         return self.resting[input_v]
 
     def longer_supply_run(self, out_edge, ramp, levels, window_ns, tmax, ceiling, load_pf):
@@ -323,6 +318,17 @@ class ArcDeck:
 
     def close(self):
         self.session.remove_circuit()
+
+
+def resting_current(session, source, supply, input_v):
+    """The current (A) that the source `supply` delivers at DC with the PWL source `source` held at
+    input_v; the next transient sets that source's waveform again."""
+    session.alter(f"@{source.lower()}[pwl] = [ 0 {input_v} 1 {input_v} ]")
+    try:
+        session.command("op")
+        return -float(session.vector(f"i({supply.lower()})")[0])
+    finally:
+        session.destroy()
 
 
 def tail_charges(time_s, current_a, start_s, title):

@@ -6,7 +6,7 @@ import numpy as np
 
 from kerrow import kit, ngspice
 from kerrow.characterise import leakage
-from kerrow.characterise.delay import Thresholds, power_pin, side_inputs, supplies
+from kerrow.characterise.delay import Thresholds, power_pin, resting_current, side_inputs, supplies
 from kerrow.discovery.boolean import levels, vector_index
 from kerrow.jobs import Job
 
@@ -213,14 +213,10 @@ def input_power_job(text, params):
 
 
 def resting_currents(session, params):
-    """The current (A) the supply delivers at DC with the pin low and with it high."""
-    found = {}
-    for edge, volts in (("fall", 0.0), ("rise", params["vdd"])):
-        session.alter(f"@vin[pwl] = [ 0 {volts} 1 {volts} ]")
-        session.command("op")
-        found[edge] = -float(session.vector(f"i({params['supply'].lower()})")[0])
-        session.destroy()
-    return found
+    """The current (A) the supply delivers at DC after each edge: the pin low after the fall, high
+    after the rise."""
+    return {edge: resting_current(session, "vin", params["supply"], volts)
+            for edge, volts in (("fall", 0.0), ("rise", params["vdd"]))}
 
 
 def edge_charges(session, ramp_ns, params, resting):

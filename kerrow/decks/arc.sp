@@ -8,6 +8,7 @@
 *   meas tran rise_transition trig v({pin}) val={slew_low_rise_v} rise=1 targ v({pin}) val={slew_high_rise_v} rise=1
 * (cell_fall and fall_transition with fall=1 and the fall thresholds {out_fall_v}, {slew_high_fall_v}, {slew_low_fall_v}),
 * and the supply charge as the integral of i(V{power_pin}) from the ramp's start to the end of the run.
+* Where the supply still draws at the end, the edge is run again with a longer tstop for its charge.
 {models}
 * tolerances tighter than ngspice's own: at slow ramps the output trips where the input crosses the
 * cell's switching point, so a small voltage error there is a large delay error
