@@ -282,9 +282,10 @@ class ArcDeck:
                 "supply_tail": (quarters, float(bounds[-1] - bounds[-2]))}
 
     def supply_settled(self, tail, found, out_edge, end_v, load_pf):
-        """The last quarter's charge beyond the resting current of the input's end level is within
-        SUPPLY_TAIL_SHARE of the charge the edge's internal_power stands for (less half the load's
-        C vdd, as the split model takes it), or within SUPPLY_FLOOR_C."""
+        """The window's last quarter carries at most SUPPLY_FLOOR_C beyond the resting current of the
+        input's end level, or the charge still to come (charge_to_come) is within SUPPLY_TAIL_SHARE of
+        the charge the edge's internal_power stands for, less half the load's C vdd as the split model
+        takes it, plus SUPPLY_FLOOR_C."""
         quarters, quarter_s = tail
         figure_c = found[f"supply_charge_{out_edge}_pc"] * 1e-12 - 0.5 * load_pf * 1e-12 * self.vdd
         steady_c = self.resting_current(end_v) * quarter_s
