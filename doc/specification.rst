@@ -92,7 +92,8 @@ Where a bound reads "x% or y ps", an entry passes within the larger of the two. 
 tables back from the written file and compares them with a run on seeds 1001 to 1100, while the library
 takes seeds 1 to 100. The project's own figures for M8 are held by ``kerrow prove power`` against a
 second simulation of each quantity: capacitance within a factor of 1.05, leakage within 1.10 and
-internal energy within 1.15 or 0.0002 pJ.
+internal energy within 1.15 or 0.0002 pJ. Each internal_power table is judged at its first grid point
+and at the middle of its last intervals.
 
 Studies
 -------

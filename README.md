@@ -57,6 +57,36 @@ in at most three rounds, and a last round checks what the third added; a cell wh
 the whole bound there is left out. `reports/refinement.md` lists what was added per arc and corner.
 Each edge of each point is its own transient, started from the DC state of the input's first level.
 
+An edge's delay and slew come from a run that ends once the output is within 1% of its rail. Inner
+nodes of a stack can go on charging, or hand charge back, for nanoseconds after that (the first stage
+of maj3_4 does after X falls), so the edge's supply charge comes from a run that lasts until the supply
+has settled. Such a run doubles the window, at most seven times, until the window's last quarter
+carries at most 1e-17 C beyond the resting current of the input's new level, or until that quarter,
+carried on as a geometric series at the ratio of the last two quarters, is within 1% of the charge the
+edge's internal_power figure stands for. An input toggle that switches no output runs both edges in one
+transient, and its wait is doubled until each edge's last quarter carries at most 1% of the charge the
+edge moved beyond the resting current.
+
+`kerrow prove power` holds pin capacitance, state leakage and internal energy to second simulations
+(M8). It judges each internal_power table at its first grid point, where an edge's window is
+shortest, and at the middle of its last intervals, with 20 default_max_transition after each edge. On
+the committed `lib/` (`make power` after the `make tables TABLES_SAMPLE=committed` at commit f957551
+that wrote it, 6 cores) every one of the 339 checks at each corner passed, and the greatest ratios
+were:
+
+| corner | capacitance | leakage | energy, output pins | energy, input pins |
+|---|---|---|---|---|
+| tt_025C_1v80 | 1.013 | 1.002 | 1.035 | 1.128 |
+| ss_100C_1v60 | 1.013 | 1.000 | 1.035 | 1.126 |
+| ff_n40C_1v95 | 1.011 | 1.005 | 1.037 | none past the floor |
+
+Each capacitance figure is maj3_4 B's fall_capacitance, and each output energy figure is xnor2_1 B's
+fall_power when A at the first grid point. The input energies are fall_power at 0.01 ns of a21oi_1 A2
+when A1&B1 (tt) and of maj3_4 A when B&C (ss). An energy within 0.0002 pJ of its second value, which
+the floor decides, is left out of these ratios. Where a node of a stack floats between an input's edges,
+the energy of the next edge grows with the wait between them, so the library's adaptive wait and the
+proof's fixed one differ most there.
+
 The sigma tables come from the kit's local mismatch (the `tt_mm` section: MC_MM_SWITCH=1,
 MC_PR_SWITCH=0). One deck a cell and sample (`kerrow/decks/mc_sample.sp`, `.option seed=<n>`) is loaded
 once and measures every arc state and sigma-grid point by `alter`, so that all of a sample's entries
@@ -86,10 +116,11 @@ table and leaves out a kind of table of a cell where one misses M6; such tables 
 `signoff/pending` with their measured error. The transition sigma needs the finer axes: it falls
 steeply where the output edge turns from following the input ramp to following the load, and that
 knee runs diagonally through the table. `reports/sigma.md` gives the rounds, the points added per cell
-and kind, and the final cells' centres measured, missed and added. The committed `lib/` and
+and kind, and the final cells' centres measured, missed and added. The axes of the committed `lib/` and
 `reports/sigma.md` still come from the earlier loop of three rounds without final centres (`make lib` at
 commit 7605ccc): the first `make lib` of this loop was stopped after 113 minutes, past its 100, in its
-third round (`reports/runtime.md`).
+third round (`reports/runtime.md`). The tables of `lib/` were last measured on those axes by `make
+tables TABLES_SAMPLE=committed` at commit f957551.
 
 A Monte Carlo run forces fine time steps only over the output edge that the nominal tables predict
 (`ArcDeck.pace`, through a PWL source tied to nothing in the cell), and lets the rest of a long input
@@ -269,9 +300,9 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make tables` | the three libraries on the committed axes of `lib/`, measured afresh |
+| `make tables` | the three libraries on the committed axes of `lib/`, measured afresh (`TABLES_SAMPLE=committed`: the sigma tables of every arc state, not CI's sample alone) |
 | `make sample` | copies `build/lib/*.lib` (and the CI sample's tt library) into `lib/` and writes `reports/refinement.md`, `reports/accuracy.md`, `reports/sigma.md`, `reports/supply.md`, `reports/pulse.md` and `reports/stage.md` |
-| `make montecarlo SAMPLE=all` | the sample decks of both runs not yet in the cache, round by round as the sigma axes are refined (`SAMPLE=ci`: CI's fixed sample on the committed axes) |
+| `make montecarlo SAMPLE=all` | the sample decks of both runs not yet in the cache, round by round as the sigma axes are refined (`SAMPLE=ci`: CI's fixed sample on the committed axes; `SAMPLE=committed`: every arc state on them) |
 | `make sigma` | the sigma tables rewritten from the cached samples |
 | `make prove-sigma` | `kerrow prove sigma` and `kerrow prove sensitivity` |
 | `make bench` | CPU seconds by phase of the last build, discovery time, the cost and step error of an arc point per cell, the CPU seconds of one Monte Carlo sample per cell, and one timed signoff run |
