@@ -26,8 +26,8 @@ The main job and CI come next:
 | command | cores | wall | run |
 |---|---|---|---|
 | `make lib JOBS=8` | 8 | 56 min 12 s | fresh clone of commit 7605ccc, 2026-12-20 23:29 to 2026-12-21 00:25 UTC, the machine alone |
-| `bash .ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 31 min 9 s | fresh clone of commit a9b0ddf, 2026-12-21, CI=true, empty HOME, no TERM (`env -i`), beside short runs of the delay-line study on cores 2 to 7 |
-| `bash .ci/run` (`make test`) | 6 (`taskset -c 2-7`) | 14 min 6 s | fresh clone of commit 213cfb1, 2026-12-20, CI=true, empty HOME, beside a 2-core run of the same commit |
+| `bash .ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 28 min 53 s | fresh clone of commit c24d778, 2026-12-21, CI=true, empty HOME, no TERM (`env -i`), for its first 13 min beside a 6-core run of the same commit |
+| `bash .ci/run` (`make test`) | 6 (`taskset -c 2-7`) | 13 min 28 s | fresh clone of commit c24d778, 2026-12-21, CI=true, empty HOME, beside a 2-core run of the same commit |
 
 `make lib` has not been timed on 2 cores. Its 24,275 worker CPU seconds at commit 7605ccc put it near
 3 h 22 min there, an estimate. Since that run, `make lib` also runs the delay-line study, which took

@@ -1,9 +1,10 @@
 # Run time
 
 The committed library's `make lib` figures come from commit 7605ccc and the last 2-core CI figures from
-`.ci/run` at commit 21bd442, each on a fresh clone. The loop of six rounds with final centres has been
-priced and run once, at commit 96b02e8, and that run was stopped past its budget. The later sections keep
-the figures of earlier landings, each with its run.
+`.ci/run` at commit c24d778, each on a fresh clone. The tables of `lib/` were last measured on its axes by
+`make tables TABLES_SAMPLE=committed` at commit f957551. The loop of six rounds with final centres has
+been priced and run once, at commit 96b02e8, and that run was stopped past its budget. The later sections
+keep the figures of earlier landings, each with its run.
 
 CI (`.ci/run`, which calls `make test`) may take 60 minutes on 2 cores. Of these, the nominal tables,
 the sigma sample's two Monte Carlo runs, the tests and signoff may take 32, and the supply, pulse and
@@ -12,6 +13,45 @@ are those that the build (`build/lib/phases.json`) and the Monte Carlo runs
 (`build/lib/montecarlo.tt_025C_1v80.json`) record. The pool's workers are forked from a server and are
 not children that `time` can count, so a step's CPU seconds on 2 cores are read from the busy time of
 cores 0 and 1 in `/proc/stat`.
+
+## CI at the energy-window repair
+
+`bash .ci/run` on a fresh clone of commit c24d778 (2026-12-21 16:52:39 to 17:21:32 UTC, `taskset -c 0,1`,
+under `env -i` with only PATH, an empty HOME, CI=true and PDK_ROOT) took 1733 s (28 min 53 s) for `make
+test`, with 1022 tests passed and SIGNOFF PASS. For its first 808 s, cores 2 to 7 ran the same commit's CI
+on a second clone (808 s on 6 cores, also SIGNOFF PASS). Cores 0 and 1 were busy for 1608 and 1571 s. The
+steps, read off the run's timestamped output:
+
+| step | wall s | at 21bd442 |
+|---|---|---|
+| venv | 34 | 33 |
+| discover and its proof | 6 | 5 |
+| nominal tables | 509 | 429 |
+| montecarlo | 491 | 472 |
+| sigma | 6 | 2 |
+| unit tests | 148 | 91 |
+| prove power | 259 | 72 |
+| prove sigma, prove sensitivity | 4 | 3 |
+| supply study | 26 | 17 |
+| pulse study | 60 | 46 |
+| stage study | 97 | 58 |
+| signoff | 83 | 62 |
+| reports | 10 | 6 |
+| all | 1733 | 1296 |
+
+Everything but the three studies took 1550 s of its 32 minutes, and the studies 183 s of their 8.
+`kerrow prove power` now also judges each internal_power table at its first grid point, with a run of
+20 default_max_transition after each edge at a step ceiling of 5 ps: 1017 checks over the three
+corners, against 639 before, and most of its 187 s more. The edges whose supply still draws when the
+output has settled are run again for their charge. On 6 cores, the nominal tables of `kerrow build
+--axes-from lib` took 826 worker CPU seconds over the three corners in the CI of commit f1960c0,
+before that change, and 728 with it (a scratch copy of the tree that became commit f957551), each
+beside other runs, so the 80 s more of the nominal tables here are not those reruns' alone.
+
+`make tables TABLES_SAMPLE=committed JOBS=6` on a fresh clone of commit f957551 (cores 2 to 7, 16:26 to
+16:50 UTC) wrote `lib/` in 1452 s: the nominal tables at three corners, both Monte Carlo runs of every
+arc state on the committed sigma axes (library run 5073, reference run 2358 worker CPU seconds, 1600
+decks) and the sigma step. `make power` on that build took 85 s.
 
 ## The main job
 
