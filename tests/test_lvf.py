@@ -314,13 +314,13 @@ def committed_inv(tmp_path, header, axes):
     return {INV: cell}, {INV: json.loads(view_path.read_text())}, committed
 
 
-def test_ci_wanted_measures_every_committed_point_and_the_reference_the_base_points(tmp_path, header):
+def test_committed_wanted_measures_every_committed_point_and_the_reference_the_base_points(tmp_path, header):
     found, _, _ = header
     slews, loads = nldm_axes(header)
     key = ("A", "Y", "negative_unate")
     axes = refined_axes(header)
     cells, views, committed = committed_inv(tmp_path, header, axes)
-    wanted, got_axes, states = lvf.ci_wanted(cells, views, found, committed)
+    wanted, got_axes, states = lvf.committed_wanted(cells, views, found, committed)
     state = key + (None,)
     library = wanted["library"][INV][state]
     # 5 slews x 4 loads and 4 slews x 5 loads share the 4x4 base
@@ -329,7 +329,7 @@ def test_ci_wanted_measures_every_committed_point_and_the_reference_the_base_poi
     assert sorted(wanted["reference"][INV][state]) == [(s, c) for s in slews[::2] for c in loads[::2]]
     assert got_axes == {(INV, key): axes} and states == {(INV, key): [None]}
     with pytest.raises(montecarlo.MonteCarloError, match="no committed library"):
-        lvf.ci_wanted(cells, views, found, tmp_path / "none.lib")
+        lvf.committed_wanted(cells, views, found, tmp_path / "none.lib")
 
 
 def test_sample_committed_measures_every_state_on_the_committed_axes(tmp_path, header, monkeypatch):
@@ -337,22 +337,22 @@ def test_sample_committed_measures_every_state_on_the_committed_axes(tmp_path, h
     axes = refined_axes(header)
     cells, views, committed = committed_inv(tmp_path, header, axes)
     monkeypatch.setattr(ci_sample, "CI_SAMPLE", {"a21oi_1": [("A1", "Y", "negative_unate", "A2&!B1")]})
-    ci, _, _ = lvf.ci_wanted(cells, views, found, committed)
-    whole, got_axes, states = lvf.ci_wanted(cells, views, found, committed, "committed")
+    ci, _, _ = lvf.committed_wanted(cells, views, found, committed)
+    whole, got_axes, states = lvf.committed_wanted(cells, views, found, committed, "committed")
     state = ("A", "Y", "negative_unate", None)
     assert ci["library"] == {} and ci["reference"] == {}
     assert len(whole["library"][INV][state]) == 24 and len(whole["reference"][INV][state]) == 16
     assert states == {(INV, ("A", "Y", "negative_unate")): [None]}
 
 
-def test_ci_wanted_fails_on_committed_axes_that_lack_a_base_point(tmp_path, header):
+def test_committed_wanted_fails_on_committed_axes_that_lack_a_base_point(tmp_path, header):
     found, _, _ = header
     _, loads = nldm_axes(header)
     # the last base load dropped from both kinds' axes
     short = {kind: (s, [c for c in l if c != loads[::2][-1]]) for kind, (s, l) in refined_axes(header).items()}
     cells, views, committed = committed_inv(tmp_path, header, short)
     with pytest.raises(montecarlo.MonteCarloError, match="lack 4 base points"):
-        lvf.ci_wanted(cells, views, found, committed)
+        lvf.committed_wanted(cells, views, found, committed)
 
 
 # between sigma points
@@ -536,7 +536,7 @@ def test_ci_s_sample_measures_a_library_whose_inv_1_axes_gained_a_centre(tmp_pat
     committed = tmp_path / "kerrow__tt_025C_1v80.lib"
     writer.write_library(committed, found, corners.corner(CORNER), [written], "test_lvf")
     cells, views = {INV: cell}, {INV: json.loads(view_path.read_text())}
-    wanted, got_axes, _ = lvf.ci_wanted(cells, views, found, committed)
+    wanted, got_axes, _ = lvf.committed_wanted(cells, views, found, committed)
     library = wanted["library"][INV][key + (None,)]
     assert centre in library
     plan = montecarlo.state_plan(views[INV], cells[INV], {key + (None,): library})

@@ -362,3 +362,17 @@ def test_named_points_of_a_left_out_kind_read_the_table_the_sigma_step_judged(tm
     assert (f"| 0.5586348 ns, 0.04707337435 pF | between sigma points, left out of the file | {written_ps:.4f} ps "
             f"| 12.0000 ps | {share:.3f} |") in text
     assert "the table read is the one it judged" in text
+
+
+def test_a_committed_sample_is_named_as_such_and_another_fails(tmp_path, capsys):
+    args = write(tmp_path, sigma=sigma_data("committed"), agreement=agreement_data(sample="committed"),
+                 montecarlo=montecarlo_data("committed"))
+    assert report.main(args) == 0
+    text = args.out.read_text()
+    assert "every arc state on the committed axes" in text and "CI's" not in text
+    assert "This run measures every arc state on the sigma axes of the committed library" in text
+    assert "A sample on the committed axes measures no reference point between sigma points" in text
+    args = write(tmp_path, sigma=sigma_data("half"), agreement=agreement_data(sample="half"),
+                 montecarlo=montecarlo_data("half"))
+    assert report.main(args) == 1
+    assert "none of 'all', 'ci' and 'committed'" in capsys.readouterr().err

@@ -52,9 +52,9 @@ LEAK_QUANTUM_A = 5e-18
 EDGE_START_NS = 0.5
 SETTLE_SLEWS = 20          # wait after each ramp, in default_max_transition
 RAMP_STEPS = 200
-# at a 200th of the fastest ramps a run of 20 default_max_transition takes over a minute; a 1 ps
-# ceiling moved maj3_4 B's first-point energies by under 0.1% at tt, and those of inv_1, maj3_4 and
-# buf_8 by at most 1.5% at ff (inv_1's fall, 0.00005 pJ)
+# at a 200th of the fastest ramps a run of 20 default_max_transition takes over a minute; in scratch
+# runs of this deck on lib/ at commit 8c2d355, a 1 ps ceiling moved maj3_4 B's first-point energies by
+# under 0.1% at tt, and those of inv_1, maj3_4 and buf_8 by at most 1.5% at ff (inv_1's fall, 0.00005 pJ)
 ENERGY_STEP_FLOOR_NS = 0.005
 ENERGY_OPTIONS = "reltol=1e-4"
 # An output this close to its rail, as a share of vdd, has finished its edge: the charge still to come

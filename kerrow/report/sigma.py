@@ -819,9 +819,10 @@ def axes_lines(montecarlo_run, data, agreement, paths):
             "arcs and the worst the sigma step found between sigma points in the tables it wrote, both as a "
             "share of M6's bound. Both judge the final tables at the same points.", ""]
     else:
-        lines += ["CI measures its sample on the sigma axes of the committed library and does not refine "
-                  "them. The library run measures every point of those axes, the reference run the base "
-                  "points (every other point of the header's grid) of each state.", ""]
+        measured = "CI measures its sample" if montecarlo_run["sample"] == "ci" else "This run measures every arc state"
+        lines += [f"{measured} on the sigma axes of the committed library and does not refine them. The library "
+                  "run measures every point of those axes, the reference run the base points (every other point "
+                  "of the header's grid) of each state.", ""]
     lines += points_table_lines(montecarlo_run, data, paths[0]) + [""] + cpu_lines(montecarlo_run) + [""]
     if montecarlo_run["sample"] == "all":
         lines += rounds_lines(montecarlo_run) + [""] + centres_lines(montecarlo_run) + [""]

@@ -292,7 +292,7 @@ def arc_grids(cells, views, header):
     return grids, members
 
 
-def ci_wanted(cells, views, header, committed, sample="ci"):
+def committed_wanted(cells, views, header, committed, sample="ci"):
     """{run: {cell: {state key: points}}} of CI's sample (or of every state, sample "committed"), the
     committed sigma axes and the states of each arc (when None for a state without one). The library
     run measures every point of the committed axes, the reference run the base points (every other
@@ -360,7 +360,7 @@ def montecarlo_main(args):
         axes = {key: g.axes for key, g in grids.items()}
         states = {key: [state["when"] or None for _, state in listed] for key, listed in members.items()}
     elif args.sample in ("ci", "committed"):
-        wanted, axes, states = ci_wanted(cells, views, header, Path(args.committed) / f"kerrow__{args.corner}.lib",
+        wanted, axes, states = committed_wanted(cells, views, header, Path(args.committed) / f"kerrow__{args.corner}.lib",
                                          args.sample)
         measured.want(wanted)
         measured.measure(args.jobs, run_root)
