@@ -360,8 +360,8 @@ def montecarlo_main(args):
         axes = {key: g.axes for key, g in grids.items()}
         states = {key: [state["when"] or None for _, state in listed] for key, listed in members.items()}
     elif args.sample in ("ci", "committed"):
-        wanted, axes, states = committed_wanted(cells, views, header, Path(args.committed) / f"kerrow__{args.corner}.lib",
-                                         args.sample)
+        committed = Path(args.committed) / f"kerrow__{args.corner}.lib"
+        wanted, axes, states = committed_wanted(cells, views, header, committed, args.sample)
         measured.want(wanted)
         measured.measure(args.jobs, run_root)
     else:
