@@ -4,14 +4,17 @@ from pathlib import Path
 
 import pytest
 
-from kerrow import kit
+from kerrow import cache, corners, discovery, jobs, kit
 from kerrow.characterise import power_proof
+from kerrow.characterise.library import header_thresholds
+from kerrow.liberty import header as libheader
 from kerrow.liberty import reader
-from kerrow.variation import ci_sample
+from kerrow.variation import ci_sample, lvf, montecarlo, sigma_proof
 
 ROOT = Path(__file__).resolve().parents[1]
 FULL = ROOT / "lib" / "kerrow__tt_025C_1v80.lib"
 CI = ROOT / "lib" / "ci" / "kerrow__tt_025C_1v80.lib"
+TT = "tt_025C_1v80"
 OCV = ("ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition")
 CELLS = ("a21oi_1", "o2bb2a_2", "mux2i_1", "xnor2_1", "maj3_4", "buf_8", "inv_1", "nand2_1")
 
@@ -88,3 +91,53 @@ def test_maj3_4_fall_power_at_its_first_grid_point(tmp_path):
     assert len(checks) == 1, "no first-point check of maj3_4 B fall_power"
     verdicts, _ = power_proof.judge(checks, 2, tmp_path)
     assert verdicts == ["ok"], power_proof.line(checks[0], verdicts[0])
+
+
+def cell_of_tables(name, tables):
+    """A writer dict holding the NLDM tables of a written cell, as montecarlo.state_plan reads them."""
+    pins = {}
+    for (pin, related, sense, when, kind), table in tables.items():
+        if kind.startswith("ocv_sigma"):
+            continue
+        group = pins.setdefault(pin, {}).setdefault((related, sense, when), {
+            "related_pin": related, "timing_sense": sense, "when": when,
+            "index_1": list(table.index_1), "index_2": list(table.index_2)})
+        group[kind] = table.values
+    return {"name": name, "pins": [{"name": pin, "timing": list(groups.values())} for pin, groups in pins.items()]}
+
+
+def reference_sigma(tmp_path, short, state_key, table, point):
+    """The reference run's regression sigma (ns) of one arc state's table at one point, as M6 takes it:
+    seeds 1001-1100 of the kit's local mismatch at tt, the nominal window from the written tables."""
+    name = kit.full_name(short)
+    view = discovery.discover(short, out_dir=tmp_path / "views")
+    cell = cell_of_tables(name, reader.read_tables(FULL, name))
+    plan = montecarlo.state_plan(view, cell, {state_key: [point]}, between=True)
+    assert len(plan) == 1, f"{short} has no state {state_key}"
+    header = libheader.read_header(corners.header_liberty(corners.corner(TT)))
+    version = cache.ngspice_version(tmp_path / "cache", run_root=tmp_path / "run")
+    run = montecarlo.SampleRun(TT, [name], {name: view}, "reference", {name: [plan]}, version,
+                               header_thresholds(header), tmp_path / "cache")
+    _, failures = jobs.run(run.jobs(), workers=2, run_root=tmp_path / "run")
+    assert not failures, failures
+    samples = lvf.RunSamples(run, name)
+    entry = state_key + tuple(point)
+    assert samples.complete(entry), f"{len(samples.good(entry))} good samples"
+    return samples.estimate(entry, table, lvf.device_sigmas(samples.devices, corners.corner(TT))).sigma
+
+
+def test_a21oi_1_fall_transition_sigma_at_the_centre_of_its_last_load_interval(tmp_path):
+    """a21oi_1 A1->Y when A2&!B1, ocv_sigma_fall_transition at 0.9692 ns and 50.64 fF: the centre of the
+    table cell 0.8631 to 1.0754 ns by 30.87 to 70.41 fF, whose intervals hold no NLDM point, where the
+    sigma bends upward across the last load interval. The written table, interpolated as OpenSTA
+    does, against the reference run there (M6)."""
+    name = kit.full_name("a21oi_1")
+    point = (0.96921425, 0.05063887626)
+    state = ("A1", "Y", "negative_unate", "A2&!B1")
+    reference_ns = reference_sigma(tmp_path, "a21oi_1", state, "fall_transition", point)
+    tables = reader.read_tables(FULL, name)
+    for when in ("A2&!B1", None):
+        written_ns = tables[("Y", "A1", "negative_unate", when, "ocv_sigma_fall_transition")].lookup(*point)
+        share = abs(written_ns - reference_ns) / sigma_proof.bound_ns(reference_ns)
+        assert share <= 1.0, (f"when {when}: written {written_ns * 1e3:.3f} ps against the reference run's "
+                              f"{reference_ns * 1e3:.3f} ps, {share:.2f} of M6's bound")
