@@ -197,8 +197,9 @@ def main(argv=None):
                                           "the cache (M3)")
     p.add_argument("--corner", default="tt_025C_1v80")
     p.add_argument("--sample", choices=["all", "ci", "committed"], default="all",
-                   help="every arc state with its sigma axes refined, CI's fixed sample on the committed axes, or "
-                        "every arc state on the committed axes")
+                   help="every arc state with its sigma axes refined from the base axes, CI's fixed sample on the "
+                        "committed axes, or every arc state on the committed axes, refined where the centre of a "
+                        "final cell misses")
     p.add_argument("--committed", default="lib", help="ci and committed: the folder whose tt library gives the "
                                                       "sigma axes")
     p.add_argument("--cells", nargs="+", help="default: every cell of the nominal build")

@@ -332,17 +332,25 @@ def test_committed_wanted_measures_every_committed_point_and_the_reference_the_b
         lvf.committed_wanted(cells, views, found, tmp_path / "none.lib")
 
 
-def test_sample_committed_measures_every_state_on_the_committed_axes(tmp_path, header, monkeypatch):
+@pytest.mark.parametrize("kinds", [("delay", "transition"), ("delay",)])
+def test_sample_committed_refines_every_state_s_committed_axes_at_their_final_centres(tmp_path, header, kinds):
     found, _, _ = header
-    axes = refined_axes(header)
+    slews, loads = nldm_axes(header)
+    axes = {kind: a for kind, a in refined_axes(header).items() if kind in kinds}
     cells, views, committed = committed_inv(tmp_path, header, axes)
-    monkeypatch.setattr(ci_sample, "CI_SAMPLE", {"a21oi_1": [("A1", "Y", "negative_unate", "A2&!B1")]})
-    ci, _, _ = lvf.committed_wanted(cells, views, found, committed)
-    whole, got_axes, states = lvf.committed_wanted(cells, views, found, committed, "committed")
-    state = ("A", "Y", "negative_unate", None)
-    assert ci["library"] == {} and ci["reference"] == {}
-    assert len(whole["library"][INV][state]) == 24 and len(whole["reference"][INV][state]) == 16
-    assert states == {(INV, ("A", "Y", "negative_unate")): [None]}
+    grids, members = lvf.committed_grids(cells, views, found, committed)
+    key = ("A", "Y", "negative_unate")
+    g = grids[(INV, key)]
+    assert list(grids) == [(INV, key)] and g.states == [None]
+    assert [state["when"] or None for _, state in members[(INV, key)]] == [None]
+    assert g.kinds == list(kinds) and g.axes == axes
+    assert set(g.reference_grid()) == {(s, c) for s in slews[::2] for c in loads[::2]}
+    # the delay slew slews[1] leaves (slews[0], slews[1]) and (slews[1], slews[2]) without an NLDM point
+    # inside, at 3 load intervals; the transition load loads[3] does so for 2 load intervals at 3 slews
+    assert {what for kind in g.kinds for what, _ in g.candidates(kind)} == {"final"}
+    assert len(g.check_points()) == 2 * 3 + (3 * 2 if "transition" in kinds else 0)
+    with pytest.raises(montecarlo.MonteCarloError, match="no committed library"):
+        lvf.committed_grids(cells, views, found, tmp_path / "none.lib")
 
 
 def test_committed_wanted_fails_on_committed_axes_that_lack_a_base_point(tmp_path, header):
@@ -353,6 +361,8 @@ def test_committed_wanted_fails_on_committed_axes_that_lack_a_base_point(tmp_pat
     cells, views, committed = committed_inv(tmp_path, header, short)
     with pytest.raises(montecarlo.MonteCarloError, match="lack 4 base points"):
         lvf.committed_wanted(cells, views, found, committed)
+    with pytest.raises(montecarlo.MonteCarloError, match=f"delay axes lack the base point {loads[::2][-1]:g}"):
+        lvf.committed_grids(cells, views, found, committed)
 
 
 # between sigma points
@@ -399,6 +409,16 @@ def test_between_points_interpolates_each_kind_on_its_own_axes(header):
     assert expected_ns[2] == pytest.approx(0.0084)
     assert [share for _, _, share in found] == pytest.approx(
         [abs(w - r) / max(0.25 * r, 0.0005) for w, r in zip(expected_ns, (0.003, 0.004, 0.010))], rel=1e-6)
+
+
+def test_between_points_judges_no_kind_the_arc_s_axes_leave_out(header):
+    # a committed library that left the transition sigma out: its reference values are not judged
+    slews, loads = nldm_axes(header)
+    records = [between("rise_transition", 0.2, 0.003, 0.040), between("cell_rise", 0.2, 0.004, 0.003)]
+    axes = {("A", "Y", "negative_unate"): {"delay": DELAY_AXES}}
+    found = lvf.between_points(inv_cell(slews, loads), hand_estimates(), records, axes)
+    assert [record for record, _, _ in found] == records[1:]
+    assert lvf.between_points_left_out(inv_cell(slews, loads), found) == {}
 
 
 def test_between_points_of_a_state_not_sampled_raises(header):

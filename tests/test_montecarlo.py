@@ -85,11 +85,6 @@ def test_axis_without_a_header_point_raises(header):
 
 # the plan
 
-def test_cell_states_refuses_other_sample():
-    with pytest.raises(MonteCarloError, match="half"):
-        ci_sample.cell_states(view("inv_1"), "half")
-
-
 @pytest.mark.parametrize("cell", CELLS)
 def test_ci_states_are_the_states_the_sample_names(cell):
     v = view(cell)
@@ -102,8 +97,6 @@ def test_ci_states_are_the_states_the_sample_names(cell):
         assert len(states) > 1
     else:
         assert chosen == []
-    assert ci_sample.cell_states(v, "ci") == chosen and ci_sample.cell_states(v, "all") == states
-    assert ci_sample.cell_states(v, "committed") == states
 
 
 @pytest.mark.parametrize("named", [[("C", "X", "positive_unate", "A&B")],

@@ -218,3 +218,73 @@ def test_a_point_printed_beside_its_nldm_twin_fails():
     g.axes["transition"] = (BASE[0], sorted(BASE[1] + [printed(inside)]))
     with pytest.raises(SigmaGridError, match="beside 0.01234567890123"):
         g.advance(flat, flat)
+
+
+# a grid on a committed library's axes
+
+# transition axes refined on the NLDM axes: the slew 0.5 and the load 0.002 joined the base
+COMMITTED = {"delay": BASE, "transition": (sorted(BASE[0] + [0.5]), sorted(BASE[1] + [0.002]))}
+
+
+def committed_centres(axes, nldm):
+    """The centres of a kind's final cells, as SigmaGrid prints them."""
+    found = set()
+    for a, b in zip(axes[0], axes[0][1:]):
+        for c, d in zip(axes[1], axes[1][1:]):
+            middle = (midpoint(a, b, nldm[0]), midpoint(c, d, nldm[1]))
+            if None in middle:
+                found.add((middle[0] if middle[0] is not None else printed((a + b) / 2),
+                           middle[1] if middle[1] is not None else printed((c + d) / 2)))
+    return found
+
+
+def test_on_committed_axes_the_reference_run_measures_the_base_points_and_the_final_centres_only():
+    g = SigmaGrid.committed("t", ["-"], COMMITTED, BASE, (NLDM_SLEWS, NLDM_LOADS))
+    base = {(s, c) for s in BASE[0] for c in BASE[1]}
+    centres = committed_centres(COMMITTED["transition"], (NLDM_SLEWS, NLDM_LOADS))
+    # two slew intervals hold no NLDM slew and two load intervals no NLDM load; the delay axes have no
+    # final cell
+    assert len(centres) == 2 * 4 + 4 * 2 - 2 * 2 and not committed_centres(BASE, (NLDM_SLEWS, NLDM_LOADS))
+    assert set(g.reference_points()) == base | centres
+    assert {what for kind in g.kinds for what, _ in g.candidates(kind)} == {"final"}
+    # the delay axes lie within the transition axes
+    assert len(g.grid_points()) == 5 * 5
+    g.advance(flat, flat)
+    assert g.finished and g.axes == COMMITTED and g.nldm == (NLDM_SLEWS, NLDM_LOADS)
+    # the delay table is judged at the transition kind's centres; the committed grid points the
+    # reference run does not measure are not judged
+    assert g.log["delay"][0]["judged"] == len(centres) and g.log["transition"][0]["judged"] == len(centres)
+
+
+@pytest.mark.parametrize("share, grows", [(0.51, True), (0.49, False)])
+def test_a_committed_centre_just_past_half_the_bound_adds_its_slew_and_load_and_one_within_adds_nothing(
+        share, grows):
+    g = SigmaGrid.committed("t", ["-"], COMMITTED, BASE, (NLDM_SLEWS, NLDM_LOADS))
+    centre = (printed((0.2 + 0.5) / 2), 0.05)
+    assert centre in g.reference_points()
+    g.advance(flat, bumped(share, centre, ("fall_transition",)))
+    slews, loads = g.axes["transition"]
+    assert (centre[0] in slews) == grows and (centre[1] in loads) == grows
+    assert g.axes["delay"] == BASE and g.finished != grows
+    assert g.nldm_added == ([{"round": 1, "slews": [centre[0]], "loads": []}] if grows else [])
+    if grows:
+        # the new intervals hold no NLDM point: their cells' centres are measured next round
+        assert (printed((0.2 + centre[0]) / 2), printed((0.02 + centre[1]) / 2)) in g.check_points()
+
+
+def test_a_kind_the_committed_library_leaves_out_is_neither_measured_nor_judged():
+    g = SigmaGrid.committed("t", ["-"], {"delay": BASE}, BASE, (NLDM_SLEWS, NLDM_LOADS))
+    assert g.kinds == ["delay"] and list(g.axes) == ["delay"] and list(g.log) == ["delay"]
+    g.advance(flat, doubled({("fall_transition", (0.5, 0.02))}))
+    assert g.finished and g.record()["axes"] == {"delay": [BASE[0], BASE[1]]}
+
+
+@pytest.mark.parametrize("axes, message", [
+    ({}, "committed kinds"),
+    ({"delays": BASE}, "committed kinds"),
+    ({"delay": (BASE[0][1:], BASE[1])}, "lack the base point 0.01"),
+    ({"delay": (BASE[0], sorted(BASE[1] + [0.003]))}, "delay axes hold 0.003, which is not on the arc's NLDM axes"),
+])
+def test_committed_axes_that_cannot_be_refined_raise(axes, message):
+    with pytest.raises(SigmaGridError, match=message):
+        SigmaGrid.committed("t", ["-"], axes, BASE, (NLDM_SLEWS, NLDM_LOADS))

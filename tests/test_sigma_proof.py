@@ -296,3 +296,17 @@ def test_group_without_when_fails_where_its_state_has_no_reference_between_point
     [default] = [e for e in misses(result) if e["related_pin"] == "B1" and e["when"] is None
                  and e["table"] == "ocv_sigma_cell_rise"]
     assert code == 1 and default["state"] == slower and "no reference value" in default["reason"]
+
+
+@pytest.mark.parametrize("sample, passes", [("all", False), ("committed", False), ("ci", True)])
+def test_a_sample_whose_reference_run_measures_between_points_must_compare_one(tmp_path, sample, passes):
+    prove(tmp_path)
+    path = tmp_path / "sigma.json"
+    data = json.loads(path.read_text())
+    data.update(sample=sample, entries=[e for e in data["entries"] if e["on_grid"]])
+    path.write_text(json.dumps(data))
+    code, result = run(tmp_path)
+    assert result["parts"]["off_grid"]["compared"] == 0
+    assert (code == 0) == passes
+    if not passes:
+        assert result["failures"] == [f"no off-grid entry to compare in sample {sample}"]

@@ -69,7 +69,7 @@ def sigma_data(sample="ci"):
                                  "nf": 1, "mult": 1, "sigma_v": 0.0322}]},
              "spreads": [spread("sky130_fd_pr__nfet_01v8", 0.0322 * 1.1005, 0.0322),
                          spread("sky130_fd_pr__pfet_01v8_hvt", 0.0142 * 1.0995, 0.0142)]}
-    if sample == "all":
+    if sample in ("all", "committed"):
         found["entries"] += named_records()
         found["between_worst"] = {"nand2_1": {"delay": 0.4502, "transition": 0.4498},
                                   "inv_1": {"delay": 0.05, "transition": 0.05}}
@@ -80,7 +80,7 @@ def agreement_data(flip=False, sample="ci"):
     entries = [compared_entry("cell_rise", 0.01, 0.0043, 0.0040), compared_entry("cell_fall", 0.01, 0.0061, 0.0050)]
     entries = entries[::-1] if flip else entries
     worst = entries[1] if not flip else entries[0]
-    entries += named_compared() if sample == "all" else []
+    entries += named_compared() if sample in ("all", "committed") else []
     parts = {part: {"compared": sum(1 for e in entries if e["part"] == part),
                     "misses": sum(1 for e in entries if e["part"] == part and e["miss"]), "worst": worst}
              for part in ("grid", "off_grid")}
@@ -135,7 +135,7 @@ def montecarlo_data(sample="ci", flip=False):
              "axes": {"delay": axes(6, 5), "transition": axes(4, 4)}}]
     found = {"corner": "tt_025C_1v80", "sample": sample, "run": RUN, "arcs": arcs[::-1] if flip else arcs,
              "cell_cpu_s": {"library": {"nand2_1": 10.4, "inv_1": 2.0}, "reference": {"nand2_1": 5.2}}}
-    if sample == "all":
+    if sample in ("all", "committed"):
         refine(arcs)
         found["nldm_grown"] = {"cells": [INV],
                                "cpu_s": {"base tt_025C_1v80": 30.4, "max_capacitance tt_025C_1v80": 12.0}}
@@ -293,7 +293,7 @@ def test_named_points_found_by_tolerance_with_their_share(tmp_path):
 def test_ci_does_not_measure_the_named_points(tmp_path):
     args = write(tmp_path)
     assert report.main(args) == 0
-    assert "A sample on the committed axes does not measure the two points of inv_1 A->Y" in args.out.read_text()
+    assert "CI's sample does not measure the two points of inv_1 A->Y" in args.out.read_text()
 
 
 @pytest.mark.parametrize("which, message", [
@@ -371,7 +371,10 @@ def test_a_committed_sample_is_named_as_such_and_another_fails(tmp_path, capsys)
     text = args.out.read_text()
     assert "every arc state on the committed axes" in text and "CI's" not in text
     assert "This run measures every arc state on the sigma axes of the committed library" in text
-    assert "A sample on the committed axes measures no reference point between sigma points" in text
+    assert "and the centre of every final cell" in text and "### Centres of final cells" in text
+    assert "| inv_1 | transition | 2 | 0 | 0 | 3 |" in text and "| inv_1 | 3 | yes |" in text
+    assert "| 0.5586348 ns, 0.04707337435 pF | between sigma points | 13.1000 ps | 12.0000 ps | 0.367 |" in text
+    assert "second row is empty" not in text
     args = write(tmp_path, sigma=sigma_data("half"), agreement=agreement_data(sample="half"),
                  montecarlo=montecarlo_data("half"))
     assert report.main(args) == 1

@@ -40,6 +40,8 @@ MISS_KEYS = ("kind", "slew_ns", "load_pf", "share")
 NAMED_ARC = ("sky130_fd_sc_hd__inv_1", "A", "Y", "fall_transition")
 NAMED_POINTS = ((0.5586, 0.04707), (0.969, 0.07728))
 NAMED_MATCH = 0.001
+# the samples whose Monte Carlo run refines sigma axes, from the base axes or at final centres
+REFINED = ("all", "committed")
 
 # relative error of sigma, |PM - MC| / MC in percent, at 1.1 V down to 0.7 V
 PAPER_VOLTAGES = (1.1, 1.0, 0.9, 0.8, 0.7)
@@ -140,7 +142,7 @@ def read_sigma(path):
         of_type(seeds, list, f"{path}: missing_samples.{name}")
     if not data["spreads"]:
         raise SigmaReportError(f"{path}: no delvto spread")
-    if data["sample"] == "all" and "between_worst" not in data:
+    if data["sample"] in REFINED and "between_worst" not in data:
         raise SigmaReportError(f"{path}: no between_worst")
     of_type(data.setdefault("between_worst", {}), dict, f"{path}: between_worst")
     for cell, kinds in data["between_worst"].items():
@@ -343,9 +345,6 @@ def agreement_lines(data, agreement):
     if not compared(entries, "off_grid"):
         if data["sample"] == "ci":
             lines += ["", "CI's sample measures no reference point between sigma points, so the second row is empty."]
-        elif data["sample"] == "committed":
-            lines += ["", "A sample on the committed axes measures no reference point between sigma points, so "
-                          "the second row is empty."]
         else:
             lines += ["", "The reference run holds no point between sigma points, so the second row is empty."]
     misses = sorted((e for e in entries if e["miss"]), key=lambda e: -math.inf if e["share"] is None else -e["share"])
@@ -526,7 +525,8 @@ def read_round(entry, where):
 
 
 def read_refinement(arc, where):
-    """The rounds of one arc of sample "all": its log per kind, its grown NLDM axes and its final centres."""
+    """The rounds of one arc of a refining sample: its log per kind, its grown NLDM axes and its final
+    centres."""
     require(arc, REFINED_KEYS, where)
     of_type(arc["rounds"], int, f"{where}.rounds")
     of_type(arc["log"], dict, f"{where}.log")
@@ -585,9 +585,9 @@ def read_montecarlo(path, data):
             if kind not in ("delay", "transition") or not isinstance(axes, list) or len(axes) != 2 \
                     or not all(isinstance(axis, list) and axis for axis in axes):
                 raise SigmaReportError(f"{where}: {kind} axes {axes!r}")
-        if found["sample"] == "all":
+        if found["sample"] in REFINED:
             read_refinement(arc, where)
-    if found["sample"] == "all":
+    if found["sample"] in REFINED:
         read_grown(require(found, ("nldm_grown",), path)["nldm_grown"], f"{path}: nldm_grown")
     return found
 
@@ -616,7 +616,7 @@ def between_worst(data, cell, kind, sigma_path):
 
 
 def points_table_lines(montecarlo_run, data, sigma_path):
-    refined = montecarlo_run["sample"] == "all"
+    refined = montecarlo_run["sample"] in REFINED
     lines = ["| cell | kind | arcs | states | base points | points | added | rounds | loop's last worst "
              "| sigma step's worst between points |", "|---|---|---|---|---|---|---|---|---|---|"]
     for (cell, kind), arcs in cell_arcs(montecarlo_run).items():
@@ -750,9 +750,8 @@ def named_point_lines(data, agreement, montecarlo_run, paths):
     cell, related, pin, table = NAMED_ARC
     arc = f"{kit.short_name(cell)} {related}->{pin}, ocv_sigma_{table}"
     lines = ["### Points named by the review", ""]
-    if data["sample"] in ("ci", "committed"):
-        return lines + [f"A sample on the committed axes does not measure the two points of {arc} listed in "
-                        f"sample all."]
+    if data["sample"] == "ci":
+        return lines + [f"CI's sample does not measure the two points of {arc} listed in a refining sample."]
     left_out = f"{kit.short_name(cell)}/transition" in (data.get("left_out_tables") or {})
     lines += [f"Two points of {arc} are listed on their own. Each is found in the reference run by its slew "
               f"and load within {NAMED_MATCH:.1%}, and the written table is read there as M6 reads it."]
@@ -818,13 +817,27 @@ def axes_lines(montecarlo_run, data, agreement, paths):
             "cell's states. The last two columns are the worst miss of the loop's last round over the cell's "
             "arcs and the worst the sigma step found between sigma points in the tables it wrote, both as a "
             "share of M6's bound. Both judge the final tables at the same points.", ""]
+    elif montecarlo_run["sample"] == "committed":
+        lines += [
+            "This run measures every arc state on the sigma axes of the committed library, the kinds of table it "
+            "writes only. The library run measures every point of those axes, the reference run the base points "
+            "(every other point of the header's grid) of each state and the centre of every final cell, a cell "
+            "one of whose intervals holds no point of the NLDM axis inside, at the arithmetic middle of such an "
+            "interval. Where the library run's table, interpolated at a centre, misses M6 by more than "
+            f"{sigma_grid.REFINE_SHARE:g} of its bound, the centre's slew and load join the kind's axes and, as "
+            "new rows and columns measured afresh, the arc's NLDM axes; the reference run then measures the "
+            f"centres of the new final cells. At most {sigma_grid.MAX_ROUNDS} rounds add points, and one more only "
+            "judges.",
+            "",
+            "Points are counted per arc state and summed over a cell's states. The last two columns are the "
+            "worst miss of the loop's last round over the cell's arcs and the worst the sigma step found between "
+            "sigma points in the tables it wrote, both as a share of M6's bound.", ""]
     else:
-        measured = "CI measures its sample" if montecarlo_run["sample"] == "ci" else "This run measures every arc state"
-        lines += [f"{measured} on the sigma axes of the committed library and does not refine them. The library "
-                  "run measures every point of those axes, the reference run the base points (every other point "
-                  "of the header's grid) of each state.", ""]
+        lines += ["CI measures its sample on the sigma axes of the committed library and does not refine them. The "
+                  "library run measures every point of those axes, the reference run the base points (every other "
+                  "point of the header's grid) of each state.", ""]
     lines += points_table_lines(montecarlo_run, data, paths[0]) + [""] + cpu_lines(montecarlo_run) + [""]
-    if montecarlo_run["sample"] == "all":
+    if montecarlo_run["sample"] in REFINED:
         lines += rounds_lines(montecarlo_run) + [""] + centres_lines(montecarlo_run) + [""]
     return lines + named_point_lines(data, agreement, montecarlo_run, paths)
 

@@ -27,11 +27,3 @@ def ci_states(view):
         raise MonteCarloError(f"{view['cell']}: CI's sample names {len(chosen)} states, the cell has {len(states)} of them")
     return states
 
-
-def cell_states(view, sample):
-    """The arc states that a run of sample "all", "ci" or "committed" measures."""
-    if sample in ("all", "committed"):
-        return list(cellchar.arc_states(view))
-    if sample == "ci":
-        return ci_states(view)
-    raise MonteCarloError(f"sample {sample!r} is none of 'all', 'ci' and 'committed'")

@@ -11,7 +11,7 @@ from kerrow.liberty import header as libheader
 from kerrow.liberty import reader, writer
 from kerrow.liberty.table import Table
 from kerrow.variation import ci_sample, mismatch, montecarlo, sigma, sigma_proof
-from kerrow.variation.sigma_grid import DEFAULT, KINDS, SigmaGrid
+from kerrow.variation.sigma_grid import DEFAULT, KINDS, SigmaGrid, SigmaGridError
 
 OCV = {name: f"ocv_sigma_{name}" for name in grid.TIMING}
 EDGE_OF = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
@@ -213,7 +213,7 @@ def refine(measured, grids, members, corner, workers, run_root, extend=None, out
         for (name, key), g in grids.items():
             open_grid = not g.finished and name not in stopped
             points = {"library": g.grid_points(),
-                      "reference": g.reference_points() if open_grid else g.grid_points()}
+                      "reference": g.reference_points() if open_grid else g.reference_grid()}
             for run, listed in points.items():
                 for arc, state in members[(name, key)]:
                     wanted[run].setdefault(name, {})[montecarlo.state_key(arc, state)] = listed
@@ -292,15 +292,37 @@ def arc_grids(cells, views, header):
     return grids, members
 
 
-def committed_wanted(cells, views, header, committed, sample="ci"):
-    """{run: {cell: {state key: points}}} of CI's sample (or of every state, sample "committed"), the
-    committed sigma axes and the states of each arc (when None for a state without one). The library
-    run measures every point of the committed axes, the reference run the base points (every other
-    point of the header's grid) that every refinement starts from."""
+def committed_grids(cells, views, header, committed):
+    """A SigmaGrid an arc of every cell on the sigma axes of the committed library, holding the kinds
+    it writes, and each arc's states."""
+    grids, members = {}, {}
+    for name, cell in cells.items():
+        written = committed_axes(committed, name)
+        for key, states in arcs_of(views[name]).items():
+            if key not in written:
+                raise montecarlo.MonteCarloError(f"{committed}: {kit.short_name(name)} {key[0]}->{key[1]} has no "
+                                                 f"sigma tables to measure")
+            base, nldm = montecarlo.arc_axes(cell, *states[0], header)
+            groups = arc_groups(cell, key)
+            whens = [state["when"] or None for _, state in states] + ([DEFAULT] if has_default(groups) else [])
+            label = f"{kit.short_name(name)} {key[0]}->{key[1]} {key[2]}"
+            try:
+                grids[(name, key)] = SigmaGrid.committed(label, whens, written[key], base, nldm)
+            except SigmaGridError as error:
+                raise montecarlo.MonteCarloError(f"{committed}: {error}") from error
+            members[(name, key)] = states
+    return grids, members
+
+
+def committed_wanted(cells, views, header, committed):
+    """{run: {cell: {state key: points}}} of CI's sample, the committed sigma axes and the states of
+    each arc (when None for a state without one). The library run measures every point of the
+    committed axes, the reference run the base points (every other point of the header's grid) that
+    every refinement starts from."""
     wanted, axes, states = {run: {} for run in montecarlo.SEEDS}, {}, {}
     for name in cells:
         written = committed_axes(committed, name)
-        for arc, state in ci_sample.cell_states(views[name], sample):
+        for arc, state in ci_sample.ci_states(views[name]):
             key = montecarlo.arc_key(arc)
             if key not in written:
                 raise montecarlo.MonteCarloError(f"{committed}: {kit.short_name(name)} {key[0]}->{key[1]} has no "
@@ -322,9 +344,10 @@ def committed_wanted(cells, views, header, committed, sample="ci"):
 
 def montecarlo_main(args):
     """kerrow montecarlo: the sample decks of both runs, measured or taken from the cache. Sample
-    "all" refines each arc's sigma axes round by round; sample "ci" measures CI's states on the
-    committed axes, and sample "committed" every state on them. The plans and axes are kept beside the
-    nominal build for `kerrow sigma`."""
+    "all" refines each arc's sigma axes round by round from the base axes; sample "committed" measures
+    every state on the committed axes, with the centres of their final cells, and refines where a
+    centre misses; sample "ci" measures CI's states on the committed axes. The plans and axes are kept
+    beside the nominal build for `kerrow sigma`."""
     version = cache.ngspice_version(args.cache, run_root=args.run_root)
     corner = corners.corner(args.corner)
     header = libheader.read_header(corners.header_liberty(corner))
@@ -354,14 +377,15 @@ def montecarlo_main(args):
             extended["cpu_s"][phase] = extended["cpu_s"].get(phase, 0.0) + seconds
         return found
 
-    if args.sample == "all":
-        grids, members = arc_grids(cells, views, header)
+    committed = Path(args.committed) / f"kerrow__{args.corner}.lib"
+    if args.sample in ("all", "committed"):
+        grids, members = arc_grids(cells, views, header) if args.sample == "all" \
+            else committed_grids(cells, views, header, committed)
         stopped = refine(measured, grids, members, corner, args.jobs, run_root, extend)
         axes = {key: g.axes for key, g in grids.items()}
         states = {key: [state["when"] or None for _, state in listed] for key, listed in members.items()}
-    elif args.sample in ("ci", "committed"):
-        committed = Path(args.committed) / f"kerrow__{args.corner}.lib"
-        wanted, axes, states = committed_wanted(cells, views, header, committed, args.sample)
+    elif args.sample == "ci":
+        wanted, axes, states = committed_wanted(cells, views, header, committed)
         measured.want(wanted)
         measured.measure(args.jobs, run_root)
     else:
@@ -496,10 +520,12 @@ def state_group(cell, state):
 def between_points(cell, available, records, axes):
     """Each reference value off its kind's sigma axes against the state's own sigma table there,
     interpolated as OpenSTA does, and the group without `when` of each arc that has one against the
-    reference value of the state it takes there: (record, interpolated sigma ns, share of M6's bound)."""
+    reference value of the state it takes there: (record, interpolated sigma ns, share of M6's bound).
+    A kind of table the arc's axes do not hold is not written, and is not judged."""
     found, tables, references = [], {}, {}
     for record in records:
-        if record["on_grid"] or record["reference"] is None:
+        key = (record["related_pin"], record["pin"], record["timing_sense"])
+        if record["on_grid"] or record["reference"] is None or kind_of(record["table"]) not in axes.get(key, {}):
             continue
         state = (record["related_pin"], record["pin"], record["timing_sense"], record["when"])
         references[state + (record["table"], record["slew_ns"], record["load_pf"])] = record
@@ -703,15 +729,14 @@ def sigma_main(args):
         cell_axes = {key: a for (cell_name, key), a in axes.items() if cell_name == name}
         available, cell_records = c.estimates(cell_axes)
         records += cell_records
-        if plan["sample"] == "all":
-            checked = between_points(cells[name], available, cell_records, cell_axes)
-            kinds_out = between_points_left_out(cells[name], checked)
-            between[c.short] = between_worst(checked)
-        else:
+        checked = between_points(cells[name], available, cell_records, cell_axes)
+        kinds_out = between_points_left_out(cells[name], checked)
+        between[c.short] = between_worst(checked)
+        if plan["sample"] != "all":
             committed = Path(args.committed) / f"kerrow__{args.corner}.lib"
             kept = {kind for arc_axes in committed_axes(committed, name).values() for kind in arc_axes}
-            kinds_out = {kind: f"left out of {committed} by `make lib`'s check between sigma points"
-                         for kind in set(KINDS) - kept}
+            kinds_out.update({kind: f"left out of {committed}, whose run found it missing M6 between sigma points"
+                              for kind in set(KINDS) - kept})
         for kind, reason in kinds_out.items():
             tables_out[f"{c.short}/{kind}"] = reason
         full, filled = with_sigma(cells[name], available, cell_axes, kinds_out)

@@ -64,6 +64,10 @@ class SigmaGrid:
     Where an interval's NLDM axis holds no point inside, the cells it bounds are final, and the
     reference run measures their centres, the arithmetic middle of both intervals.
 
+    A grid on the axes of a committed library (committed()) starts with every interval split and
+    holds only the kinds that library writes: the reference run measures the base points and the
+    centres of final cells, and only a centre can add points.
+
     Each round judges each kind's current table at every point the reference run has measured off
     that kind's axes so far. Where the library run's table, interpolated there, misses the reference
     by more than REFINE_SHARE of the M6 bound on any state's table of that kind, or on the group
@@ -81,17 +85,48 @@ class SigmaGrid:
         if missing:
             raise SigmaGridError(f"{name}: the sigma axes hold {missing[0]:g}, which is not on the arc's NLDM axes")
         self.name, self.states, self.rounds = name, list(states), rounds
+        self.kinds = list(KINDS)
         self.axes = {kind: (list(slews), list(loads)) for kind in KINDS}
         self.split = {kind: (set(), set()) for kind in KINDS}
+        self.base = None             # the grid points the reference run measures; None: all of them
         self.measured = {}           # point: what it was measured as, first time
         self.log = {kind: [] for kind in KINDS}
         self.nldm_added = []         # per round: {"round", "slews", "loads"}
         self.round = 1
         self.finished = False
 
+    @classmethod
+    def committed(cls, name, states, axes, base_axes, nldm_axes, rounds=MAX_ROUNDS):
+        """A grid on the sigma axes a committed library writes, {kind: (slews, loads)} of the kinds it
+        holds, each holding the base axes. The reference run measures the base points only."""
+        if not axes or set(axes) - set(KINDS):
+            raise SigmaGridError(f"{name}: committed kinds {sorted(axes)!r} are not among {', '.join(KINDS)}")
+        g = cls(name, states, base_axes, nldm_axes, rounds)
+        for kind, (slews, loads) in axes.items():
+            slews, loads = sorted(slews), sorted(loads)
+            off = [v for v in slews if v not in g.nldm[0]] + [v for v in loads if v not in g.nldm[1]]
+            if off:
+                raise SigmaGridError(f"{name}: the committed {kind} axes hold {off[0]:g}, which is not on the "
+                                     f"arc's NLDM axes")
+            lacking = [v for v in base_axes[0] if v not in slews] + [v for v in base_axes[1] if v not in loads]
+            if lacking:
+                raise SigmaGridError(f"{name}: the committed {kind} axes lack the base point {lacking[0]:g}")
+            g.axes[kind] = (slews, loads)
+            g.split[kind] = (set(intervals(slews)), set(intervals(loads)))
+        g.kinds = [kind for kind in KINDS if kind in axes]
+        g.axes = {kind: g.axes[kind] for kind in g.kinds}
+        g.split = {kind: g.split[kind] for kind in g.kinds}
+        g.log = {kind: [] for kind in g.kinds}
+        g.base = sorted((s, c) for s in base_axes[0] for c in base_axes[1])
+        return g
+
     def grid_points(self):
         """Every (slew, load) of either kind's table."""
         return sorted({(s, c) for slews, loads in self.axes.values() for s in slews for c in loads})
+
+    def reference_grid(self):
+        """The grid points the reference run measures: every one, or on committed axes the base points."""
+        return self.grid_points() if self.base is None else list(self.base)
 
     def candidates(self, kind):
         """(what, (slew, load)) that the reference run measures for one kind this round, in a fixed
@@ -127,23 +162,23 @@ class SigmaGrid:
 
     def check_points(self):
         """The points the reference run measures this round besides the grid, over both kinds."""
-        return sorted({point for kind in KINDS for _, point in self.candidates(kind)} - set(self.measured))
+        return sorted({point for kind in self.kinds for _, point in self.candidates(kind)} - set(self.measured))
 
     def reference_points(self):
-        return sorted(set(self.grid_points()) | set(self.check_points()))
+        return sorted(set(self.reference_grid()) | set(self.check_points()))
 
     def advance(self, library, reference):
         """Decide this round. library(state, table, point) is the library run's sigma (ns) at a point
         of the axes, reference(state, table, point) the reference run's at a point it measured;
         state DEFAULT is the group without `when`."""
         checking = self.round > self.rounds
-        for point in self.grid_points():
+        for point in self.reference_grid():
             self.measured.setdefault(point, "grid")
-        for kind in KINDS:
+        for kind in self.kinds:
             for what, point in self.candidates(kind):
                 self.measured.setdefault(point, what)
         added = {}
-        for kind in KINDS:
+        for kind in self.kinds:
             slews, loads = self.axes[kind]
             tables = self.tables(kind, library)
             add_slews, add_loads, worst, misses, judged = set(), set(), 0.0, [], 0

@@ -405,9 +405,9 @@ def prove(lib_path, sigma_path, out=print):
             f"run and are not compared")
     if not any(e.share is not None for e in parts["grid"]):
         failures.append("no sigma-grid entry to compare")
-    if data["sample"] == "all" and not any(e.share is not None for e in parts["off_grid"]):
-        # the reference run measures off-grid points in sample "all" only
-        failures.append("no off-grid entry to compare in sample all")
+    if data["sample"] != "ci" and not any(e.share is not None for e in parts["off_grid"]):
+        # the reference run of every sample but CI's measures points between sigma points
+        failures.append(f"no off-grid entry to compare in sample {data['sample']}")
     for reason in failures:
         out(f"prove sigma {corner}: FAIL: {reason}")
     passed = not failures and not any(e.miss for entries in parts.values() for e in entries)
