@@ -675,7 +675,7 @@ def sigma_line(generator_line, tables, run):
     if tables == "all":
         held = "every arc state, on sigma axes refined by the reference run"
     elif tables == "committed":
-        held = "every arc state, on the sigma axes of the committed library"
+        held = "every arc state, on the sigma axes of the committed library refined at the centres of final cells"
     elif tables == "ci":
         held = f"CI's fixed sample of arc states only ({ci_sample_text()})"
     else:
