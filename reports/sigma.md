@@ -1,50 +1,125 @@
 <!-- written by `kerrow report sigma` (kerrow/report/sigma.py); rerun it rather than edit -->
 # Sigma tables at tt_025C_1v80
 
-Run: this report was written by `make lib` at commit 7605ccc31e84, 2026-12-21 00:29 UTC, 8 cores. Its figures come from the Monte Carlo run `kerrow montecarlo --corner tt_025C_1v80 --sample all -j 8` at commit 7605ccc31e84, 2026-12-21 00:24 UTC, 8 cores, all sample, as build/lib/sigma.tt_025C_1v80.json holds it, and from M6's check of that run in build/lib/sigma_agreement.tt_025C_1v80.json. The paper's figures are the paper's own.
+Run: this report was written by `make tables TABLES_SAMPLE=committed` at commit f166eae519cd, 2026-12-21 19:40 UTC, 8 cores. Its figures come from the Monte Carlo run `kerrow montecarlo --corner tt_025C_1v80 --sample committed -j 7` at commit 0c8e73545961, 2026-12-21 19:28 UTC, 8 cores, committed sample, as build/lib/sigma.tt_025C_1v80.json holds it, and from M6's check of that run in build/lib/sigma_agreement.tt_025C_1v80.json. The paper's figures are the paper's own.
 
 ## Design
 
 The ocv_sigma tables (LVF) come from the kit's local mismatch at tt_025C_1v80, in which each device's delvto is a normal draw with the sigma of the model expression. A Monte Carlo sample of a cell is an ngspice deck with its own seed that measures arc states and sigma points by alter. Each round of the sigma axes' refinement adds a deck of the same seed, and the decks of one seed must draw the same delvto. An entry's sigma is the regression estimate. The entry is fitted over the samples' drawn delvto by least squares, and its variance is the sum of each slope squared times its device's model variance, plus the residual variance. The library run takes seeds 1-100. M6 compares every written entry with the same estimator over seeds 1001-1100, and passes an entry within 25% of the reference sigma or 0.5 ps, whichever is larger.
 
-This run covers every arc state of 8 cells with 88 devices.
+This run covers every arc state on the committed axes of 8 cells with 88 devices.
 
 ## Sigma axes
 
-Each arc's sigma axes start from every other point of the header's grid (4x4), per kind of table. In each round the reference run measures the midpoints of the intervals not checked yet, taken from the arc's own NLDM axes, and a midpoint joins the kind's axis where the library run's table, interpolated there, misses M6 by more than 0.5 of its bound. At most 3 rounds add points, and one more only checks. Points are counted per arc state (each state's table has the axes of its arc) and summed over a cell's states. The last column is the worst midpoint miss of the last round, as a share of M6's bound.
+This run measures every arc state on the sigma axes of the committed library, the kinds of table it writes only. The library run measures every point of those axes, the reference run the base points (every other point of the header's grid) of each state and the centre of every final cell, a cell one of whose intervals holds no point of the NLDM axis inside, at the arithmetic middle of such an interval. Where the library run's table, interpolated at a centre, misses M6 by more than 0.5 of its bound, the centre's slew and load join the kind's axes and, as new rows and columns measured afresh, the arc's NLDM axes; the reference run then measures the centres of the new final cells. At most 6 rounds add points, and one more only judges.
 
-| cell | kind | arcs | states | base points | points | added | rounds | last round's worst |
-|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | delay | 3 | 5 | 80 | 103 | 23 | 3 | 0.496 |
-| a21oi_1 | transition | 3 | 5 | 80 | 434 | 354 | 4 | 0.875 |
-| buf_8 | delay | 1 | 1 | 16 | 25 | 9 | 2 | 0.000 |
-| buf_8 | transition | 1 | 1 | 16 | 25 | 9 | 2 | 0.294 |
-| inv_1 | delay | 1 | 1 | 16 | 64 | 48 | 4 | 0.393 |
-| inv_1 | transition | 1 | 1 | 16 | 132 | 116 | 4 | 0.303 |
-| maj3_4 | delay | 3 | 6 | 96 | 140 | 44 | 2 | 0.000 |
-| maj3_4 | transition | 3 | 6 | 96 | 192 | 96 | 4 | 0.434 |
-| mux2i_1 | delay | 4 | 6 | 96 | 171 | 75 | 3 | 0.489 |
-| mux2i_1 | transition | 4 | 6 | 96 | 338 | 242 | 4 | 1.214 |
-| nand2_1 | delay | 2 | 2 | 32 | 46 | 14 | 3 | 0.443 |
-| nand2_1 | transition | 2 | 2 | 32 | 200 | 168 | 4 | 0.484 |
-| o2bb2a_2 | delay | 4 | 12 | 192 | 285 | 93 | 2 | 0.000 |
-| o2bb2a_2 | transition | 4 | 12 | 192 | 246 | 54 | 3 | 0.413 |
-| xnor2_1 | delay | 4 | 4 | 64 | 87 | 23 | 3 | 0.490 |
-| xnor2_1 | transition | 4 | 4 | 64 | 161 | 97 | 4 | 1.117 |
+Points are counted per arc state and summed over a cell's states. The last two columns are the worst miss of the loop's last round over the cell's arcs and the worst the sigma step found between sigma points in the tables it wrote, both as a share of M6's bound.
+
+| cell | kind | arcs | states | base points | points | added | rounds | loop's last worst | sigma step's worst between points |
+|---|---|---|---|---|---|---|---|---|---|
+| a21oi_1 | delay | 3 | 5 | 80 | 557 | 477 | 4 | 0.469 | 0.469 |
+| a21oi_1 | transition | 3 | 5 | 80 | 2182 | 2102 | 4 | 0.499 | 0.499 |
+| buf_8 | delay | 1 | 1 | 16 | 25 | 9 | 1 | 0.389 | 0.389 |
+| buf_8 | transition | 1 | 1 | 16 | 25 | 9 | 1 | 0.291 | 0.291 |
+| inv_1 | delay | 1 | 1 | 16 | 64 | 48 | 4 | 0.477 | 0.477 |
+| inv_1 | transition | 1 | 1 | 16 | 1330 | 1314 | 4 | 0.481 | 0.481 |
+| maj3_4 | delay | 3 | 6 | 96 | 212 | 116 | 4 | 0.476 | 0.476 |
+| maj3_4 | transition | 3 | 6 | 96 | 272 | 176 | 4 | 0.498 | 0.498 |
+| mux2i_1 | delay | 4 | 6 | 96 | 171 | 75 | 1 | 0.355 | 0.355 |
+| nand2_1 | delay | 2 | 2 | 32 | 200 | 168 | 4 | 0.487 | 0.487 |
+| nand2_1 | transition | 2 | 2 | 32 | 552 | 520 | 4 | 0.497 | 0.497 |
+| o2bb2a_2 | delay | 4 | 12 | 192 | 315 | 123 | 2 | 0.471 | 0.471 |
+| o2bb2a_2 | transition | 4 | 12 | 192 | 312 | 120 | 2 | 0.452 | 0.452 |
+| xnor2_1 | delay | 4 | 4 | 64 | 87 | 23 | 1 | 0.289 | 0.289 |
 
 Worker CPU seconds of the sample decks measured in this run (decks taken from the cache count nothing):
 
 | cell | library | reference | both |
 |---|---|---|---|
-| a21oi_1 | 856 | 1422 | 2278 |
-| buf_8 | 282 | 548 | 830 |
-| inv_1 | 205 | 278 | 483 |
-| maj3_4 | 1699 | 3073 | 4772 |
-| mux2i_1 | 1098 | 1837 | 2934 |
-| nand2_1 | 375 | 482 | 857 |
-| o2bb2a_2 | 1590 | 4043 | 5633 |
-| xnor2_1 | 555 | 1049 | 1604 |
-| all | 6659 | 12732 | 19391 |
+| a21oi_1 | 4394 | 7232 | 11625 |
+| buf_8 | 234 | 252 | 486 |
+| inv_1 | 1226 | 1845 | 3071 |
+| maj3_4 | 2392 | 3373 | 5765 |
+| mux2i_1 | 541 | 517 | 1058 |
+| nand2_1 | 897 | 1594 | 2491 |
+| o2bb2a_2 | 2142 | 2989 | 5130 |
+| xnor2_1 | 295 | 271 | 566 |
+| all | 12121 | 18071 | 30192 |
+
+### Rounds
+
+Points added to the sigma axes in each round, new slews and new loads together, summed over the cell's arcs. A round that ran for none of the cell's arcs is shown as '-'.
+
+| cell | kind | round 1 | round 2 | round 3 | round 4 | judging round |
+|---|---|---|---|---|---|---|
+| a21oi_1 | delay | 22 | 0 | 0 | 0 | - |
+| a21oi_1 | transition | 32 | 16 | 2 | 0 | - |
+| buf_8 | delay | 0 | - | - | - | - |
+| buf_8 | transition | 0 | - | - | - | - |
+| inv_1 | delay | 0 | 0 | 0 | 0 | - |
+| inv_1 | transition | 16 | 22 | 12 | 0 | - |
+| maj3_4 | delay | 6 | 0 | 0 | 0 | - |
+| maj3_4 | transition | 0 | 2 | 4 | 0 | - |
+| mux2i_1 | delay | 0 | - | - | - | - |
+| nand2_1 | delay | 21 | 0 | 0 | 0 | - |
+| nand2_1 | transition | 16 | 8 | 2 | 0 | - |
+| o2bb2a_2 | delay | 2 | 0 | - | - | - |
+| o2bb2a_2 | transition | 4 | 0 | - | - | - |
+| xnor2_1 | delay | 0 | - | - | - | - |
+
+### Centres of final cells
+
+The reference run measures the centre of every final cell of either kind, and each kind's table is judged there. A centre counts for a kind while it lies off the kind's axes, and still counts once it has joined them. The misses are the distinct centres that missed in any round, the judging round included.
+
+| cell | kind | centres measured | centres missed |
+|---|---|---|---|
+| a21oi_1 | delay | 1323 | 32 |
+| a21oi_1 | transition | 1247 | 42 |
+| buf_8 | delay | 18 | 0 |
+| buf_8 | transition | 18 | 0 |
+| inv_1 | delay | 1979 | 0 |
+| inv_1 | transition | 1789 | 46 |
+| maj3_4 | delay | 155 | 4 |
+| maj3_4 | transition | 156 | 1 |
+| mux2i_1 | delay | 30 | 0 |
+| nand2_1 | delay | 746 | 19 |
+| nand2_1 | transition | 744 | 16 |
+| o2bb2a_2 | delay | 98 | 1 |
+| o2bb2a_2 | transition | 98 | 2 |
+| xnor2_1 | delay | 20 | 0 |
+
+The NLDM axes are the arc's, shared by both kinds, so their new slews and loads are counted per cell:
+
+| cell | NLDM points added | measured afresh |
+|---|---|---|
+| a21oi_1 | 46 | yes |
+| buf_8 | 0 | no |
+| inv_1 | 49 | yes |
+| maj3_4 | 5 | yes |
+| mux2i_1 | 0 | no |
+| nand2_1 | 30 | yes |
+| o2bb2a_2 | 3 | yes |
+| xnor2_1 | 0 | no |
+
+The cells marked yes were measured afresh on their grown NLDM axes, in these worker CPU seconds:
+
+| phase | worker CPU s |
+|---|---|
+| max_capacitance tt_025C_1v80 | 24 |
+| tables tt_025C_1v80 | 427 |
+| capacitance tt_025C_1v80 | 14 |
+| leakage tt_025C_1v80 | 2 |
+| input_power tt_025C_1v80 | 39 |
+| all | 504 |
+
+### Points named by the review
+
+Two points of inv_1 A->Y, ocv_sigma_fall_transition are listed on their own. Each is found in the reference run by its slew and load within 0.1%, and the written table is read there as M6 reads it.
+
+| point | place | written | reference | share of the bound |
+|---|---|---|---|---|
+| 0.5586348 ns, 0.04707337435 pF | on the sigma axes | 2.0093 ps | 1.8862 ps | 0.246 |
+| 0.96921425 ns, 0.07728359493 pF | on the sigma axes | 2.8095 ps | 2.6783 ps | 0.196 |
 
 ## Agreement with the reference run (M6)
 
@@ -52,19 +127,19 @@ The check read the ocv_sigma tables of build/lib/kerrow__tt_025C_1v80.lib back. 
 
 | points | entries compared | misses | worst entry | written | reference | share of the bound |
 |---|---|---|---|---|---|---|
-| sigma grid | 6478 | 0 | a21oi_1 B1->Y negative_unate when !A1&!A2, ocv_sigma_fall_transition at 0.863057 ns, 0.070409 pF | 2.6939 ps | 2.4413 ps | 0.414 |
-| between sigma points | 6412 | 0 | a21oi_1 B1->Y negative_unate when !A1&A2, ocv_sigma_cell_rise at 0.863057 ns, 0.0222011 pF | 12.7574 ps | 10.3655 ps | 0.923 |
+| sigma grid | 8366 | 0 | a21oi_1 B1->Y negative_unate (state when A1&!A2), ocv_sigma_fall_transition at 0.7569 ns, 0.060524 pF | 2.2002 ps | 1.9771 ps | 0.446 |
+| between sigma points | 37970 | 0 | a21oi_1 B1->Y negative_unate when !A1&A2, ocv_sigma_fall_transition at 0.627716 ns, 0.0531101 pF | 2.3307 ps | 2.0721 ps | 0.499 |
 
 M6 passed.
 
 ## Sigma tables left out
 
-The sigma step checks each table between sigma points before it writes it, with the reference run's values at every point it measured off the table's axes and M6's bound, and leaves out a kind of table (delay or transition) of a cell where any checked point misses. The kinds below are left out of every timing group of their cell and stand in signoff/pending; the agreement check above compares 858 reference values between sigma points fewer for them.
+The sigma step checks each table between sigma points before it writes it, with the reference run's values at every point it measured off the table's axes and M6's bound, and leaves out a kind of table (delay or transition) of a cell where any checked point misses. The kinds below are left out of every timing group of their cell and stand in signoff/pending; the agreement check above compares 816 reference values between sigma points fewer for them.
 
 | cell and kind | reason, as the sigma step measured it |
 |---|---|
-| mux2i_1/transition | between sigma points the refined table misses M6 at 6 of 546 points checked, worst 1.64 of the bound: A1->Y when A0&S, ocv_sigma_rise_transition at 0.650743 ns, 9.669 fF, interpolated 2.903 ps against the reference run's 2.060 ps |
-| xnor2_1/transition | between sigma points the refined table misses M6 at 1 of 312 points checked, worst 1.12 of the bound: B->Y when !A, ocv_sigma_rise_transition at 0.466527 ns, 5.928 fF, interpolated 2.022 ps against the reference run's 1.464 ps |
+| mux2i_1/transition | left out of lib/kerrow__tt_025C_1v80.lib, whose run found it missing M6 between sigma points |
+| xnor2_1/transition | left out of lib/kerrow__tt_025C_1v80.lib, whose run found it missing M6 between sigma points |
 
 ## Error histograms (M7)
 
@@ -73,52 +148,52 @@ The error is the written sigma less the reference over the reference, in percent
 ### Sigma grid
 
 ```
-cell_rise (unate), 1396 entries
+cell_rise (unate), 1375 entries
   (-inf, -25)    0
    [-25, -10)    0
     [-10, -5)    0
      [-5, -2)   15  #
-      [-2, 0)  457  #########################
-       [0, 2)  736  ########################################
-       [2, 5)  131  #######
-      [5, 10)   57  ###
+      [-2, 0)  434  ######################
+       [0, 2)  785  ########################################
+       [2, 5)   92  #####
+      [5, 10)   49  ##
      [10, 25)    0
     [25, inf)    0
 
-cell_fall (unate), 1396 entries
+cell_fall (unate), 1375 entries
   (-inf, -25)    0
    [-25, -10)    0
     [-10, -5)    0
-     [-5, -2)  123  #######
-      [-2, 0)  552  #################################
-       [0, 2)  670  ########################################
-       [2, 5)   51  ###
+     [-5, -2)   95  ####
+      [-2, 0)  347  ################
+       [0, 2)  895  ########################################
+       [2, 5)   38  ##
       [5, 10)    0
      [10, 25)    0
     [25, inf)    0
 
-rise_transition (unate), 1843 entries
-  (-inf, -25)    0
-   [-25, -10)    0
-    [-10, -5)   35  ##
-     [-5, -2)  215  ###########
-      [-2, 0)  412  ######################
-       [0, 2)  760  ########################################
-       [2, 5)  331  #################
-      [5, 10)   77  ####
-     [10, 25)   13  #
-    [25, inf)    0
+rise_transition (unate), 2808 entries
+  (-inf, -25)     0
+   [-25, -10)     0
+    [-10, -5)    50  ##
+     [-5, -2)   310  ###########
+      [-2, 0)   516  ##################
+       [0, 2)  1134  ########################################
+       [2, 5)   696  #########################
+      [5, 10)    88  ###
+     [10, 25)    14  #
+    [25, inf)     0
 
-fall_transition (unate), 1843 entries
+fall_transition (unate), 2808 entries
   (-inf, -25)    0
    [-25, -10)   12  #
-    [-10, -5)   60  ###
-     [-5, -2)  164  #########
-      [-2, 0)  324  ##################
-       [0, 2)  733  ########################################
-       [2, 5)  436  ########################
-      [5, 10)   92  #####
-     [10, 25)   22  #
+    [-10, -5)   53  ###
+     [-5, -2)  241  ############
+      [-2, 0)  629  ##############################
+       [0, 2)  832  ########################################
+       [2, 5)  794  ######################################
+      [5, 10)  208  ##########
+     [10, 25)   39  ##
     [25, inf)    0
 ```
 
@@ -127,53 +202,53 @@ No entry falls in cell_rise (non-unate), cell_fall (non-unate), rise_transition 
 ### Between sigma points
 
 ```
-cell_rise (unate), 2221 entries
-  (-inf, -25)    0
-   [-25, -10)    0
-    [-10, -5)    3  #
-     [-5, -2)   61  ###
-      [-2, 0)  452  #######################
-       [0, 2)  777  ########################################
-       [2, 5)  425  ######################
-      [5, 10)  332  #################
-     [10, 25)  171  #########
-    [25, inf)    0
+cell_rise (unate), 10413 entries
+  (-inf, -25)     0
+   [-25, -10)     0
+    [-10, -5)     4  #
+     [-5, -2)    81  #
+      [-2, 0)  1443  #########
+       [0, 2)  6561  ########################################
+       [2, 5)  1693  ##########
+      [5, 10)   530  ###
+     [10, 25)   101  #
+    [25, inf)     0
 
-cell_fall (unate), 2221 entries
-  (-inf, -25)    0
-   [-25, -10)    0
-    [-10, -5)    5  #
-     [-5, -2)  246  ###########
-      [-2, 0)  877  ########################################
-       [0, 2)  457  #####################
-       [2, 5)  303  ##############
-      [5, 10)  202  #########
-     [10, 25)  131  ######
-    [25, inf)    0
+cell_fall (unate), 10413 entries
+  (-inf, -25)     0
+   [-25, -10)     0
+    [-10, -5)     0
+     [-5, -2)   115  #
+      [-2, 0)  2410  ###############
+       [0, 2)  6329  ########################################
+       [2, 5)  1185  #######
+      [5, 10)   341  ##
+     [10, 25)    33  #
+    [25, inf)     0
 
-rise_transition (unate), 985 entries
-  (-inf, -25)    0
-   [-25, -10)   12  ##
-    [-10, -5)   40  #######
-     [-5, -2)   92  ###############
-      [-2, 0)  163  ###########################
-       [0, 2)  240  ########################################
-       [2, 5)  162  ###########################
-      [5, 10)  144  ########################
-     [10, 25)   88  ###############
-    [25, inf)   44  #######
+rise_transition (unate), 8572 entries
+  (-inf, -25)     2  #
+   [-25, -10)    22  #
+    [-10, -5)   174  ##
+     [-5, -2)   853  ###########
+      [-2, 0)  1419  ###################
+       [0, 2)  2986  ########################################
+       [2, 5)  2276  ##############################
+      [5, 10)   586  ########
+     [10, 25)   183  ##
+    [25, inf)    71  #
 
-fall_transition (unate), 985 entries
-  (-inf, -25)    0
-   [-25, -10)   41  ######
-    [-10, -5)   67  #########
-     [-5, -2)   86  ############
-      [-2, 0)  165  ######################
-       [0, 2)  296  ########################################
-       [2, 5)  143  ###################
-      [5, 10)   59  ########
-     [10, 25)   83  ###########
-    [25, inf)   45  ######
+fall_transition (unate), 8572 entries
+  (-inf, -25)     0
+   [-25, -10)    50  #
+    [-10, -5)   146  ##
+     [-5, -2)   651  ##########
+      [-2, 0)  1886  ##############################
+       [0, 2)  2483  ########################################
+       [2, 5)  2051  #################################
+      [5, 10)   862  ##############
+     [10, 25)   355  ######
+    [25, inf)    88  #
 ```
 
 No entry falls in cell_rise (non-unate), cell_fall (non-unate), rise_transition (non-unate), fall_transition (non-unate).
@@ -184,43 +259,43 @@ The residual share is the part of an entry's variance that the drawn delvto does
 
 | arc state | entries | median | greatest | at |
 |---|---|---|---|---|
-| a21oi_1 A1->Y negative_unate when A2&!B1 | 324 | 0.232% | 52.530% | rise_transition at 0.650743 ns, 0.00260129 pF |
-| a21oi_1 A2->Y negative_unate when A1&!B1 | 224 | 0.232% | 8.286% | rise_transition at 1.07537 ns, 0.00426732 pF |
-| a21oi_1 B1->Y negative_unate when !A1&!A2 | 396 | 0.235% | 20.789% | rise_transition at 0.122475 ns, 0.0005 pF |
-| a21oi_1 B1->Y negative_unate when !A1&A2 | 396 | 0.244% | 10.584% | fall_transition at 0.0531329 ns, 0.0005 pF |
-| a21oi_1 B1->Y negative_unate when A1&!A2 | 396 | 0.200% | 8.269% | fall_transition at 0.0878037 ns, 0.00593334 pF |
+| a21oi_1 A1->Y negative_unate when A2&!B1 | 1120 | 0.214% | 52.530% | rise_transition at 0.650743 ns, 0.00260129 pF |
+| a21oi_1 A2->Y negative_unate when A1&!B1 | 440 | 0.221% | 9.483% | rise_transition at 1.28769 ns, 0.00593334 pF |
+| a21oi_1 B1->Y negative_unate when !A1&!A2 | 2540 | 0.206% | 20.789% | rise_transition at 0.122475 ns, 0.0005 pF |
+| a21oi_1 B1->Y negative_unate when !A1&A2 | 2540 | 0.208% | 10.584% | fall_transition at 0.0531329 ns, 0.0005 pF |
+| a21oi_1 B1->Y negative_unate when A1&!A2 | 2540 | 0.177% | 8.269% | fall_transition at 0.0878037 ns, 0.00593334 pF |
 | o2bb2a_2 A1_N->X negative_unate when A2_N&!B1&B2 | 100 | 0.223% | 6.853% | rise_transition at 1.5 ns, 0.0005 pF |
 | o2bb2a_2 A1_N->X negative_unate when A2_N&B1&!B2 | 100 | 0.207% | 4.613% | rise_transition at 1.5 ns, 0.0005 pF |
 | o2bb2a_2 A1_N->X negative_unate when A2_N&B1&B2 | 100 | 0.223% | 12.681% | rise_transition at 1.5 ns, 0.0005 pF |
 | o2bb2a_2 A2_N->X negative_unate when A1_N&!B1&B2 | 100 | 0.235% | 7.263% | rise_transition at 1.5 ns, 0.0005 pF |
 | o2bb2a_2 A2_N->X negative_unate when A1_N&B1&!B2 | 100 | 0.242% | 5.572% | rise_transition at 1.5 ns, 0.0005 pF |
 | o2bb2a_2 A2_N->X negative_unate when A1_N&B1&B2 | 100 | 0.219% | 12.401% | rise_transition at 1.5 ns, 0.0005 pF |
-| o2bb2a_2 B1->X positive_unate when !A1_N&!A2_N&!B2 | 116 | 0.243% | 13.813% | fall_transition at 1.5 ns, 0.0119059 pF |
-| o2bb2a_2 B1->X positive_unate when !A1_N&A2_N&!B2 | 116 | 0.243% | 13.526% | fall_transition at 1.5 ns, 0.0119059 pF |
-| o2bb2a_2 B1->X positive_unate when A1_N&!A2_N&!B2 | 116 | 0.247% | 13.512% | fall_transition at 1.5 ns, 0.0119059 pF |
-| o2bb2a_2 B2->X positive_unate when !A1_N&!A2_N&!B1 | 136 | 0.311% | 14.573% | fall_transition at 0.650743 ns, 0.0119059 pF |
-| o2bb2a_2 B2->X positive_unate when !A1_N&A2_N&!B1 | 136 | 0.312% | 14.125% | fall_transition at 0.650743 ns, 0.0119059 pF |
-| o2bb2a_2 B2->X positive_unate when A1_N&!A2_N&!B1 | 136 | 0.310% | 14.110% | fall_transition at 0.650743 ns, 0.0119059 pF |
-| mux2i_1 A0->Y negative_unate when !A1&!S | 280 | 0.272% | 2.978% | rise_transition at 1.28769 ns, 0.0220156 pF |
-| mux2i_1 A0->Y negative_unate when A1&!S | 280 | 0.273% | 2.951% | rise_transition at 0.863057 ns, 0.00966934 pF |
-| mux2i_1 A1->Y negative_unate when !A0&S | 252 | 0.224% | 3.361% | fall_transition at 0.0531329 ns, 0.0005 pF |
-| mux2i_1 A1->Y negative_unate when A0&S | 252 | 0.225% | 2.470% | rise_transition at 0.863057 ns, 0.0134371 pF |
-| mux2i_1 S->Y negative_unate when !A0&A1 | 224 | 0.287% | 5.161% | rise_transition at 1.07537 ns, 0.00424681 pF |
+| o2bb2a_2 B1->X positive_unate when !A1_N&!A2_N&!B2 | 156 | 0.263% | 15.116% | fall_transition at 1.07537 ns, 0.0119059 pF |
+| o2bb2a_2 B1->X positive_unate when !A1_N&A2_N&!B2 | 156 | 0.265% | 14.684% | fall_transition at 1.07537 ns, 0.0119059 pF |
+| o2bb2a_2 B1->X positive_unate when A1_N&!A2_N&!B2 | 156 | 0.265% | 14.691% | fall_transition at 1.07537 ns, 0.0119059 pF |
+| o2bb2a_2 B2->X positive_unate when !A1_N&!A2_N&!B1 | 208 | 0.307% | 14.573% | fall_transition at 0.650743 ns, 0.0119059 pF |
+| o2bb2a_2 B2->X positive_unate when !A1_N&A2_N&!B1 | 208 | 0.306% | 14.125% | fall_transition at 0.650743 ns, 0.0119059 pF |
+| o2bb2a_2 B2->X positive_unate when A1_N&!A2_N&!B1 | 208 | 0.307% | 14.110% | fall_transition at 0.650743 ns, 0.0119059 pF |
+| mux2i_1 A0->Y negative_unate when !A1&!S | 140 | 0.269% | 2.963% | fall_transition at 0.0531329 ns, 0.0005 pF |
+| mux2i_1 A0->Y negative_unate when A1&!S | 140 | 0.274% | 2.630% | fall_transition at 1.5 ns, 0.0005 pF |
+| mux2i_1 A1->Y negative_unate when !A0&S | 120 | 0.212% | 3.361% | fall_transition at 0.0531329 ns, 0.0005 pF |
+| mux2i_1 A1->Y negative_unate when A0&S | 120 | 0.213% | 2.470% | rise_transition at 0.863057 ns, 0.0134371 pF |
+| mux2i_1 S->Y negative_unate when !A0&A1 | 64 | 0.271% | 3.431% | fall_transition at 0.282311 ns, 0.00259201 pF |
 | mux2i_1 S->Y positive_unate when A0&!A1 | 100 | 0.305% | 3.742% | fall_transition at 1.07537 ns, 0.00259201 pF |
-| xnor2_1 A->Y negative_unate when !B | 196 | 0.315% | 6.127% | rise_transition at 1.07537 ns, 0.00259963 pF |
-| xnor2_1 A->Y positive_unate when B | 80 | 0.245% | 10.631% | fall_transition at 0.282311 ns, 0.0005 pF |
-| xnor2_1 B->Y negative_unate when !A | 288 | 0.284% | 13.749% | fall_transition at 0.202393 ns, 0.00259963 pF |
-| xnor2_1 B->Y positive_unate when A | 80 | 0.249% | 6.783% | rise_transition at 0.282311 ns, 0.0005 pF |
+| xnor2_1 A->Y negative_unate when !B | 100 | 0.314% | 5.777% | fall_transition at 0.282311 ns, 0.00259963 pF |
+| xnor2_1 A->Y positive_unate when B | 64 | 0.247% | 10.631% | fall_transition at 0.282311 ns, 0.0005 pF |
+| xnor2_1 B->Y negative_unate when !A | 120 | 0.282% | 5.846% | fall_transition at 0.0531329 ns, 0.0005 pF |
+| xnor2_1 B->Y positive_unate when A | 64 | 0.250% | 6.783% | rise_transition at 0.282311 ns, 0.0005 pF |
 | maj3_4 A->X positive_unate when !B&C | 116 | 0.253% | 17.473% | fall_transition at 1.5 ns, 0.00521301 pF |
 | maj3_4 A->X positive_unate when B&!C | 116 | 0.260% | 15.342% | fall_transition at 1.5 ns, 0.00521301 pF |
-| maj3_4 B->X positive_unate when !A&C | 136 | 0.194% | 19.099% | fall_transition at 0.650743 ns, 0.0005 pF |
-| maj3_4 B->X positive_unate when A&!C | 136 | 0.217% | 21.992% | fall_transition at 0.650743 ns, 0.0005 pF |
+| maj3_4 B->X positive_unate when !A&C | 404 | 0.179% | 19.099% | fall_transition at 0.650743 ns, 0.0005 pF |
+| maj3_4 B->X positive_unate when A&!C | 404 | 0.177% | 23.847% | fall_transition at 0.863057 ns, 0.00521301 pF |
 | maj3_4 C->X positive_unate when !A&B | 188 | 0.231% | 17.593% | fall_transition at 0.650743 ns, 0.0005 pF |
 | maj3_4 C->X positive_unate when A&!B | 188 | 0.216% | 19.920% | fall_transition at 1.5 ns, 0.00521301 pF |
 | buf_8 A->X positive_unate | 120 | 0.382% | 51.767% | rise_transition at 0.282311 ns, 0.0005 pF |
-| inv_1 A->Y negative_unate | 528 | 0.284% | 48.369% | rise_transition at 0.0531329 ns, 0.0005 pF |
-| nand2_1 A->Y negative_unate when B | 440 | 0.269% | 23.062% | rise_transition at 0.122475 ns, 0.00228183 pF |
-| nand2_1 B->Y negative_unate when A | 360 | 0.338% | 17.762% | fall_transition at 0.122475 ns, 0.00178148 pF |
+| inv_1 A->Y negative_unate | 5320 | 0.241% | 57.400% | rise_transition at 0.0878037 ns, 0.0005 pF |
+| nand2_1 A->Y negative_unate when B | 1408 | 0.254% | 23.062% | rise_transition at 0.122475 ns, 0.00228183 pF |
+| nand2_1 B->Y negative_unate when A | 1032 | 0.327% | 17.762% | fall_transition at 0.122475 ns, 0.00178148 pF |
 
 ## Plain and regression sigma
 
@@ -228,8 +303,8 @@ For each sigma-grid entry with estimates of both runs, the two runs' sigmas are 
 
 | sigma | entries | differ | expected from sampling alone | median difference |
 |---|---|---|---|---|
-| sample standard deviation | 5298 | 8 | 84.7 | 5.14% |
-| regression | 5298 | 0 | | 1.24% |
+| sample standard deviation | 5698 | 5 | 91.1 | 4.51% |
+| regression | 5698 | 0 | | 1.47% |
 
 ## Drawn delvto against the model
 
@@ -258,8 +333,8 @@ Ours, |written - reference| / reference over the entries M6 compared:
 
 | points | entries | median | worst | worst entry |
 |---|---|---|---|---|
-| sigma grid | 6478 | 1.21% | 15.73% | o2bb2a_2 B2->X positive_unate (state when !A1_N&!A2_N&!B1), ocv_sigma_fall_transition at 0.650743 ns, 0.0119059 pF |
-| between sigma points | 6412 | 1.83% | 610.27% | a21oi_1 B1->Y negative_unate when !A1&!A2, ocv_sigma_fall_transition at 0.0230506 ns, 0.0005 pF |
+| sigma grid | 8366 | 1.44% | 15.24% | a21oi_1 B1->Y negative_unate when !A1&!A2, ocv_sigma_fall_transition at 1.5 ns, 0.0005 pF |
+| between sigma points | 37970 | 1.34% | 161.44% | inv_1 A->Y negative_unate, ocv_sigma_rise_transition at 0.0704683 ns, 0.00128265 pF |
 
 The figures are not the same measure. The paper's error is a closed-form model against Monte Carlo over supplies, for whole pipeline delays. Ours is between two Monte Carlo runs of the same estimator on different seeds, per table entry, at one corner.
 
