@@ -216,8 +216,8 @@ def main(argv=None):
     p.add_argument("--lib-dir", default="build/lib")
     p.add_argument("--discovery", default="build/discovery")
     p.add_argument("--cache", default="build/cache")
-    p.add_argument("--committed", default="lib", help="CI's sample leaves out the kinds of sigma table that the "
-                                                     "tt library in this folder leaves out")
+    p.add_argument("--committed", default="lib", help="samples ci and committed leave out the kinds of sigma "
+                                                     "table that the tt library in this folder leaves out")
     p.add_argument("--run-root", default="build/run")
     p.set_defaults(func=cmd_sigma)
 

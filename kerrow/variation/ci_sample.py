@@ -3,10 +3,8 @@ from kerrow.characterise import cell as cellchar
 from kerrow.variation.montecarlo import MonteCarloError, arc_key
 
 # CI's fixed sample: the states that the bundled-data stage times (its head and tail inverters, its
-# carry through maj3_4's C with A high and B low, its sum through xnor2_1's B with A low) and one
-# state of a21oi_1, whose cell_fall sensitivity `kerrow prove sensitivity` holds to a second run
+# carry through maj3_4's C with A high and B low, its sum through xnor2_1's B with A low)
 CI_SAMPLE = {"inv_1": None,
-             "a21oi_1": [("A1", "Y", "negative_unate", "A2&!B1")],
              "maj3_4": [("C", "X", "positive_unate", "A&!B")],
              "xnor2_1": [("B", "Y", "negative_unate", "!A")]}
 

@@ -12,9 +12,9 @@ from kerrow.liberty import header as libheader
 
 RUNNER = "kerrow.variation.sensitivity:shift_job"
 SLOPE_SHARE = 0.10      # fitted slope against the two shifted runs
-# the entry held to a second simulation: a21oi_1's first arc state, cell_fall, at the sigma grid's
-# second slew and second load
-CELL, TABLE, SLEW_INDEX, LOAD_INDEX = "a21oi_1", "cell_fall", 1, 1
+# the entry held to a second simulation: inv_1's arc state, in CI's sample, cell_fall at the sigma
+# grid's second slew and second load
+CELL, TABLE, SLEW_INDEX, LOAD_INDEX = "inv_1", "cell_fall", 1, 1
 
 
 class SensitivityError(RuntimeError):

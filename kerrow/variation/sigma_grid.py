@@ -98,7 +98,8 @@ class SigmaGrid:
     @classmethod
     def committed(cls, name, states, axes, base_axes, nldm_axes, rounds=MAX_ROUNDS):
         """A grid on the sigma axes a committed library writes, {kind: (slews, loads)} of the kinds it
-        holds, each holding the base axes. The reference run measures the base points only."""
+        holds, each holding the base axes. Of its grid points, the reference run measures the base
+        points only."""
         if not axes or set(axes) - set(KINDS):
             raise SigmaGridError(f"{name}: committed kinds {sorted(axes)!r} are not among {', '.join(KINDS)}")
         g = cls(name, states, base_axes, nldm_axes, rounds)
