@@ -1,7 +1,7 @@
 <!-- written by `kerrow report sigma` (kerrow/report/sigma.py); rerun it rather than edit -->
 # Sigma tables at tt_025C_1v80
 
-Run: this report was written by `make tables TABLES_SAMPLE=committed` at commit f166eae519cd, 2026-12-21 19:40 UTC, 8 cores. Its figures come from the Monte Carlo run `kerrow montecarlo --corner tt_025C_1v80 --sample committed -j 7` at commit 0c8e73545961, 2026-12-21 19:28 UTC, 8 cores, committed sample, as build/lib/sigma.tt_025C_1v80.json holds it, and from M6's check of that run in build/lib/sigma_agreement.tt_025C_1v80.json. The paper's figures are the paper's own.
+Run: this report was written by `make tables TABLES_SAMPLE=committed` at commit b753dea12128, 2026-12-21 20:17 UTC, 8 cores (6 usable). Its figures come from the Monte Carlo run `kerrow montecarlo --corner tt_025C_1v80 --sample committed -j 7` at commit 0c8e73545961, 2026-12-21 19:28 UTC, 8 cores, committed sample, as build/lib/sigma.tt_025C_1v80.json holds it, and from M6's check of that run in build/lib/sigma_agreement.tt_025C_1v80.json. The paper's figures are the paper's own.
 
 ## Design
 
