@@ -708,3 +708,21 @@ Energy windows
      - high
      - Windows close once the supply settles; ``kerrow prove power`` also judges first grid points.
      - ``make power``; tests/test_lib_sample.py.
+
+Sigma at the centres of final cells
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 13-1
+     - a21oi_1 A1 fall-transition sigma at a final cell's centre: 6.65 ps written, 4.97 by Monte Carlo.
+     - high
+     - Sample ``committed`` judges final centres, refining where one misses.
+     - tests/test_lib_sample.py; ``reports/sigma.md``.

@@ -224,7 +224,9 @@ stands in ``signoff/pending``. A gate that is not built yet is named in the row 
        ``signoff/kerrow.limits.toml``
    * - M6
      - ``kerrow prove sigma``, in ``make lib`` on every sigma entry and at every point between sigma
-       points that the reference run measured, and in CI on the base points of its fixed sample
+       points that the reference run measured; on the committed axes (sample ``committed``, which
+       writes ``lib/``) at the base points and the centres of final cells; and in CI on the base
+       points of its fixed sample
    * - C5
      - ``kerrow study stage``, in ``make lib`` and CI, on every timed path of the stage at every locked
        corner, from the walk and from OpenSTA

@@ -116,11 +116,18 @@ table and leaves out a kind of table of a cell where one misses M6; such tables 
 `signoff/pending` with their measured error. The transition sigma needs the finer axes: it falls
 steeply where the output edge turns from following the input ramp to following the load, and that
 knee runs diagonally through the table. `reports/sigma.md` gives the rounds, the points added per cell
-and kind, and the final cells' centres measured, missed and added. The axes of the committed `lib/` and
-`reports/sigma.md` still come from the earlier loop of three rounds without final centres (`make lib` at
-commit 7605ccc): the first `make lib` of this loop was stopped after 113 minutes, past its 100, in its
-third round (`reports/runtime.md`). The tables of `lib/` were last measured on those axes by `make
-tables TABLES_SAMPLE=committed` at commit f957551.
+and kind, and the final cells' centres measured, missed and added. The first `make lib` of this loop
+was stopped after 113 minutes, past its 100, in its third round (`reports/runtime.md`), so the axes of
+the committed `lib/` start from the earlier loop of three rounds without final centres (`make lib` at
+commit 7605ccc). The Monte Carlo sample `committed` (`make tables TABLES_SAMPLE=committed`) measures
+every arc state on a committed library's axes, the kinds of sigma table that library writes only. Its
+reference run measures the base points and the centre of every final cell, and a centre that misses
+by more than half of M6's bound joins the axes as above, in as many rounds. `lib/` and
+`reports/sigma.md` come from that sample at commit 0c8e735. In three rounds that added points and a
+fourth that added none, it grew the axes of a21oi_1, inv_1, maj3_4, nand2_1 and o2bb2a_2 at tt (inv_1's
+transition sigma now has 38 slews by 35 loads, and its NLDM tables 39 by 39), and M6 passed on all
+8,366 sigma-grid entries that its reference run measured and at 37,970 values between sigma points,
+the worst at 0.499 of the bound.
 
 A Monte Carlo run forces fine time steps only over the output edge that the nominal tables predict
 (`ArcDeck.pace`, through a PWL source tied to nothing in the cell), and lets the rest of a long input
@@ -128,13 +135,12 @@ ramp take steps of an eighth of the ramp. Nominal runs keep the edge's step over
 
 CI re-measures a fixed sample on the committed sigma axes and never refines them: the states that the
 bundled-data stage times (inv_1, maj3_4's C to X with A high and B low for the carry, xnor2_1's B to Y
-with A low for the sum) and a21oi_1's A1 to Y with A2 high and B1 low, whose slope `kerrow prove
-sensitivity` holds to a second simulation. Its library run measures every point of the committed axes,
-its reference run the 4x4 base points of each state. The other states, and o2bb2a_2, mux2i_1, buf_8 and
-nand2_1 whole, are outside CI's sample for CI's 32 minutes on 2 cores: on refined axes one more state
-would add about 150 to 530 CPU seconds to CI's two Monte Carlo runs (an estimate from `make lib`'s cost
-of an entry, in `reports/runtime.md`), and none of them is timed by the stage. `make lib` measures every
-state.
+with A low for the sum). Its library run measures every point of the committed axes, its reference run
+the 4x4 base points of each state, and `kerrow prove sensitivity` holds inv_1's cell_fall slope to a
+second simulation. The other states, and a21oi_1, o2bb2a_2, mux2i_1, buf_8 and nand2_1 whole, are
+outside CI's sample for CI's 32 minutes on 2 cores, and the stage times none of them. On the committed
+axes a21oi_1's A1 state alone took 508 of the 2,234 worker CPU seconds of CI's two runs at commit
+7bc2ad4 (`reports/runtime.md`). `make lib` measures every state.
 `lib/ci/kerrow__tt_025C_1v80.lib` is the committed library with the sample's sigma tables only, which
 signoff compares with CI's.
 
@@ -300,9 +306,9 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make tables` | the three libraries on the committed axes of `lib/`, measured afresh (`TABLES_SAMPLE=committed`: the sigma tables of every arc state, not CI's sample alone) |
+| `make tables` | the three libraries on the committed axes of `lib/`, measured afresh (`TABLES_SAMPLE=committed`: the sigma tables of every arc state, not CI's sample alone, refined at the centres of final cells) |
 | `make sample` | copies `build/lib/*.lib` (and the CI sample's tt library) into `lib/` and writes `reports/refinement.md`, `reports/accuracy.md`, `reports/sigma.md`, `reports/supply.md`, `reports/pulse.md` and `reports/stage.md` |
-| `make montecarlo SAMPLE=all` | the sample decks of both runs not yet in the cache, round by round as the sigma axes are refined (`SAMPLE=ci`: CI's fixed sample on the committed axes; `SAMPLE=committed`: every arc state on them) |
+| `make montecarlo SAMPLE=all` | the sample decks of both runs not yet in the cache, round by round as the sigma axes are refined (`SAMPLE=ci`: CI's fixed sample on the committed axes; `SAMPLE=committed`: every arc state on them, with the centres of their final cells) |
 | `make sigma` | the sigma tables rewritten from the cached samples |
 | `make prove-sigma` | `kerrow prove sigma` and `kerrow prove sensitivity` |
 | `make bench` | CPU seconds by phase of the last build, discovery time, the cost and step error of an arc point per cell, the CPU seconds of one Monte Carlo sample per cell, and one timed signoff run |
