@@ -1,10 +1,10 @@
 # Run time
 
 The committed library's `make lib` figures come from commit 7605ccc and the last 2-core CI figures from
-`.ci/run` at commit c24d778, each on a fresh clone. The tables of `lib/` were last measured on its axes by
-`make tables TABLES_SAMPLE=committed` at commit f957551. The loop of six rounds with final centres has
-been priced and run once, at commit 96b02e8, and that run was stopped past its budget. The later sections
-keep the figures of earlier landings, each with its run.
+`.ci/run` at commit 310121f, each on a fresh clone. The tables of `lib/` were last measured, and their
+axes refined at the centres of final cells, by `make tables TABLES_SAMPLE=committed` at commit 0c8e735.
+The loop of six rounds with final centres has been priced and run once, at commit 96b02e8, and that run
+was stopped past its budget. The later sections keep the figures of earlier landings, each with its run.
 
 CI (`.ci/run`, which calls `make test`) may take 60 minutes on 2 cores. Of these, the nominal tables,
 the sigma sample's two Monte Carlo runs, the tests and signoff may take 32, and the supply, pulse and
@@ -13,6 +13,53 @@ are those that the build (`build/lib/phases.json`) and the Monte Carlo runs
 (`build/lib/montecarlo.tt_025C_1v80.json`) record. The pool's workers are forked from a server and are
 not children that `time` can count, so a step's CPU seconds on 2 cores are read from the busy time of
 cores 0 and 1 in `/proc/stat`.
+
+## Final centres on the committed axes
+
+`make tables TABLES_SAMPLE=committed JOBS=7` on a fresh clone of commit 0c8e735 (2026-12-21 18:09:25 to
+19:29:39 UTC, 8 cores) took 4814 s (80 min 14 s). The nominal tables of the three corners came first.
+The Monte Carlo sample then ran four rounds, three that added points and one that added none, in 4,200
+sample decks (library run 12,121 and reference run 18,071 worker CPU seconds, none failed), and measured
+a21oi_1, inv_1, maj3_4, nand2_1 and o2bb2a_2 afresh at tt on their grown NLDM axes in 504 worker CPU
+seconds. The plan priced the centres of final cells at about 5,100 CPU seconds of the reference run.
+Here the reference run took 18,071, of which its base points took 2,358 in the committed sample at
+commit f957551, so the centres and the rows and columns they added took about 15,700.
+
+The grown axes raised the cost of CI's sample. `.ci/run` on a fresh clone of commit 7bc2ad4 (19:40:48 to
+20:18:31 UTC, `taskset -c 0,1`) took 2263 s with SIGNOFF PASS, and everything but the studies took 2139
+s, past its 1920. Its two Monte Carlo runs took 1142 s. Cores 2 to 7 ran the same commit's CI for its
+first 1004 s, and a 42 s pytest run shared cores 0 and 1 while its unit tests or prove power ran. In
+that 6-core run, a21oi_1's A1 state took 461.5 + 46.6 of the two runs' 2,234 worker CPU seconds, so it
+left CI's sample, and `kerrow prove sensitivity` now takes inv_1's cell_fall.
+
+`.ci/run` on a fresh clone of commit 310121f (20:20:31 to 20:48:21 UTC, `taskset -c 0,1`, under `env -i`
+with only PATH, an empty HOME, CI=true and PDK_ROOT) then took 1670 s (27 min 50 s), with 1036 tests
+passed and SIGNOFF PASS. For its first 908 s cores 2 to 7 ran the same commit's CI (908 s, also SIGNOFF
+PASS). Cores 0 and 1 were busy for 1584 and 1562 s.
+
+| step | wall s | at 7bc2ad4 | at c24d778 |
+|---|---|---|---|
+| venv | 31 | 36 | 34 |
+| discover and its proof | 5 | 6 | 6 |
+| nominal tables | 502 | 480 | 509 |
+| montecarlo | 748 | 1142 | 491 |
+| sigma | 7 | 8 | 6 |
+| unit tests | 117 | 146 | 148 |
+| prove power | 148 | 246 | 259 |
+| prove sigma, prove sensitivity | 2 | 6 | 4 |
+| supply study | 13 | 24 | 26 |
+| pulse study | 24 | 54 | 60 |
+| stage study | 28 | 46 | 97 |
+| signoff | 41 | 62 | 83 |
+| reports | 4 | 7 | 10 |
+| all | 1670 | 2263 | 1733 |
+
+Everything but the three studies took 1605 s of its 32 minutes, and the studies 65 s of their 8. The
+same steps ran faster here than at 7bc2ad4 where nothing changed them (prove power, signoff, the
+studies), by up to a half, so a step's wall time on cores 0 and 1 also follows the load on the other
+cores. CI's library run measured 1,330 points of inv_1 (delay 8 by 8 and transition 38 by 35), 47 of
+maj3_4 and 30 of xnor2_1, in 1,342 worker CPU seconds, and its reference run 16 base points of each in
+141.
 
 ## CI at the energy-window repair
 
