@@ -127,10 +127,9 @@ def reference_sigma(tmp_path, short, state_key, table, point):
 
 
 def test_a21oi_1_fall_transition_sigma_at_the_centre_of_its_last_load_interval(tmp_path):
-    """a21oi_1 A1->Y when A2&!B1, ocv_sigma_fall_transition at 0.9692 ns and 50.64 fF: the centre of the
-    table cell 0.8631 to 1.0754 ns by 30.87 to 70.41 fF, whose intervals hold no NLDM point, where the
-    sigma bends upward across the last load interval. The written table, interpolated as OpenSTA
-    does, against the reference run there (M6)."""
+    """a21oi_1 A1->Y when A2&!B1, ocv_sigma_fall_transition at 0.9692 ns and 50.64 fF, the middle of
+    0.8631 to 1.0754 ns by 30.87 to 70.41 fF, where the sigma bends upward across the last load
+    interval: the written table, interpolated as OpenSTA does, against the reference run there (M6)."""
     name = kit.full_name("a21oi_1")
     point = (0.96921425, 0.05063887626)
     state = ("A1", "Y", "negative_unate", "A2&!B1")
