@@ -339,7 +339,7 @@ def test_sample_committed_refines_every_state_s_committed_axes_at_their_final_ce
     slews, loads = nldm_axes(header)
     axes = {kind: a for kind, a in refined_axes(header).items() if kind in kinds}
     cells, views, committed = committed_inv(tmp_path, header, axes)
-    grids, members = lvf.committed_grids(cells, views, found, committed)
+    grids, members = lvf.arc_grids(cells, views, found, committed)
     key = ("A", "Y", "negative_unate")
     g = grids[(INV, key)]
     assert list(grids) == [(INV, key)] and g.states == [None]
@@ -351,7 +351,14 @@ def test_sample_committed_refines_every_state_s_committed_axes_at_their_final_ce
     assert {what for kind in g.kinds for what, _ in g.candidates(kind)} == {"final"}
     assert len(g.check_points()) == 2 * 3 + (3 * 2 if "transition" in kinds else 0)
     with pytest.raises(montecarlo.MonteCarloError, match="no committed library"):
-        lvf.committed_grids(cells, views, found, tmp_path / "none.lib")
+        lvf.arc_grids(cells, views, found, tmp_path / "none.lib")
+
+
+def test_sample_committed_fails_on_an_arc_the_committed_library_writes_no_sigma_for(tmp_path, header):
+    found, _, _ = header
+    cells, views, committed = committed_inv(tmp_path, header, {})
+    with pytest.raises(montecarlo.MonteCarloError, match="inv_1 A->Y negative_unate has no sigma tables to measure"):
+        lvf.arc_grids(cells, views, found, committed)
 
 
 def test_committed_wanted_fails_on_committed_axes_that_lack_a_base_point(tmp_path, header):
@@ -363,7 +370,7 @@ def test_committed_wanted_fails_on_committed_axes_that_lack_a_base_point(tmp_pat
     with pytest.raises(montecarlo.MonteCarloError, match="lack 4 base points"):
         lvf.committed_wanted(cells, views, found, committed)
     with pytest.raises(montecarlo.MonteCarloError, match=f"delay axes lack the base point {loads[::2][-1]:g}"):
-        lvf.committed_grids(cells, views, found, committed)
+        lvf.arc_grids(cells, views, found, committed)
 
 
 # between sigma points

@@ -279,37 +279,26 @@ def nldm_axes(cell, view):
     return found
 
 
-def arc_grids(cells, views, header):
-    """A SigmaGrid an arc of every cell, on the base axes, and each arc's states."""
+def arc_grids(cells, views, header, committed=None):
+    """A SigmaGrid an arc of every cell, and each arc's states: on the base axes, or with committed (a
+    written library) on its sigma axes, holding the kinds it writes."""
     grids, members = {}, {}
     for name, cell in cells.items():
+        written = committed_axes(committed, name) if committed is not None else None
         for key, states in arcs_of(views[name]).items():
-            base, nldm = montecarlo.arc_axes(cell, *states[0], header)
-            groups = arc_groups(cell, key)
-            whens = [state["when"] or None for _, state in states] + ([DEFAULT] if has_default(groups) else [])
-            grids[(name, key)] = SigmaGrid(f"{kit.short_name(name)} {key[0]}->{key[1]} {key[2]}", whens, base, nldm)
-            members[(name, key)] = states
-    return grids, members
-
-
-def committed_grids(cells, views, header, committed):
-    """A SigmaGrid an arc of every cell on the sigma axes of the committed library, holding the kinds
-    it writes, and each arc's states."""
-    grids, members = {}, {}
-    for name, cell in cells.items():
-        written = committed_axes(committed, name)
-        for key, states in arcs_of(views[name]).items():
-            if key not in written:
-                raise montecarlo.MonteCarloError(f"{committed}: {kit.short_name(name)} {key[0]}->{key[1]} has no "
-                                                 f"sigma tables to measure")
             base, nldm = montecarlo.arc_axes(cell, *states[0], header)
             groups = arc_groups(cell, key)
             whens = [state["when"] or None for _, state in states] + ([DEFAULT] if has_default(groups) else [])
             label = f"{kit.short_name(name)} {key[0]}->{key[1]} {key[2]}"
-            try:
-                grids[(name, key)] = SigmaGrid.committed(label, whens, written[key], base, nldm)
-            except SigmaGridError as error:
-                raise montecarlo.MonteCarloError(f"{committed}: {error}") from error
+            if written is None:
+                grids[(name, key)] = SigmaGrid(label, whens, base, nldm)
+            elif key not in written:
+                raise montecarlo.MonteCarloError(f"{committed}: {label} has no sigma tables to measure")
+            else:
+                try:
+                    grids[(name, key)] = SigmaGrid.committed(label, whens, written[key], base, nldm)
+                except SigmaGridError as error:
+                    raise montecarlo.MonteCarloError(f"{committed}: {error}") from error
             members[(name, key)] = states
     return grids, members
 
@@ -379,8 +368,7 @@ def montecarlo_main(args):
 
     committed = Path(args.committed) / f"kerrow__{args.corner}.lib"
     if args.sample in ("all", "committed"):
-        grids, members = arc_grids(cells, views, header) if args.sample == "all" \
-            else committed_grids(cells, views, header, committed)
+        grids, members = arc_grids(cells, views, header, committed if args.sample == "committed" else None)
         stopped = refine(measured, grids, members, corner, args.jobs, run_root, extend)
         axes = {key: g.axes for key, g in grids.items()}
         states = {key: [state["when"] or None for _, state in listed] for key, listed in members.items()}
