@@ -722,7 +722,7 @@ Sigma at the centres of final cells
      - Fix, or reason for none
      - Covered by
    * - 13-1
-     - a21oi_1 A1 fall-transition sigma at a final cell's centre: 6.65 ps written, 4.97 by the reference run (the test below, at f6f58bb).
+     - a21oi_1 A1 fall-transition sigma at a final cell's centre: 6.65 ps written, 4.97 by the reference run (test below, f6f58bb).
      - high
      - Sample ``committed`` judges final centres, refining where one misses.
      - tests/test_lib_sample.py; ``reports/sigma.md``.
