@@ -60,6 +60,73 @@ def test_output_edges_follow_the_sense():
         delay.output_edges("non_unate")
 
 
+# the step ceiling
+
+def test_step_ceiling_without_a_delay_is_the_slew_share():
+    assert delay.step_ceiling_ns(0.547, None) == pytest.approx(0.547 / 8)
+
+
+def test_step_ceiling_by_hand_at_the_slow_ramp_of_mux2i_1_at_ss():
+    # slew 547 ps, delay -4.5 ps: M5's 2 ps floor, three of them a step, a ninth of the slew's eighth
+    assert delay.step_ceiling_ns(0.547, -0.0045) == pytest.approx(0.006)
+    # delay 100 ps: the bound is 5 ps, and the slew's eighth (5 ps) is below three of them
+    assert delay.step_ceiling_ns(0.04, 0.1) == pytest.approx(0.005)
+
+
+@pytest.mark.parametrize("edge_ns, delay_ns, expected_ns", [
+    (0.4, 0.3, 0.045),      # three bounds of 15 ps below the slew's eighth, 50 ps
+    (0.3, 0.3, 0.0375),     # the slew's eighth below three bounds
+    (0.3, -0.3, 0.0375),    # a negative delay's bound is its size's
+])
+def test_step_ceiling_takes_the_smaller_of_its_two_in_both_orders(edge_ns, delay_ns, expected_ns):
+    assert delay.step_ceiling_ns(edge_ns, delay_ns) == pytest.approx(expected_ns)
+
+
+@pytest.mark.parametrize("share, slew_rules", [(1 - 1e-6, True), (1 + 1e-6, False)])
+def test_step_ceiling_just_either_side_of_where_the_bound_takes_over(share, slew_rules):
+    edge_ns = 8 * 3 * 0.002 * share
+    expected = edge_ns / 8 if slew_rules else 0.006
+    assert delay.step_ceiling_ns(edge_ns, 0.0) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("share, floored", [(1 - 1e-6, True), (1 + 1e-6, False)])
+def test_step_ceiling_just_either_side_of_its_floor(share, floored):
+    edge_ns = 8 * delay.MIN_TMAX_NS * share
+    expected = delay.MIN_TMAX_NS if floored else edge_ns / 8
+    assert delay.step_ceiling_ns(edge_ns, None) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("edge_ns, delay_ns", [(0.0, None), (-0.1, 0.1), (math.nan, 0.1), (math.inf, None),
+                                               (0.1, math.nan), (0.1, -math.inf)])
+def test_step_ceiling_of_a_garbled_edge_or_delay_fails(edge_ns, delay_ns):
+    with pytest.raises(delay.MeasureError, match="no step ceiling"):
+        delay.step_ceiling_ns(edge_ns, delay_ns)
+
+
+def test_a_run_whose_delay_is_small_beside_its_guess_is_run_again_at_the_bound_s_ceiling(inv_view, monkeypatch):
+    """inv_1 at 1.5 ns and 0.5 fF falls 63 ps before the input's crossing with a 119 ps slew; a guess of
+    500 ps sets the slew's eighth as the first run's ceiling, and the run that stands takes the one
+    the measured delay needs."""
+    monkeypatch.setattr(delay, "BOUNDS_PER_STEP", 1)
+    deck, _ = inv_deck(inv_view)
+    first = deck.point(1.5, 0.0005)
+    guess = {**first, "cell_fall": 0.5}
+    runs = []
+    command = deck.session.command
+
+    def logged(text):
+        runs.append(text)
+        return command(text)
+    monkeypatch.setattr(deck.session, "command", logged)
+    found = deck.point(1.5, 0.0005, guess)
+    deck.close()
+    falls = [float(r.split()[1].removesuffix("n")) for r in runs if r.startswith("tran ")]
+    assert falls[0] == pytest.approx(first["fall_transition"] / 8, rel=1e-5)
+    needed = delay.step_ceiling_ns(found["fall_transition"], found["cell_fall"])
+    assert needed < falls[0] / delay.COARSE_SLACK and falls[1] == pytest.approx(needed, rel=0.01)
+    assert found["cell_fall"] == pytest.approx(first["cell_fall"], abs=delay.BOUNDS_PER_STEP * 0.002 * 0.2)
+
+
 # max_capacitance search
 
 def slew_point(rise_ns, fall_ns):

@@ -1,5 +1,6 @@
 """Library delays where the input ramp is long beside the output edge, against the same deck at a
-step ceiling ten times finer than the product's eight steps an edge."""
+step ceiling of an eightieth of the output slew or, where smaller, half an M5 bound of the delay
+(1 ps at the bound's floor)."""
 import json
 from pathlib import Path
 
@@ -16,6 +17,7 @@ from kerrow.liberty import reader
 ROOT = Path(__file__).resolve().parents[1]
 CASES = sorted((ROOT / "tests" / "cases" / "fine_step").glob("*.json"))
 FINE_STEPS_PER_EDGE = 80
+FINE_BOUNDS_PER_STEP = 0.5
 
 
 def test_there_are_cases():
@@ -23,7 +25,7 @@ def test_there_are_cases():
 
 
 def fine_ns(case, tmp_path, monkeypatch):
-    """The point by the library's own deck, with the step ceiling at FINE_STEPS_PER_EDGE an edge."""
+    """The point by the library's own deck at the fine step ceiling."""
     corner = corners.corner(case["corner"])
     view = discover(case["cell"], out_dir=tmp_path)
     arc = next(a for a in view["arcs"] if (a["related_pin"], a["pin"], a["timing_sense"])
@@ -32,6 +34,7 @@ def fine_ns(case, tmp_path, monkeypatch):
     th = delay.Thresholds.from_header(header_thresholds(libheader.read_header(corners.header_liberty(corner))))
     text = delay.arc_deck_text(view, read_subckt(view["file"], view["cell"]).text, corner, arc, state, th)
     monkeypatch.setattr(delay, "STEPS_PER_EDGE", FINE_STEPS_PER_EDGE)
+    monkeypatch.setattr(delay, "BOUNDS_PER_STEP", FINE_BOUNDS_PER_STEP)
     deck = delay.ArcDeck(text, corner, arc, th, supply=None)
     try:
         return deck.point(case["slew_ns"], case["load_pf"])[case["table"]]
@@ -48,6 +51,6 @@ def test_table_within_m5_of_a_finely_stepped_run(case_file, tmp_path, monkeypatc
     ours = table.lookup(case["slew_ns"], case["load_pf"])
     fine = fine_ns(case, tmp_path, monkeypatch)
     bound = grid.m5_bound_ns(fine)
-    print(f"{case_file.stem}: table {ours * 1e3:.2f} ps, {FINE_STEPS_PER_EDGE} steps an edge {fine * 1e3:.2f} ps, "
+    print(f"{case_file.stem}: table {ours * 1e3:.2f} ps, fine step {fine * 1e3:.2f} ps, "
           f"{abs(ours - fine) / bound:.2f} of the M5 bound")
     assert abs(ours - fine) <= bound

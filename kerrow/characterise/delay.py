@@ -5,16 +5,23 @@ from pathlib import Path
 import numpy as np
 
 from kerrow import kit, ngspice
+from kerrow.characterise import grid
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 MAX_RERUNS = 5             # reruns of one point, wider window or finer step
 SETTLED_SHARE = 0.01       # within 1% of the swing from its rail, an output has finished its edge
-# the step ceiling is the output slew over this count; the input ramp needs none, since its
-# crossings interpolate exactly between breakpoints. With the deck's reltol 1e-5 and trtol 1, eight
-# steps an edge kept every delay and slew within 0.08 of the M5 bound of runs at forty for each of
-# the eight cells at tt (`make bench`, reports/runtime.md), and within 0.18 for a21oi_1 and maj3_4
-# at ss in a scratch run.
+# The step ceiling is the smaller of the output slew over STEPS_PER_EDGE and BOUNDS_PER_STEP M5
+# bounds of the expected delay; the input ramp needs none, since its crossings interpolate exactly
+# between breakpoints. The second binds where the ramp is long beside the output edge, so that the
+# delay is small beside the slew and M5's 2 ps floor is a small share of the edge. With the deck's
+# reltol 1e-5 and trtol 1, the pair held every delay and slew within 0.16 of the M5 bound of runs at
+# 400 steps an edge and a quarter bound, at tt, ss and ff and in all eight cells, over 1,527 points of
+# the delay tables of lib/ at commit 7551182: every one whose slew was more than twice its delay, the
+# 20 of inv_1 and of buf_8 with the greatest slew over bound, and 40 others a corner drawn at random
+# (a run of the rule before it landed, not kept; its commit message gives the figures). Eight steps
+# an edge alone missed by up to 1.37 of the bound there, at mux2i_1's slowest ramp at ss.
 STEPS_PER_EDGE = 8
+BOUNDS_PER_STEP = 3
 COARSE_SLACK = 1.5         # a run stands if its step was within this factor of the ceiling its edges need
 MIN_TMAX_NS = 0.001
 # Inner nodes of a stack may go on charging, or hand charge back, for nanoseconds after the output
@@ -179,7 +186,7 @@ class ArcDeck:
         for _ in range(MAX_RERUNS + 1):
             t = self.times(ramp, window_ns)
             self.session.alter(f"@{self.source}[pwl] = [ 0 {start} {t['t_start_ns']}n {start} {t['t_end_ns']}n {end} ]")
-            tmax = max(MIN_TMAX_NS, edge_ns / STEPS_PER_EDGE)
+            tmax = step_ceiling_ns(edge_ns, delay_ns)
             span = self.pace(t, ramp, tmax, edge_ns, delay_ns)
             ceiling = tmax if span is None else ramp / STEPS_PER_EDGE
             values, settled = None, False
@@ -195,7 +202,7 @@ class ArcDeck:
                 window_ns *= 2
                 continue
             needed = values[f"{out_edge}_transition"]
-            if tmax > max(MIN_TMAX_NS, needed / STEPS_PER_EDGE) * COARSE_SLACK or \
+            if tmax > step_ceiling_ns(needed, values[f"cell_{out_edge}"]) * COARSE_SLACK or \
                     not self.paced_over(span, t, ramp, values[f"cell_{out_edge}"], needed):
                 edge_ns, delay_ns = needed, values[f"cell_{out_edge}"]
                 continue
@@ -382,6 +389,17 @@ def window_guess_ns(previous, ramp_ns, out_edge):
         return 0.3 + ramp_ns
     longest = abs(previous[f"cell_{out_edge}"]) + 3.0 * previous[f"{out_edge}_transition"]
     return max(0.05, 1.2 * longest, ramp_ns)
+
+
+def step_ceiling_ns(edge_ns, delay_ns):
+    """The time-step ceiling of a run whose output slew and delay are expected to be edge_ns and
+    delay_ns; delay_ns None where no neighbour has told it."""
+    if not edge_ns > 0 or not math.isfinite(edge_ns) or (delay_ns is not None and not math.isfinite(delay_ns)):
+        raise MeasureError(f"no step ceiling for an edge of {edge_ns} ns and a delay of {delay_ns} ns")
+    ceiling = edge_ns / STEPS_PER_EDGE
+    if delay_ns is not None:
+        ceiling = min(ceiling, BOUNDS_PER_STEP * grid.m5_bound_ns(delay_ns))
+    return max(MIN_TMAX_NS, ceiling)
 
 
 def edge_guess_ns(previous, ramp_ns, out_edge):

@@ -11,8 +11,8 @@ from kerrow.studies import stage_design
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 HALF = 0.5
 LEAD_IN_NS = 0.1
-# the product's step ceiling is the fastest expected edge over delay.STEPS_PER_EDGE; the time-step
-# term of the budget compares it with a run at a quarter of it
+# the step ceiling is the fastest expected edge over delay.STEPS_PER_EDGE, the slew term of the arc
+# runs' ceiling; the time-step term of the budget compares it with a run at a quarter of it
 FINE_DIVISOR = 4
 # the deck's reltol, and the factor the quarter-step run tightens it by
 RELTOL = 1e-5
