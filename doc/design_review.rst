@@ -379,7 +379,7 @@ off-grid points on the first tt library.
    * - 3-4
      - Six steps an output edge with ngspice's default tolerances put a21oi_1's cell_fall at ss, 4.4 to 5 ns slew, 0.79 fF up to 14 ps off a run at 40 steps (a scratch run of seven slews there), and refinement chased that noise.
      - high
-     - The arc deck sets reltol 1e-5 and trtol 1, and the step ceiling is the output slew over eight.
+     - The arc deck sets reltol 1e-5 and trtol 1, and the step ceiling is the output slew over eight or, where smaller, three M5 bounds of the delay (14-1).
      - ``make bench`` prints each cell's step error against 40 steps an edge; ``reports/runtime.md``.
    * - 3-5
      - Input-pin power at ss never settled: a quiet toggle moves attocoulombs, and leakage over a doubling wait outgrew the 1% tail rule (a21oi_1 B1 and o2bb2a_2 B2 were left out of a build).
@@ -726,3 +726,21 @@ Sigma at the centres of final cells
      - high
      - Sample ``committed`` judges final centres, refining where one misses.
      - tests/test_lib_sample.py; ``reports/sigma.md``.
+
+Step ceiling beside slow ramps
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 14-1
+     - ss mux2i_1 A0 cell_fall, 5 ns slew, 0.5 fF: -1.83 ps written, -4.57 ps finely stepped (1.37 of M5).
+     - high
+     - Step ceiling also at most three M5 bounds of the expected delay.
+     - tests/test_fine_step.py; tests/test_characterise.py.

@@ -131,7 +131,9 @@ the worst at 0.499 of the bound.
 
 A Monte Carlo run forces fine time steps only over the output edge that the nominal tables predict
 (`ArcDeck.pace`, through a PWL source tied to nothing in the cell), and lets the rest of a long input
-ramp take steps of an eighth of the ramp. Nominal runs keep the edge's step over the whole transient.
+ramp take steps of an eighth of the ramp. The step ceiling over the output edge is an eighth of the
+output slew or, where smaller, three M5 bounds of the expected delay, which binds where the ramp is long
+beside the edge; nominal runs keep it over the whole transient.
 
 CI re-measures a fixed sample on the committed sigma axes and never refines them: the states that the
 bundled-data stage times (inv_1, maj3_4's C to X with A high and B low for the carry, xnor2_1's B to Y
