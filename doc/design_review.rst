@@ -380,7 +380,7 @@ off-grid points on the first tt library.
      - Six steps an output edge with ngspice's default tolerances put a21oi_1's cell_fall at ss, 4.4 to 5 ns slew, 0.79 fF up to 14 ps off a run at 40 steps (a scratch run of seven slews there), and refinement chased that noise.
      - high
      - The arc deck sets reltol 1e-5 and trtol 1, and the step ceiling is the output slew over eight or, where smaller, three M5 bounds of the delay (14-1).
-     - ``make bench`` prints each cell's step error against 40 steps an edge; ``reports/runtime.md``.
+     - ``make bench`` prints each cell's step error against 40 steps an edge or half a bound; ``reports/runtime.md``.
    * - 3-5
      - Input-pin power at ss never settled: a quiet toggle moves attocoulombs, and leakage over a doubling wait outgrew the 1% tail rule (a21oi_1 B1 and o2bb2a_2 B2 were left out of a build).
      - high

@@ -11,7 +11,8 @@ from kerrow.discovery.netlist import read_subckt
 from kerrow.liberty import header as libheader
 
 LOADS_PF = (0.0005, 0.005, 0.05)
-FINE_STEPS_PER_EDGE = 40      # the reference for the step ceiling
+FINE_STEPS_PER_EDGE = 40      # the reference for the step ceiling: an edge over 40, or half an M5 bound
+FINE_BOUNDS_PER_STEP = 0.5
 
 
 class BenchError(RuntimeError):
@@ -43,7 +44,7 @@ def measure(deck, points):
 
 def bench_cell(cell, corner, header, slews, count, discovery_dir):
     """Deck load seconds, CPU ms a point (both edges), and the worst share of the M5 bound by which
-    the product's step ceiling moves a delay or slew from a run at FINE_STEPS_PER_EDGE."""
+    the product's step ceiling moves a delay or slew from a run at the fine ceiling."""
     view = load_view(cell, discovery_dir)
     subckt = read_subckt(view["file"], view["cell"]).text
     th = delay.Thresholds.from_header(header_thresholds(header))
@@ -54,12 +55,12 @@ def bench_cell(cell, corner, header, slews, count, discovery_dir):
     load_s = cpu_s() - start
     points = grid_points(slews, count)
     ours, spent = measure(deck, points)
-    steps = delay.STEPS_PER_EDGE
+    steps, bounds = delay.STEPS_PER_EDGE, delay.BOUNDS_PER_STEP
     try:
-        delay.STEPS_PER_EDGE = FINE_STEPS_PER_EDGE
+        delay.STEPS_PER_EDGE, delay.BOUNDS_PER_STEP = FINE_STEPS_PER_EDGE, FINE_BOUNDS_PER_STEP
         fine, _ = measure(deck, points)
     finally:
-        delay.STEPS_PER_EDGE = steps
+        delay.STEPS_PER_EDGE, delay.BOUNDS_PER_STEP = steps, bounds
         deck.close()
     share = max(abs(ours[p][k] - fine[p][k]) / grid.m5_bound_ns(fine[p][k]) for p in points for k in delay.TIMING)
     return load_s, spent / len(points) * 1e3, share, len(points)
