@@ -6,12 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from kerrow import corners, kit
+from kerrow import kit
 from kerrow.characterise import delay, grid
-from kerrow.characterise.library import header_thresholds
-from kerrow.discovery import discover
-from kerrow.discovery.netlist import read_subckt
-from kerrow.liberty import header as libheader
 from kerrow.liberty import reader
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,15 +20,9 @@ def test_there_are_cases():
     assert CASES, "tests/cases/fine_step holds no case"
 
 
-def fine_ns(case, tmp_path, monkeypatch):
+def fine_ns(case, case_deck, monkeypatch):
     """The point by the library's own deck at the fine step ceiling."""
-    corner = corners.corner(case["corner"])
-    view = discover(case["cell"], out_dir=tmp_path)
-    arc = next(a for a in view["arcs"] if (a["related_pin"], a["pin"], a["timing_sense"])
-               == (case["related_pin"], case["pin"], case["timing_sense"]))
-    state = next(s for s in arc["states"] if s["when"] == case["when"])
-    th = delay.Thresholds.from_header(header_thresholds(libheader.read_header(corners.header_liberty(corner))))
-    text = delay.arc_deck_text(view, read_subckt(view["file"], view["cell"]).text, corner, arc, state, th)
+    corner, _, arc, th, text = case_deck(case)
     monkeypatch.setattr(delay, "STEPS_PER_EDGE", FINE_STEPS_PER_EDGE)
     monkeypatch.setattr(delay, "BOUNDS_PER_STEP", FINE_BOUNDS_PER_STEP)
     deck = delay.ArcDeck(text, corner, arc, th, supply=None)
@@ -43,13 +33,13 @@ def fine_ns(case, tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("case_file", CASES, ids=[c.stem for c in CASES])
-def test_table_within_m5_of_a_finely_stepped_run(case_file, tmp_path, monkeypatch):
+def test_table_within_m5_of_a_finely_stepped_run(case_file, case_deck, monkeypatch):
     case = json.loads(case_file.read_text())
     lib = ROOT / "lib" / f"kerrow__{case['corner']}.lib"
     tables = reader.read_tables(lib, kit.full_name(case["cell"]))
     table = tables[(case["pin"], case["related_pin"], case["timing_sense"], case["when"], case["table"])]
     ours = table.lookup(case["slew_ns"], case["load_pf"])
-    fine = fine_ns(case, tmp_path, monkeypatch)
+    fine = fine_ns(case, case_deck, monkeypatch)
     bound = grid.m5_bound_ns(fine)
     print(f"{case_file.stem}: table {ours * 1e3:.2f} ps, fine step {fine * 1e3:.2f} ps, "
           f"{abs(ours - fine) / bound:.2f} of the M5 bound")

@@ -3,12 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from kerrow import corners, kit
+from kerrow import kit
 from kerrow.characterise import delay, grid
-from kerrow.characterise.library import header_thresholds, load_view
-from kerrow.discovery import discover
-from kerrow.discovery.netlist import read_subckt
-from kerrow.liberty import header as libheader
 from kerrow.liberty import reader
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,15 +15,9 @@ def test_there_are_cases():
     assert CASES, "tests/cases/unseen holds no case"
 
 
-def direct_ns(case, tmp_path):
+def direct_ns(case, case_deck):
     """The point by a deck that loads the kit's whole section by its .lib line."""
-    corner = corners.corner(case["corner"])
-    view = discover(case["cell"], out_dir=tmp_path)
-    arc = next(a for a in view["arcs"] if (a["related_pin"], a["pin"], a["timing_sense"])
-               == (case["related_pin"], case["pin"], case["timing_sense"]))
-    state = next(s for s in arc["states"] if s["when"] == case["when"])
-    th = delay.Thresholds.from_header(header_thresholds(libheader.read_header(corners.header_liberty(corner))))
-    text = delay.arc_deck_text(view, read_subckt(view["file"], view["cell"]).text, corner, arc, state, th)
+    corner, view, arc, th, text = case_deck(case)
     text = text.replace("\n".join(kit.model_cards(corner.process)), kit.section_lib_line(corner.process))
     assert kit.section_lib_line(corner.process) in text
     deck = delay.ArcDeck(text, corner, arc, th, supply=delay.power_pin(view))
@@ -38,7 +28,7 @@ def direct_ns(case, tmp_path):
 
 
 @pytest.mark.parametrize("case_file", CASES, ids=[c.stem for c in CASES])
-def test_unseen_point_within_m5(case_file, tmp_path):
+def test_unseen_point_within_m5(case_file, case_deck):
     """A point the tables never saw against a direct run, within the M5 bound."""
     case = json.loads(case_file.read_text())
     lib = ROOT / "lib" / f"kerrow__{case['corner']}.lib"
@@ -46,7 +36,7 @@ def test_unseen_point_within_m5(case_file, tmp_path):
     table = tables[(case["pin"], case["related_pin"], case["timing_sense"], case["when"], case["table"])]
     assert case["slew_ns"] not in table.index_1 and case["load_pf"] not in table.index_2
     ours = table.lookup(case["slew_ns"], case["load_pf"])
-    direct = direct_ns(case, tmp_path)
+    direct = direct_ns(case, case_deck)
     bound = grid.m5_bound_ns(direct)
     print(f"{case_file.stem}: table {ours * 1e3:.2f} ps, ngspice {direct * 1e3:.2f} ps, "
           f"{abs(ours - direct) / bound:.2f} of the M5 bound")
