@@ -379,3 +379,27 @@ def test_a_committed_sample_is_named_as_such_and_another_fails(tmp_path, capsys)
                  montecarlo=montecarlo_data("half"))
     assert report.main(args) == 1
     assert "none of 'all', 'ci' and 'committed'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("library, fails", [(True, False), (False, True)])
+def test_a_named_point_the_committed_reference_run_did_not_measure(tmp_path, capsys, library, fails):
+    """On the committed axes the second point is a sigma point that the library run measured and the
+    reference run did not; with no library value either, the record is missing and the report fails."""
+    sigma = sigma_data("committed")
+    for entry in sigma["entries"]:
+        if entry["cell"] == INV and entry["slew_ns"] == NAMED[1][0]:
+            entry["reference"] = None
+            entry["library"] = entry["library"] if library else None
+    agreement = agreement_data(sample="committed")
+    agreement["entries"] = [e for e in agreement["entries"] if not (e["cell"] == INV and e["part"] == "grid")]
+    agreement["parts"]["grid"]["compared"] = sum(1 for e in agreement["entries"] if e["part"] == "grid")
+    args = write(tmp_path, sigma=sigma, agreement=agreement, montecarlo=montecarlo_data("committed"))
+    assert report.main(args) == (1 if fails else 0)
+    if fails:
+        assert "no reference sigma of inv_1 A->Y, ocv_sigma_fall_transition at 0.969 ns, 77.28 fF" in \
+            capsys.readouterr().err
+        return
+    text = args.out.read_text()
+    assert "| 0.5586348 ns, 0.04707337435 pF | between sigma points | 13.1000 ps | 12.0000 ps | 0.367 |" in text
+    assert "| 0.969 ns, 0.07728 pF | on the sigma axes, not measured by the reference run | - | - | - |" in text
+    assert "has no reference value in this run and is not compared" in text

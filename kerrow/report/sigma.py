@@ -706,10 +706,14 @@ def near(value, named):
 
 
 def named_reference(data, slew_ns, load_pf, where, sigma_path):
-    """The sigma file's record of the named point, nearest of those within NAMED_MATCH."""
-    found = [e for e in data["entries"] if (e["cell"], e["related_pin"], e["pin"], e["table"]) == NAMED_ARC
-             and e["reference"] is not None and near(e["slew_ns"], slew_ns) and near(e["load_pf"], load_pf)]
+    """The sigma file's record of the named point, nearest of those within NAMED_MATCH; None where a
+    committed sample's library run measured the point on its sigma axes and its reference run did not."""
+    records = [e for e in data["entries"] if (e["cell"], e["related_pin"], e["pin"], e["table"]) == NAMED_ARC
+               and near(e["slew_ns"], slew_ns) and near(e["load_pf"], load_pf)]
+    found = [e for e in records if e["reference"] is not None]
     if not found:
+        if data["sample"] == "committed" and any(e["on_grid"] and e["library"] is not None for e in records):
+            return None
         raise SigmaReportError(f"{sigma_path}: no reference sigma of {where}")
     return min(found, key=lambda e: abs(e["slew_ns"] / slew_ns - 1) + abs(e["load_pf"] / load_pf - 1))
 
@@ -759,9 +763,15 @@ def named_point_lines(data, agreement, montecarlo_run, paths):
         lines[-1] += (f" The sigma step left {kit.short_name(cell)}'s transition sigma out of the file, so the "
                       f"table read is the one it judged, the library run's sigma on the final axes.")
     lines += ["", "| point | place | written | reference | share of the bound |", "|---|---|---|---|---|"]
+    unmeasured = False
     for slew_ns, load_pf in NAMED_POINTS:
         where = f"{arc} at {slew_ns:g} ns, {load_pf * 1e3:g} fF"
         record = named_reference(data, slew_ns, load_pf, where, sigma_path)
+        if record is None:
+            lines.append(f"| {slew_ns:g} ns, {load_pf:g} pF | on the sigma axes, not measured by the reference run "
+                         f"| - | - | - |")
+            unmeasured = True
+            continue
         reference_ns = record["reference"]["sigma_ns"]
         place = "on the sigma axes" if record["on_grid"] else "between sigma points"
         if left_out:
@@ -777,6 +787,9 @@ def named_point_lines(data, agreement, montecarlo_run, paths):
             written_ns, share = entry["written_ns"], entry["share"]
         lines.append(f"| {record['slew_ns']:.10g} ns, {record['load_pf']:.10g} pF | {place} "
                      f"| {ps(written_ns)} | {ps(reference_ns)} | {share:.3f} |")
+    if unmeasured:
+        lines += ["", "A committed sample's reference run measures the base points and the centres of final cells "
+                  "only, so a named point that is neither has no reference value in this run and is not compared."]
     return lines
 
 
