@@ -1,7 +1,7 @@
 <!-- written by `kerrow report sigma` (kerrow/report/sigma.py); rerun it rather than edit -->
 # Sigma tables at tt_025C_1v80
 
-Run: this report was written by `make tables TABLES_SAMPLE=committed` at commit b753dea12128, 2026-12-21 20:17 UTC, 8 cores (6 usable). Its figures come from the Monte Carlo run `kerrow montecarlo --corner tt_025C_1v80 --sample committed -j 7` at commit 0c8e73545961, 2026-12-21 19:28 UTC, 8 cores, committed sample, as build/lib/sigma.tt_025C_1v80.json holds it, and from M6's check of that run in build/lib/sigma_agreement.tt_025C_1v80.json. The paper's figures are the paper's own.
+Run: this report was written by `make tables TABLES_SAMPLE=committed` at commit ffdf7e4c35cb, 2026-12-21 22:19 UTC, 8 cores. Its figures come from the Monte Carlo run `kerrow montecarlo --corner tt_025C_1v80 --sample committed -j 7` at commit 682a9faeb00f, 2026-12-21 22:16 UTC, 8 cores (7 usable), committed sample, as build/lib/sigma.tt_025C_1v80.json holds it, and from M6's check of that run in build/lib/sigma_agreement.tt_025C_1v80.json. The paper's figures are the paper's own.
 
 ## Design
 
@@ -17,55 +17,55 @@ Points are counted per arc state and summed over a cell's states. The last two c
 
 | cell | kind | arcs | states | base points | points | added | rounds | loop's last worst | sigma step's worst between points |
 |---|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | delay | 3 | 5 | 80 | 557 | 477 | 4 | 0.469 | 0.469 |
-| a21oi_1 | transition | 3 | 5 | 80 | 2182 | 2102 | 4 | 0.499 | 0.499 |
+| a21oi_1 | delay | 3 | 5 | 80 | 557 | 477 | 2 | 0.469 | 0.469 |
+| a21oi_1 | transition | 3 | 5 | 80 | 2332 | 2252 | 2 | 0.493 | 0.493 |
 | buf_8 | delay | 1 | 1 | 16 | 25 | 9 | 1 | 0.389 | 0.389 |
 | buf_8 | transition | 1 | 1 | 16 | 25 | 9 | 1 | 0.291 | 0.291 |
-| inv_1 | delay | 1 | 1 | 16 | 64 | 48 | 4 | 0.477 | 0.477 |
-| inv_1 | transition | 1 | 1 | 16 | 1330 | 1314 | 4 | 0.481 | 0.481 |
-| maj3_4 | delay | 3 | 6 | 96 | 212 | 116 | 4 | 0.476 | 0.476 |
-| maj3_4 | transition | 3 | 6 | 96 | 272 | 176 | 4 | 0.498 | 0.498 |
+| inv_1 | delay | 1 | 1 | 16 | 64 | 48 | 1 | 0.474 | 0.474 |
+| inv_1 | transition | 1 | 1 | 16 | 1330 | 1314 | 1 | 0.458 | 0.458 |
+| maj3_4 | delay | 3 | 6 | 96 | 212 | 116 | 1 | 0.476 | 0.476 |
+| maj3_4 | transition | 3 | 6 | 96 | 272 | 176 | 1 | 0.483 | 0.483 |
 | mux2i_1 | delay | 4 | 6 | 96 | 171 | 75 | 1 | 0.355 | 0.355 |
-| nand2_1 | delay | 2 | 2 | 32 | 200 | 168 | 4 | 0.487 | 0.487 |
-| nand2_1 | transition | 2 | 2 | 32 | 552 | 520 | 4 | 0.497 | 0.497 |
-| o2bb2a_2 | delay | 4 | 12 | 192 | 315 | 123 | 2 | 0.471 | 0.471 |
-| o2bb2a_2 | transition | 4 | 12 | 192 | 312 | 120 | 2 | 0.452 | 0.452 |
+| nand2_1 | delay | 2 | 2 | 32 | 200 | 168 | 1 | 0.487 | 0.487 |
+| nand2_1 | transition | 2 | 2 | 32 | 552 | 520 | 1 | 0.484 | 0.484 |
+| o2bb2a_2 | delay | 4 | 12 | 192 | 315 | 123 | 1 | 0.471 | 0.471 |
+| o2bb2a_2 | transition | 4 | 12 | 192 | 312 | 120 | 1 | 0.452 | 0.452 |
 | xnor2_1 | delay | 4 | 4 | 64 | 87 | 23 | 1 | 0.289 | 0.289 |
 
 Worker CPU seconds of the sample decks measured in this run (decks taken from the cache count nothing):
 
 | cell | library | reference | both |
 |---|---|---|---|
-| a21oi_1 | 4394 | 7232 | 11625 |
-| buf_8 | 234 | 252 | 486 |
-| inv_1 | 1226 | 1845 | 3071 |
-| maj3_4 | 2392 | 3373 | 5765 |
-| mux2i_1 | 541 | 517 | 1058 |
-| nand2_1 | 897 | 1594 | 2491 |
-| o2bb2a_2 | 2142 | 2989 | 5130 |
-| xnor2_1 | 295 | 271 | 566 |
-| all | 12121 | 18071 | 30192 |
+| a21oi_1 | 2716 | 2821 | 5537 |
+| buf_8 | 134 | 148 | 282 |
+| inv_1 | 765 | 712 | 1477 |
+| maj3_4 | 1604 | 1551 | 3154 |
+| mux2i_1 | 317 | 275 | 592 |
+| nand2_1 | 505 | 471 | 976 |
+| o2bb2a_2 | 1311 | 1460 | 2771 |
+| xnor2_1 | 165 | 161 | 327 |
+| all | 7516 | 7600 | 15116 |
 
 ### Rounds
 
 Points added to the sigma axes in each round, new slews and new loads together, summed over the cell's arcs. A round that ran for none of the cell's arcs is shown as '-'.
 
-| cell | kind | round 1 | round 2 | round 3 | round 4 | judging round |
-|---|---|---|---|---|---|---|
-| a21oi_1 | delay | 22 | 0 | 0 | 0 | - |
-| a21oi_1 | transition | 32 | 16 | 2 | 0 | - |
-| buf_8 | delay | 0 | - | - | - | - |
-| buf_8 | transition | 0 | - | - | - | - |
-| inv_1 | delay | 0 | 0 | 0 | 0 | - |
-| inv_1 | transition | 16 | 22 | 12 | 0 | - |
-| maj3_4 | delay | 6 | 0 | 0 | 0 | - |
-| maj3_4 | transition | 0 | 2 | 4 | 0 | - |
-| mux2i_1 | delay | 0 | - | - | - | - |
-| nand2_1 | delay | 21 | 0 | 0 | 0 | - |
-| nand2_1 | transition | 16 | 8 | 2 | 0 | - |
-| o2bb2a_2 | delay | 2 | 0 | - | - | - |
-| o2bb2a_2 | transition | 4 | 0 | - | - | - |
-| xnor2_1 | delay | 0 | - | - | - | - |
+| cell | kind | round 1 | round 2 | judging round |
+|---|---|---|---|---|
+| a21oi_1 | delay | 0 | 0 | - |
+| a21oi_1 | transition | 2 | 0 | - |
+| buf_8 | delay | 0 | - | - |
+| buf_8 | transition | 0 | - | - |
+| inv_1 | delay | 0 | - | - |
+| inv_1 | transition | 0 | - | - |
+| maj3_4 | delay | 0 | - | - |
+| maj3_4 | transition | 0 | - | - |
+| mux2i_1 | delay | 0 | - | - |
+| nand2_1 | delay | 0 | - | - |
+| nand2_1 | transition | 0 | - | - |
+| o2bb2a_2 | delay | 0 | - | - |
+| o2bb2a_2 | transition | 0 | - | - |
+| xnor2_1 | delay | 0 | - | - |
 
 ### Centres of final cells
 
@@ -73,44 +73,44 @@ The reference run measures the centre of every final cell of either kind, and ea
 
 | cell | kind | centres measured | centres missed |
 |---|---|---|---|
-| a21oi_1 | delay | 1323 | 32 |
-| a21oi_1 | transition | 1247 | 42 |
+| a21oi_1 | delay | 1024 | 0 |
+| a21oi_1 | transition | 1024 | 1 |
 | buf_8 | delay | 18 | 0 |
 | buf_8 | transition | 18 | 0 |
-| inv_1 | delay | 1979 | 0 |
-| inv_1 | transition | 1789 | 46 |
-| maj3_4 | delay | 155 | 4 |
-| maj3_4 | transition | 156 | 1 |
+| inv_1 | delay | 1255 | 0 |
+| inv_1 | transition | 1255 | 0 |
+| maj3_4 | delay | 135 | 0 |
+| maj3_4 | transition | 135 | 0 |
 | mux2i_1 | delay | 30 | 0 |
-| nand2_1 | delay | 746 | 19 |
-| nand2_1 | transition | 744 | 16 |
-| o2bb2a_2 | delay | 98 | 1 |
-| o2bb2a_2 | transition | 98 | 2 |
+| nand2_1 | delay | 541 | 0 |
+| nand2_1 | transition | 541 | 0 |
+| o2bb2a_2 | delay | 84 | 0 |
+| o2bb2a_2 | transition | 84 | 0 |
 | xnor2_1 | delay | 20 | 0 |
 
 The NLDM axes are the arc's, shared by both kinds, so their new slews and loads are counted per cell:
 
 | cell | NLDM points added | measured afresh |
 |---|---|---|
-| a21oi_1 | 46 | yes |
+| a21oi_1 | 2 | yes |
 | buf_8 | 0 | no |
-| inv_1 | 49 | yes |
-| maj3_4 | 5 | yes |
+| inv_1 | 0 | no |
+| maj3_4 | 0 | no |
 | mux2i_1 | 0 | no |
-| nand2_1 | 30 | yes |
-| o2bb2a_2 | 3 | yes |
+| nand2_1 | 0 | no |
+| o2bb2a_2 | 0 | no |
 | xnor2_1 | 0 | no |
 
 The cells marked yes were measured afresh on their grown NLDM axes, in these worker CPU seconds:
 
 | phase | worker CPU s |
 |---|---|
-| max_capacitance tt_025C_1v80 | 24 |
-| tables tt_025C_1v80 | 427 |
-| capacitance tt_025C_1v80 | 14 |
-| leakage tt_025C_1v80 | 2 |
-| input_power tt_025C_1v80 | 39 |
-| all | 504 |
+| max_capacitance tt_025C_1v80 | 1 |
+| tables tt_025C_1v80 | 38 |
+| capacitance tt_025C_1v80 | 1 |
+| leakage tt_025C_1v80 | 0 |
+| input_power tt_025C_1v80 | 2 |
+| all | 41 |
 
 ### Points named by the review
 
@@ -118,8 +118,10 @@ Two points of inv_1 A->Y, ocv_sigma_fall_transition are listed on their own. Eac
 
 | point | place | written | reference | share of the bound |
 |---|---|---|---|---|
-| 0.5586348 ns, 0.04707337435 pF | on the sigma axes | 2.0093 ps | 1.8862 ps | 0.246 |
-| 0.96921425 ns, 0.07728359493 pF | on the sigma axes | 2.8095 ps | 2.6783 ps | 0.196 |
+| 0.5586 ns, 0.04707 pF | on the sigma axes, not measured by the reference run | - | - | - |
+| 0.969 ns, 0.07728 pF | on the sigma axes, not measured by the reference run | - | - | - |
+
+A committed sample's reference run measures the base points and the centres of final cells only, so a named point that is neither has no reference value in this run and is not compared.
 
 ## Agreement with the reference run (M6)
 
@@ -127,8 +129,8 @@ The check read the ocv_sigma tables of build/lib/kerrow__tt_025C_1v80.lib back. 
 
 | points | entries compared | misses | worst entry | written | reference | share of the bound |
 |---|---|---|---|---|---|---|
-| sigma grid | 8366 | 0 | a21oi_1 B1->Y negative_unate (state when A1&!A2), ocv_sigma_fall_transition at 0.7569 ns, 0.060524 pF | 2.2002 ps | 1.9771 ps | 0.446 |
-| between sigma points | 37970 | 0 | a21oi_1 B1->Y negative_unate when !A1&A2, ocv_sigma_fall_transition at 0.627716 ns, 0.0531101 pF | 2.3307 ps | 2.0721 ps | 0.499 |
+| sigma grid | 3080 | 0 | a21oi_1 B1->Y negative_unate when !A1&A2, ocv_sigma_fall_transition at 0.627716 ns, 0.0531101 pF | 2.2793 ps | 2.0619 ps | 0.422 |
+| between sigma points | 26296 | 0 | a21oi_1 B1->Y negative_unate when !A1&A2, ocv_sigma_fall_transition at 0.677282 ns, 0.0543458 pF | 2.0601 ps | 1.8139 ps | 0.493 |
 
 M6 passed.
 
@@ -148,52 +150,52 @@ The error is the written sigma less the reference over the reference, in percent
 ### Sigma grid
 
 ```
-cell_rise (unate), 1375 entries
+cell_rise (unate), 912 entries
   (-inf, -25)    0
    [-25, -10)    0
     [-10, -5)    0
      [-5, -2)   15  #
-      [-2, 0)  434  ######################
-       [0, 2)  785  ########################################
-       [2, 5)   92  #####
-      [5, 10)   49  ##
+      [-2, 0)  310  ############################
+       [0, 2)  446  ########################################
+       [2, 5)   92  ########
+      [5, 10)   49  ####
      [10, 25)    0
     [25, inf)    0
 
-cell_fall (unate), 1375 entries
+cell_fall (unate), 912 entries
   (-inf, -25)    0
    [-25, -10)    0
     [-10, -5)    0
-     [-5, -2)   95  ####
-      [-2, 0)  347  ################
-       [0, 2)  895  ########################################
-       [2, 5)   38  ##
+     [-5, -2)   95  #########
+      [-2, 0)  344  ###############################
+       [0, 2)  441  ########################################
+       [2, 5)   32  ###
       [5, 10)    0
      [10, 25)    0
     [25, inf)    0
 
-rise_transition (unate), 2808 entries
-  (-inf, -25)     0
-   [-25, -10)     0
-    [-10, -5)    50  ##
-     [-5, -2)   310  ###########
-      [-2, 0)   516  ##################
-       [0, 2)  1134  ########################################
-       [2, 5)   696  #########################
-      [5, 10)    88  ###
-     [10, 25)    14  #
-    [25, inf)     0
-
-fall_transition (unate), 2808 entries
+rise_transition (unate), 628 entries
   (-inf, -25)    0
-   [-25, -10)   12  #
-    [-10, -5)   53  ###
-     [-5, -2)  241  ############
-      [-2, 0)  629  ##############################
-       [0, 2)  832  ########################################
-       [2, 5)  794  ######################################
-      [5, 10)  208  ##########
-     [10, 25)   39  ##
+   [-25, -10)    0
+    [-10, -5)    2  #
+     [-5, -2)   42  ######
+      [-2, 0)  127  ##################
+       [0, 2)  289  ########################################
+       [2, 5)   90  ############
+      [5, 10)   66  #########
+     [10, 25)   12  ##
+    [25, inf)    0
+
+fall_transition (unate), 628 entries
+  (-inf, -25)    0
+   [-25, -10)    4  #
+    [-10, -5)   40  #####
+     [-5, -2)   57  #######
+      [-2, 0)   81  ##########
+       [0, 2)  322  ########################################
+       [2, 5)   90  ###########
+      [5, 10)   27  ###
+     [10, 25)    7  #
     [25, inf)    0
 ```
 
@@ -202,53 +204,53 @@ No entry falls in cell_rise (non-unate), cell_fall (non-unate), rise_transition 
 ### Between sigma points
 
 ```
-cell_rise (unate), 10413 entries
+cell_rise (unate), 6636 entries
   (-inf, -25)     0
    [-25, -10)     0
-    [-10, -5)     4  #
-     [-5, -2)    81  #
-      [-2, 0)  1443  #########
-       [0, 2)  6561  ########################################
-       [2, 5)  1693  ##########
-      [5, 10)   530  ###
-     [10, 25)   101  #
+    [-10, -5)     2  #
+     [-5, -2)    43  #
+      [-2, 0)   840  ########
+       [0, 2)  4208  ########################################
+       [2, 5)  1110  ###########
+      [5, 10)   360  ###
+     [10, 25)    73  #
     [25, inf)     0
 
-cell_fall (unate), 10413 entries
+cell_fall (unate), 6636 entries
   (-inf, -25)     0
    [-25, -10)     0
     [-10, -5)     0
-     [-5, -2)   115  #
-      [-2, 0)  2410  ###############
-       [0, 2)  6329  ########################################
-       [2, 5)  1185  #######
-      [5, 10)   341  ##
-     [10, 25)    33  #
+     [-5, -2)    99  #
+      [-2, 0)  1536  ###############
+       [0, 2)  4017  ########################################
+       [2, 5)   729  #######
+      [5, 10)   234  ##
+     [10, 25)    21  #
     [25, inf)     0
 
-rise_transition (unate), 8572 entries
-  (-inf, -25)     2  #
-   [-25, -10)    22  #
-    [-10, -5)   174  ##
-     [-5, -2)   853  ###########
-      [-2, 0)  1419  ###################
-       [0, 2)  2986  ########################################
-       [2, 5)  2276  ##############################
-      [5, 10)   586  ########
-     [10, 25)   183  ##
-    [25, inf)    71  #
-
-fall_transition (unate), 8572 entries
+rise_transition (unate), 6512 entries
   (-inf, -25)     0
-   [-25, -10)    50  #
-    [-10, -5)   146  ##
-     [-5, -2)   651  ##########
-      [-2, 0)  1886  ##############################
-       [0, 2)  2483  ########################################
-       [2, 5)  2051  #################################
-      [5, 10)   862  ##############
-     [10, 25)   355  ######
-    [25, inf)    88  #
+   [-25, -10)    12  #
+    [-10, -5)   115  ##
+     [-5, -2)   607  ##########
+      [-2, 0)  1010  #################
+       [0, 2)  2359  ########################################
+       [2, 5)  1816  ###############################
+      [5, 10)   429  #######
+     [10, 25)   128  ##
+    [25, inf)    36  #
+
+fall_transition (unate), 6512 entries
+  (-inf, -25)     0
+   [-25, -10)    40  #
+    [-10, -5)    81  ##
+     [-5, -2)   470  ###########
+      [-2, 0)  1570  ####################################
+       [0, 2)  1739  ########################################
+       [2, 5)  1545  ####################################
+      [5, 10)   732  #################
+     [10, 25)   283  #######
+    [25, inf)    52  #
 ```
 
 No entry falls in cell_rise (non-unate), cell_fall (non-unate), rise_transition (non-unate), fall_transition (non-unate).
@@ -259,43 +261,43 @@ The residual share is the part of an entry's variance that the drawn delvto does
 
 | arc state | entries | median | greatest | at |
 |---|---|---|---|---|
-| a21oi_1 A1->Y negative_unate when A2&!B1 | 1120 | 0.214% | 52.530% | rise_transition at 0.650743 ns, 0.00260129 pF |
-| a21oi_1 A2->Y negative_unate when A1&!B1 | 440 | 0.221% | 9.483% | rise_transition at 1.28769 ns, 0.00593334 pF |
-| a21oi_1 B1->Y negative_unate when !A1&!A2 | 2540 | 0.206% | 20.789% | rise_transition at 0.122475 ns, 0.0005 pF |
-| a21oi_1 B1->Y negative_unate when !A1&A2 | 2540 | 0.208% | 10.584% | fall_transition at 0.0531329 ns, 0.0005 pF |
-| a21oi_1 B1->Y negative_unate when A1&!A2 | 2540 | 0.177% | 8.269% | fall_transition at 0.0878037 ns, 0.00593334 pF |
+| a21oi_1 A1->Y negative_unate when A2&!B1 | 1120 | 0.209% | 52.530% | rise_transition at 0.650743 ns, 0.00260129 pF |
+| a21oi_1 A2->Y negative_unate when A1&!B1 | 440 | 0.217% | 9.483% | rise_transition at 1.28769 ns, 0.00593334 pF |
+| a21oi_1 B1->Y negative_unate when !A1&!A2 | 2740 | 0.191% | 20.789% | rise_transition at 0.122475 ns, 0.0005 pF |
+| a21oi_1 B1->Y negative_unate when !A1&A2 | 2740 | 0.195% | 10.584% | fall_transition at 0.0531329 ns, 0.0005 pF |
+| a21oi_1 B1->Y negative_unate when A1&!A2 | 2740 | 0.169% | 8.269% | fall_transition at 0.0878037 ns, 0.00593334 pF |
 | o2bb2a_2 A1_N->X negative_unate when A2_N&!B1&B2 | 100 | 0.223% | 6.853% | rise_transition at 1.5 ns, 0.0005 pF |
 | o2bb2a_2 A1_N->X negative_unate when A2_N&B1&!B2 | 100 | 0.207% | 4.613% | rise_transition at 1.5 ns, 0.0005 pF |
 | o2bb2a_2 A1_N->X negative_unate when A2_N&B1&B2 | 100 | 0.223% | 12.681% | rise_transition at 1.5 ns, 0.0005 pF |
 | o2bb2a_2 A2_N->X negative_unate when A1_N&!B1&B2 | 100 | 0.235% | 7.263% | rise_transition at 1.5 ns, 0.0005 pF |
 | o2bb2a_2 A2_N->X negative_unate when A1_N&B1&!B2 | 100 | 0.242% | 5.572% | rise_transition at 1.5 ns, 0.0005 pF |
 | o2bb2a_2 A2_N->X negative_unate when A1_N&B1&B2 | 100 | 0.219% | 12.401% | rise_transition at 1.5 ns, 0.0005 pF |
-| o2bb2a_2 B1->X positive_unate when !A1_N&!A2_N&!B2 | 156 | 0.263% | 15.116% | fall_transition at 1.07537 ns, 0.0119059 pF |
-| o2bb2a_2 B1->X positive_unate when !A1_N&A2_N&!B2 | 156 | 0.265% | 14.684% | fall_transition at 1.07537 ns, 0.0119059 pF |
+| o2bb2a_2 B1->X positive_unate when !A1_N&!A2_N&!B2 | 156 | 0.261% | 15.116% | fall_transition at 1.07537 ns, 0.0119059 pF |
+| o2bb2a_2 B1->X positive_unate when !A1_N&A2_N&!B2 | 156 | 0.262% | 14.684% | fall_transition at 1.07537 ns, 0.0119059 pF |
 | o2bb2a_2 B1->X positive_unate when A1_N&!A2_N&!B2 | 156 | 0.265% | 14.691% | fall_transition at 1.07537 ns, 0.0119059 pF |
 | o2bb2a_2 B2->X positive_unate when !A1_N&!A2_N&!B1 | 208 | 0.307% | 14.573% | fall_transition at 0.650743 ns, 0.0119059 pF |
-| o2bb2a_2 B2->X positive_unate when !A1_N&A2_N&!B1 | 208 | 0.306% | 14.125% | fall_transition at 0.650743 ns, 0.0119059 pF |
+| o2bb2a_2 B2->X positive_unate when !A1_N&A2_N&!B1 | 208 | 0.311% | 14.125% | fall_transition at 0.650743 ns, 0.0119059 pF |
 | o2bb2a_2 B2->X positive_unate when A1_N&!A2_N&!B1 | 208 | 0.307% | 14.110% | fall_transition at 0.650743 ns, 0.0119059 pF |
-| mux2i_1 A0->Y negative_unate when !A1&!S | 140 | 0.269% | 2.963% | fall_transition at 0.0531329 ns, 0.0005 pF |
-| mux2i_1 A0->Y negative_unate when A1&!S | 140 | 0.274% | 2.630% | fall_transition at 1.5 ns, 0.0005 pF |
-| mux2i_1 A1->Y negative_unate when !A0&S | 120 | 0.212% | 3.361% | fall_transition at 0.0531329 ns, 0.0005 pF |
-| mux2i_1 A1->Y negative_unate when A0&S | 120 | 0.213% | 2.470% | rise_transition at 0.863057 ns, 0.0134371 pF |
+| mux2i_1 A0->Y negative_unate when !A1&!S | 140 | 0.263% | 3.029% | fall_transition at 1.5 ns, 0.0005 pF |
+| mux2i_1 A0->Y negative_unate when A1&!S | 140 | 0.273% | 2.431% | rise_transition at 1.5 ns, 0.0134371 pF |
+| mux2i_1 A1->Y negative_unate when !A0&S | 120 | 0.201% | 3.361% | fall_transition at 0.0531329 ns, 0.0005 pF |
+| mux2i_1 A1->Y negative_unate when A0&S | 120 | 0.211% | 2.470% | rise_transition at 0.863057 ns, 0.0134371 pF |
 | mux2i_1 S->Y negative_unate when !A0&A1 | 64 | 0.271% | 3.431% | fall_transition at 0.282311 ns, 0.00259201 pF |
 | mux2i_1 S->Y positive_unate when A0&!A1 | 100 | 0.305% | 3.742% | fall_transition at 1.07537 ns, 0.00259201 pF |
-| xnor2_1 A->Y negative_unate when !B | 100 | 0.314% | 5.777% | fall_transition at 0.282311 ns, 0.00259963 pF |
-| xnor2_1 A->Y positive_unate when B | 64 | 0.247% | 10.631% | fall_transition at 0.282311 ns, 0.0005 pF |
-| xnor2_1 B->Y negative_unate when !A | 120 | 0.282% | 5.846% | fall_transition at 0.0531329 ns, 0.0005 pF |
-| xnor2_1 B->Y positive_unate when A | 64 | 0.250% | 6.783% | rise_transition at 0.282311 ns, 0.0005 pF |
+| xnor2_1 A->Y negative_unate when !B | 100 | 0.290% | 5.777% | fall_transition at 0.282311 ns, 0.00259963 pF |
+| xnor2_1 A->Y positive_unate when B | 64 | 0.245% | 10.631% | fall_transition at 0.282311 ns, 0.0005 pF |
+| xnor2_1 B->Y negative_unate when !A | 120 | 0.262% | 5.846% | fall_transition at 0.0531329 ns, 0.0005 pF |
+| xnor2_1 B->Y positive_unate when A | 64 | 0.248% | 6.783% | rise_transition at 0.282311 ns, 0.0005 pF |
 | maj3_4 A->X positive_unate when !B&C | 116 | 0.253% | 17.473% | fall_transition at 1.5 ns, 0.00521301 pF |
 | maj3_4 A->X positive_unate when B&!C | 116 | 0.260% | 15.342% | fall_transition at 1.5 ns, 0.00521301 pF |
-| maj3_4 B->X positive_unate when !A&C | 404 | 0.179% | 19.099% | fall_transition at 0.650743 ns, 0.0005 pF |
+| maj3_4 B->X positive_unate when !A&C | 404 | 0.178% | 19.099% | fall_transition at 0.650743 ns, 0.0005 pF |
 | maj3_4 B->X positive_unate when A&!C | 404 | 0.177% | 23.847% | fall_transition at 0.863057 ns, 0.00521301 pF |
 | maj3_4 C->X positive_unate when !A&B | 188 | 0.231% | 17.593% | fall_transition at 0.650743 ns, 0.0005 pF |
 | maj3_4 C->X positive_unate when A&!B | 188 | 0.216% | 19.920% | fall_transition at 1.5 ns, 0.00521301 pF |
 | buf_8 A->X positive_unate | 120 | 0.382% | 51.767% | rise_transition at 0.282311 ns, 0.0005 pF |
-| inv_1 A->Y negative_unate | 5320 | 0.241% | 57.400% | rise_transition at 0.0878037 ns, 0.0005 pF |
-| nand2_1 A->Y negative_unate when B | 1408 | 0.254% | 23.062% | rise_transition at 0.122475 ns, 0.00228183 pF |
-| nand2_1 B->Y negative_unate when A | 1032 | 0.327% | 17.762% | fall_transition at 0.122475 ns, 0.00178148 pF |
+| inv_1 A->Y negative_unate | 5320 | 0.232% | 57.400% | rise_transition at 0.0878037 ns, 0.0005 pF |
+| nand2_1 A->Y negative_unate when B | 1408 | 0.242% | 23.062% | rise_transition at 0.122475 ns, 0.00228183 pF |
+| nand2_1 B->Y negative_unate when A | 1032 | 0.319% | 17.762% | fall_transition at 0.122475 ns, 0.00178148 pF |
 
 ## Plain and regression sigma
 
@@ -303,8 +305,8 @@ For each sigma-grid entry with estimates of both runs, the two runs' sigmas are 
 
 | sigma | entries | differ | expected from sampling alone | median difference |
 |---|---|---|---|---|
-| sample standard deviation | 5698 | 5 | 91.1 | 4.51% |
-| regression | 5698 | 0 | | 1.47% |
+| sample standard deviation | 2054 | 4 | 32.8 | 5.53% |
+| regression | 2054 | 0 | | 1.04% |
 
 ## Drawn delvto against the model
 
@@ -333,8 +335,8 @@ Ours, |written - reference| / reference over the entries M6 compared:
 
 | points | entries | median | worst | worst entry |
 |---|---|---|---|---|
-| sigma grid | 8366 | 1.44% | 15.24% | a21oi_1 B1->Y negative_unate when !A1&!A2, ocv_sigma_fall_transition at 1.5 ns, 0.0005 pF |
-| between sigma points | 37970 | 1.34% | 161.44% | inv_1 A->Y negative_unate, ocv_sigma_rise_transition at 0.0704683 ns, 0.00128265 pF |
+| sigma grid | 3080 | 1.01% | 13.60% | o2bb2a_2 A1_N->X negative_unate when A2_N&B1&B2, ocv_sigma_rise_transition at 1.5 ns, 0.0005 pF |
+| between sigma points | 26296 | 1.38% | 161.44% | inv_1 A->Y negative_unate, ocv_sigma_rise_transition at 0.0704683 ns, 0.00128265 pF |
 
 The figures are not the same measure. The paper's error is a closed-form model against Monte Carlo over supplies, for whole pipeline delays. Ours is between two Monte Carlo runs of the same estimator on different seeds, per table entry, at one corner.
 
