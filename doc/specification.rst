@@ -221,7 +221,8 @@ stands in ``signoff/pending``. A gate that is not built yet is named in the row 
        ``signoff/kerrow.limits.toml``
    * - M5
      - signoff's arcs check on and between grid points, at every corner, with the limit locked in
-       ``signoff/kerrow.limits.toml``
+       ``signoff/kerrow.limits.toml``; tests/test_fine_step.py at two ss points where the input ramp is
+       long beside the output edge, against a run at a finer step ceiling
    * - M6
      - ``kerrow prove sigma``, in ``make lib`` on every sigma entry and at every point between sigma
        points that the reference run measured; on the committed axes (sample ``committed``, which

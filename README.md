@@ -123,11 +123,12 @@ commit 7605ccc). The Monte Carlo sample `committed` (`make tables TABLES_SAMPLE=
 every arc state on a committed library's axes, the kinds of sigma table that library writes only. Its
 reference run measures the base points and the centre of every final cell, and a centre that misses
 by more than half of M6's bound joins the axes as above, in as many rounds. `lib/` and
-`reports/sigma.md` come from that sample at commit 0c8e735. In three rounds that added points and a
-fourth that added none, it grew the axes of a21oi_1, inv_1, maj3_4, nand2_1 and o2bb2a_2 at tt (inv_1's
-transition sigma now has 38 slews by 35 loads, and its NLDM tables 39 by 39), and M6 passed on all
-8,366 sigma-grid entries that its reference run measured and at 37,970 values between sigma points,
-the worst at 0.499 of the bound.
+`reports/sigma.md` come from that sample. At commit 0c8e735 it grew the axes of a21oi_1, inv_1,
+maj3_4, nand2_1 and o2bb2a_2 at tt in three rounds that added points (inv_1's transition sigma has 38
+slews by 35 loads, and its NLDM tables 39 by 39). At commit 682a9fa, which wrote the tables of all three
+corners again with the present step ceiling, its first round added a slew and a load to a21oi_1 B1's
+axes and its second added none. M6 passed there on all 3,080 sigma-grid entries that its reference run
+measured and at 26,296 values between sigma points, the worst at 0.493 of the bound.
 
 A Monte Carlo run forces fine time steps only over the output edge that the nominal tables predict
 (`ArcDeck.pace`, through a PWL source tied to nothing in the cell), and lets the rest of a long input
