@@ -1,8 +1,8 @@
 # Run time
 
 The committed library's `make lib` figures come from commit 7605ccc and the last 2-core CI figures from
-`.ci/run` at commit 310121f, each on a fresh clone. The tables of `lib/` were last measured, and their
-axes refined at the centres of final cells, by `make tables TABLES_SAMPLE=committed` at commit 0c8e735.
+`.ci/run` at commit 17a90b7, each on a fresh clone. The tables of `lib/` were last measured, and their
+axes refined at the centres of final cells, by `make tables TABLES_SAMPLE=committed` at commit 682a9fa.
 The loop of six rounds with final centres has been priced and run once, at commit 96b02e8, and that run
 was stopped past its budget. The later sections keep the figures of earlier landings, each with its run.
 
@@ -13,6 +13,42 @@ are those that the build (`build/lib/phases.json`) and the Monte Carlo runs
 (`build/lib/montecarlo.tt_025C_1v80.json`) record. The pool's workers are forked from a server and are
 not children that `time` can count, so a step's CPU seconds on 2 cores are read from the busy time of
 cores 0 and 1 in `/proc/stat`.
+
+## The step ceiling of three M5 bounds
+
+`make tables TABLES_SAMPLE=committed JOBS=7` on a fresh clone of commit 682a9fa (2026-12-21 21:37:01 to
+22:16:38 UTC, `taskset -c 1-7`) took 2377 s (39 min 37 s). The tables phase of the nominal build took
+183, 195 and 165 worker CPU seconds at tt, ss and ff (5,113, 2,907 and 2,946 grid points). The Monte
+Carlo sample ran two rounds on the committed axes in 900 library and 900 reference decks (7,516 and
+7,600 worker CPU seconds, none failed), and measured a21oi_1 afresh at tt on its grown NLDM axes in 41.
+
+Where the ceiling's second term binds, a run takes more steps. On CI's plans of commit 7551182, one
+library sample deck at seed 1 took 10.47 CPU seconds for inv_1 against 8.62 with the slew's eighth
+alone, 2.06 against 2.02 for maj3_4 and 0.58 for xnor2_1 either way (a scratch run on one core).
+
+`.ci/run` on a fresh clone of commit 17a90b7 (22:19:21 to 22:41:33 UTC, `taskset -c 0,1`, under `env
+-i` with only PATH, an empty HOME, CI=true and PDK_ROOT) took 1332 s (22 min 12 s), with 1058 tests
+passed and SIGNOFF PASS. Nothing else ran: cores 2 to 7 were busy for at most 8 s. At commit 310121f
+another CI shared the machine for its first 908 s, so the two columns differ in load as well as in code.
+
+| step | wall s | at 310121f |
+|---|---|---|
+| venv | 23 | 31 |
+| discover and its proof | 3 | 5 |
+| nominal tables | 337 | 502 |
+| montecarlo | 603 | 748 |
+| sigma | 4 | 7 |
+| unit tests | 98 | 117 |
+| prove power | 152 | 148 |
+| prove sigma, prove sensitivity | 3 | 2 |
+| supply study | 12 | 13 |
+| pulse study | 25 | 24 |
+| stage study | 27 | 28 |
+| signoff | 41 | 41 |
+| reports | 4 | 4 |
+| all | 1332 | 1670 |
+
+Everything but the three studies took 1268 s of its 32 minutes, and the studies 64 s of their 8.
 
 ## Final centres on the committed axes
 
