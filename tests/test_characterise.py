@@ -67,7 +67,7 @@ def test_step_ceiling_without_a_delay_is_the_slew_share():
 
 
 def test_step_ceiling_by_hand_at_the_slow_ramp_of_mux2i_1_at_ss():
-    # slew 547 ps, delay -4.5 ps: M5's 2 ps floor, three of them a step, a ninth of the slew's eighth
+    # slew 547 ps, delay -4.5 ps: M5's 2 ps floor, three of them a step, against 68 ps for the slew's eighth
     assert delay.step_ceiling_ns(0.547, -0.0045) == pytest.approx(0.006)
     # delay 100 ps: the bound is 5 ps, and the slew's eighth (5 ps) is below three of them
     assert delay.step_ceiling_ns(0.04, 0.1) == pytest.approx(0.005)
@@ -104,9 +104,9 @@ def test_step_ceiling_of_a_garbled_edge_or_delay_fails(edge_ns, delay_ns):
 
 
 def test_a_run_whose_delay_is_small_beside_its_guess_is_run_again_at_the_bound_s_ceiling(inv_view, monkeypatch):
-    """inv_1 at 1.5 ns and 0.5 fF falls 63 ps before the input's crossing with a 119 ps slew; a guess of
-    500 ps sets the slew's eighth as the first run's ceiling, and the run that stands takes the one
-    the measured delay needs."""
+    """inv_1 at 1.5 ns and 0.5 fF falls 63 ps before the input's crossing with a 119 ps slew. At one
+    bound a step, a guess of 500 ps sets the slew's eighth as the falling edge's first ceiling, and the
+    run that stands, the second, takes the one the measured delay needs."""
     monkeypatch.setattr(delay, "BOUNDS_PER_STEP", 1)
     deck, _ = inv_deck(inv_view)
     first = deck.point(1.5, 0.0005)
@@ -120,10 +120,11 @@ def test_a_run_whose_delay_is_small_beside_its_guess_is_run_again_at_the_bound_s
     monkeypatch.setattr(deck.session, "command", logged)
     found = deck.point(1.5, 0.0005, guess)
     deck.close()
-    falls = [float(r.split()[1].removesuffix("n")) for r in runs if r.startswith("tran ")]
-    assert falls[0] == pytest.approx(first["fall_transition"] / 8, rel=1e-5)
+    # the falling output's runs come first (a negative-unate arc), then the rising output's
+    ceilings = [float(r.split()[1].removesuffix("n")) for r in runs if r.startswith("tran ")]
+    assert ceilings[0] == pytest.approx(first["fall_transition"] / 8, rel=1e-5)
     needed = delay.step_ceiling_ns(found["fall_transition"], found["cell_fall"])
-    assert needed < falls[0] / delay.COARSE_SLACK and falls[1] == pytest.approx(needed, rel=0.01)
+    assert needed < ceilings[0] / delay.COARSE_SLACK and ceilings[1] == pytest.approx(needed, rel=0.01)
     assert found["cell_fall"] == pytest.approx(first["cell_fall"], abs=delay.BOUNDS_PER_STEP * 0.002 * 0.2)
 
 
